@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------------------
+# decks.py  Arc and capacitance decks for one cell at one corner
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from ..spice.deck import Deck, load_template, number, render
+from ..spice.netlist import subckt_ports
+from .probe import Probe, output_levels
+
+POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# ngspice's own default tolerance, written out so that every deck states it
+OPTIONS = "reltol=1e-3"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What every deck of one cell at one corner shares."""
+    kit: object
+    cell: str
+    inputs: tuple
+    output: str
+    corner: Corner
+    waveform: object
+    thresholds: object
+    time_unit: float
+    load_unit: float
+
+    def ports(self) -> str:
+        nodes = []
+        for port in subckt_ports(self.kit.netlist, self.cell):
+            if port not in POWER and port not in self.inputs and port != self.output:
+                raise ValueError(f"{self.cell} port {port} is neither supply, input nor {self.output}")
+            nodes.append(port.lower())
+        return " ".join(nodes)
+
+    # --- Input waveforms -------------------------------------------------------
+
+    def ramp(self, slew: float) -> float:
+        return self.waveform.points(slew)[-1][0] * self.time_unit
+
+    def edge_points(self, slew: float, edge: str) -> list[tuple[float, float]]:
+        vdd = self.corner.vdd
+        points = []
+        for time, fraction in self.waveform.points(slew):
+            level = fraction if edge == "rise" else 1.0 - fraction
+            points.append((time * self.time_unit, level * vdd))
+        return points
+
+    def input_threshold_time(self, slew: float, edge: str) -> float:
+        fraction = self.thresholds.input_rise if edge == "rise" else 1.0 - self.thresholds.input_fall
+        return self.waveform.time(slew, fraction) * self.time_unit
+
+    def alters(self, pin: str, slew: float, edge: str, state: dict) -> str:
+        lines = []
+        for name in self.inputs:
+            if name == pin:
+                points = self.edge_points(slew, edge)
+            else:
+                level = self.corner.vdd if state[name] else 0.0
+                points = [(0.0, level), (1.0, level)]
+            values = " ".join(f"{number(time)} {number(volts)}" for time, volts in points)
+            lines.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
+        return "\n".join(lines)
+
+    # --- Deck --------------------------------------------------------------
+
+    def deck(self, kind: str, name: str, points: list[str], options: str = OPTIONS) -> Deck:
+        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs)
+        text = render(load_template("cell.sp"), {
+            "kind": kind,
+            "name": name,
+            "options": options,
+            "cell": self.cell,
+            "vdd": number(self.corner.vdd),
+            "temp": number(self.corner.temp),
+            "models": self.kit.models,
+            "section": self.corner.process,
+            "netlist": self.kit.netlist,
+            "sources": sources,
+            "ports": self.ports(),
+            "output": self.output.lower(),
+            "points": "\n".join(points),
+        }, "cell.sp")
+        return Deck(name, text, (self.kit.models, self.kit.netlist))
+
+    def arc_point(self, probe: Probe, pin: str) -> str:
+        levels = output_levels(self.thresholds, probe.output_edge)
+        vdd = self.corner.vdd
+        far = levels.far * vdd
+        short_test = f"< {number(far)}" if probe.output_edge == "rise" else f"> {number(far)}"
+        return render(load_template("arc_point.sp"), {
+            "id": probe.id,
+            "load": number(probe.load * self.load_unit),
+            "alters": self.alters(pin, probe.slew, probe.input_edge, dict(probe.state)),
+            "output": self.output.lower(),
+            "step": number(probe.step),
+            "stop": number(probe.stop),
+            "short_test": short_test,
+            "level_mid": number(levels.mid * vdd),
+            "level_near": number(levels.near * vdd),
+            "level_far": number(far),
+            "edge": probe.output_edge,
+        }, "arc_point.sp")
+
+    def capacitance_point(self, id: str, pin: str, slew: float, load: float, edge: str, state: dict,
+                          step: float, stop: float) -> str:
+        return render(load_template("capacitance_point.sp"), {
+            "id": id,
+            "load": number(load * self.load_unit),
+            "alters": self.alters(pin, slew, edge, state),
+            "output": self.output.lower(),
+            "source": f"v{pin.lower()}",
+            "step": number(step),
+            "stop": number(stop),
+        }, "capacitance_point.sp")

@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# probe.py  One transient per output edge, with step and window
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+# Step is a twentieth of the expected output slew. A result is kept when its
+# step is within a tenth of the slew it measured, which stays inside 1 % of a
+# fine-step reference (see the characteriser accuracy report).
+STEPS_PER_SLEW = 20
+ACCEPT_STEPS_PER_SLEW = 10
+STEPS_PER_WINDOW = 400
+WINDOW_GROWTH = 4
+MAX_ATTEMPTS = 8
+
+# The output must start within a tenth of the swing of its first rail.
+START_TOLERANCE = 0.1
+
+
+class ProbeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Output levels of one edge as fractions of the supply."""
+    mid: float
+    near: float
+    far: float
+
+
+@dataclass(frozen=True)
+class Probe:
+    id: str
+    arc: int
+    input_edge: str
+    output_edge: str
+    state: tuple
+    slew: float
+    load: float
+    step: float
+    stop: float
+    attempt: int = 1
+
+    @property
+    def case(self) -> tuple:
+        return (self.arc, self.output_edge, self.input_edge, self.state)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """Output crossing times (s) from the start of the input edge."""
+    mid: float
+    near: float
+    far: float
+
+    @property
+    def slew(self) -> float:
+        return self.far - self.near
+
+
+def output_levels(thresholds, output_edge: str) -> Levels:
+    if output_edge == "rise":
+        return Levels(thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+    if output_edge == "fall":
+        return Levels(thresholds.output_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall)
+    raise ValueError(f"edge {output_edge!r} is neither rise nor fall")
+
+
+def first_window(ramp: float) -> tuple[float, float]:
+    stop = ramp + 0.5e-9
+    return stop / STEPS_PER_WINDOW, stop
+
+
+def planned_window(ramp: float, far: float, slew: float) -> tuple[float, float]:
+    step = slew / STEPS_PER_SLEW
+    stop = max(1.3 * far + 3.0 * slew, 1.05 * ramp)
+    return step, stop
+
+
+def check_start(probe: Probe, v0: float, vdd: float) -> None:
+    start = 0.0 if probe.output_edge == "rise" else vdd
+    if abs(v0 - start) > START_TOLERANCE * vdd:
+        raise ProbeError(f"point {probe.id}: output starts at {v0:.4g} V, not at {start:g} V, "
+                         f"so state {dict(probe.state)} does not set up a {probe.output_edge} edge")
+
+
+def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
+    """The measured edge, or the probe to run next for this point."""
+    check_start(probe, record["v0"], vdd)
+    if record["status"] == "short":
+        retry = replace(probe, step=probe.step * WINDOW_GROWTH, stop=probe.stop * WINDOW_GROWTH,
+                        attempt=probe.attempt + 1)
+    elif record["status"] == "done":
+        edge = Edge(record["tmid"], record["tnear"], record["tfar"])
+        if not (edge.slew > 0 and edge.mid > 0):
+            raise ProbeError(f"point {probe.id}: crossings out of order {edge}")
+        if probe.step <= edge.slew / ACCEPT_STEPS_PER_SLEW:
+            return edge
+        step, stop = planned_window(ramp, edge.far, edge.slew)
+        retry = replace(probe, step=step, stop=max(stop, probe.stop), attempt=probe.attempt + 1)
+    else:
+        raise ProbeError(f"point {probe.id}: unknown status {record['status']!r}")
+    if retry.attempt > MAX_ATTEMPTS:
+        raise ProbeError(f"point {probe.id}: no clean edge after {MAX_ATTEMPTS} attempts "
+                         f"(last window {probe.stop:.3g} s, step {probe.step:.3g} s)")
+    return retry
+
+
+def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tuple[float, float]:
+    """Far-crossing time and slew at (slew, load), bilinear in log space over the table corners.
+
+    corners maps (slew, load) at the four table corners to an Edge.
+    """
+    s0, s1 = slews[0], slews[-1]
+    l0, l1 = loads[0], loads[-1]
+    u = 0.0 if s1 == s0 else (np.log(slew) - np.log(s0)) / (np.log(s1) - np.log(s0))
+    v = 0.0 if l1 == l0 else (np.log(load) - np.log(l0)) / (np.log(l1) - np.log(l0))
+    weights = {(s0, l0): (1 - u) * (1 - v), (s0, l1): (1 - u) * v, (s1, l0): u * (1 - v), (s1, l1): u * v}
+    far = sum(weight * np.log(corners[point].far) for point, weight in weights.items())
+    edge_slew = sum(weight * np.log(corners[point].slew) for point, weight in weights.items())
+    return float(np.exp(far)), float(np.exp(edge_slew))

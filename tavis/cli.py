@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# cli.py  The tavis command
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+
+def workers_default() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def command_build(arguments) -> int:
+    from .config import load_config
+    from .flow import build
+
+    config = load_config(arguments.config)
+    result = build(config, arguments.workers)
+    for corner, path in result["libraries"].items():
+        print(f"{corner}: {path}")
+    print(f"characterisation: {result['seconds']:.1f} s on {arguments.workers} workers")
+    return 0
+
+
+def command_pending(arguments) -> int:
+    from .pending import PendingError, check_pending
+
+    try:
+        rows = check_pending(arguments.file)
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    print(f"{len(rows)} open rows in {arguments.file}:")
+    for row in rows:
+        print(f"  {row.key:48s} {row.reason}")
+    return 0
+
+
+def command_budget(arguments) -> int:
+    from .budget import BudgetError, check_memory, read_costs, summary
+    from .config import load_config
+
+    config = load_config(arguments.config)
+    paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner in config.corners]
+    try:
+        costs = read_costs(paths)
+        print("\n".join(summary(costs)))
+        largest = check_memory(costs)
+    except BudgetError as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    print(f"largest worker: {largest.peak_kb / 1024:.0f} MB ({largest.name})")
+    return 0
+
+
+def command_header(arguments) -> int:
+    from .kit import open_kit
+    from .liberty.header import read_header
+    from .liberty.views import load_library
+
+    kit = open_kit(arguments.kit, arguments.library)
+    header = read_header(load_library(kit.liberty(arguments.corner)))
+    for name, value in header.__dict__.items():
+        if name not in ("lu_table_templates", "normalized_driver_waveform"):
+            print(f"{name:34s} {value}")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="characterise the configured cells and write their corners")
+    build.add_argument("config", type=Path)
+    build.add_argument("--workers", type=int, default=workers_default())
+    build.set_defaults(run=command_build)
+
+    pending = commands.add_parser("pending", help="print the open rows; fail on an accuracy gate")
+    pending.add_argument("file", type=Path)
+    pending.set_defaults(run=command_pending)
+
+    budget = commands.add_parser("budget", help="deck cost per supply; fail if a worker passed its memory")
+    budget.add_argument("config", type=Path)
+    budget.set_defaults(run=command_budget)
+
+    header = commands.add_parser("header", help="print the header record of a shipped corner")
+    header.add_argument("corner")
+    header.add_argument("--kit", default="sky130A")
+    header.add_argument("--library", default="sky130_fd_sc_hd")
+    header.set_defaults(run=command_header)
+
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# kit.py  PDK paths for Liberty, models and cell netlists
+# ---------------------------------------------------------------------------
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d{2,3})C_(\d)v(\d{2})(_ccsnoise)?$")
+
+
+@dataclass(frozen=True)
+class Kit:
+    pdk: str
+    library: str
+    root: Path
+
+    @property
+    def liberty_dir(self) -> Path:
+        return self.root / self.pdk / "libs.ref" / self.library / "lib"
+
+    @property
+    def models(self) -> Path:
+        return self.root / self.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def netlist(self) -> Path:
+        return self.root / self.pdk / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
+
+    def cell(self, short: str) -> str:
+        return short if short.startswith(self.library + "__") else f"{self.library}__{short}"
+
+    def short(self, cell: str) -> str:
+        prefix = self.library + "__"
+        return cell[len(prefix):] if cell.startswith(prefix) else cell
+
+    def corners(self) -> list[str]:
+        prefix = self.library + "__"
+        return sorted(p.stem[len(prefix):] for p in self.liberty_dir.glob(prefix + "*.lib"))
+
+    def liberty(self, corner: str) -> Path:
+        if not CORNER_NAME.match(corner):
+            raise KitError(f"corner {corner!r} is not a corner name such as tt_025C_1v80")
+        path = self.liberty_dir / f"{self.library}__{corner}.lib"
+        if not path.is_file():
+            raise KitError(f"corner {corner} of {self.library} is not installed: {path} is missing")
+        return path
+
+
+def open_kit(pdk: str, library: str, root: str | Path | None = None) -> Kit:
+    if root is None:
+        if "PDK_ROOT" not in os.environ:
+            raise KitError("PDK_ROOT is not set, so kit " + pdk + " cannot be found")
+        root = os.environ["PDK_ROOT"]
+    kit = Kit(pdk, library, Path(root))
+    if not (kit.root / pdk).is_dir():
+        raise KitError(f"kit {pdk} is not installed under {kit.root}")
+    if not kit.liberty_dir.is_dir():
+        raise KitError(f"library {library} of kit {pdk} is not installed: {kit.liberty_dir} is missing")
+    for path in (kit.models, kit.netlist):
+        if not path.is_file():
+            raise KitError(f"kit {pdk} lacks {path}")
+    return kit

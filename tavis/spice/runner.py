@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# runner.py  ngspice batch runs, one process per core, cached
+# ---------------------------------------------------------------------------
+import hashlib
+import json
+import os
+import queue
+import re
+import subprocess
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .deck import Deck
+
+RECORD = re.compile(r"^tavis\s+(\S+)\s+(\S+)((?:\s+\S+=\S*)*)\s*$")
+ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|timestep too small", re.IGNORECASE)
+
+
+class DeckError(RuntimeError):
+    def __init__(self, path: Path, reason: str):
+        super().__init__(f"{path}: {reason}")
+        self.path = path
+        self.reason = reason
+
+
+@dataclass
+class DeckResult:
+    name: str
+    key: str
+    records: list[dict]
+    seconds: float
+    peak_kb: int
+    cached: bool
+
+
+def ngspice_version(command: str = "ngspice") -> str:
+    try:
+        text = subprocess.run([command, "-v"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"cannot run {command} -v: {error}") from error
+    match = re.search(r"ngspice-\S+", text)
+    if not match:
+        raise RuntimeError(f"{command} -v printed no version")
+    return match.group(0)
+
+
+def parse_records(path: Path, text: str) -> list[dict]:
+    records = []
+    for line in text.splitlines():
+        if not line.startswith("tavis"):
+            continue
+        match = RECORD.match(line)
+        if not match:
+            raise DeckError(path, f"unparsed result line {line!r}")
+        record = {"id": match.group(1), "status": match.group(2)}
+        for pair in match.group(3).split():
+            name, value = pair.split("=", 1)
+            if value == "":
+                raise DeckError(path, f"point {record['id']}: no value for {name}")
+            record[name] = float(value)
+        records.append(record)
+    return records
+
+
+class Runner:
+    def __init__(self, build: Path, workers: int, command: str = "ngspice"):
+        if workers < 1:
+            raise ValueError("at least one worker is needed")
+        self.build = Path(build)
+        self.workers = workers
+        self.command = command
+        self.version = ngspice_version(command)
+        self.cache_dir = self.build / "cache"
+        self.run_dir = self.build / "runs"
+        self.history: dict[str, DeckResult] = {}
+
+    # --- Cache -------------------------------------------------------------
+
+    def key(self, deck: Deck) -> str:
+        digest = hashlib.sha256()
+        digest.update(deck.text.encode())
+        for path in deck.includes:
+            digest.update(b"\0include\0" + str(path).encode() + b"\0")
+            digest.update(Path(path).read_bytes())
+        digest.update(b"\0ngspice\0" + self.version.encode())
+        return digest.hexdigest()
+
+    def entry(self, key: str) -> Path:
+        return self.cache_dir / key[:2] / f"{key}.json"
+
+    def lookup(self, deck: Deck, key: str) -> DeckResult | None:
+        path = self.entry(key)
+        if not path.is_file():
+            return None
+        stored = json.loads(path.read_text())
+        return DeckResult(deck.name, key, stored["records"], stored["seconds"], stored["peak_kb"], True)
+
+    def store(self, result: DeckResult) -> None:
+        path = self.entry(result.key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
+        try:
+            temporary.write_text(json.dumps({"deck": result.name, "records": result.records,
+                                             "seconds": result.seconds, "peak_kb": result.peak_kb}))
+            os.replace(temporary, path)
+        finally:
+            temporary.unlink(missing_ok=True)
+
+    # --- Execution ---------------------------------------------------------
+
+    def execute(self, deck: Deck, key: str, folder: Path) -> DeckResult:
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{deck.name}.sp"
+        path.write_text(deck.text)
+        started = time.monotonic()
+        with open(folder / f"{deck.name}.out", "w") as out, open(folder / f"{deck.name}.err", "w") as err:
+            process = subprocess.Popen([self.command, "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                       stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = time.monotonic() - started
+        if process.returncode != 0:
+            raise DeckError(path, f"ngspice ended with status {process.returncode}")
+        output = (folder / f"{deck.name}.out").read_text(errors="replace")
+        errors = (folder / f"{deck.name}.err").read_text(errors="replace")
+        for line in (errors + "\n" + output).splitlines():
+            if ERROR.search(line):
+                raise DeckError(path, f"ngspice reported: {line.strip()}")
+        records = parse_records(path, output)
+        if not records:
+            raise DeckError(path, "no result lines")
+        return DeckResult(deck.name, key, records, seconds, usage.ru_maxrss, False)
+
+    def run(self, decks: list[Deck]) -> dict[str, DeckResult]:
+        names = [deck.name for deck in decks]
+        if len(set(names)) != len(names):
+            raise ValueError("deck names must be unique within one run")
+        results: dict[str, DeckResult] = {}
+        failures: list[DeckError] = []
+        pending: queue.Queue = queue.Queue()
+        for deck in decks:
+            key = self.key(deck)
+            hit = self.lookup(deck, key)
+            if hit:
+                results[deck.name] = hit
+            else:
+                pending.put((deck, key))
+        lock = threading.Lock()
+
+        def work(index: int) -> None:
+            folder = self.run_dir / f"worker{index}"
+            while True:
+                try:
+                    deck, key = pending.get_nowait()
+                except queue.Empty:
+                    return
+                try:
+                    result = self.execute(deck, key, folder)
+                    self.store(result)
+                    with lock:
+                        results[deck.name] = result
+                except DeckError as error:
+                    with lock:
+                        failures.append(error)
+
+        threads = [threading.Thread(target=work, args=(index,)) for index in range(min(self.workers, pending.qsize()))]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        self.history.update(results)
+        if failures:
+            raise failures[0] if len(failures) == 1 else DeckError(
+                failures[0].path, f"{failures[0].reason} (and {len(failures) - 1} more failed decks)")
+        return results

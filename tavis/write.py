@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# write.py  Characterised corner as Liberty on the shipped header
+# ---------------------------------------------------------------------------
+from .liberty.tree import Group
+from .liberty.views import Library
+from .liberty.writer import write_file
+
+DROPPED_GROUPS = {"internal_power", "leakage_power"}
+DROPPED_ATTRIBUTES = {"cell_leakage_power"}
+
+
+# Table entries keep seven significant digits, far finer than the
+# characteriser's own 1 % and free of subtraction noise in the last places.
+DIGITS = 7
+
+
+class WriteError(RuntimeError):
+    pass
+
+
+def significant(values):
+    if isinstance(values, float):
+        return float(f"{values:.{DIGITS}g}")
+    return [[float(f"{value:.{DIGITS}g}") for value in row] for row in values]
+
+
+def library_name(library: str, corner) -> str:
+    return f"{library}__{corner.name}__tavis"
+
+
+def set_corner(library: Library, name: str, corner) -> None:
+    group = library.group
+    library.rename(name)
+
+    conditions = group.groups("operating_conditions")
+    if len(conditions) != 1:
+        raise WriteError(f"the reference header holds {len(conditions)} operating_conditions groups, expected one")
+    condition = conditions[0]
+    condition.args[0] = corner.name
+    condition.set("voltage", corner.vdd)
+    condition.set("temperature", corner.temp)
+    group.set("default_operating_conditions", corner.name)
+    group.set("nom_voltage", corner.vdd)
+    group.set("nom_temperature", corner.temp)
+
+    # Supplies follow the corner and grounds stay at 0 V.
+    for item in group.items:
+        if type(item) is not Group and item.name == "voltage_map" and item.complex:
+            rail, volts = item.value
+            if float(volts) != 0.0:
+                item.value = [rail, corner.vdd]
+
+
+def strip_power(cell: Group) -> None:
+    cell.items = [item for item in cell.items
+                  if not (type(item) is Group and item.kind in DROPPED_GROUPS)
+                  and not (type(item) is not Group and item.name in DROPPED_ATTRIBUTES)]
+    for child in cell.items:
+        if type(child) is Group:
+            strip_power(child)
+
+
+def fill_cell(cell_view, job) -> None:
+    strip_power(cell_view.group)
+    output = cell_view.pin(job.bench.output)
+    timings = output.timings
+    if len(timings) != len(job.arcs):
+        raise WriteError(f"{cell_view.name}: {len(timings)} timing groups, {len(job.arcs)} arcs characterised")
+    for arc_index, (timing, plan) in enumerate(zip(timings, job.arcs)):
+        if timing.related_pin != plan.arc.related_pin or timing.timing_sense != plan.arc.timing_sense:
+            raise WriteError(f"{cell_view.name}: timing group {arc_index} is {timing.related_pin} "
+                             f"{timing.timing_sense}, characterised {plan.arc.related_pin} {plan.arc.timing_sense}")
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            values = significant(job.tables[(arc_index, kind)])
+            timing.table(kind).replace(plan.slews, plan.loads, values)
+    for pin, by_edge in job.capacitance.items():
+        group = cell_view.pin(pin).group
+        rise, fall = significant(by_edge["rise"]), significant(by_edge["fall"])
+        group.set("capacitance", significant((rise + fall) / 2))
+        group.set("rise_capacitance", rise)
+        group.set("fall_capacitance", fall)
+    for pin in cell_view.inputs:
+        if pin.name not in job.capacitance:
+            raise WriteError(f"{cell_view.name}: input {pin.name} has no measured capacitance")
+
+
+def write_corner(reference: Library, library: str, corner, jobs: list, path, comment: str) -> Library:
+    written = reference.subset([job.bench.cell for job in jobs])
+    set_corner(written, library_name(library, corner), corner)
+    for job in jobs:
+        fill_cell(written.cell(job.bench.cell), job)
+    write_file(written.group, path, comment)
+    return written
+

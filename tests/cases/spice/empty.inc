@@ -1,0 +1,1 @@
+* included by the runner test deck

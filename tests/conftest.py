@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# conftest.py  Shared kit and reference library for the tests
+# ---------------------------------------------------------------------------
+import os
+
+import pytest
+
+from tavis.characterise.decks import Bench, Corner
+from tavis.characterise.thresholds import Thresholds, load_unit, time_unit
+from tavis.flow import plan_cell
+from tavis.kit import open_kit
+from tavis.liberty.header import read_header
+from tavis.liberty.views import load_library
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return open_kit("sky130A", "sky130_fd_sc_hd")
+
+
+@pytest.fixture(scope="session")
+def reference(kit):
+    return load_library(kit.liberty("tt_025C_1v80"))
+
+
+@pytest.fixture(scope="session")
+def header(reference):
+    return read_header(reference)
+
+
+@pytest.fixture(scope="session")
+def workers():
+    return max(1, min(2, len(os.sched_getaffinity(0))))
+
+
+@pytest.fixture(scope="session")
+def make_bench(kit, reference, header):
+    def make(short, vdd, temp=25.0, process="tt"):
+        cell = reference.cell(kit.cell(short))
+        output, inputs, plans = plan_cell(cell)
+        corner = Corner(f"{process}_{vdd}", process, vdd, temp)
+        bench = Bench(kit, cell.name, tuple(inputs), output, corner, header.normalized_driver_waveform,
+                      Thresholds.from_header(header), time_unit(header.time_unit),
+                      load_unit(header.capacitive_load_unit))
+        return bench, plans
+    return make

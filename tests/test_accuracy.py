@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# test_accuracy.py  Characteriser within 1 % of a fine-step reference
+# ---------------------------------------------------------------------------
+import pytest
+
+from tavis.characterise.accuracy import LIMIT, AccuracyError, Row, check, sample
+from tavis.spice.runner import Runner
+
+
+def row(delay_error=0.0, transition_error=0.0, probe="p"):
+    return Row(1.8, probe, 0.01, 0.0005, 100e-12 * (1 + delay_error), 100e-12,
+               50e-12 * (1 + transition_error), 50e-12)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("vdd", [1.80, 1.00])
+def test_fine_step_reference(vdd, make_bench, workers, tmp_path):
+    bench, plans = make_bench("nor3_2", vdd)
+    rows = sample(bench, plans[0].arc, Runner(tmp_path, workers))
+    assert len(rows) == 16
+    error = check(rows)
+    print(f"{vdd} V: worst {100 * error:.3f} % over {len(rows)} points")
+
+
+def test_limit_just_past_fails():
+    assert check([row(delay_error=LIMIT * 0.999)]) <= LIMIT
+    with pytest.raises(AccuracyError, match="fine-step reference"):
+        check([row(delay_error=LIMIT * 1.001)])
+    with pytest.raises(AccuracyError):
+        check([row(transition_error=-LIMIT * 1.001)])
+
+
+def test_worst_is_found_in_either_order():
+    small, large = row(0.002, probe="small"), row(0.02, probe="large")
+    for rows in ([small, large], [large, small]):
+        with pytest.raises(AccuracyError, match="large"):
+            check(rows)
+
+
+def test_empty_or_broken_sample_fails():
+    with pytest.raises(AccuracyError, match="no sample"):
+        check([])
+    broken = Row(1.8, "nan", 0.01, 0.0005, float("nan"), 100e-12, 50e-12, 50e-12)
+    with pytest.raises(AccuracyError):
+        check([broken])

@@ -1,0 +1,93 @@
+# ---------------------------------------------------------------------------
+# test_capacitance.py  Input capacitance against a second simulation
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tavis.characterise.engine import ArcPlan, Job, capacitance_pass, corner_pass, greatest
+from tavis.spice.deck import Deck, render
+from tavis.spice.runner import Runner
+
+CASE = Path(__file__).parent / "cases" / "capacitance" / "integrator.sp"
+LIMIT = 0.05
+
+
+def within(ours: float, theirs: float, limit: float = LIMIT) -> bool:
+    if not (np.isfinite(ours) and np.isfinite(theirs) and theirs > 0):
+        raise ValueError(f"capacitance {ours} against {theirs} cannot be compared")
+    return abs(ours - theirs) / theirs <= limit
+
+
+def integrator_deck(bench, pin, edge, state):
+    vdd = bench.corner.vdd
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    sides = "\n".join(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in state)
+    text = render(CASE.read_text(), {
+        "cell": bench.cell, "pin": pin, "edge": edge, "models": bench.kit.models, "netlist": bench.kit.netlist,
+        "vdd": vdd, "sides": sides, "node": pin.lower(), "start": start, "end": end,
+        "ports": bench.ports(), "output": bench.output.lower()}, str(CASE))
+    name = f"integrator.{pin}.{edge}.{'.'.join(f'{n}{level}' for n, level in state)}"
+    return Deck(name, text, (bench.kit.models, bench.kit.netlist))
+
+
+@pytest.fixture(scope="module")
+def measured(make_bench, workers, tmp_path_factory):
+    bench, plans = make_bench("mux2i_1", 1.80)
+    small = [ArcPlan(plan.arc, plan.slews[[0, -1]], plan.loads[[0, -1]]) for plan in plans]
+    job = Job(bench, small)
+    runner = Runner(tmp_path_factory.mktemp("capacitance"), workers)
+    corner_pass([job], runner)
+    capacitance_pass([job], runner)
+
+    decks = {}
+    for (pin, edge), by_state in job.capacitance_states.items():
+        for state in by_state:
+            deck = integrator_deck(bench, pin, edge, state)
+            decks[deck.name] = (pin, edge, state, deck)
+    results = runner.run([deck for *_, deck in decks.values()])
+    second = {}
+    for name, (pin, edge, state, _) in decks.items():
+        record = results[name].records[0]
+        settled = record["settled"]
+        assert min(settled, bench.corner.vdd - settled) < 0.02 * bench.corner.vdd, f"{name} has not settled"
+        second[(pin, edge, state)] = abs(record["charge"]) * 1e-15 / bench.corner.vdd / bench.load_unit
+    return job, second
+
+
+@pytest.mark.ngspice
+def test_every_state_agrees(measured):
+    job, second = measured
+    assert {pin for pin, _ in job.capacitance_states} == {"A0", "A1", "S"}
+    for (pin, edge), by_state in job.capacitance_states.items():
+        for state, ours in by_state.items():
+            assert within(ours, second[(pin, edge, state)]), (pin, edge, state, ours, second[(pin, edge, state)])
+
+
+@pytest.mark.ngspice
+def test_factor_of_two_and_swapped_pin_fail(measured):
+    job, second = measured
+    for (pin, edge), by_state in job.capacitance_states.items():
+        state, ours = next(iter(by_state.items()))
+        assert not within(2 * ours, second[(pin, edge, state)])
+        assert not within(0.5 * ours, second[(pin, edge, state)])
+    swapped = job.capacitance["S"]["rise"]
+    state = next(iter(job.capacitance_states[("A0", "rise")]))
+    assert not within(swapped, second[("A0", "rise", state)])
+
+
+def test_greatest_state_in_both_orders():
+    assert greatest({"low": 2.0e-3, "high": 2.2e-3}) == 2.2e-3
+    assert greatest({"high": 2.2e-3, "low": 2.0e-3}) == 2.2e-3
+    with pytest.raises(ValueError):
+        greatest({"low": 2.0e-3, "failed": float("nan")})
+
+
+def test_comparison_limit_and_bad_input():
+    assert within(1.0499, 1.0) and not within(1.0501, 1.0)
+    assert within(0.9501, 1.0) and not within(0.9499, 1.0)
+    with pytest.raises(ValueError):
+        within(float("nan"), 1.0)
+    with pytest.raises(ValueError):
+        within(1.0, 0.0)

@@ -1,0 +1,149 @@
+# ---------------------------------------------------------------------------
+# test_liberty_parser.py  Grammar coverage and parse errors
+# ---------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from tavis.liberty import Attribute, Group, LibertyError, Number, Table, Word, parse_file, parse_text
+
+FORMS = r'''library (demo) {
+    define(def_sim_opt,library,string);
+    technology("cmos");
+    capacitive_load_unit(1.0000000000, "pf");
+    voltage_map("VPWR", 1.8);
+    delay_model : "table_lookup";
+    default_wire_load_mode : top
+    slope : 8.3631 ;
+    scale : VDD * 0.5 + 1;
+    logic : "A & B";
+    /* block
+       comment */
+    statetable ("CLK GATE","M0") {
+        table : "L L : - : L,L H : - : H";
+    }
+    timing () {
+        // line comment
+        cell_rise (del_1_2_3) {
+            index_1("0.01, 1.5");
+            values("0.1, 0.2", \
+                "0.3, 4e-1");
+        }
+    }
+}
+'''
+
+
+def test_every_form_is_read_in_source_order():
+    library = parse_text(FORMS, "forms.lib")
+    assert library.kind == "library" and library.args == [Word("demo")]
+    names = [item.name if isinstance(item, Attribute) else item.kind for item in library.items]
+    assert names == ["define", "technology", "capacitive_load_unit", "voltage_map", "delay_model",
+                     "default_wire_load_mode", "slope", "scale", "logic", "statetable", "timing"]
+
+    define = library.attribute("define")
+    assert define.complex and define.value == ("def_sim_opt", "library", "string")
+    assert all(type(value) is Word for value in define.value)
+    assert library.get("capacitive_load_unit") == (1.0, "pf")
+    assert library.get("capacitive_load_unit")[0].text == "1.0000000000"
+    assert library.get("default_wire_load_mode") == Word("top")
+    assert library.get("slope").text == "8.3631"
+    assert library.get("scale") == Word("VDD * 0.5 + 1")
+    assert library.get("logic") == "A & B"
+    assert library.find("statetable", "CLK GATE").args == ["CLK GATE", "M0"]
+
+    timing = library.groups("timing")[0]
+    assert timing.args == []
+    table = timing.find("cell_rise", "del_1_2_3")
+    assert table.get("values") == ("0.1, 0.2", "0.3, 4e-1")
+
+
+def test_lines_follow_comments_and_continuations():
+    library = parse_text(FORMS, "forms.lib")
+    assert library.find("statetable", "CLK GATE").line == 13
+    table = library.groups("timing")[0].groups()[0]
+    assert table.line == 18
+    assert table.attribute("values").line == 20
+    assert library.source == "forms.lib"
+
+
+def test_values_are_decoded_on_first_access_only():
+    library = parse_text(FORMS)
+    values = library.groups("timing")[0].groups()[0].attribute("values")
+    assert values._numbers is None
+    first = values.numbers()
+    np.testing.assert_array_equal(first, [[0.1, 0.2], [0.3, 0.4]])
+    assert values.numbers() is first
+
+
+def test_tree_helpers():
+    group = Group("pin", ["A"], [Attribute("direction", "input"), Group("timing")])
+    assert group.get("direction") == "input"
+    assert group.get("function", None) is None
+    with pytest.raises(KeyError, match="function"):
+        group.get("function")
+
+    group.set("direction", "output")
+    group.set("capacitance", 0.5)
+    assert [item.name for item in group.items if isinstance(item, Attribute)] == ["direction", "capacitance"]
+    assert group.items[0].value == "output"
+
+    assert group.remove("timing") == 1
+    assert group.remove(lambda item: item.name == "capacitance") == 1
+    assert group.items == [Attribute("direction", "output")]
+
+
+# --- Bad input ---------------------------------------------------------------
+
+BAD = {
+    "unbalanced": ('library (x) {\n    cell (a) {\n        area : 1;\n\n}\n', 5, "unbalanced brace"),
+    "extra_brace": ('library (x) {\n    area : 1;\n}\n}\n', 4, "unbalanced brace"),
+    "unterminated": ('library (x) {\n    a : 1;\n    b : "abc;\n    c : 2;\n}\n', 3, "unterminated string"),
+    "truncated": ('library (x) {\n    cell (a) {\n        values("0.1, 0.2", \\\n            "0.3', 4,
+                  "unterminated string"),
+    "truncated_group": ('library (x) {\n    cell (a) {\n        area : 1;\n', 3, "truncated"),
+    "spice": ('* inverter deck\n.subckt inv A Y VPWR VGND\n.ends\n', 1, "not Liberty"),
+    "stray_attribute": ('area : 1;\n', 1, "single top-level library group"),
+    "empty": ('', 1, "empty file"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_input_names_file_and_line(tmp_path, name):
+    text, line, words = BAD[name]
+    path = tmp_path / f"{name}.lib"
+    path.write_text(text)
+    with pytest.raises(LibertyError) as error:
+        parse_file(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}:{line}:"), message
+    assert words in message
+
+
+def test_open_group_is_named_when_a_brace_is_missing():
+    text, _, _ = BAD["truncated_group"]
+    with pytest.raises(LibertyError, match="group 'cell' opened at line 2"):
+        parse_text(text, "cut.lib")
+
+
+def test_missing_file_names_the_path(tmp_path):
+    path = tmp_path / "absent.lib"
+    with pytest.raises(LibertyError, match=re.escape(str(path))):
+        parse_file(path)
+
+
+def test_bad_number_in_values_fails_on_access_with_file_and_line():
+    text = ('library (x) {\n    cell_rise (t) {\n        index_1("0.01, 1.5");\n'
+            '        values("0.01, 0.02", \\\n            "0.01x2, 0.04");\n    }\n}\n')
+    library = parse_text(text, "bad_values.lib")
+    table = Table(library.groups()[0])
+    np.testing.assert_array_equal(table.index_1, [0.01, 1.5])
+    with pytest.raises(LibertyError, match=r"^bad_values\.lib:4: bad number '0\.01x2' in row 2"):
+        table.values
+
+
+def test_number_keeps_its_text():
+    number = Number("1.0000000000")
+    assert number == 1.0 and number.text == "1.0000000000"

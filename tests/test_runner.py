@@ -1,0 +1,111 @@
+# ---------------------------------------------------------------------------
+# test_runner.py  ngspice runner, cache keys and failures
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+
+from tavis.spice.deck import Deck, TemplateError, render
+from tavis.spice.runner import DeckError, Runner, parse_records
+
+CASES = Path(__file__).parent / "cases" / "spice"
+
+
+def rc_deck(tmp_path, name="rc", level="0.5", capacitance="1p", include=None):
+    include = include or tmp_path / "empty.inc"
+    if not include.exists():
+        shutil.copy(CASES / "empty.inc", include)
+    text = render((CASES / "rc.sp").read_text(),
+                  {"name": name, "include": include, "capacitance": capacitance, "level": level})
+    return Deck(name, text, (include,))
+
+
+def entries(runner):
+    return sorted(runner.cache_dir.rglob("*")) if runner.cache_dir.exists() else []
+
+
+def test_clean_run_is_cached(tmp_path):
+    runner = Runner(tmp_path / "build", workers=2)
+    decks = [rc_deck(tmp_path, "one"), rc_deck(tmp_path, "two", capacitance="2p")]
+    first = runner.run(decks)
+    assert not first["one"].cached
+    assert first["one"].records[0]["t50"] == pytest.approx(1.0e-9 * 0.5 + 0.69e-9, rel=0.15)
+    assert first["two"].records[0]["t50"] > first["one"].records[0]["t50"]
+    again = runner.run(decks)
+    assert again["one"].cached and again["one"].records == first["one"].records
+
+
+def test_failed_measurement_names_deck_and_leaves_no_entry(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1)
+    deck = rc_deck(tmp_path, "never", level="2.0")
+    with pytest.raises(DeckError) as caught:
+        runner.run([deck])
+    assert caught.value.path.name == "never.sp"
+    assert "never.sp" in str(caught.value)
+    assert not [path for path in entries(runner) if path.is_file()]
+
+
+def test_changed_include_changes_key(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1)
+    include = tmp_path / "models.inc"
+    include.write_text("* first\n")
+    deck = rc_deck(tmp_path, include=include)
+    before = runner.key(deck)
+    include.write_text("* second\n")
+    assert runner.key(deck) != before
+
+
+def test_changed_version_changes_key(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1)
+    deck = rc_deck(tmp_path)
+    before = runner.key(deck)
+    runner.version = "ngspice-0"
+    assert runner.key(deck) != before
+
+
+def test_killed_run_leaves_no_entry(tmp_path):
+    # stands in for ngspice: starts, prints a result line, then dies
+    fake = tmp_path / "dying-ngspice"
+    fake.write_text("#!/bin/sh\nif [ \"$1\" = -v ]; then echo '** ngspice-45'; exit 0; fi\n"
+                    "echo 'tavis p0 done t50=1e-9'\nkill -9 $$\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    runner = Runner(tmp_path / "build", workers=1, command=str(fake))
+    with pytest.raises(DeckError, match="status -9"):
+        runner.run([rc_deck(tmp_path)])
+    assert not [path for path in entries(runner) if path.is_file()]
+
+
+def test_interrupted_store_leaves_no_entry(tmp_path, monkeypatch):
+    runner = Runner(tmp_path / "build", workers=1)
+
+    def broken(*args, **kwargs):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(os, "replace", broken)
+    with pytest.raises(OSError):
+        runner.store(runner.execute(rc_deck(tmp_path), "ab" * 32, tmp_path / "run"))
+    assert not [path for path in entries(runner) if path.is_file()]
+
+
+def test_garbled_and_empty_records_fail(tmp_path):
+    path = tmp_path / "x.sp"
+    with pytest.raises(DeckError, match="no value for t50"):
+        parse_records(path, "tavis p0 done t50=\n")
+    with pytest.raises(DeckError, match="unparsed"):
+        parse_records(path, "tavis p0\n")
+    assert parse_records(path, "tavis p0 short v0=1.8 vend=1.7\n")[0]["vend"] == 1.7
+
+
+def test_template_needs_every_value():
+    with pytest.raises(TemplateError, match="no value for level"):
+        render("v <<level>> <<name>>", {"name": "x"})
+    with pytest.raises(TemplateError, match="extra not in the template"):
+        render("v <<name>>", {"name": "x", "extra": 1})
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot run"):
+        Runner(tmp_path, workers=1, command=str(tmp_path / "no-such-ngspice"))

@@ -1,0 +1,47 @@
+# TAVIS
+
+TAVIS (Temperature And Voltage Inversion Scaler) characterises sky130_fd_sc_hd cells in ngspice and writes
+Liberty corners for two operating modes: the kit's nominal 1.80 V supply and a near-threshold mode near
+1.00 V that the shipped corners do not cover. It reads and writes Liberty through its own LALR grammar,
+takes every threshold, unit, driver waveform and index grid from the shipped header, and proves every
+library it writes against fresh ngspice runs.
+
+## 1. Commands
+
+The two commands below set up and run everything on a fresh machine. Each creates the Python environment
+in `.venv` on first use.
+
+| command | what it runs |
+|---|---|
+| `make build` | release flow: characterises the configured cells, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
+| `make check` | tests, then the CI sample: characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+
+`.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes (one per core by default).
+
+## 2. Tools
+
+The following tools must be on the machine. None is installed by pip.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every characterisation deck |
+| `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty |
+| sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell netlists and shipped Liberty |
+
+Python 3.11 with numpy, scipy, pandas, lark and matplotlib is used, with pytest and liberty-parser for
+the tests. Every package named by the specification is served by PyPI, so none is replaced.
+
+## 3. Layout
+
+| path | contents |
+|---|---|
+| `tavis/` | Python package: `liberty/`, `logic/`, `spice/`, `characterise/`, `cli.py` |
+| `decks/` | ngspice deck templates |
+| `config/` | flow configurations (`ci.toml`, `release.toml`) |
+| `signoff/` | signoff configurations, the locked limits and `pending` |
+| `tests/` | pytest; `cases/` for inputs the project writes, `faults/` for planted-bug patches |
+| `doc/` | method description and design review |
+| `samples/`, `reports/` | small generated Liberty and short reports, each naming its generator |
+
+Open items stand in `signoff/pending`, one row each, and `make check` prints them.

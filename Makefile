@@ -19,6 +19,8 @@ setup: $(VENV)/ready
 # --- Release flow ------------------------------------------------------------
 build: setup
 	$(BIN)/tavis build config/release.toml --workers $(WORKERS)
+	$(BIN)/tavis budget config/release.toml
+	$(BIN)/tavis map config/release.toml
 	$(BIN)/tavis pending signoff/pending
 	signoff run signoff/tavis.toml
 
@@ -28,6 +30,8 @@ test: setup
 
 check: test
 	$(BIN)/tavis build config/ci.toml --workers $(WORKERS)
+	$(BIN)/tavis budget config/ci.toml
+	$(BIN)/tavis map config/ci.toml
 	$(BIN)/tavis pending signoff/pending
 	signoff run signoff/ci.toml
 

@@ -61,15 +61,14 @@ def split_cost(costs: list[DeckCost]) -> tuple[float, float]:
 
 
 def summary(costs: list[DeckCost]) -> list[str]:
-    fresh = [cost for cost in costs if not cost.cached]
-    if not fresh:
-        raise BudgetError("every deck came from the cache, so no cost was measured")
-    lines = ["| supply (V) | decks | transients | deck seconds | load (s) | per transient (s) | peak memory (MB) |",
-             "|---:|---:|---:|---:|---:|---:|---:|"]
-    for vdd in sorted({cost.vdd for cost in fresh}, reverse=True):
-        group = [cost for cost in fresh if cost.vdd == vdd]
+    """One row per supply. A cached deck carries the cost measured when it ran."""
+    lines = ["| supply (V) | decks | from cache | transients | deck seconds | load (s) | per transient (s) |"
+             " peak memory (MB) |",
+             "|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for vdd in sorted({cost.vdd for cost in costs}, reverse=True):
+        group = [cost for cost in costs if cost.vdd == vdd]
         load, each = split_cost(group)
-        lines.append(f"| {vdd:.2f} | {len(group)} | {sum(c.points for c in group)} | "
-                     f"{sum(c.seconds for c in group):.0f} | {load:.1f} | {each:.3f} | "
-                     f"{max(c.peak_kb for c in group) / 1024:.0f} |")
+        lines.append(f"| {vdd:.2f} | {len(group)} | {sum(c.cached for c in group)} | "
+                     f"{sum(c.points for c in group)} | {sum(c.seconds for c in group):.0f} | {load:.1f} | "
+                     f"{each:.3f} | {max(c.peak_kb for c in group) / 1024:.0f} |")
     return lines

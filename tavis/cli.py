@@ -54,6 +54,60 @@ def command_budget(arguments) -> int:
     return 0
 
 
+def command_accuracy(arguments) -> int:
+    from .characterise.accuracy import AccuracyError, check, sample
+    from .config import load_config
+    from .flow import bench_for
+    from .kit import open_kit
+    from .liberty.header import read_header
+    from .liberty.views import load_library
+    from .spice.runner import Runner
+
+    config = load_config(arguments.config)
+    kit = open_kit(config.kit, config.library)
+    reference = load_library(kit.liberty(config.reference))
+    header = read_header(reference)
+    cell = reference.cell(kit.cell("nor3_2"))
+    runner = Runner(Path("build"), arguments.workers)
+    print("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) | worst error (%) |")
+    print("|---|---|---:|---:|---:|---:|---:|---:|---:|")
+    failed = False
+    for corner in config.corners:
+        bench, plans = bench_for(kit, cell, header, corner)
+        rows = sample(bench, plans[0].arc, runner)
+        for row in rows:
+            print(f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
+                  f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "
+                  f"{row.transition_reference * 1e12:.3f} | "
+                  f"{100 * max(row.delay_error, row.transition_error):.3f} |")
+        try:
+            check(rows)
+        except AccuracyError as error:
+            print(f"accuracy: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
+def command_map(arguments) -> int:
+    from .config import load_config
+    from .synth import MapError, map_design
+
+    config = load_config(arguments.config)
+    failed = False
+    for corner in config.corners:
+        liberty = Path(config.output) / "lib" / f"{corner.name}.lib"
+        report = Path(config.output) / "map" / f"{corner.name}.stat"
+        try:
+            counts = map_design(liberty, arguments.design, arguments.top, report)
+        except MapError as error:
+            print(f"map: {error}", file=sys.stderr)
+            failed = True
+            continue
+        used = ", ".join(f"{count} {name.split('__')[-1]}" for name, count in sorted(counts.items()))
+        print(f"{corner.name}: {arguments.top} mapped to {sum(counts.values())} cells ({used})")
+    return 1 if failed else 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -83,6 +137,17 @@ def main(argv=None) -> int:
     budget = commands.add_parser("budget", help="deck cost per supply; fail if a worker passed its memory")
     budget.add_argument("config", type=Path)
     budget.set_defaults(run=command_budget)
+
+    accuracy = commands.add_parser("accuracy", help="nor3_2 sample against a fine-step reference, as a table")
+    accuracy.add_argument("config", type=Path)
+    accuracy.add_argument("--workers", type=int, default=workers_default())
+    accuracy.set_defaults(run=command_accuracy)
+
+    mapping = commands.add_parser("map", help="map a small design onto every written library with Yosys")
+    mapping.add_argument("config", type=Path)
+    mapping.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
+    mapping.add_argument("--top", default="select4")
+    mapping.set_defaults(run=command_map)
 
     header = commands.add_parser("header", help="print the header record of a shipped corner")
     header.add_argument("corner")

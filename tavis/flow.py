@@ -52,22 +52,22 @@ def plan_cell(cell) -> tuple[str, list, list]:
     return output.name, inputs, plans
 
 
+def bench_for(kit, cell, header, corner) -> tuple[Bench, list]:
+    output, inputs, plans = plan_cell(cell)
+    bench = Bench(kit, cell.name, tuple(inputs), output, corner, header.normalized_driver_waveform,
+                  Thresholds.from_header(header), time_unit(header.time_unit), load_unit(header.capacitive_load_unit))
+    return bench, plans
+
+
 def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
     kit = open_kit(config.kit, config.library)
     reference = load_library(kit.liberty(config.reference))
     header = read_header(reference)
-    thresholds = Thresholds.from_header(header)
-    seconds_unit = time_unit(header.time_unit)
-    farads_unit = load_unit(header.capacitive_load_unit)
 
     jobs = []
     for corner in config.corners:
         for short in config.cells:
-            cell = reference.cell(kit.cell(short))
-            output, inputs, plans = plan_cell(cell)
-            bench = Bench(kit, cell.name, tuple(inputs), output, corner, header.normalized_driver_waveform,
-                          thresholds, seconds_unit, farads_unit)
-            jobs.append(Job(bench, plans))
+            jobs.append(Job(*bench_for(kit, reference.cell(kit.cell(short)), header, corner)))
 
     runner = Runner(build_dir, workers)
     started = time.monotonic()

@@ -5,9 +5,8 @@ import os
 
 import pytest
 
-from tavis.characterise.decks import Bench, Corner
-from tavis.characterise.thresholds import Thresholds, load_unit, time_unit
-from tavis.flow import plan_cell
+from tavis.characterise.decks import Corner
+from tavis.flow import bench_for
 from tavis.kit import open_kit
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
@@ -36,11 +35,6 @@ def workers():
 @pytest.fixture(scope="session")
 def make_bench(kit, reference, header):
     def make(short, vdd, temp=25.0, process="tt"):
-        cell = reference.cell(kit.cell(short))
-        output, inputs, plans = plan_cell(cell)
         corner = Corner(f"{process}_{vdd}", process, vdd, temp)
-        bench = Bench(kit, cell.name, tuple(inputs), output, corner, header.normalized_driver_waveform,
-                      Thresholds.from_header(header), time_unit(header.time_unit),
-                      load_unit(header.capacitive_load_unit))
-        return bench, plans
+        return bench_for(kit, reference.cell(kit.cell(short)), header, corner)
     return make

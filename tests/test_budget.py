@@ -33,11 +33,14 @@ def test_cost_split_by_hand():
     assert load == pytest.approx(7.0) and each == pytest.approx(0.25)
 
 
-def test_cost_needs_two_sizes_and_fresh_runs():
+def test_cost_needs_two_sizes():
     with pytest.raises(BudgetError, match="two sizes"):
         split_cost([cost("a", 1), cost("b", 1)])
-    with pytest.raises(BudgetError, match="cache"):
-        summary([cost("a", 1, cached=True)])
+
+
+def test_summary_counts_cached_decks():
+    rows = summary([cost("a", 1, points=10, seconds=9.5, cached=True), cost("b", 1, points=50, seconds=19.5)])
+    assert rows[2].startswith("| 1.00 | 2 | 1 | 60 | 29 | 7.0 | 0.250 |")
 
 
 def test_missing_or_empty_record_fails(tmp_path):

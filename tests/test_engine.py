@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import ArcPlan, Job, assemble, choose_states, delay_of
+from tavis.characterise.engine import (SETTLED, ArcPlan, CharacterisationError, Job, assemble, choose_states,
+                                      delay_of, input_charge)
 from tavis.characterise.probe import Edge
 from tavis.logic.arcs import arcs_for_output
 
@@ -84,3 +85,15 @@ def test_negative_delay_from_positive_crossing():
     job.edges[(case, (1, 0))] = Edge(start - 60e-12, start - 70e-12, start - 50e-12)
     assert start - 60e-12 > 0
     assert delay_of(job, case, (1, 0), 1.5) == pytest.approx(-60e-12)
+
+
+def test_capacitance_needs_a_settled_output():
+    inside = {"vend": 1.0 - SETTLED * 0.999, "charge": -4e-15}
+    outside = {"vend": 1.0 - SETTLED * 1.001, "charge": -4e-15}
+    assert input_charge(inside, 1.0, "rise") == 4e-15
+    with pytest.raises(CharacterisationError, match="not settled"):
+        input_charge(outside, 1.0, "rise")
+    with pytest.raises(CharacterisationError):
+        input_charge({"vend": SETTLED * 1.001, "charge": 4e-15}, 1.0, "fall")
+    with pytest.raises(KeyError):
+        input_charge({"vend": 0.0}, 1.0, "fall")

@@ -97,10 +97,36 @@ def test_waveform_on_the_grid(header):
     assert waveform.time(0.3, 0.7) == 0.22
 
 
-@pytest.mark.parametrize("slew", [0.1 - 1e-9, 1.0 + 1e-9, float("nan")])
-def test_waveform_slew_outside_the_table_raises(header, slew):
+def test_waveform_extrapolated_past_the_last_row(header):
+    waveform = header.normalized_driver_waveform
+    # slew 1.35 lies half of the last interval (0.3 to 1.0) past 1.0
+    row = [0.02 + 0.5 * 0.01, 0.30 + 0.5 * 0.22, 0.80 + 0.5 * 0.58, 1.30 + 0.5 * 0.93]
+    np.testing.assert_allclose([time for time, _ in waveform.points(1.35)], row)
+    assert waveform.time(1.0 + 1e-9, 1.0) == pytest.approx(1.30, abs=1e-8)
+
+
+@pytest.fixture(scope="module")
+def kit_header(reference):
+    return read_header(reference)
+
+
+def test_kit_ramp_extrapolates_to_a_straight_ramp(kit_header):
+    waveform = kit_header.normalized_driver_waveform
+    assert waveform.time(5.0, 1.0) == pytest.approx(5.0 / 0.6)
+    assert waveform.time(5.0, 0.5) == pytest.approx(5.0 / 1.2)
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.1, float("nan")])
+def test_waveform_slew_not_positive_raises(header, slew):
     with pytest.raises(RangeError, match="slew"):
         header.normalized_driver_waveform.points(slew)
+
+
+def test_waveform_extrapolated_below_time_zero_raises(header):
+    # below 0.1 the first column falls under zero
+    assert header.normalized_driver_waveform.points(0.1)[0][0] == 0.0
+    with pytest.raises(RangeError, match="does not rise from time zero"):
+        header.normalized_driver_waveform.points(0.05)
 
 
 @pytest.mark.parametrize("voltage", [-1e-9, 1.0 + 1e-9])

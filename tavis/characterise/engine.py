@@ -219,16 +219,21 @@ def capacitance_pass(jobs: list[Job], runner) -> None:
         for id, pin, input_edge, output_edge, state in chunk:
             if id not in records:
                 raise CharacterisationError(f"deck {name}: no result for point {id}")
-            record = records[id]
-            final = vdd if output_edge == "rise" else 0.0
-            if abs(record["vend"] - final) > SETTLED * vdd:
-                raise CharacterisationError(f"deck {name}: point {id} output at {record['vend']:.4g} V has not "
-                                            f"settled to {final:g} V")
-            farads = abs(record["charge"]) / vdd
+            try:
+                farads = input_charge(records[id], vdd, output_edge) / vdd
+            except CharacterisationError as error:
+                raise CharacterisationError(f"deck {name}: point {id}: {error}") from None
             charges.setdefault((pin, input_edge), {})[state] = farads / job.bench.load_unit
         for (pin, input_edge), values in charges.items():
             job.capacitance_states[(pin, input_edge)] = values
             job.capacitance.setdefault(pin, {})[input_edge] = greatest(values)
+
+
+def input_charge(record: dict, vdd: float, output_edge: str) -> float:
+    final = vdd if output_edge == "rise" else 0.0
+    if abs(record["vend"] - final) > SETTLED * vdd:
+        raise CharacterisationError(f"output at {record['vend']:.4g} V has not settled to {final:g} V")
+    return abs(record["charge"])
 
 
 def greatest(values: dict) -> float:

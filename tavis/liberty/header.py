@@ -33,16 +33,20 @@ class DriverWaveform:
     values: np.ndarray
 
     def _row(self, slew):
-        # Linear in slew between the two rows around it. Slews outside the
-        # table raise, because an extension needs a rule of its own.
+        # Linear in slew between the two rows around it, and beyond the table
+        # from its nearest interval, as STA extrapolates any table. Shipped
+        # grids reach past the waveform's own index (buf_8 runs to 5 ns).
         slews = self.index_1
-        if not slews[0] <= slew <= slews[-1]:
-            raise RangeError(f"slew {slew} is outside the driver waveform table"
-                             f" ({slews[0]} to {slews[-1]})")
-        upper = max(int(np.searchsorted(slews, slew, side="left")), 1)
+        if not np.isfinite(slew) or slew <= 0:
+            raise RangeError(f"slew {slew} is not a positive number")
+        upper = min(max(int(np.searchsorted(slews, slew, side="left")), 1), slews.size - 1)
         lower = upper - 1
         fraction = (slew - slews[lower]) / (slews[upper] - slews[lower])
-        return self.values[lower] + fraction * (self.values[upper] - self.values[lower])
+        row = self.values[lower] + fraction * (self.values[upper] - self.values[lower])
+        if row[0] < 0 or np.any(np.diff(row) <= 0):
+            raise RangeError(f"slew {slew} gives a driver waveform that does not rise from time zero"
+                             f" ({', '.join(f'{time:.4g}' for time in row)})")
+        return row
 
     def points(self, slew):
         """(time, normalized voltage) at every index_2 point for this slew."""

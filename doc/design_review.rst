@@ -1,0 +1,118 @@
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was broken by working concrete cases through it. The findings, their fixes and what covers each
+are listed in the following table. A finding whose part is not built yet names the row of
+``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - inv_1 cell_fall at 1.5 ns and 0.5 fF is +674 ps at 1.00 V and -62.9 ps at 1.80 V, so the logarithm
+       of a 50 % to 50 % delay cannot be fitted
+     - high
+     - the output crossing time from the start of the input edge is measured and kept, and the input's
+       threshold time is subtracted only when a table is written
+     - ``tests/test_engine.py::test_negative_delay_from_positive_crossing``; the CI build writes
+       -62.85 ps at that point of inv_1 at 1.80 V; the fit itself: ``project:unbuilt:scaling``
+   * - R2
+     - least-squares cubic-by-quadratic fit misses nor3_2 at 1.65 V / 0 C by 10.7 % and the anchors by up
+       to 4.8 %; three anchor temperatures miss by 7.5 % at 1.00 V / 85 C
+     - high
+     - PCHIP in V, exact cubic in 1/T through four anchor temperatures, anchor at 1.62 V, leave-one-out
+       study before the anchors are frozen
+     - ``project:unbuilt:scaling``, ``project:unbuilt:anchors``
+   * - R3
+     - one extended slew grid at every anchor makes the 1.80 V anchors run 800 ns ramps
+     - high
+     - shipped index points at every corner, extension rows only where a corner's own slews need them
+     - tables hold the shipped index points only (the CI build); extension: ``project:unbuilt:extension-rows``
+   * - R4
+     - the CI and release budgets were not summed from point counts
+     - high
+     - budgets from measured per-deck costs; a smaller CI sample
+     - ``tavis budget config/ci.toml`` in ``make check`` and the CI budget report
+   * - R5
+     - a fixed 5 ps step costs 7.2 s a point at 0.90 V / -40 C, and a fixed 1 us window misses an edge
+     - high
+     - each output edge its own transient, step and window from the expected edge, at most 1 % from a
+       fine-step reference
+     - ``tests/test_accuracy.py`` (nor3_2, 16 points at 1.80 V and at 1.00 V), ``tests/test_probe.py``
+   * - R6
+     - the merged two-supply library cannot pass one signoff corner
+     - high
+     - signoff judges single-mode libraries; the merged one is tried with per-cell bias, else a ``tool:``
+       row and the project's own checks
+     - ``project:unbuilt:merged-library``
+   * - R7
+     - nor3_2 fall at 0.95 V is U-shaped in temperature, so one sign per supply is ill-defined
+     - high
+     - sign per temperature pair, flat within the model's error, crossovers confirmed at that pair
+     - ``project:unbuilt:inversion``
+   * - R8
+     - a reset draws new mismatch samples, so the worst VIL depends on the number of sweeps
+     - medium
+     - side states changed with ``alter``, never ``reset``; the independent deck uses the same seed
+     - ``project:unbuilt:noise-margins``
+   * - R9
+     - ngspice keeps every plot of a control loop, about 59 MB a low-supply point
+     - medium
+     - decks save only the measured node and run ``destroy all`` after each point; at most 160 points a
+       deck
+     - the peak memory of every CI deck is checked against 1 GB by ``tavis budget`` in ``make check``;
+       ``tests/test_budget.py``
+   * - R10
+     - a user limit of 6.0 on the delay ratio drops nand2_1, and ABC can no longer map
+     - medium
+     - inv_1 and nand2_1 are carried in every written library and kept in the reduced library
+     - both are in ``config/ci.toml`` and ``config/release.toml``; reduced library:
+       ``project:unbuilt:reduced-library``
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave three more cases. Each was checked with the shortest run that shows it,
+where one serves, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - a request at 1.00 V / -20 C loses the extension rows carried only by the -40 C anchor; a direct run of
+       nor3_2 A to Y rise at 1.00 V, 1.5 ns and 92.5 fF gives output slews of 21.4 ns (25 C), 62.9 ns
+       (-20 C) and 128 ns (-40 C)
+     - high
+     - extension rows from the requested corner's predicted slews, characterised at all four temperatures
+       of the supplies used, extrapolated and flagged outside -40 C to 125 C (method, section 9.1)
+     - ``project:unbuilt:extension-rows``
+   * - S2
+     - with extension rows only in the near-threshold table, a cell 12 times slower at every shared point
+       shows a ratio of 23 and is dropped at a limit of 15 (worked by arithmetic, not simulated)
+     - medium
+     - both means over exactly the points present in both tables (method, section 9.2), with a selection
+       test on an extended table
+     - ``project:unbuilt:reduced-library``
+   * - S3
+     - 12 arc edges at 25 corners on the 7 x 7 grid are 14,700 transients, 40 of the 45 minutes on two
+       cores before any check
+     - high
+     - CI characterises only the anchors its own corners use, sized from measured costs (method,
+       section 9.3); this release's CI runs the two mode corners directly and its time is measured
+     - ``tavis budget config/ci.toml``; anchors: ``project:unbuilt:anchors``

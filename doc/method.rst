@@ -1,0 +1,147 @@
+==============================
+TAVIS characterisation method
+==============================
+
+1. Design
+=========
+
+TAVIS characterises sky130_fd_sc_hd cells directly in ngspice and writes the results as Liberty on the
+header of the shipped tt_025C_1v80 corner. Each timing group of a cell's output becomes one arc, each
+output edge of an arc is its own transient, and each transient is sized from the edge it is expected to
+produce. Every number in a written table comes from a run of the kit's tt device models
+(``libs.tech/combined/sky130.lib.spice``) on the kit's own cell netlist. No value is taken from a shipped
+table.
+
+The flow is run by ``tavis build CONFIG``. It reads the reference corner, derives the arcs and their
+side states from each cell's ``function`` and timing groups, runs the transients in batches of decks,
+assembles the tables and writes one library per configured corner under ``build/<flow>/lib/``.
+
+2. Cells and corners
+====================
+
+The cells and corners characterised so far are listed in the following table. Both corners are direct
+characterisations. Scaled corners are listed in ``signoff/pending`` until the scaler exists.
+
+======================  ==========  ========  =====================================
+corner                  supply (V)  temp (C)  role
+======================  ==========  ========  =====================================
+tt_025C_1v80            1.80        25        nominal mode, compared with the kit
+tt_025C_1v00            1.00        25        near-threshold (NTV) mode
+======================  ==========  ========  =====================================
+
+The cells are sky130_fd_sc_hd__nor3_2, __mux2i_1 and __buf_8 of the first release, with __inv_1 and
+__nand2_1. The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
+to map with a library that lacks an inverter or a two-input NAND ("cannot detect the invertor gate"), and
+its ``&nf`` mapper, which Yosys's ``abc -liberty`` runs, stops with status B on a library that has no
+buffer (tests/test_synth.py). Yosys maps the design ``tests/cases/synth/select4.v`` onto every written
+library in ``make check`` (``tavis map``).
+
+3. Stimulus and thresholds
+==========================
+
+The input edge is the library's ``normalized_driver_waveform`` at the table's input slew, interpolated
+linearly in slew between the two nearest rows of the waveform table. A slew outside the waveform table is
+refused. The input starts its edge at time zero from the DC operating point, and the side inputs are held
+at the rails of the chosen side state.
+
+Delay and slew use the header's trip points (input and output 50 %, slew 20 % to 80 %,
+``slew_derate_from_library`` 1.0 in the kit). Delay is the output's threshold crossing time, measured from
+the start of the input edge, less the input's own time to its threshold, which is read from the driver
+waveform rather than from the simulation. The last crossing of each level is taken, so an early glitch
+through a level does not count. A table slew is the measured time between the slew thresholds divided by
+the derate.
+
+4. Transients
+=============
+
+Each output edge is one transient with its own maximum step and window. The rules are listed in the
+following table. Times are in seconds of simulated time, and every limit is a count.
+
+==========================  ===========================================================================
+item                        rule
+==========================  ===========================================================================
+first window                input ramp plus 0.5 ns, step a 400th of the window
+planned step                expected output slew / 20
+planned window              1.3 x expected far crossing + 3 x expected slew, at least 1.05 x the ramp
+kept                        the output crossed its far slew level, and step <= measured slew / 10
+window too short            window and step grow 4 times
+step too coarse             rerun at the measured slew / 20
+attempts                    at most 8 per point, then the build stops and names the point
+start check                 output within 10 % of the swing of its starting rail, else the point fails
+==========================  ===========================================================================
+
+Expected values come from the table's four corners, which are run first. A point inside the table takes
+its expectation from those corners, bilinear in the logarithms of slew, load, crossing time and slew. Every
+deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy all`` after
+each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160 points.
+
+5. Side states
+==============
+
+The side states of an arc are the assignments of the other inputs for which the output follows the related
+pin with the arc's sense, restricted by ``when`` where the timing group has one. Every state is run at the
+four table corners. Where one state is the slowest at all four, only that state is run over the rest of
+the table. Otherwise every state is run and the slowest is kept at each point. The slew at a point comes
+from the state that set its delay. mux2i_1 has two states for A0 and for A1, and its S pin has two timing
+groups, one for each sense, with one state each.
+
+6. Input capacitance
+====================
+
+Input capacitance is charge over swing. For each input pin, edge and side state, the pin is driven by the
+driver waveform at the smallest table slew into the smallest table load, and the charge delivered by the
+input source is integrated until the output has settled within 2 % of the swing (three times the later of
+the ramp end and the far crossing). The largest value over side states is written as ``rise_capacitance``
+or ``fall_capacitance``, and ``capacitance`` is their mean.
+
+7. Written library
+==================
+
+A written corner carries the reference header with its operating conditions, ``default_operating_conditions``,
+``nom_voltage``, ``nom_temperature`` and every non-zero ``voltage_map`` entry set to the corner. Its name is
+``sky130_fd_sc_hd__<corner>__tavis``, so it never shares a name with a shipped library. Cells keep the shipped
+pins, functions, timing groups and index grids, with new table values and capacitances. Internal power and
+leakage groups are removed in this release. A comment at the top of the file names the command and the
+ngspice version that wrote it. Table entries keep seven significant digits.
+
+8. Runner and cache
+===================
+
+Decks run as separate ``ngspice -b`` processes, one per worker, each worker in its own folder under
+``build/runs/``. A deck fails when ngspice exits with an error status, prints an error, prints no result or
+leaves a result field empty, and the failure names the deck's path. The cache key is the SHA-256 of the
+rendered deck, of every file it includes (device models and cell netlist) and of the ngspice version. A
+result is stored under ``build/cache/`` only after a clean run, through a temporary file and a rename, so a
+failed or interrupted run leaves no entry.
+
+9. Rules for parts not built yet
+================================
+
+The following rules come from the design review and bind the parts that do not exist yet. Each part
+stands in ``signoff/pending`` until it is built.
+
+9.1 Extension rows
+------------------
+
+Extension rows beyond the last shipped input slew are chosen from the requested corner's own predicted
+output slews, not only from the anchors that happen to carry them. They are characterised at all four
+anchor temperatures of every supply the interpolation uses, so that every requested corner is bracketed.
+Outside -40 C to 125 C they are extrapolated and the corner is flagged as model extrapolation. The reason
+is a direct run of nor3_2 A to Y rise at 1.00 V, 1.5 ns input and 92.5 fF: its output slew is 21.4 ns at
+25 C, 62.9 ns at -20 C and 128 ns at -40 C, so a -20 C table ending at the 25 C anchor's rows would leave the
+next gate's input slew far beyond the table.
+
+9.2 Reduced-library delay ratio
+-------------------------------
+
+The near-threshold to nominal delay ratio is the mean near-threshold delay over the mean nominal delay,
+both taken over exactly the (input slew, load) points present in both tables. Extension rows of the
+near-threshold table hold its longest delays and have no nominal counterpart, so including them would
+inflate the ratio and drop cells wrongly.
+
+9.3 CI sample of anchors
+------------------------
+
+When anchors are characterised, CI runs only the anchors that its own corners use (the mode corners and the
+held-out tt_000C_1v65), and the sample is sized from measured per-deck costs including signoff and the
+fault runs, within the 45 min two-core budget.

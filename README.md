@@ -17,6 +17,9 @@ in `.venv` on first use.
 | `make check` | tests, then the CI sample: characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes (one per core by default).
+Between the build and signoff, both flows print the deck cost per supply and fail if an ngspice worker
+passed 1 GB (`tavis budget`), map a small design onto every written library with Yosys (`tavis map`), and
+print the open rows of `signoff/pending` (`tavis pending`), failing if one names an accuracy gate.
 
 ## 2. Tools
 

@@ -24,6 +24,16 @@ class FlowError(RuntimeError):
     pass
 
 
+def described(timing) -> dict:
+    """A timing group as the arc builder takes it; absent optional items stay absent."""
+    entry = {"related_pin": timing.related_pin, "timing_sense": timing.timing_sense}
+    if timing.timing_type is not None:
+        entry["timing_type"] = timing.timing_type
+    if timing.when is not None:
+        entry["when"] = timing.when
+    return entry
+
+
 def plan_cell(cell) -> tuple[str, list, list]:
     outputs = cell.outputs
     if len(outputs) != 1:
@@ -31,15 +41,7 @@ def plan_cell(cell) -> tuple[str, list, list]:
     output = outputs[0]
     inputs = [pin.name for pin in cell.inputs]
     timings = output.timings
-    described = []
-    for timing in timings:
-        entry = {"related_pin": timing.related_pin, "timing_sense": timing.timing_sense}
-        if timing.timing_type is not None:
-            entry["timing_type"] = timing.timing_type
-        if timing.when is not None:
-            entry["when"] = timing.when
-        described.append(entry)
-    arcs = arcs_for_output(output.function, output.name, inputs, described)
+    arcs = arcs_for_output(output.function, output.name, inputs, [described(timing) for timing in timings])
 
     plans = []
     for timing, arc in zip(timings, arcs):

@@ -116,3 +116,60 @@ where one serves, and each held for the plan.
      - CI characterises only the anchors its own corners use, sized from measured costs (method,
        section 9.3); this release's CI runs the two mode corners directly and its time is measured
      - ``tavis budget config/ci.toml``; anchors: ``project:unbuilt:anchors``
+
+3. Review of the method as built
+================================
+
+The method as built departs from the plan in five places: the deck loop (``alter`` of sources and load,
+``.temp`` once, no ``reset``), the step and window rules, the driver waveform beyond its table, the side
+state and capacitance rules, and buf_8 as a mapping companion. A fresh review worked 128 corner cases,
+50 interior points and the side states of a222oi_1 through them in ngspice. The deck loop, the window
+rules, the driver waveform extension and the glitch handling held in every case run. The faults found
+and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - the slew was taken from the slowest-delay state; a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns,
+       0.5 fF has 909.1 ps and 247.8 ps slew in that state, and 354.5 ps slew in another
+     - medium
+     - the slew is the longest over states; one state alone is swept only where it has both the longest
+       delay and the longest slew at all four corners
+     - ``tests/test_engine.py::test_delay_and_slew_take_their_own_worst_state``,
+       ``::test_larger_slew_elsewhere_sweeps_every_state``
+   * - V2
+     - the step followed the output slew alone; buf_8 A to X rise at 1.00 V, -40 C, 79 ps, 10.8 fF missed
+       its reference delay by 1.17 %, because the inner stage switches on the input ramp's time scale
+     - medium
+     - step at most the shorter of the output slew and the input ramp over 10; the same point rerun this
+       way missed by 0.12 %
+     - ``tests/test_probe.py::test_short_input_ramp_sets_the_step``; buf_8 A in the sample of
+       ``tests/test_accuracy.py`` (worst 0.247 % at 1.80 V)
+   * - V3
+     - a 1 % bound cannot hold where a delay passes through zero; nor3_2 C to Y fall at 1.80 V, -40 C,
+       1.5 ns, 2.2 fF gives -0.078 ps against -0.074 ps
+     - low
+     - errors are taken relative to the larger of the value and 10 ps, so 1 % never asks for less than
+       0.1 ps
+     - ``tests/test_accuracy.py::test_near_zero_delay_is_held_to_the_floor``; nor3_2 C at slow input slews
+       in the sample
+   * - V4
+     - settled charge over swing makes rise and fall capacitance equal by construction (inv_1 A at 1.80 V:
+       2.0563 and 2.0560 fF, shipped 2.390 and 2.214)
+     - low
+     - none: the settled charge is what a driver moves for either edge, and the reason is given in the
+       method description
+     - ``tests/test_capacitance.py`` against a second simulation; signoff's capacitance check
+   * - V5
+     - buf_8 is the only buffer, and Yosys's ``abc -liberty`` stops with status B on a library without one
+     - low
+     - the buffer is a mapping companion like inv_1 and nand2_1: if its model misses, the library cannot
+       be mapped and CI fails
+     - ``tests/test_synth.py::test_library_without_buffer_fails``; ``tavis map`` in ``make check``

@@ -61,14 +61,22 @@ following table. Times are in seconds of simulated time, and every limit is a co
 item                        rule
 ==========================  ===========================================================================
 first window                input ramp plus 0.5 ns, step a 400th of the window
-planned step                expected output slew / 20
+planned step                the shorter of the expected output slew and the input ramp, / 20
 planned window              1.3 x expected far crossing + 3 x expected slew, at least 1.05 x the ramp
-kept                        the output crossed its far slew level, and step <= measured slew / 10
+kept                        the output crossed its far slew level, and step <= the shorter of the
+                            measured slew and the input ramp, / 10
 window too short            window and step grow 4 times
-step too coarse             rerun at the measured slew / 20
+step too coarse             rerun at the planned step from the measured slew
 attempts                    at most 8 per point, then the build stops and names the point
 start check                 output within 10 % of the swing of its starting rail, else the point fails
 ==========================  ===========================================================================
+
+The input ramp bounds the step because the inner stage of a two-stage cell switches on the input's time
+scale, not the output's. With the output slew alone, buf_8 A to X at 1.00 V, -40 C, 79 ps and 10.8 fF
+missed its fine-step reference delay by 1.2 %. The characteriser's error against a run with a twentieth
+of the step and ``reltol=1e-5`` is at most 1 % of the larger of the value and 10 ps, so no point is asked
+for less than 0.1 ps where a delay passes through zero. The characteriser accuracy report gives the
+sample and its figures.
 
 Expected values come from the table's four corners, which are run first. A point inside the table takes
 its expectation from those corners, bilinear in the logarithms of slew, load, crossing time and slew. Every
@@ -80,9 +88,11 @@ each point, because ngspice otherwise keeps every plot in memory. A deck holds a
 
 The side states of an arc are the assignments of the other inputs for which the output follows the related
 pin with the arc's sense, restricted by ``when`` where the timing group has one. Every state is run at the
-four table corners. Where one state is the slowest at all four, only that state is run over the rest of
-the table. Otherwise every state is run and the slowest is kept at each point. The slew at a point comes
-from the state that set its delay. mux2i_1 has two states for A0 and for A1, and its S pin has two timing
+four table corners. Where one state has both the longest delay and the longest slew at all four, only
+that state is run over the rest of the table. Otherwise every state is run, and at each point the delay
+is the longest over states and the slew the longest over states, so both tables bound every state. The
+two can come from different states: a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its
+longest delay (909 ps) in one state and a slew 30 % longer than that state's in another. mux2i_1 has two states for A0 and for A1, and its S pin has two timing
 groups, one for each sense, with one state each.
 
 6. Input capacitance
@@ -92,7 +102,11 @@ Input capacitance is charge over swing. For each input pin, edge and side state,
 driver waveform at the smallest table slew into the smallest table load, and the charge delivered by the
 input source is integrated until the output has settled within 2 % of the swing (three times the later of
 the ramp end and the far crossing). The largest value over side states is written as ``rise_capacitance``
-or ``fall_capacitance``, and ``capacitance`` is their mean.
+or ``fall_capacitance``, and ``capacitance`` is their mean. Charge between two settled states depends
+only on those states, so rise and fall values come out equal (inv_1 A at 1.80 V: 2.0563 and 2.0560 fF).
+This is kept on purpose, because it is the charge a driver must move for either edge. The Miller charge
+that arrives after the input ramp has ended (13 % to 22 % of the total) flows through the pin's own
+transistors and is counted.
 
 7. Written library
 ==================

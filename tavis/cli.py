@@ -55,9 +55,8 @@ def command_budget(arguments) -> int:
 
 
 def command_accuracy(arguments) -> int:
-    from .characterise.accuracy import AccuracyError, check, sample
+    from .characterise.accuracy import AccuracyError, check, run_samples
     from .config import load_config
-    from .flow import bench_for
     from .kit import open_kit
     from .liberty.header import read_header
     from .liberty.views import load_library
@@ -67,14 +66,13 @@ def command_accuracy(arguments) -> int:
     kit = open_kit(config.kit, config.library)
     reference = load_library(kit.liberty(config.reference))
     header = read_header(reference)
-    cell = reference.cell(kit.cell("nor3_2"))
     runner = Runner(Path("build"), arguments.workers)
-    print("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) | worst error (%) |")
+    print("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) |"
+          " error (%) |")
     print("|---|---|---:|---:|---:|---:|---:|---:|---:|")
     failed = False
     for corner in config.corners:
-        bench, plans = bench_for(kit, cell, header, corner)
-        rows = sample(bench, plans[0].arc, runner)
+        rows = run_samples(kit, reference, header, corner, runner)
         for row in rows:
             print(f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
                   f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from tavis.characterise.accuracy import LIMIT, AccuracyError, Row, check, sample
+from tavis.characterise.accuracy import LIMIT, SCALE_FLOOR, AccuracyError, Row, check, run_samples
+from tavis.characterise.decks import Corner
 from tavis.spice.runner import Runner
 
 
@@ -14,10 +15,10 @@ def row(delay_error=0.0, transition_error=0.0, probe="p"):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("vdd", [1.80, 1.00])
-def test_fine_step_reference(vdd, make_bench, workers, tmp_path):
-    bench, plans = make_bench("nor3_2", vdd)
-    rows = sample(bench, plans[0].arc, Runner(tmp_path, workers))
-    assert len(rows) == 16
+def test_fine_step_reference(vdd, kit, reference, header, workers, tmp_path):
+    corner = Corner(f"tt_025C_{vdd}", "tt", vdd, 25.0)
+    rows = run_samples(kit, reference, header, corner, Runner(tmp_path, workers))
+    assert len(rows) == 32
     error = check(rows)
     print(f"{vdd} V: worst {100 * error:.3f} % over {len(rows)} points")
 
@@ -35,6 +36,14 @@ def test_worst_is_found_in_either_order():
     for rows in ([small, large], [large, small]):
         with pytest.raises(AccuracyError, match="large"):
             check(rows)
+
+
+def test_near_zero_delay_is_held_to_the_floor():
+    near_zero = Row(1.8, "zero", 1.5, 0.0005, -0.078e-12, -0.074e-12, 50e-12, 50e-12)
+    assert check([near_zero]) == pytest.approx(0.004e-12 / SCALE_FLOOR)
+    just_past = Row(1.8, "zero", 1.5, 0.0005, 0.1001e-12, 0.0, 50e-12, 50e-12)
+    with pytest.raises(AccuracyError):
+        check([just_past])
 
 
 def test_empty_or_broken_sample_fails():

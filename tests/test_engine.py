@@ -37,19 +37,21 @@ def cases(job, output_edge):
             for input_edge, state in job.arcs[0].arc.states(output_edge)]
 
 
-def fill(job, output_edge, delays):
-    """delays[state_index][point_index] in seconds after the input threshold."""
-    for case, row in zip(cases(job, output_edge), delays):
-        for point, delay in zip(POINTS, row):
+def fill(job, output_edge, delays, slews=None):
+    """delays[state_index][point_index] after the input threshold; slews alike, else 10 ps."""
+    slews = slews or [[10e-12] * 4 for _ in delays]
+    for case, delay_row, slew_row in zip(cases(job, output_edge), delays, slews):
+        for point, delay, slew in zip(POINTS, delay_row, slew_row):
             start = Ramp().input_threshold_time(SLEWS[point[0]], case[2])
-            job.edges[(case, point)] = Edge(start + delay, start + delay - 1e-12, start + delay + 2e-12 * (1 + delay * 1e10))
+            job.edges[(case, point)] = Edge(start + delay, start + delay - slew / 2, start + delay + slew / 2)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_one_state_slowest_everywhere_is_swept_alone(order):
     job = mux_job()
     fast, slow = [1e-11, 2e-11, 3e-11, 4e-11], [2e-11, 3e-11, 4e-11, 5e-11]
-    fill(job, "fall", [fast, slow] if order == 0 else [slow, fast])
+    states = [fast, slow] if order == 0 else [slow, fast]
+    fill(job, "fall", states, [[delay / 2 for delay in row] for row in states])
     fill(job, "rise", [fast, fast])
     choose_states(job)
     assert job.swept[(0, "fall")] == [cases(job, "fall")[1 - order]]
@@ -63,19 +65,35 @@ def test_mixed_winners_sweep_every_state():
     assert job.swept[(0, "fall")] == cases(job, "fall")
 
 
-def test_slew_comes_from_the_state_that_set_the_delay():
+@pytest.mark.parametrize("order", [0, 1])
+def test_larger_slew_elsewhere_sweeps_every_state(order):
     job = mux_job()
-    fill(job, "fall", [[1e-11, 5e-11, 3e-11, 4e-11], [2e-11, 3e-11, 4e-11, 5e-11]])
+    delays = [[2e-11, 3e-11, 4e-11, 5e-11], [1e-11, 2e-11, 3e-11, 4e-11]]
+    slews = [[10e-12] * 4, [10e-12, 10e-12, 30e-12, 10e-12]]
+    if order:
+        delays, slews = delays[::-1], slews[::-1]
+    fill(job, "fall", delays, slews)
+    fill(job, "rise", [[1e-11] * 4, [1e-11] * 4])
+    choose_states(job)
+    assert job.swept[(0, "fall")] == cases(job, "fall")
+
+
+def test_delay_and_slew_take_their_own_worst_state():
+    job = mux_job()
+    delays = [[1e-11, 5e-11, 3e-11, 4e-11], [2e-11, 3e-11, 4e-11, 5e-11]]
+    slews = [[40e-12, 10e-12, 10e-12, 10e-12], [20e-12, 60e-12, 10e-12, 10e-12]]
+    fill(job, "fall", delays, slews)
     fill(job, "rise", [[1e-11] * 4, [2e-11] * 4])
     choose_states(job)
     assemble(job)
-    delays = job.tables[(0, "cell_fall")]
-    assert delays[0, 1] == pytest.approx(0.05) and delays[0, 0] == pytest.approx(0.02)
-    picked = job.picks[(0, "fall")]
-    assert picked[0][1] == dict(cases(job, "fall")[0][3])
-    assert picked[0][0] == dict(cases(job, "fall")[1][3])
-    slew_state0 = job.edges[(cases(job, "fall")[0], (0, 1))].slew
-    assert job.tables[(0, "fall_transition")][0, 1] == pytest.approx(slew_state0 / 1e-9)
+    delay_table, slew_table = job.tables[(0, "cell_fall")], job.tables[(0, "fall_transition")]
+    # point (0, 0): state 1 is slower, state 0 has the longer slew
+    assert delay_table[0, 0] == pytest.approx(0.02) and slew_table[0, 0] == pytest.approx(0.04)
+    # point (0, 1): state 0 is slower, state 1 has the longer slew
+    assert delay_table[0, 1] == pytest.approx(0.05) and slew_table[0, 1] == pytest.approx(0.06)
+    state0, state1 = (dict(case[3]) for case in cases(job, "fall"))
+    assert job.picks[(0, "fall")][0][0] == (state1, state0)
+    assert job.picks[(0, "fall")][0][1] == (state0, state1)
 
 
 def test_negative_delay_from_positive_crossing():

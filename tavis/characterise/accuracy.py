@@ -12,13 +12,22 @@ from .probe import Probe
 # of ngspice's default relative tolerance.
 REFERENCE_STEP_DIVISOR = 20
 REFERENCE_OPTIONS = "reltol=1e-5"
-LIMIT = 0.01
 
-# nor3_2 A to Y at the corners and the middle of the kit's grid
-SAMPLE_GRIDS = (
-    ((0.01, 1.5), (0.0005, 0.0924782)),
-    ((0.1224745, 0.2823108), (0.0067999, 0.0162312)),
-)
+# An error is taken relative to the larger of the value and 10 ps, so the 1 %
+# limit never asks for less than 0.1 ps where a delay passes through zero.
+LIMIT = 0.01
+SCALE_FLOOR = 10e-12
+
+# Sample by cell and related pin: (input slews, loads), each run at its four
+# corners. nor3_2 A spans the kit's grid and its middle, nor3_2 C has delays
+# near zero at slow input, and buf_8 has an inner stage that a coarse step
+# misses.
+SAMPLES = {
+    "nor3_2": (("A", (0.01, 1.5), (0.0005, 0.0924782)),
+               ("A", (0.1224745, 0.2823108), (0.0067999, 0.0162312)),
+               ("C", (0.6507428, 1.5), (0.0005, 0.001193479))),
+    "buf_8": (("A", (0.02817269, 0.07937005), (0.002320794, 0.01077217)),),
+}
 
 
 class AccuracyError(AssertionError):
@@ -38,11 +47,11 @@ class Row:
 
     @property
     def delay_error(self) -> float:
-        return abs(self.delay - self.delay_reference) / abs(self.delay_reference)
+        return abs(self.delay - self.delay_reference) / max(abs(self.delay_reference), SCALE_FLOOR)
 
     @property
     def transition_error(self) -> float:
-        return abs(self.transition - self.transition_reference) / abs(self.transition_reference)
+        return abs(self.transition - self.transition_reference) / max(abs(self.transition_reference), SCALE_FLOOR)
 
 
 def worst(rows: list[Row]) -> tuple[float, Row]:
@@ -63,8 +72,8 @@ def check(rows: list[Row], limit: float = LIMIT) -> float:
     return error
 
 
-def sample(bench, arc, runner) -> list[Row]:
-    plans = [ArcPlan(arc, np.array(slews), np.array(loads)) for slews, loads in SAMPLE_GRIDS]
+def sample(bench, plans: list, runner) -> list[Row]:
+    """Run the plans' table corners by the characteriser's rules, then again as the reference."""
     job = Job(bench, plans)
     corner_pass([job], runner)
 
@@ -72,7 +81,7 @@ def sample(bench, arc, runner) -> list[Row]:
     items = []
     for (case, point), probe in sorted(job.accepted.items(), key=lambda item: item[1].id):
         fine = replace(probe, step=probe.step / REFERENCE_STEP_DIVISOR, attempt=1)
-        items.append((fine, arc.related_pin, point))
+        items.append((fine, plans[case[0]].arc.related_pin, point))
     run_probes([reference], {0: items}, runner, "reference", REFERENCE_OPTIONS)
 
     rows = []
@@ -81,7 +90,27 @@ def sample(bench, arc, runner) -> list[Row]:
         plan = plans[case[0]]
         slew = plan.slews[point[0]]
         ours, theirs = job.edges[key], reference.edges[key]
-        rows.append(Row(bench.corner.vdd, probe.id, float(slew), float(plan.loads[point[1]]),
+        rows.append(Row(bench.corner.vdd, f"{bench.kit.short(bench.cell)}.{plan.arc.related_pin}.{probe.id}",
+                        float(slew), float(plan.loads[point[1]]),
                         delay_of(job, case, point, slew), delay_of(reference, case, point, slew),
                         ours.slew, theirs.slew))
+    return rows
+
+
+def sample_plans(cell_plans: list, pins_and_grids) -> list:
+    """Arc plans of the sample for one cell, from its full plans."""
+    plans = []
+    for pin, slews, loads in pins_and_grids:
+        arc = next(plan.arc for plan in cell_plans if plan.arc.related_pin == pin)
+        plans.append(ArcPlan(arc, np.array(slews), np.array(loads)))
+    return plans
+
+
+def run_samples(kit, reference, header, corner, runner) -> list[Row]:
+    from ..flow import bench_for
+
+    rows = []
+    for short, pins_and_grids in SAMPLES.items():
+        bench, plans = bench_for(kit, reference.cell(kit.cell(short)), header, corner)
+        rows += sample(bench, sample_plans(plans, pins_and_grids), runner)
     return rows

@@ -124,7 +124,7 @@ def corner_pass(jobs: list[Job], runner) -> None:
 
 
 def choose_states(job: Job) -> None:
-    """Keep one state where it is the slowest at all four table corners, else all."""
+    """Keep one state where it has the longest delay and the longest slew at all four table corners, else all."""
     for arc_index, plan in enumerate(job.arcs):
         corners = sorted({(i, j) for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)})
         for output_edge in ("rise", "fall"):
@@ -132,7 +132,9 @@ def choose_states(job: Job) -> None:
             winners = set()
             for i, j in corners:
                 delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
+                slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
                 winners.add(pick_slowest(delays)[0])
+                winners.add(pick_slowest(slews)[0])
             job.swept[(arc_index, output_edge)] = list(winners) if len(winners) == 1 else all_cases
 
 
@@ -164,23 +166,25 @@ def full_pass(jobs: list[Job], runner) -> None:
 
 
 def assemble(job: Job) -> None:
-    slew_unit = job.bench.time_unit
+    """Delay of the slowest state and the longest slew over states, so both bound every state."""
+    time_unit = job.bench.time_unit
     for arc_index, plan in enumerate(job.arcs):
         n, m = len(plan.slews), len(plan.loads)
         for output_edge in ("rise", "fall"):
             delay_kind, slew_kind = TABLE_KINDS[output_edge]
+            swept = job.swept[(arc_index, output_edge)]
             delays, slews = np.empty((n, m)), np.empty((n, m))
             picks = []
             for i in range(n):
                 row = []
                 for j in range(m):
-                    swept = job.swept[(arc_index, output_edge)]
-                    by_case = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in swept}
-                    case, delay = pick_slowest(by_case)
-                    edge = job.edges[(case, (i, j))]
-                    delays[i, j] = delay / slew_unit
-                    slews[i, j] = edge.slew / job.bench.thresholds.derate / slew_unit
-                    row.append(dict(case[3]))
+                    by_delay = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in swept}
+                    by_slew = {case: job.edges[(case, (i, j))].slew for case in swept}
+                    delay_case, delay = pick_slowest(by_delay)
+                    slew_case, slew = pick_slowest(by_slew)
+                    delays[i, j] = delay / time_unit
+                    slews[i, j] = slew / job.bench.thresholds.derate / time_unit
+                    row.append((dict(delay_case[3]), dict(slew_case[3])))
                 picks.append(row)
             job.tables[(arc_index, delay_kind)] = delays
             job.tables[(arc_index, slew_kind)] = slews

@@ -16,24 +16,24 @@ $(VENV)/ready: pyproject.toml
 
 setup: $(VENV)/ready
 
-# --- Release flow ------------------------------------------------------------
-build: setup
-	$(BIN)/tavis build config/release.toml --workers $(WORKERS)
-	$(BIN)/tavis budget config/release.toml
-	$(BIN)/tavis map config/release.toml
+# --- Flows -------------------------------------------------------------------
+# $(1) flow configuration in config/, $(2) signoff configuration in signoff/
+define flow
+	$(BIN)/tavis build config/$(1).toml --workers $(WORKERS)
+	$(BIN)/tavis budget config/$(1).toml
+	$(BIN)/tavis map config/$(1).toml
 	$(BIN)/tavis pending signoff/pending
-	signoff run signoff/tavis.toml
+	signoff run signoff/$(2).toml
+endef
 
-# --- Checks ------------------------------------------------------------------
+build: setup
+	$(call flow,release,tavis)
+
 test: setup
 	$(BIN)/python -m pytest -q
 
 check: test
-	$(BIN)/tavis build config/ci.toml --workers $(WORKERS)
-	$(BIN)/tavis budget config/ci.toml
-	$(BIN)/tavis map config/ci.toml
-	$(BIN)/tavis pending signoff/pending
-	signoff run signoff/ci.toml
+	$(call flow,ci,ci)
 
 clean:
 	rm -rf build

@@ -123,29 +123,24 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    build = commands.add_parser("build", help="characterise the configured cells and write their corners")
-    build.add_argument("config", type=Path)
-    build.add_argument("--workers", type=int, default=workers_default())
-    build.set_defaults(run=command_build)
+    def command(name, run, text, workers=False):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("config", type=Path)
+        if workers:
+            sub.add_argument("--workers", type=int, default=workers_default())
+        sub.set_defaults(run=run)
+        return sub
+
+    command("build", command_build, "characterise the configured cells and write their corners", workers=True)
+    command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
+    command("accuracy", command_accuracy, "sample against a fine-step reference, as a table", workers=True)
+    mapping = command("map", command_map, "map a small design onto every written library with Yosys")
+    mapping.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
+    mapping.add_argument("--top", default="select4")
 
     pending = commands.add_parser("pending", help="print the open rows; fail on an accuracy gate")
     pending.add_argument("file", type=Path)
     pending.set_defaults(run=command_pending)
-
-    budget = commands.add_parser("budget", help="deck cost per supply; fail if a worker passed its memory")
-    budget.add_argument("config", type=Path)
-    budget.set_defaults(run=command_budget)
-
-    accuracy = commands.add_parser("accuracy", help="nor3_2 sample against a fine-step reference, as a table")
-    accuracy.add_argument("config", type=Path)
-    accuracy.add_argument("--workers", type=int, default=workers_default())
-    accuracy.set_defaults(run=command_accuracy)
-
-    mapping = commands.add_parser("map", help="map a small design onto every written library with Yosys")
-    mapping.add_argument("config", type=Path)
-    mapping.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
-    mapping.add_argument("--top", default="select4")
-    mapping.set_defaults(run=command_map)
 
     header = commands.add_parser("header", help="print the header record of a shipped corner")
     header.add_argument("corner")

@@ -57,13 +57,19 @@ class Template:
         return cls(group.name, tuple(variables), tuple(indices))
 
 
-# --- Table -------------------------------------------------------------------
+# --- Views -------------------------------------------------------------------
 
-class Table:
-    """One lookup table, such as cell_rise ("del_1_7_7")."""
-
+class _View:
     def __init__(self, group):
         self.group = group
+
+    @property
+    def name(self):
+        return self.group.name
+
+
+class Table(_View):
+    """One lookup table, such as cell_rise ("del_1_7_7")."""
 
     @property
     def kind(self):
@@ -109,11 +115,8 @@ class Table:
 
 # --- Timing ------------------------------------------------------------------
 
-class Timing:
+class Timing(_View):
     """A timing group. Absent optional attributes read as None."""
-
-    def __init__(self, group):
-        self.group = group
 
     @property
     def related_pin(self):
@@ -144,14 +147,7 @@ class Timing:
 
 # --- Pin ---------------------------------------------------------------------
 
-class Pin:
-    def __init__(self, group):
-        self.group = group
-
-    @property
-    def name(self):
-        return self.group.name
-
+class Pin(_View):
     @property
     def direction(self):
         return str(self.group.get("direction"))
@@ -183,14 +179,7 @@ class Pin:
 
 # --- Cell --------------------------------------------------------------------
 
-class Cell:
-    def __init__(self, group):
-        self.group = group
-
-    @property
-    def name(self):
-        return self.group.name
-
+class Cell(_View):
     @property
     def area(self):
         return _number(self.group, "area")
@@ -217,15 +206,11 @@ class Cell:
 
 # --- Library -----------------------------------------------------------------
 
-class Library:
+class Library(_View):
     def __init__(self, group):
         if not isinstance(group, Group) or group.kind != "library":
             raise LibertyError(f"expected a library group, got {group!r}")
-        self.group = group
-
-    @property
-    def name(self):
-        return self.group.name
+        super().__init__(group)
 
     @property
     def cells(self):

@@ -146,12 +146,13 @@ and their fixes are listed in the following table.
        ``::test_larger_slew_elsewhere_sweeps_every_state``
    * - V2
      - the step followed the output slew alone; buf_8 A to X rise at 1.00 V, -40 C, 79 ps, 10.8 fF missed
-       its reference delay by 1.17 %, because the inner stage switches on the input ramp's time scale
+       its reference delay by 1.17 %, and nor3_2 A fall at 1.00 V, -40 C, 651 ps, 1.19 fF by 0.99 %,
+       because the input edge and buf_8's inner stage were crossed in one to four steps
      - medium
-     - step at most the shorter of the output slew and the input ramp over 10; the same point rerun this
-       way missed by 0.12 %
-     - ``tests/test_probe.py::test_short_input_ramp_sets_the_step``; buf_8 A in the sample of
-       ``tests/test_accuracy.py`` (worst 0.247 % at 1.80 V)
+     - the input edge is written as 20 segments and held with a breakpoint every tenth of a ramp for two
+       more ramps, so ngspice resolves it whatever the step; the two points then miss by 0.004 % and 0.012 %
+     - ``tests/test_decks.py::test_edge_follows_the_driver_waveform``;
+       ``tests/test_accuracy.py::test_fine_step_reference_cold`` runs both points at 1.00 V, -40 C
    * - V3
      - a 1 % bound cannot hold where a delay passes through zero; nor3_2 C to Y fall at 1.80 V, -40 C,
        1.5 ns, 2.2 fF gives -0.078 ps against -0.074 ps

@@ -60,23 +60,27 @@ following table. Times are in seconds of simulated time, and every limit is a co
 ==========================  ===========================================================================
 item                        rule
 ==========================  ===========================================================================
+input edge                  driver waveform written as 20 equal segments, then held with a breakpoint
+                            every tenth of a ramp for two more ramps
 first window                input ramp plus 0.5 ns, step a 400th of the window
-planned step                the shorter of the expected output slew and the input ramp, / 20
+planned step                expected output slew / 20
 planned window              1.3 x expected far crossing + 3 x expected slew, at least 1.05 x the ramp
-kept                        the output crossed its far slew level, and step <= the shorter of the
-                            measured slew and the input ramp, / 10
+kept                        the output crossed its far slew level, and step <= measured slew / 10
 window too short            window and step grow 4 times
-step too coarse             rerun at the planned step from the measured slew
+step too coarse             rerun at the measured slew / 20
 attempts                    at most 8 per point, then the build stops and names the point
 start check                 output within 10 % of the swing of its starting rail, else the point fails
 ==========================  ===========================================================================
 
-The input ramp bounds the step because the inner stage of a two-stage cell switches on the input's time
-scale, not the output's. With the output slew alone, buf_8 A to X at 1.00 V, -40 C, 79 ps and 10.8 fF
-missed its fine-step reference delay by 1.2 %. The characteriser's error against a run with a twentieth
-of the step and ``reltol=1e-5`` is at most 1 % of the larger of the value and 10 ps, so no point is asked
-for less than 0.1 ps where a delay passes through zero. The characteriser accuracy report gives the
-sample and its figures.
+ngspice stops at every breakpoint of a source, so the breakpoints of the input edge resolve the edge and
+an inner stage that switches on the input's time scale, whatever the step. The extra points lie on the
+driver waveform, so the stimulus is unchanged. With the output slew alone setting the step, buf_8 A to X
+at 1.00 V, -40 C, 79 ps and 10.8 fF missed its fine-step reference delay by 1.2 %. A global step of a
+tenth of the ramp also fixed it, but cost 54,000 time points for one nor3_2 edge at 10 ps and 92 fF,
+against about 250 with the breakpoints. The characteriser's error against a run with a twentieth of the
+step and ``reltol=1e-5`` is at most 1 % of the larger of the value and 10 ps, so no point is asked for
+less than 0.1 ps where a delay passes through zero. The characteriser accuracy report gives the sample
+and its figures.
 
 Expected values come from the table's four corners, which are run first. A point inside the table takes
 its expectation from those corners, bilinear in the logarithms of slew, load, crossing time and slew. Every

@@ -55,7 +55,8 @@ def command_budget(arguments) -> int:
 
 
 def command_accuracy(arguments) -> int:
-    from .characterise.accuracy import AccuracyError, check, run_samples
+    from .characterise.accuracy import COLD, COLD_SAMPLES, SAMPLES, AccuracyError, check, run_samples
+    from .characterise.decks import Corner
     from .config import load_config
     from .kit import open_kit
     from .liberty.header import read_header
@@ -71,8 +72,9 @@ def command_accuracy(arguments) -> int:
           " error (%) |")
     print("|---|---|---:|---:|---:|---:|---:|---:|---:|")
     failed = False
-    for corner in config.corners:
-        rows = run_samples(kit, reference, header, corner, runner)
+    cold = Corner("tt_n40C_1v00", "tt", *COLD)
+    for corner, samples in [(corner, SAMPLES) for corner in config.corners] + [(cold, COLD_SAMPLES)]:
+        rows = run_samples(kit, reference, header, corner, runner, samples)
         for row in rows:
             print(f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
                   f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "

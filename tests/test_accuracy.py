@@ -3,9 +3,20 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from tavis.characterise.accuracy import LIMIT, SCALE_FLOOR, AccuracyError, Row, check, run_samples
+from tavis.characterise.accuracy import (COLD, COLD_SAMPLES, LIMIT, SCALE_FLOOR, AccuracyError, Row, check,
+                                        run_samples)
 from tavis.characterise.decks import Corner
 from tavis.spice.runner import Runner
+
+
+@pytest.mark.ngspice
+def test_fine_step_reference_cold(kit, reference, header, workers, tmp_path):
+    vdd, temp = COLD
+    corner = Corner("tt_n40C_1v00", "tt", vdd, temp)
+    rows = run_samples(kit, reference, header, corner, Runner(tmp_path, workers), COLD_SAMPLES)
+    assert len(rows) == 16
+    error = check(rows)
+    print(f"{vdd} V, {temp} C: worst {100 * error:.3f} % over {len(rows)} points")
 
 
 def row(delay_error=0.0, transition_error=0.0, probe="p"):

@@ -36,13 +36,6 @@ def test_step_just_past_a_tenth_of_slew_is_rerun_finer():
     assert retry.stop >= 330e-12
 
 
-def test_short_input_ramp_sets_the_step():
-    ramp = 30e-12
-    assert isinstance(settle(probe(step=ramp / ACCEPT_STEPS_PER_SLEW), done(), VDD, ramp), Edge)
-    retry = settle(probe(step=ramp / ACCEPT_STEPS_PER_SLEW * 1.001), done(), VDD, ramp)
-    assert isinstance(retry, Probe) and retry.step == pytest.approx(ramp / 20)
-
-
 def test_short_window_grows():
     retry = settle(probe(step=2e-12, stop=1e-9), {"status": "short", "v0": 1.0, "vend": 0.9}, VDD, RAMP)
     assert retry.stop == pytest.approx(4e-9) and retry.step == pytest.approx(8e-12)

@@ -29,6 +29,14 @@ SAMPLES = {
     "buf_8": (("A", (0.02817269, 0.07937005), (0.002320794, 0.01077217)),),
 }
 
+# Points that missed by about 1 % at 1.00 V, -40 C before the input edge was
+# written with its own breakpoints
+COLD = (1.00, -40.0)
+COLD_SAMPLES = {
+    "nor3_2": (("A", (0.2823108, 0.6507428), (0.0005, 0.001193479)),),
+    "buf_8": (("A", (0.02817269, 0.07937005), (0.002320794, 0.01077217)),),
+}
+
 
 class AccuracyError(AssertionError):
     pass
@@ -106,11 +114,11 @@ def sample_plans(cell_plans: list, pins_and_grids) -> list:
     return plans
 
 
-def run_samples(kit, reference, header, corner, runner) -> list[Row]:
+def run_samples(kit, reference, header, corner, runner, samples=SAMPLES) -> list[Row]:
     from ..flow import bench_for
 
     rows = []
-    for short, pins_and_grids in SAMPLES.items():
+    for short, pins_and_grids in samples.items():
         bench, plans = bench_for(kit, reference.cell(kit.cell(short)), header, corner)
         rows += sample(bench, sample_plans(plans, pins_and_grids), runner)
     return rows

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..spice.deck import Deck, load_template, number, render
 from ..spice.netlist import subckt_ports
 from .probe import Probe, output_levels
@@ -11,6 +13,15 @@ POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 # ngspice's own default tolerance, written out so that every deck states it
 OPTIONS = "reltol=1e-3"
+
+# The input edge is written as 20 segments and then held with a breakpoint
+# every tenth of a ramp for two more ramps. ngspice stops at every breakpoint,
+# so the edge and an inner stage switching on its time scale are resolved
+# whatever the step: with the output slew alone setting the step, buf_8 A at
+# 1.00 V, -40 C, 79 ps and 10.8 fF missed its fine-step delay by 1.2 %.
+EDGE_SEGMENTS = 20
+HOLD_POINTS = 20
+HOLD_SPACING = 0.1
 
 
 @dataclass(frozen=True)
@@ -48,11 +59,21 @@ class Bench:
         return self.waveform.points(slew)[-1][0] * self.time_unit
 
     def edge_points(self, slew: float, edge: str) -> list[tuple[float, float]]:
+        table = self.waveform.points(slew)
+        times = np.array([time for time, _ in table])
+        fractions = np.array([fraction for _, fraction in table])
+        ramp = times[-1]
+        grid = np.union1d(times, np.linspace(times[0], ramp, EDGE_SEGMENTS + 1))
+        # table times and even divisions can differ in the last bits
+        grid = grid[np.concatenate(([True], np.diff(grid) > 1e-6 * ramp))]
+        shape = list(zip(grid, np.interp(grid, times, fractions)))
+        shape += [(ramp * (1 + HOLD_SPACING * k), fractions[-1]) for k in range(1, HOLD_POINTS + 1)]
+
         vdd = self.corner.vdd
         points = []
-        for time, fraction in self.waveform.points(slew):
+        for time, fraction in shape:
             level = fraction if edge == "rise" else 1.0 - fraction
-            points.append((time * self.time_unit, level * vdd))
+            points.append((float(time) * self.time_unit, float(level) * vdd))
         return points
 
     def input_threshold_time(self, slew: float, edge: str) -> float:

@@ -5,11 +5,9 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-# Step is a twentieth of the shorter of the expected output slew and the input
-# ramp. A result is kept when its step is within a tenth of both. The input
-# ramp counts because the inner stage of a two-stage cell switches on its time
-# scale: buf_8 at 1.00 V, -40 C, 79 ps and 10.8 fF missed its reference delay
-# by 1.2 % when only the output slew set the step.
+# Step is a twentieth of the expected output slew. A result is kept when its
+# step is within a tenth of the slew it measured. The input edge is resolved
+# by the breakpoints of its own source (see decks.py), whatever the step.
 STEPS_PER_SLEW = 20
 ACCEPT_STEPS_PER_SLEW = 10
 STEPS_PER_WINDOW = 400
@@ -76,7 +74,7 @@ def first_window(ramp: float) -> tuple[float, float]:
 
 
 def planned_window(ramp: float, far: float, slew: float) -> tuple[float, float]:
-    step = min(slew, ramp) / STEPS_PER_SLEW
+    step = slew / STEPS_PER_SLEW
     stop = max(1.3 * far + 3.0 * slew, 1.05 * ramp)
     return step, stop
 
@@ -98,7 +96,7 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
         edge = Edge(record["tmid"], record["tnear"], record["tfar"])
         if not (edge.slew > 0 and edge.mid > 0):
             raise ProbeError(f"point {probe.id}: crossings out of order {edge}")
-        if probe.step <= min(edge.slew, ramp) / ACCEPT_STEPS_PER_SLEW:
+        if probe.step <= edge.slew / ACCEPT_STEPS_PER_SLEW:
             return edge
         step, stop = planned_window(ramp, edge.far, edge.slew)
         retry = replace(probe, step=step, stop=max(stop, probe.stop), attempt=probe.attempt + 1)

@@ -128,7 +128,8 @@ ngspice version that wrote it. Table entries keep seven significant digits.
 Decks run as separate ``ngspice -b`` processes, one per worker, each worker in its own folder under
 ``build/runs/``. A deck fails when ngspice exits with an error status, prints an error, prints no result or
 leaves a result field empty, and the failure names the deck's path. The cache key is the SHA-256 of the
-rendered deck, of every file it includes (device models and cell netlist) and of the ngspice version. A
+rendered deck, of every file it includes and of the ngspice version. Included files are followed through
+their own ``.include`` and ``.lib FILE SECTION`` lines, so the combined device models count as 194 files. A
 result is stored under ``build/cache/`` only after a clean run, through a temporary file and a rename, so a
 failed or interrupted run leaves no entry.
 

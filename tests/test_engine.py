@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import (SETTLED, ArcPlan, CharacterisationError, Job, assemble, choose_states,
-                                      delay_of, input_charge)
+from tavis.characterise.engine import (SETTLED, ArcPlan, CharacterisationError, Job, arc_cases, assemble,
+                                      choose_states, delay_of, input_charge)
 from tavis.characterise.probe import Edge
 from tavis.logic.arcs import arcs_for_output
 
@@ -33,8 +33,7 @@ def mux_job():
 
 
 def cases(job, output_edge):
-    return [(0, output_edge, input_edge, tuple((k, int(v)) for k, v in state.items()))
-            for input_edge, state in job.arcs[0].arc.states(output_edge)]
+    return arc_cases(0, job.arcs[0], output_edge)
 
 
 def fill(job, output_edge, delays, slews=None):

@@ -55,7 +55,29 @@ def test_changed_include_changes_key(tmp_path):
     deck = rc_deck(tmp_path, include=include)
     before = runner.key(deck)
     include.write_text("* second\n")
-    assert runner.key(deck) != before
+    # a runner digests each included file once, so a new run sees the change
+    assert Runner(tmp_path / "build", workers=1).key(deck) != before
+
+
+def test_changed_nested_include_changes_key(tmp_path):
+    top = tmp_path / "models.lib"
+    top.write_text('.lib tt\n.include inner/params.inc\n.lib "inner/corner.lib" tt\n.endl tt\n')
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "params.inc").write_text("* parameters\n")
+    (tmp_path / "inner" / "corner.lib").write_text(".lib tt\n.include params.inc\n.endl\n")
+    runner = Runner(tmp_path / "build", workers=1)
+    deck = rc_deck(tmp_path, include=top)
+    before = runner.key(deck)
+    (tmp_path / "inner" / "params.inc").write_text("* parameters, changed\n")
+    assert Runner(tmp_path / "build", workers=1).key(deck) != before
+
+
+def test_missing_nested_include_fails(tmp_path):
+    top = tmp_path / "models.lib"
+    top.write_text(".include absent.inc\n")
+    runner = Runner(tmp_path / "build", workers=1)
+    with pytest.raises(DeckError, match="absent.inc.*missing"):
+        runner.key(rc_deck(tmp_path, include=top))
 
 
 def test_changed_version_changes_key(tmp_path):

@@ -50,6 +50,15 @@ def cases(plan: ArcPlan, output_edge: str) -> list:
     return [(input_edge, state_key(state)) for input_edge, state in plan.arc.states(output_edge)]
 
 
+def arc_cases(arc_index: int, plan: ArcPlan, output_edge: str) -> list:
+    """Case keys (arc, output edge, input edge, state) of one output edge, in state order."""
+    return [(arc_index, output_edge, input_edge, state) for input_edge, state in cases(plan, output_edge)]
+
+
+def table_corners(plan: ArcPlan) -> list:
+    return sorted({(i, j) for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)})
+
+
 def probe_id(arc: int, output_edge: str, input_edge: str, state_index: int, i: int, j: int) -> str:
     return f"a{arc}{output_edge[0]}{input_edge[0]}{state_index}_{i}_{j}"
 
@@ -59,8 +68,8 @@ def probe_id(arc: int, output_edge: str, input_edge: str, state_index: int, i: i
 def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str = OPTIONS) -> None:
     """Run every wanted probe until each has a clean edge.
 
-    wanted maps a job index to a list of (probe, pin); results land in job.edges
-    keyed by (case, i, j).
+    wanted maps a job index to a list of (probe, related pin, grid point);
+    results land in job.edges keyed by (case, grid point).
     """
     active = {index: list(items) for index, items in wanted.items() if items}
     iteration = 0
@@ -110,10 +119,9 @@ def corner_pass(jobs: list[Job], runner) -> None:
     for index, job in enumerate(jobs):
         items = []
         for arc_index, plan in enumerate(job.arcs):
-            corners = [(i, j) for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)]
             for output_edge in ("rise", "fall"):
                 for state_index, (input_edge, state) in enumerate(cases(plan, output_edge)):
-                    for i, j in sorted(set(corners)):
+                    for i, j in table_corners(plan):
                         slew, load = plan.slews[i], plan.loads[j]
                         step, stop = first_window(job.bench.ramp(slew))
                         probe = Probe(probe_id(arc_index, output_edge, input_edge, state_index, i, j), arc_index,
@@ -126,11 +134,10 @@ def corner_pass(jobs: list[Job], runner) -> None:
 def choose_states(job: Job) -> None:
     """Keep one state where it has the longest delay and the longest slew at all four table corners, else all."""
     for arc_index, plan in enumerate(job.arcs):
-        corners = sorted({(i, j) for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)})
         for output_edge in ("rise", "fall"):
-            all_cases = [(arc_index, output_edge, input_edge, state) for input_edge, state in cases(plan, output_edge)]
+            all_cases = arc_cases(arc_index, plan, output_edge)
             winners = set()
-            for i, j in corners:
+            for i, j in table_corners(plan):
                 delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
                 slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
                 winners.add(pick_slowest(delays)[0])
@@ -145,12 +152,11 @@ def full_pass(jobs: list[Job], runner) -> None:
         for arc_index, plan in enumerate(job.arcs):
             n, m = len(plan.slews), len(plan.loads)
             for output_edge in ("rise", "fall"):
-                all_cases = [(arc_index, output_edge, input_edge, state)
-                             for input_edge, state in cases(plan, output_edge)]
+                all_cases = arc_cases(arc_index, plan, output_edge)
                 for case in job.swept[(arc_index, output_edge)]:
                     state_index = all_cases.index(case)
                     corner_edges = {(plan.slews[i], plan.loads[j]): job.edges[(case, (i, j))]
-                                    for i in (0, n - 1) for j in (0, m - 1)}
+                                    for i, j in table_corners(plan)}
                     for i in range(n):
                         for j in range(m):
                             if (case, (i, j)) in job.edges:

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from .deck import Deck
 
+INCLUDE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?[ \t]*(\S*)', re.IGNORECASE | re.MULTILINE)
 RECORD = re.compile(r"^tavis\s+(\S+)\s+(\S+)((?:\s+\S+=\S*)*)\s*$")
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|timestep too small", re.IGNORECASE)
 
@@ -46,6 +47,24 @@ def ngspice_version(command: str = "ngspice") -> str:
     return match.group(0)
 
 
+def included_files(path: Path, found: dict | None = None) -> list[Path]:
+    """The file and every file it reaches through .include, .inc or .lib FILE SECTION."""
+    found = {} if found is None else found
+    path = Path(path).resolve()
+    if path in found:
+        return list(found)
+    if not path.is_file():
+        raise DeckError(path, "included file is missing")
+    found[path] = None
+    for match in INCLUDE.finditer(path.read_text(errors="replace")):
+        keyword, target, section = match.groups()
+        # a lone ".lib NAME" opens a section of the file itself
+        if keyword.lower() == "lib" and not section:
+            continue
+        included_files(path.parent / target, found)
+    return list(found)
+
+
 def parse_records(path: Path, text: str) -> list[dict]:
     records = []
     for line in text.splitlines():
@@ -75,15 +94,25 @@ class Runner:
         self.cache_dir = self.build / "cache"
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
+        self.digests: dict[Path, bytes] = {}
 
     # --- Cache -------------------------------------------------------------
+
+    def include_digest(self, path: Path) -> bytes:
+        """Digest of a file and of everything it includes, once per runner."""
+        path = Path(path).resolve()
+        if path not in self.digests:
+            digest = hashlib.sha256()
+            for member in included_files(path):
+                digest.update(str(member).encode() + b"\0" + member.read_bytes() + b"\0")
+            self.digests[path] = digest.digest()
+        return self.digests[path]
 
     def key(self, deck: Deck) -> str:
         digest = hashlib.sha256()
         digest.update(deck.text.encode())
         for path in deck.includes:
-            digest.update(b"\0include\0" + str(path).encode() + b"\0")
-            digest.update(Path(path).read_bytes())
+            digest.update(b"\0include\0" + self.include_digest(path))
         digest.update(b"\0ngspice\0" + self.version.encode())
         return digest.hexdigest()
 

@@ -48,3 +48,14 @@ the tests. Every package named by the specification is served by PyPI, so none i
 | `samples/`, `reports/` | small generated Liberty and short reports, each naming its generator |
 
 Open items stand in `signoff/pending`, one row each, and `make check` prints them.
+
+## 4. Reports
+
+The reports under `reports/` are generated and committed with the command that made them, listed in the
+following table. The sample under `samples/` is the 1.00 V library of the CI flow, as written by
+`tavis build config/ci.toml`.
+
+| report | command |
+|---|---|
+| `characteriser_accuracy.md` | `tavis accuracy config/ci.toml` |
+| `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |

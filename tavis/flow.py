@@ -12,13 +12,10 @@ from .characterise.engine import ArcPlan, Job, characterise
 from .characterise.thresholds import Thresholds, load_unit, time_unit
 from .kit import open_kit
 from .liberty.header import read_header
-from .liberty.views import load_library
+from .liberty.views import TABLE_KINDS, load_library
 from .logic.arcs import arcs_for_output
 from .spice.runner import Runner
 from .write import write_corner
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
 
 class FlowError(RuntimeError):
     pass
@@ -45,11 +42,11 @@ def plan_cell(cell) -> tuple[str, list, list]:
 
     plans = []
     for timing, arc in zip(timings, arcs):
-        first = timing.table(TABLES[0])
-        for kind in TABLES[1:]:
+        first = timing.table(TABLE_KINDS[0])
+        for kind in TABLE_KINDS[1:]:
             table = timing.table(kind)
             if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
-                raise FlowError(f"{cell.name} {arc.related_pin}: {kind} and {TABLES[0]} have different indices")
+                raise FlowError(f"{cell.name} {arc.related_pin}: {kind} and {TABLE_KINDS[0]} have different indices")
         plans.append(ArcPlan(arc, np.array(first.index_1, dtype=float), np.array(first.index_2, dtype=float)))
     return output.name, inputs, plans
 
@@ -104,7 +101,7 @@ def record_corner(path: Path, corner, jobs: list, runner) -> None:
                 "index_2": plan.loads.tolist(),
                 "swept": {edge: [dict(case[3]) | {"input_edge": case[2]} for case in job.swept[(arc_index, edge)]]
                           for edge in ("rise", "fall")},
-                "tables": {kind: job.tables[(arc_index, kind)].tolist() for kind in TABLES},
+                "tables": {kind: job.tables[(arc_index, kind)].tolist() for kind in TABLE_KINDS},
             })
         decks = {name: {"points": len(runner.history[name].records), "seconds": runner.history[name].seconds,
                         "peak_kb": runner.history[name].peak_kb, "cached": runner.history[name].cached}

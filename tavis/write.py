@@ -2,7 +2,7 @@
 # write.py  Characterised corner as Liberty on the shipped header
 # ---------------------------------------------------------------------------
 from .liberty.tree import Group
-from .liberty.views import Library
+from .liberty.views import TABLE_KINDS, Library
 from .liberty.writer import write_file
 
 DROPPED_GROUPS = {"internal_power", "leakage_power"}
@@ -70,7 +70,7 @@ def fill_cell(cell_view, job) -> None:
         if timing.related_pin != plan.arc.related_pin or timing.timing_sense != plan.arc.timing_sense:
             raise WriteError(f"{cell_view.name}: timing group {arc_index} is {timing.related_pin} "
                              f"{timing.timing_sense}, characterised {plan.arc.related_pin} {plan.arc.timing_sense}")
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for kind in TABLE_KINDS:
             values = significant(job.tables[(arc_index, kind)])
             timing.table(kind).replace(plan.slews, plan.loads, values)
     for pin, by_edge in job.capacitance.items():

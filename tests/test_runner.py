@@ -118,6 +118,8 @@ def test_garbled_and_empty_records_fail(tmp_path):
         parse_records(path, "tavis p0 done t50=\n")
     with pytest.raises(DeckError, match="unparsed"):
         parse_records(path, "tavis p0\n")
+    with pytest.raises(DeckError, match="not a number"):
+        parse_records(path, "tavis p0 done t50=1.2e-\n")
     assert parse_records(path, "tavis p0 short v0=1.8 vend=1.7\n")[0]["vend"] == 1.7
 
 

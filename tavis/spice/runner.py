@@ -78,7 +78,10 @@ def parse_records(path: Path, text: str) -> list[dict]:
             name, value = pair.split("=", 1)
             if value == "":
                 raise DeckError(path, f"point {record['id']}: no value for {name}")
-            record[name] = float(value)
+            try:
+                record[name] = float(value)
+            except ValueError:
+                raise DeckError(path, f"point {record['id']}: {name}={value} is not a number") from None
         records.append(record)
     return records
 

@@ -6,12 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from .errors import TavisError
 
 # Resident memory of one ngspice worker
 MEMORY_LIMIT_KB = 1024 * 1024
 
 
-class BudgetError(RuntimeError):
+class BudgetError(TavisError, RuntimeError):
     pass
 
 

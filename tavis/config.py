@@ -6,12 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.decks import Corner
+from .errors import TavisError
 
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
 
 
-class ConfigError(ValueError):
+class ConfigError(TavisError, ValueError):
     pass
 
 

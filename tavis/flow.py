@@ -10,6 +10,7 @@ import numpy as np
 from .characterise.decks import Bench
 from .characterise.engine import ArcPlan, Job, characterise
 from .characterise.thresholds import Thresholds, load_unit, time_unit
+from .errors import TavisError
 from .kit import open_kit
 from .liberty.header import read_header
 from .liberty.views import TABLE_KINDS, load_library
@@ -17,7 +18,7 @@ from .logic.arcs import arcs_for_output
 from .spice.runner import Runner
 from .write import write_corner
 
-class FlowError(RuntimeError):
+class FlowError(TavisError, RuntimeError):
     pass
 
 

@@ -5,9 +5,10 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from .errors import TavisError
 
 
-class KitError(RuntimeError):
+class KitError(TavisError, RuntimeError):
     pass
 
 

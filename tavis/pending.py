@@ -4,6 +4,7 @@
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from .errors import TavisError
 
 # Checks whose figures are accuracy gates. A missed figure there must fail CI,
 # so no row may stand under them: signoff's delay, slew and kit-median checks
@@ -13,7 +14,7 @@ GATES = {"arcs", "reference", "heldout", "paths"}
 ROW = re.compile(r"^(?P<key>[^\s:]+(?::[^\s:]+){1,2})\s+(?P<reason>\S.*)$")
 
 
-class PendingError(ValueError):
+class PendingError(TavisError, ValueError):
     pass
 
 

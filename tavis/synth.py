@@ -5,12 +5,13 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from .errors import TavisError
 
 SCRIPT = Path(__file__).resolve().parents[1] / "synth" / "map.tcl"
 CELL_LINE = re.compile(r"^\s+(\d+)\s+(?:[0-9.]+\s+)?(\S+)\s*$")
 
 
-class MapError(RuntimeError):
+class MapError(TavisError, RuntimeError):
     pass
 
 

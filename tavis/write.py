@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # write.py  Characterised corner as Liberty on the shipped header
 # ---------------------------------------------------------------------------
+from .errors import TavisError
 from .liberty.tree import Group
 from .liberty.views import TABLE_KINDS, Library
 from .liberty.writer import write_file
@@ -14,7 +15,7 @@ DROPPED_ATTRIBUTES = {"cell_leakage_power"}
 DIGITS = 7
 
 
-class WriteError(RuntimeError):
+class WriteError(TavisError, RuntimeError):
     pass
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from .engine import ArcPlan, Job, corner_pass, delay_of, run_probes
+from ..errors import TavisError
 from .probe import Probe
 
 # Each accepted transient is rerun with a twentieth of its step and a hundredth
@@ -38,7 +39,7 @@ COLD_SAMPLES = {
 }
 
 
-class AccuracyError(AssertionError):
+class AccuracyError(TavisError, AssertionError):
     pass
 
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..errors import TavisError
 from ..logic.arcs import pick_slowest, state_key
 from .decks import OPTIONS, Bench
 from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
@@ -17,7 +18,7 @@ TABLE_KINDS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 SETTLED = 0.02
 
 
-class CharacterisationError(RuntimeError):
+class CharacterisationError(TavisError, RuntimeError):
     pass
 
 

@@ -4,6 +4,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
+from ..errors import TavisError
 
 # Step is a twentieth of the expected output slew. A result is kept when its
 # step is within a tenth of the slew it measured. The input edge is resolved
@@ -18,7 +19,7 @@ MAX_ATTEMPTS = 8
 START_TOLERANCE = 0.1
 
 
-class ProbeError(RuntimeError):
+class ProbeError(TavisError, RuntimeError):
     pass
 
 

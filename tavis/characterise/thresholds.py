@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
+from ..errors import TavisError
 
 TIME_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 CAP_SCALE = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
 
 
-class UnitError(ValueError):
+class UnitError(TavisError, ValueError):
     pass
 
 

@@ -2,8 +2,10 @@
 # errors.py  Liberty error types
 # ---------------------------------------------------------------------------
 
+from ..errors import TavisError
 
-class LibertyError(Exception):
+
+class LibertyError(TavisError):
     pass
 
 

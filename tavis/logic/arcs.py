@@ -8,6 +8,7 @@ import numbers
 from dataclasses import dataclass
 
 from tavis.logic.function import FunctionError, parse_function
+from ..errors import TavisError
 
 EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -20,7 +21,7 @@ SENSES = {
 }
 
 
-class ArcError(ValueError):
+class ArcError(TavisError, ValueError):
     pass
 
 

@@ -4,6 +4,7 @@
 
 import re
 from dataclasses import dataclass
+from ..errors import TavisError
 
 # Precedence follows the Liberty reference manual, tightest first: negation
 # (! and '), XOR (^), AND (&, * or juxtaposition), OR (| and +). The OpenSTA
@@ -14,7 +15,7 @@ _TOKEN = re.compile(r"\s+|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<number>[0-9]+)"
                     r"|(?P<operator>[!'&*|+^()])")
 
 
-class FunctionError(ValueError):
+class FunctionError(TavisError, ValueError):
     def __init__(self, text, position, reason):
         super().__init__(f"{reason} at position {position} in {text!r}")
         self.text = text

@@ -4,6 +4,7 @@
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from ..errors import TavisError
 
 DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 
@@ -12,7 +13,7 @@ DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 PLACEHOLDER = re.compile(r"<<([a-z_][a-z0-9_]*)>>")
 
 
-class TemplateError(ValueError):
+class TemplateError(TavisError, ValueError):
     pass
 
 

@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 from functools import lru_cache
 from pathlib import Path
+from ..errors import TavisError
 
 
-class NetlistError(RuntimeError):
+class NetlistError(TavisError, RuntimeError):
     pass
 
 

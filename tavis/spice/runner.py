@@ -13,13 +13,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .deck import Deck
+from ..errors import TavisError
 
 INCLUDE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?[ \t]*(\S*)', re.IGNORECASE | re.MULTILINE)
 RECORD = re.compile(r"^tavis\s+(\S+)\s+(\S+)((?:\s+\S+=\S*)*)\s*$")
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|timestep too small", re.IGNORECASE)
 
 
-class DeckError(RuntimeError):
+class DeckError(TavisError, RuntimeError):
     def __init__(self, path: Path, reason: str):
         super().__init__(f"{path}: {reason}")
         self.path = path

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_accuracy.py  Characteriser within 1 % of a fine-step reference
 # ---------------------------------------------------------------------------
+from dataclasses import replace
+
 import pytest
 
 from tavis.characterise.accuracy import (COLD, COLD_SAMPLES, LIMIT, SCALE_FLOOR, AccuracyError, Row, check,
-                                        run_samples)
+                                        run_samples, worst)
 from tavis.characterise.decks import Corner
 from tavis.spice.runner import Runner
 
@@ -57,9 +59,26 @@ def test_near_zero_delay_is_held_to_the_floor():
         check([just_past])
 
 
-def test_empty_or_broken_sample_fails():
+def test_empty_sample_fails():
     with pytest.raises(AccuracyError, match="no sample"):
         check([])
-    broken = Row(1.8, "nan", 0.01, 0.0005, float("nan"), 100e-12, 50e-12, 50e-12)
-    with pytest.raises(AccuracyError):
-        check([broken])
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+@pytest.mark.parametrize("quantity", ["delay", "transition"])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_non_finite_error_fails_wherever_it_stands(value, quantity, place):
+    good = row(0.001, probe="good")
+    broken = row(probe="broken")
+    broken = replace(broken, **{quantity: value})
+    rows = [broken, good] if place == "first" else [good, broken]
+    with pytest.raises(AccuracyError, match=f"broken .* no finite {quantity} error"):
+        check(rows)
+    with pytest.raises(AccuracyError, match="broken"):
+        worst(rows)
+
+
+def test_non_finite_reference_fails():
+    broken = replace(row(probe="broken"), transition_reference=float("nan"))
+    with pytest.raises(AccuracyError, match="broken"):
+        check([row(probe="good"), broken])

@@ -66,10 +66,15 @@ class Row:
 def worst(rows: list[Row]) -> tuple[float, Row]:
     if not rows:
         raise AccuracyError("no sample points were compared")
+
+    # max() drops a NaN that follows a finite value, so every row is checked first
+    for row in rows:
+        for name, error in (("delay", row.delay_error), ("transition", row.transition_error)):
+            if not np.isfinite(error):
+                raise AccuracyError(f"point {row.probe} at {row.vdd} V has no finite {name} error")
+
     errors = [(max(row.delay_error, row.transition_error), index) for index, row in enumerate(rows)]
     error, index = max(errors)
-    if not np.isfinite(error):
-        raise AccuracyError(f"point {rows[index].probe} has no finite error")
     return error, rows[index]
 
 

@@ -2,6 +2,7 @@
 # budget.py  Deck cost and worker memory of a characterisation run
 # ---------------------------------------------------------------------------
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,21 +28,90 @@ class DeckCost:
     cached: bool
 
 
+# --- Records ---------------------------------------------------------------
+
+def is_integer(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def is_finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# Deck fields and their tests
+DECK_FIELDS = {
+    "seconds": (lambda value: is_finite(value) and value > 0,   "a positive finite number"),
+    "peak_kb": (lambda value: is_integer(value) and value > 0,  "a positive integer"),
+    "points":  (lambda value: is_integer(value) and value >= 0, "a non-negative integer"),
+    "cached":  (lambda value: isinstance(value, bool),          "true or false"),
+}
+
+
+def load_record(path: Path) -> dict:
+    # Hand json the bytes, so a bad encoding is reported as a ValueError too
+    try:
+        record = json.loads(Path(path).read_bytes())
+    except OSError as error:
+        raise BudgetError(f"{path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    except ValueError:
+        raise BudgetError(f"{path}: not JSON (not UTF-8 text)") from None
+    if not isinstance(record, dict):
+        raise BudgetError(f"{path}: not a corner record")
+    return record
+
+
+def check_corner(path: Path, record: dict) -> tuple[str, float]:
+    corner = record.get("corner")
+    if not isinstance(corner, dict):
+        raise BudgetError(f"{path}: no corner")
+    for key in ("name", "vdd"):
+        if key not in corner:
+            raise BudgetError(f"{path}: corner has no {key}")
+    name, vdd = corner["name"], corner["vdd"]
+    if not isinstance(name, str) or not name:
+        raise BudgetError(f"{path}: corner name {name!r} is not a name")
+    if not is_finite(vdd) or vdd <= 0:
+        raise BudgetError(f"{path}: corner {name}: vdd {vdd!r} is not a positive finite number")
+    return name, vdd
+
+
+def check_deck(path: Path, name: str, deck) -> dict:
+    if not isinstance(deck, dict):
+        raise BudgetError(f"{path}: deck {name}: not a deck record")
+    for key, (test, wanted) in DECK_FIELDS.items():
+        if key not in deck:
+            raise BudgetError(f"{path}: deck {name}: no {key}")
+        if not test(deck[key]):
+            raise BudgetError(f"{path}: deck {name}: {key} {deck[key]!r} is not {wanted}")
+    return deck
+
+
 def read_costs(paths: list[Path]) -> list[DeckCost]:
     costs = []
     for path in paths:
         if not Path(path).is_file():
             raise BudgetError(f"{path} is missing")
-        record = json.loads(Path(path).read_text())
-        corner = record["corner"]
-        for cell in record["cells"].values():
-            for name, deck in cell["decks"].items():
-                costs.append(DeckCost(corner["name"], corner["vdd"], name, deck["points"], deck["seconds"],
-                                      deck["peak_kb"], deck["cached"]))
+        record = load_record(path)
+        corner, vdd = check_corner(path, record)
+        cells = record.get("cells")
+        if not isinstance(cells, dict):
+            raise BudgetError(f"{path}: no cells")
+        for cell_name, cell in cells.items():
+            decks = cell.get("decks") if isinstance(cell, dict) else None
+            if not isinstance(decks, dict):
+                raise BudgetError(f"{path}: cell {cell_name} has no decks")
+            for name, deck in decks.items():
+                deck = check_deck(path, name, deck)
+                costs.append(DeckCost(corner, vdd, name, deck["points"], deck["seconds"], deck["peak_kb"],
+                                      deck["cached"]))
     if not costs:
         raise BudgetError("no deck was recorded")
     return costs
 
+
+# --- Cost and memory ---------------------------------------------------------
 
 def check_memory(costs: list[DeckCost], limit_kb: int = MEMORY_LIMIT_KB) -> DeckCost:
     largest = max(costs, key=lambda cost: cost.peak_kb)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from tavis.spice.deck import Deck, TemplateError, render
-from tavis.spice.runner import DeckError, Runner, parse_records
+from tavis.spice.runner import DeckError, Runner, parse_records, read_peak
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -95,7 +95,7 @@ def test_killed_run_leaves_no_entry(tmp_path):
                     "echo 'tavis p0 done t50=1e-9'\nkill -9 $$\n")
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     runner = Runner(tmp_path / "build", workers=1, command=str(fake))
-    with pytest.raises(DeckError, match="status -9"):
+    with pytest.raises(DeckError, match="terminated by signal 9"):
         runner.run([rc_deck(tmp_path)])
     assert not [path for path in entries(runner) if path.is_file()]
 
@@ -133,3 +133,28 @@ def test_template_needs_every_value():
 def test_missing_ngspice_fails(tmp_path):
     with pytest.raises(RuntimeError, match="cannot run"):
         Runner(tmp_path, workers=1, command=str(tmp_path / "no-such-ngspice"))
+
+
+def test_missing_timer_fails(tmp_path):
+    with pytest.raises(DeckError, match="GNU time"):
+        Runner(tmp_path, workers=1, timer=str(tmp_path / "no-such-time"))
+
+
+def test_no_worker_fails(tmp_path):
+    with pytest.raises(DeckError, match="0 workers"):
+        Runner(tmp_path, workers=0)
+
+
+@pytest.mark.parametrize("text", [None, "", "Command exited with non-zero status 1\n", "12.5\n", "0\n", "-3\n"])
+def test_missing_or_garbled_peak_fails(tmp_path, text):
+    peak = tmp_path / "deck.peak"
+    if text is not None:
+        peak.write_text(text)
+    with pytest.raises(DeckError, match="deck.sp: .*peak memory"):
+        read_peak(tmp_path / "deck.sp", peak)
+
+
+def test_peak_is_the_last_line(tmp_path):
+    peak = tmp_path / "deck.peak"
+    peak.write_text("Command exited with non-zero status 1\n10936\n")
+    assert read_peak(tmp_path / "deck.sp", peak) == 10936

@@ -6,6 +6,7 @@ import json
 import os
 import queue
 import re
+import shutil
 import subprocess
 import threading
 import time
@@ -41,10 +42,10 @@ def ngspice_version(command: str = "ngspice") -> str:
     try:
         text = subprocess.run([command, "-v"], capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
-        raise RuntimeError(f"cannot run {command} -v: {error}") from error
+        raise DeckError(Path(command), f"cannot run {command} -v: {error}") from None
     match = re.search(r"ngspice-\S+", text)
     if not match:
-        raise RuntimeError(f"{command} -v printed no version")
+        raise DeckError(Path(command), f"{command} -v printed no version")
     return match.group(0)
 
 
@@ -87,14 +88,28 @@ def parse_records(path: Path, text: str) -> list[dict]:
     return records
 
 
+def read_peak(deck: Path, path: Path) -> int:
+    """Resident peak in kB, the last line GNU time wrote."""
+    try:
+        lines = path.read_text().strip().splitlines()
+    except OSError:
+        raise DeckError(deck, f"GNU time wrote no peak memory to {path.name}") from None
+    if not lines or not lines[-1].strip().isdigit() or int(lines[-1]) <= 0:
+        raise DeckError(deck, f"{path.name}: no peak memory in {' / '.join(lines)!r}")
+    return int(lines[-1])
+
+
 class Runner:
-    def __init__(self, build: Path, workers: int, command: str = "ngspice"):
+    def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time"):
         if workers < 1:
-            raise ValueError("at least one worker is needed")
+            raise DeckError(Path(build), f"{workers} workers asked; at least one is needed")
         self.build = Path(build)
         self.workers = workers
         self.command = command
         self.version = ngspice_version(command)
+        self.timer = shutil.which(timer)
+        if self.timer is None:
+            raise DeckError(Path(build), f"GNU time ({timer}) is not installed; it measures each deck's memory")
         self.cache_dir = self.build / "cache"
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
@@ -147,24 +162,33 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{deck.name}.sp"
         path.write_text(deck.text)
+        peak = folder / f"{deck.name}.peak"
+        peak.unlink(missing_ok=True)
         started = time.monotonic()
         with open(folder / f"{deck.name}.out", "w") as out, open(folder / f"{deck.name}.err", "w") as err:
-            process = subprocess.Popen([self.command, "-b", path.name], cwd=folder, stdout=out, stderr=err,
-                                       stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
+            # ngspice's peak comes from GNU time, which forks it from its own
+            # small process. A child forked from this process would report
+            # the Python parent's resident memory when it is the larger.
+            returncode = subprocess.call([self.timer, "-f", "%M", "-o", peak.name, self.command, "-b", path.name],
+                                         cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
         seconds = time.monotonic() - started
-        if process.returncode != 0:
-            raise DeckError(path, f"ngspice ended with status {process.returncode}")
         output = (folder / f"{deck.name}.out").read_text(errors="replace")
         errors = (folder / f"{deck.name}.err").read_text(errors="replace")
-        for line in (errors + "\n" + output).splitlines():
-            if ERROR.search(line):
-                raise DeckError(path, f"ngspice reported: {line.strip()}")
+        reported = next((line.strip() for line in (errors + "\n" + output).splitlines() if ERROR.search(line)), None)
+        if returncode != 0:
+            # GNU time notes a signal in its output file and exits with 128 + signal
+            note = peak.read_text().strip().splitlines()[0] if peak.is_file() and peak.read_text().strip() else ""
+            if "signal" in note:
+                raise DeckError(path, f"ngspice was stopped: {note.strip().lower()}")
+            raise DeckError(path, f"ngspice ended with status {returncode}"
+                                  + (f" and reported: {reported}" if reported else ""))
+        if reported:
+            raise DeckError(path, f"ngspice reported: {reported}")
+        peak_kb = read_peak(path, peak)
         records = parse_records(path, output)
         if not records:
             raise DeckError(path, "no result lines")
-        return DeckResult(deck.name, key, records, seconds, usage.ru_maxrss, False)
+        return DeckResult(deck.name, key, records, seconds, peak_kb, False)
 
     def run(self, decks: list[Deck]) -> dict[str, DeckResult]:
         names = [deck.name for deck in decks]

@@ -1,10 +1,15 @@
 # ---------------------------------------------------------------------------
 # test_decks.py  Input edge and deck text of the characteriser
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tavis.characterise.decks import EDGE_SEGMENTS, HOLD_POINTS, HOLD_SPACING
+from tavis.characterise.decks import EDGE_SEGMENTS, HOLD_POINTS, HOLD_SPACING, Bench, Corner
+from tavis.characterise.thresholds import Thresholds
+from tavis.liberty.header import read_header
+from tavis.liberty.views import load_library
 from tavis.spice.deck import number
 
 
@@ -52,3 +57,77 @@ def test_deck_holds_every_point_and_states_its_options(make_bench):
     assert "alter @va1[pwl] = [ 0 0 1 0 ]" in deck.text and "alter @vs[pwl] = [ 0 0 1 0 ]" in deck.text
     assert "meas tran tmid when v(y)=0.5 fall=last" in deck.text
     assert "<<" not in deck.text
+
+
+# --- Input edge on a waveform whose corners all differ ------------------------
+
+CASE = Path(__file__).parent / "cases" / "liberty" / "small.lib"
+CASE_VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def case_bench():
+    header = read_header(load_library(CASE))
+    return Bench(None, "case_inv", ("A",), "Y", Corner("case", "tt", CASE_VDD, 25.0),
+                 header.normalized_driver_waveform, Thresholds.from_header(header), 1e-9, 1e-12)
+
+
+def hand_level(time, times, levels):
+    """Straight line between the two waveform points around a time."""
+    for k in range(len(times) - 1):
+        if times[k] <= time <= times[k + 1]:
+            return levels[k] + (time - times[k]) / (times[k + 1] - times[k]) * (levels[k + 1] - levels[k])
+    raise AssertionError(f"{time} lies outside the edge")
+
+
+# Rows worked by hand from small.lib: 0.16 ns lies 0.3 of the way from the
+# 0.1 ns row to the 0.3 ns row, and 0.86 ns lies 0.8 of the way along the
+# last interval, from 0.3 ns to 1.0 ns.
+@pytest.mark.parametrize("slew, times", [
+    (0.16, (0.003, 0.038, 0.108, 0.188)),
+    (0.86, (0.018, 0.256, 0.684, 1.114)),
+])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_case_edge_by_hand(case_bench, slew, times, edge):
+    fractions = (0.0, 0.3, 0.7, 1.0)
+    points = case_bench.edge_points(slew, edge)
+
+    def volts(fraction):
+        return CASE_VDD * (fraction if edge == "rise" else 1.0 - fraction)
+
+    # table points lie on the edge
+    by_time = {round(time * 1e9, 9): level for time, level in points}
+    for time, fraction in zip(times, fractions):
+        assert by_time[round(time, 9)] == pytest.approx(volts(fraction), abs=1e-12)
+
+    # 21 evenly spaced points from the first table time to the ramp end
+    ramp = times[-1]
+    for k in range(EDGE_SEGMENTS + 1):
+        time = times[0] + k * (ramp - times[0]) / EDGE_SEGMENTS
+        assert by_time[round(time, 9)] == pytest.approx(volts(hand_level(time, times, fractions)), abs=1e-12)
+
+    # nothing else before the ramp end, then the hold points
+    on_edge = [point for point in points if point[0] <= ramp * 1e-9 * (1 + 1e-9)]
+    assert len(on_edge) == len({round(time, 9) for time in times} | {
+        round(times[0] + k * (ramp - times[0]) / EDGE_SEGMENTS, 9) for k in range(EDGE_SEGMENTS + 1)})
+    held = points[len(on_edge):]
+    assert [time for time, _ in held] == pytest.approx(
+        [ramp * 1e-9 * (1 + HOLD_SPACING * k) for k in range(1, HOLD_POINTS + 1)])
+    assert all(level == pytest.approx(volts(1.0)) for _, level in held)
+
+
+def test_case_edge_spot_values(case_bench):
+    # 0.16 ns: eleven points worked on paper from the hand row above
+    points = dict((round(time * 1e9, 9), level) for time, level in case_bench.edge_points(0.16, "rise"))
+    assert points[round(0.003 + 2 * 0.00925, 9)] == pytest.approx(CASE_VDD * 0.0185 / 0.035 * 0.3)
+    assert points[round(0.003 + 4 * 0.00925, 9)] == pytest.approx(CASE_VDD * (0.3 + 0.002 / 0.07 * 0.4))
+    assert points[round(0.003 + 10 * 0.00925, 9)] == pytest.approx(CASE_VDD * (0.3 + 0.0575 / 0.07 * 0.4))
+    assert points[0.188] == pytest.approx(CASE_VDD)
+
+
+def test_case_edge_past_the_last_row_extrapolates(case_bench):
+    # 1.2 ns continues the last interval, 9/7 of the way from the 0.3 ns row
+    times = [time for time, _ in case_bench.waveform.points(1.2)]
+    assert times == pytest.approx([0.01 + 9 / 7 * 0.01, 0.08 + 9 / 7 * 0.22, 0.22 + 9 / 7 * 0.58,
+                                   0.37 + 9 / 7 * 0.93])
+    assert case_bench.ramp(1.2) == pytest.approx((0.37 + 9 / 7 * 0.93) * 1e-9)

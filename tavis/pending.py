@@ -4,18 +4,40 @@
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
 from .errors import TavisError
 
-# Checks whose figures are accuracy gates. A missed figure there must fail CI,
-# so no row may stand under them: signoff's delay, slew and kit-median checks
-# and the project's own held-out and timed-path checks.
-GATES = {"arcs", "reference", "heldout", "paths"}
+# Accuracy gates, each with the words that name it in a key. A missed figure
+# there must fail CI, so no row may name one in any part of its key, in any
+# case.
+SIGNOFF_GATES = {
+    "arcs":        r"arcs",
+    "reference":   r"reference",
+    "kit median":  r"kit[-_ ]?median(?:[-_ ]?error)?",
+}
+
+# The project's own gates, with the module that checks each once it is
+# built. A row under project:unbuilt may name one until then.
+PROJECT_GATES = {
+    "held-out":    (r"held[-_ ]?out", None),
+    "timed paths": (r"(?:timed[-_ ]?)?paths?", None),
+}
+
+UNBUILT = "project:unbuilt:"
 
 ROW = re.compile(r"^(?P<key>[^\s:]+(?::[^\s:]+){1,2})\s+(?P<reason>\S.*)$")
 
 
 class PendingError(TavisError, ValueError):
     pass
+
+
+def _word(pattern: str) -> re.Pattern:
+    return re.compile(rf"(?<![a-z0-9]){pattern}(?![a-z0-9])")
+
+
+SIGNOFF_WORDS = {gate: _word(pattern) for gate, pattern in SIGNOFF_GATES.items()}
+PROJECT_WORDS = {gate: _word(pattern) for gate, (pattern, _) in PROJECT_GATES.items()}
 
 
 @dataclass(frozen=True)
@@ -44,14 +66,26 @@ def read_pending(path: str | Path) -> list[Row]:
     return rows
 
 
-def gate_rows(rows: list[Row]) -> list[Row]:
-    return [row for row in rows if row.check in GATES]
+def gates_named(key: str) -> list[str]:
+    """Accuracy gates that any part of a key names, as the rule reads them."""
+    parts = key.lower().split(":")
+    named = [gate for gate, word in SIGNOFF_WORDS.items() if any(word.search(part) for part in parts)]
+    unbuilt = key.lower().startswith(UNBUILT)
+    for gate, word in PROJECT_WORDS.items():
+        if any(word.search(part) for part in parts):
+            if not (unbuilt and PROJECT_GATES[gate][1] is None):
+                named.append(gate)
+    return named
+
+
+def gate_rows(rows: list[Row]) -> list[tuple[Row, list[str]]]:
+    return [(row, gates) for row in rows if (gates := gates_named(row.key))]
 
 
 def check_pending(path: str | Path) -> list[Row]:
     rows = read_pending(path)
     bad = gate_rows(rows)
     if bad:
-        listed = "\n".join(f"  {path}:{row.line}: {row.key}" for row in bad)
-        raise PendingError(f"accuracy gates may not stand on the pending list:\n{listed}")
+        listed = "; ".join(f"{path}:{row.line}: {row.key} names {', '.join(gates)}" for row, gates in bad)
+        raise PendingError(f"accuracy gates may not stand on the pending list: {listed}")
     return rows

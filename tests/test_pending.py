@@ -6,9 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from tavis.pending import PendingError, check_pending, read_pending
+import tavis.pending as pending
+from tavis.pending import PROJECT_GATES, PROJECT_WORDS, SIGNOFF_GATES, PendingError, check_pending, read_pending
 
-PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+
+
+def planted(tmp_path, row):
+    copy = tmp_path / "pending"
+    shutil.copy(PENDING, copy)
+    with copy.open("a") as handle:
+        handle.write(row + "\n")
+    return copy
 
 
 def test_committed_list_holds_no_gate():
@@ -19,22 +29,71 @@ def test_committed_list_holds_no_gate():
 @pytest.mark.parametrize("row", [
     "ci:reference:tt_025C_1v80/plain  kit median over the bound",
     "ci:arcs:sky130_fd_sc_hd__nor3_2/tt_025C_1v00/delay/A-Y/fall  delay 7% off",
+    "CI:ARCS:nor3_2  upper case",
+    "tavis:Reference  mixed case",
+    "tavis:goals:kit_median_error_tt_025C_1v80_pct  median 12%",
+    "project:open:kit-median  median 12%",
     "tavis:heldout:tt_000C_1v65  worst point 6%",
+    "project:open:held-out-nor3_2  worst point 6%",
+    "tavis:liberty:tt_000C_1v65/HELD_OUT  worst point 6%",
     "tavis:paths  timed paths 12% off",
+    "project:open:timed-paths  12% off",
+    "project:open:path-select4  12% off",
+    "project:unbuilt:arcs-between-points  a signoff gate is never unbuilt",
+    "project:unbuilt:reference  a signoff gate is never unbuilt",
 ])
 def test_planted_gate_row_fails(tmp_path, row):
-    copy = tmp_path / "pending"
-    shutil.copy(PENDING, copy)
-    with copy.open("a") as handle:
-        handle.write(row + "\n")
     with pytest.raises(PendingError, match="accuracy gates"):
-        check_pending(copy)
+        check_pending(planted(tmp_path, row))
 
 
-def test_absent_corner_row_is_allowed(tmp_path):
+@pytest.mark.parametrize("row", [
+    "ci:liberty:tt_000C_1v65/present  the scaler is not built yet",
+    "project:unbuilt:heldout-validation  the held-out check is not built yet",
+    "project:unbuilt:timed-paths  no path is timed yet",
+    "project:open:searches  a word that holds arcs is not the gate",
+    "project:open:preference  a word that holds reference is not the gate",
+])
+def test_row_naming_no_gate_or_an_unbuilt_one_passes(tmp_path, row):
     copy = tmp_path / "pending"
-    copy.write_text("ci:liberty:tt_000C_1v65/present  the scaler is not built yet\n")
-    assert [row.check for row in check_pending(copy)] == ["liberty"]
+    copy.write_text(row + "\n")
+    assert len(check_pending(copy)) == 1
+
+
+@pytest.mark.parametrize("row", [
+    "project:unbuilt:heldout-validation  the held-out check is not built yet",
+    "project:unbuilt:timed-paths  no path is timed yet",
+])
+def test_unbuilt_row_fails_once_its_gate_is_built(tmp_path, monkeypatch, row):
+    built = {gate: (pattern, "tavis.built") for gate, (pattern, _) in PROJECT_GATES.items()}
+    monkeypatch.setattr(pending, "PROJECT_GATES", built)
+    with pytest.raises(PendingError, match="accuracy gates"):
+        check_pending(planted(tmp_path, row))
+
+
+def test_header_names_every_gate():
+    header = " ".join(line.lstrip("# ") for line in PENDING.read_text().splitlines() if line.startswith("#"))
+    header = " ".join(header.split())
+    for gate in list(SIGNOFF_GATES) + list(PROJECT_GATES):
+        assert gate in header, gate
+    assert "kit_median_error_*" in header and "project:unbuilt" in header and "any case" in header
+
+
+def test_unbuilt_gates_have_no_module_yet():
+    # a module named after a project gate means the check exists, so its
+    # entry must name that module and stop allowing unbuilt rows
+    for gate, (_, module) in PROJECT_GATES.items():
+        if module is not None:
+            continue
+        named = [path for path in (ROOT / "tavis").rglob("*.py") if PROJECT_WORDS[gate].search(path.stem)]
+        assert not named, f"{gate}: {named} exist, so the gate is built"
+
+
+def test_built_gate_module_exists():
+    import importlib.util
+    for gate, (_, module) in PROJECT_GATES.items():
+        if module is not None:
+            assert importlib.util.find_spec(module) is not None, gate
 
 
 @pytest.mark.parametrize("text", ["ci:liberty", "justaword  with a reason", "ci:liberty:x/present"])

@@ -16,6 +16,10 @@ synth -top $::env(TOP) -flatten
 abc -liberty $::env(LIBERTY)
 opt_clean
 
+# Drop the $scopeinfo cells that flatten leaves per submodule instance,
+# because they carry neither logic nor area.
+delete t:\$scopeinfo
+
 # every cell must come from the library
 select -assert-none t:\$_*
 tee -o $::env(REPORT) stat -liberty $::env(LIBERTY)

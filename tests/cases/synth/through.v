@@ -1,0 +1,4 @@
+// A wire from input to output, which maps to no cell
+module through(input a, output y);
+    assign y = a;
+endmodule

@@ -6,9 +6,21 @@ import os
 import sys
 from pathlib import Path
 
+from .errors import TavisError
+
 
 def workers_default() -> int:
     return len(os.sched_getaffinity(0))
+
+
+def positive(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not at least 1")
+    return value
 
 
 def command_build(arguments) -> int:
@@ -24,13 +36,9 @@ def command_build(arguments) -> int:
 
 
 def command_pending(arguments) -> int:
-    from .pending import PendingError, check_pending
+    from .pending import check_pending
 
-    try:
-        rows = check_pending(arguments.file)
-    except PendingError as error:
-        print(f"pending: {error}", file=sys.stderr)
-        return 1
+    rows = check_pending(arguments.file)
     print(f"{len(rows)} open rows in {arguments.file}:")
     for row in rows:
         print(f"  {row.key:48s} {row.reason}")
@@ -38,18 +46,14 @@ def command_pending(arguments) -> int:
 
 
 def command_budget(arguments) -> int:
-    from .budget import BudgetError, check_memory, read_costs, summary
+    from .budget import check_memory, read_costs, summary
     from .config import load_config
 
     config = load_config(arguments.config)
     paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner in config.corners]
-    try:
-        costs = read_costs(paths)
-        print("\n".join(summary(costs)))
-        largest = check_memory(costs)
-    except BudgetError as error:
-        print(f"budget: {error}", file=sys.stderr)
-        return 1
+    costs = read_costs(paths)
+    print("\n".join(summary(costs)))
+    largest = check_memory(costs)
     print(f"largest worker: {largest.peak_kb / 1024:.0f} MB ({largest.name})")
     return 0
 
@@ -57,7 +61,7 @@ def command_budget(arguments) -> int:
 def command_accuracy(arguments) -> int:
     from .characterise.accuracy import COLD, COLD_SAMPLES, SAMPLES, AccuracyError, check, run_samples
     from .characterise.decks import Corner
-    from .config import load_config
+    from .config import check_cells, check_corners, load_config
     from .kit import open_kit
     from .liberty.header import read_header
     from .liberty.views import load_library
@@ -65,7 +69,9 @@ def command_accuracy(arguments) -> int:
 
     config = load_config(arguments.config)
     kit = open_kit(config.kit, config.library)
+    check_corners(config, kit)
     reference = load_library(kit.liberty(config.reference))
+    check_cells(config, kit, reference)
     header = read_header(reference)
     runner = Runner(Path("build"), arguments.workers)
     print("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) |"
@@ -83,7 +89,7 @@ def command_accuracy(arguments) -> int:
         try:
             check(rows)
         except AccuracyError as error:
-            print(f"accuracy: {error}", file=sys.stderr)
+            print(f"tavis accuracy: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
 
@@ -100,7 +106,7 @@ def command_map(arguments) -> int:
         try:
             counts = map_design(liberty, arguments.design, arguments.top, report)
         except MapError as error:
-            print(f"map: {error}", file=sys.stderr)
+            print(f"tavis map: {error}", file=sys.stderr)
             failed = True
             continue
         used = ", ".join(f"{count} {name.split('__')[-1]}" for name, count in sorted(counts.items()))
@@ -129,7 +135,7 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name, help=text)
         sub.add_argument("config", type=Path)
         if workers:
-            sub.add_argument("--workers", type=int, default=workers_default())
+            sub.add_argument("--workers", type=positive, default=workers_default())
         sub.set_defaults(run=run)
         return sub
 
@@ -151,7 +157,16 @@ def main(argv=None) -> int:
     header.set_defaults(run=command_header)
 
     arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
+    try:
+        return arguments.run(arguments)
+    except BrokenPipeError:
+        # reader of the output went away, as with head
+        sys.stderr.close()
+        return 1
+    except (TavisError, OSError) as error:
+        # one line, no traceback: the message names the file, line or deck
+        print(f"tavis {arguments.command}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

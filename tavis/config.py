@@ -1,15 +1,22 @@
 # ---------------------------------------------------------------------------
 # config.py  Flow configuration: kit, cells and corners
 # ---------------------------------------------------------------------------
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.decks import Corner
 from .errors import TavisError
+from .liberty.errors import NotFoundError
+from .spice.netlist import NetlistError, subckt_ports
 
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
+
+# The kit's device models are qualified from -40 C to 125 C, so a direct run
+# outside that span is refused.
+TEMPERATURE_SPAN = (-40.0, 125.0)
 
 
 class ConfigError(TavisError, ValueError):
@@ -27,30 +34,101 @@ class Config:
     corners: tuple
 
 
+def _line(text: str, value: str) -> int:
+    """Line of the first quoted occurrence of a value, else 0."""
+    match = re.search(rf'"{re.escape(value)}"', text)
+    return text.count("\n", 0, match.start()) + 1 if match else 0
+
+
+def _where(path: Path, text: str, value: str) -> str:
+    line = _line(text, value)
+    return f"{path}:{line}" if line else str(path)
+
+
+def _is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
 def load_config(path: str | Path) -> Config:
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"{path} is missing")
+    text = path.read_text(errors="replace")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from error
+        raise ConfigError(f"{path}: {error}") from None
     unknown = set(data) - KEYS
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     missing = KEYS - set(data)
     if missing:
         raise ConfigError(f"{path}: missing {sorted(missing)}")
+    for key in ("kit", "library", "reference", "output"):
+        if not isinstance(data[key], str) or not data[key]:
+            raise ConfigError(f"{_where(path, text, str(data[key]))}: {key} must be a name, not {data[key]!r}")
 
+    # corners
+    if not isinstance(data["corner"], list) or not data["corner"]:
+        raise ConfigError(f"{path}: no [[corner]] tables")
     corners = []
     for entry in data["corner"]:
+        name = entry.get("name", "?")
+        where = _where(path, text, str(name))
         if set(entry) != CORNER_KEYS:
-            raise ConfigError(f"{path}: corner {entry.get('name', '?')} needs exactly {sorted(CORNER_KEYS)}")
+            raise ConfigError(f"{where}: corner {name} needs exactly {sorted(CORNER_KEYS)}")
+        for key in ("name", "process"):
+            if not isinstance(entry[key], str) or not entry[key]:
+                raise ConfigError(f"{where}: corner {name}: {key} must be a name, not {entry[key]!r}")
+        for key in ("vdd", "temp"):
+            if not _is_number(entry[key]):
+                raise ConfigError(f"{where}: corner {name}: {key} must be a number, not {entry[key]!r}")
         corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
     names = [corner.name for corner in corners]
-    if len(set(names)) != len(names):
-        raise ConfigError(f"{path}: a corner name is repeated")
-    if not data["cells"]:
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ConfigError(f"{_where(path, text, repeated[0])}: corner name {repeated[0]} is repeated")
+
+    # cells
+    cells = data["cells"]
+    if not isinstance(cells, list) or not cells:
         raise ConfigError(f"{path}: no cells")
-    return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]),
-                  tuple(data["cells"]), tuple(corners))
+    for cell in cells:
+        if not isinstance(cell, str) or not cell:
+            raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
+    return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
+                  tuple(corners))
+
+
+def check_corners(config: Config, kit) -> None:
+    """Refuse a corner that the kit cannot run, before any deck."""
+    text = config.path.read_text(errors="replace")
+    highest = kit.highest_supply()
+    sections = kit.model_sections()
+    low, high = TEMPERATURE_SPAN
+    for corner in config.corners:
+        where = f"{_where(config.path, text, corner.name)}: corner {corner.name}"
+        if not corner.vdd > 0:
+            raise ConfigError(f"{where}: supply {corner.vdd:g} V is not above 0 V")
+        if corner.vdd > highest:
+            raise ConfigError(f"{where}: supply {corner.vdd:g} V is above {highest:g} V, the highest supply of "
+                              f"the shipped {kit.library} corners")
+        if corner.process not in sections:
+            raise ConfigError(f"{where}: process {corner.process!r} names no section of {kit.models} "
+                              f"({', '.join(sections)})")
+        if not low <= corner.temp <= high:
+            raise ConfigError(f"{where}: {corner.temp:g} C is outside {low:g} C to {high:g} C, where the kit's "
+                              f"device models are qualified, so it is not run directly")
+
+
+def check_cells(config: Config, kit, reference) -> None:
+    """Refuse a cell missing from the reference corner or the netlist."""
+    text = config.path.read_text(errors="replace")
+    for short in config.cells:
+        cell = kit.cell(short)
+        where = _where(config.path, text, short)
+        try:
+            reference.cell(cell)
+            subckt_ports(kit.netlist, cell)
+        except (NotFoundError, NetlistError) as error:
+            raise ConfigError(f"{where}: cell {short}: {error}") from None

@@ -10,6 +10,7 @@ import numpy as np
 from .characterise.decks import Bench
 from .characterise.engine import ArcPlan, Job, characterise
 from .characterise.thresholds import Thresholds, load_unit, time_unit
+from .config import check_cells, check_corners
 from .errors import TavisError
 from .kit import open_kit
 from .liberty.header import read_header
@@ -61,7 +62,9 @@ def bench_for(kit, cell, header, corner) -> tuple[Bench, list]:
 
 def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
     kit = open_kit(config.kit, config.library)
+    check_corners(config, kit)
     reference = load_library(kit.liberty(config.reference))
+    check_cells(config, kit, reference)
     header = read_header(reference)
 
     jobs = []

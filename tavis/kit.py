@@ -13,6 +13,7 @@ class KitError(TavisError, RuntimeError):
 
 
 CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d{2,3})C_(\d)v(\d{2})(_ccsnoise)?$")
+SECTION = re.compile(r"^[ \t]*\.lib[ \t]+([^\s\"]+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,24 @@ class Kit:
     def corners(self) -> list[str]:
         prefix = self.library + "__"
         return sorted(p.stem[len(prefix):] for p in self.liberty_dir.glob(prefix + "*.lib"))
+
+    def highest_supply(self) -> float:
+        """The highest supply among the shipped corners' names (1v95 is 1.95 V)."""
+        supplies = []
+        for corner in self.corners():
+            match = CORNER_NAME.match(corner)
+            if match:
+                supplies.append(int(match.group(3)) + int(match.group(4)) / 100)
+        if not supplies:
+            raise KitError(f"no corner of {self.library} is installed in {self.liberty_dir}")
+        return max(supplies)
+
+    def model_sections(self) -> list[str]:
+        """Sections of the model library; a lone ".lib NAME" opens one."""
+        sections = SECTION.findall(self.models.read_text(errors="replace"))
+        if not sections:
+            raise KitError(f"{self.models} holds no .lib section")
+        return sections
 
     def liberty(self, corner: str) -> Path:
         if not CORNER_NAME.match(corner):

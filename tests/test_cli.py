@@ -1,0 +1,165 @@
+# ---------------------------------------------------------------------------
+# test_cli.py  User errors as one line, configuration refused early
+# ---------------------------------------------------------------------------
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from tavis.config import ConfigError, check_cells, check_corners, load_config
+
+ROOT = Path(__file__).resolve().parents[1]
+
+GOOD = '''kit       = "sky130A"
+library   = "sky130_fd_sc_hd"
+reference = "tt_025C_1v80"
+output    = "out"
+cells     = ["inv_1"]
+
+[[corner]]
+name    = "case"
+process = "tt"
+vdd     = 1.80
+temp    = 25
+'''
+
+
+def write_config(folder: Path, text: str = GOOD, **changes) -> Path:
+    for key, value in changes.items():
+        lines = [f"{key:7s} = {json.dumps(value)}" if line.split("=")[0].strip() == key else line
+                 for line in text.splitlines()]
+        text = "\n".join(lines) + "\n"
+    path = folder / "case.toml"
+    path.write_text(text)
+    return path
+
+
+def tavis(*arguments, cwd: Path, environment: dict | None = None) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "tavis", *map(str, arguments)], cwd=cwd, capture_output=True,
+                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT), **(environment or {})))
+
+
+def one_line_error(result, *words):
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+# --- Configuration, refused before any deck ----------------------------------
+
+@pytest.mark.parametrize("changes, words", [
+    ({"vdd": 0.0}, ["case.toml:8", "corner case", "not above 0 V"]),
+    ({"vdd": 1.96}, ["case.toml:8", "1.96 V is above 1.95 V"]),
+    ({"temp": -40.1}, ["case.toml:8", "-40.1 C is outside -40 C to 125 C"]),
+    ({"temp": 125.1}, ["case.toml:8", "125.1 C is outside"]),
+    ({"process": "nokit"}, ["case.toml:8", "process 'nokit' names no section", "tt_mm"]),
+    ({"cells": ["inv_1", "nocell_1"]}, ["case.toml:5", "cell nocell_1", "sky130_fd_sc_hd__nocell_1"]),
+])
+def test_build_refuses_a_corner_or_cell_the_kit_cannot_run(tmp_path, changes, words):
+    result = tavis("build", write_config(tmp_path, **changes), "--workers", 1, cwd=tmp_path)
+    one_line_error(result, "tavis build:", *words)
+    assert not (tmp_path / "build").exists(), "a deck ran before the configuration was checked"
+
+
+@pytest.mark.parametrize("changes", [{"vdd": 1.95}, {"vdd": 1e-3}, {"temp": -40.0}, {"temp": 125.0},
+                                     {"process": "tt_mm"}])
+def test_limits_themselves_pass(tmp_path, kit, reference, changes):
+    config = load_config(write_config(tmp_path, **changes))
+    check_corners(config, kit)
+    check_cells(config, kit, reference)
+
+
+def test_netlist_without_the_cell_fails(tmp_path, kit, reference):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    other = SimpleNamespace(library=kit.library, netlist=netlist, cell=kit.cell)
+    with pytest.raises(ConfigError, match="cell inv_1: .*cells.spice has no subcircuit sky130_fd_sc_hd__inv_1"):
+        check_cells(load_config(write_config(tmp_path)), other, reference)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, ["missing"]),
+    ("kit = \n", ["case.toml", "line 1"]),
+    (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:8", "vdd must be a number"]),
+    ("colour = 3\n" + GOOD, ["unknown keys", "colour"]),
+    (GOOD.replace('cells     = ["inv_1"]', "cells = []"), ["no cells"]),
+    (GOOD + '\n[[corner]]\nname = "case"\nprocess = "tt"\nvdd = 1.0\ntemp = 25\n', ["corner name case is repeated"]),
+])
+def test_missing_or_garbled_configuration_fails(tmp_path, text, words):
+    path = tmp_path / "case.toml"
+    if text is not None:
+        path.write_text(text)
+    one_line_error(tavis("build", path, cwd=tmp_path), "tavis build:", *words)
+
+
+def test_wrong_kit_library_and_corner_fail_by_name(tmp_path):
+    one_line_error(tavis("build", write_config(tmp_path, kit="nokit"), cwd=tmp_path), "kit nokit")
+    one_line_error(tavis("build", write_config(tmp_path, library="nolibrary"), cwd=tmp_path), "nolibrary")
+    one_line_error(tavis("build", write_config(tmp_path, reference="tt_025C_1v81"), cwd=tmp_path),
+                   "tt_025C_1v81", "not installed")
+    one_line_error(tavis("header", "tt_025C_1v81", cwd=tmp_path), "tavis header:", "tt_025C_1v81")
+    one_line_error(tavis("header", "tt_025C_1v80", "--kit", "nokit", cwd=tmp_path), "kit nokit")
+    one_line_error(tavis("header", "fast", cwd=tmp_path), "'fast' is not a corner name")
+
+
+def test_workers_must_be_at_least_one(tmp_path):
+    result = tavis("build", write_config(tmp_path), "--workers", 0, cwd=tmp_path)
+    assert result.returncode == 2 and "0 is not at least 1" in result.stderr and "Traceback" not in result.stderr
+
+
+# --- Other commands ----------------------------------------------------------
+
+def test_budget_without_or_with_garbled_records_fails(tmp_path):
+    config = write_config(tmp_path)
+    one_line_error(tavis("budget", config, cwd=tmp_path), "tavis budget:", "case.json is missing")
+    record = tmp_path / "out" / "char" / "case.json"
+    record.parent.mkdir(parents=True)
+    record.write_text("{not json")
+    one_line_error(tavis("budget", config, cwd=tmp_path), "tavis budget:", "case.json", "not JSON")
+
+
+def test_map_without_a_library_fails(tmp_path):
+    one_line_error(tavis("map", write_config(tmp_path), cwd=tmp_path), "map:", "case.lib is missing")
+
+
+def test_pending_missing_or_garbled_fails(tmp_path):
+    one_line_error(tavis("pending", tmp_path / "pending", cwd=tmp_path), "pending:", "missing")
+    (tmp_path / "pending").write_text("justaword\n")
+    one_line_error(tavis("pending", tmp_path / "pending", cwd=tmp_path), "pending:", "pending:1:")
+    (tmp_path / "pending").write_text("ci:arcs:x  one\nci:reference:y  two\n")
+    one_line_error(tavis("pending", tmp_path / "pending", cwd=tmp_path), "pending:1: ci:arcs:x names arcs",
+                   "pending:2: ci:reference:y names reference")
+
+
+def test_accuracy_with_a_bad_corner_fails_before_any_deck(tmp_path):
+    result = tavis("accuracy", write_config(tmp_path, temp=130), "--workers", 1, cwd=tmp_path)
+    one_line_error(result, "tavis accuracy:", "130 C is outside")
+    assert not (tmp_path / "build").exists()
+
+
+# --- A deck that fails -------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_failed_deck_is_named(tmp_path, kit):
+    # a kit whose tt section defines no device, so the first deck fails
+    root = tmp_path / "pdk"
+    library = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    library.mkdir(parents=True)
+    (library / "lib").symlink_to(kit.liberty_dir)
+    (library / "spice").symlink_to(kit.netlist.parent)
+    models = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* no devices\n.lib tt\n.endl tt\n")
+
+    result = tavis("build", write_config(tmp_path), "--workers", 1, cwd=tmp_path,
+                   environment={"PDK_ROOT": str(root)})
+    line = one_line_error(result, "tavis build:", ".sp:")
+    assert "inv_1.case" in line

@@ -69,6 +69,42 @@ def test_lines_follow_comments_and_continuations():
     assert library.source == "forms.lib"
 
 
+def test_bare_expression_keeps_its_source_text():
+    library = parse_text("library (x) {\n    bus_type : div/u_div/QInv;\n    scale : VDD*0.5 + 1;\n"
+                         "    offset : 0.50 -x;\n    label : \"a\"+b;\n    count : 0.50;\n}\n")
+    assert library.get("bus_type") == "div/u_div/QInv"
+    assert library.get("scale") == "VDD*0.5 + 1"
+    assert library.get("offset") == "0.50 -x"
+    assert library.get("label") == '"a"+b'
+    assert all(type(library.get(name)) is Word for name in ("bus_type", "scale", "offset", "label"))
+    assert type(library.get("count")) is Number and library.get("count").text == "0.50"
+
+
+LEADING = {
+    "block": ("/* licence\n * notice */\n\n", 4),
+    "mixed": ("/* licence */\n// tool note\n  ", 3),
+    "crlf": ("/* licence */\r\n\r\n", 3),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LEADING))
+def test_leading_comment_is_kept_as_read(name):
+    block, line = LEADING[name]
+    library = parse_text(block + "library (x) {\n    a : 1;\n}\n")
+    assert library.leading_comment == block
+    assert library.line == line
+
+
+@pytest.mark.parametrize("text", [
+    "library (x) {\n    a : 1;\n}\n",
+    "\n \t\nlibrary (x) {\n    a : 1;\n}\n",
+    "library (x) {\n    /* inside */\n    a : 1;\n}\n/* after */\n",
+    "/* licence */\n\\\nlibrary (x) {\n    a : 1;\n}\n",
+])
+def test_leading_comment_needs_comments_alone(text):
+    assert parse_text(text).leading_comment is None
+
+
 def test_values_are_decoded_on_first_access_only():
     library = parse_text(FORMS)
     values = library.groups("timing")[0].groups()[0].attribute("values")

@@ -12,7 +12,7 @@ from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput
 from lark.lexer import Lexer
 
 from .errors import LibertyError, where
-from .tree import Attribute, Group, Number, Word
+from .tree import LEADING_COMMENT, Attribute, Group, Number, Word
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -31,9 +31,11 @@ def _atom(token):
 class _Builder(Transformer):
     # Called from inside the LALR parser, so no parse tree is ever built.
     # The statement rules keep their punctuation, so children are read by
-    # position. The source name is set per parse under the module lock.
+    # position. The source name and text are set per parse under the
+    # module lock.
 
     source = "<text>"
+    text = ""
 
     def start(self, children):
         return children[0]
@@ -53,9 +55,12 @@ class _Builder(Transformer):
         return items
 
     def expression(self, children):
-        if type(children[0]) is list:
-            return children[0] + children[1:]
-        return children
+        # Only the first and last token are kept, simple() slices the rest
+        head = children[0]
+        if type(head) is list:
+            head[1] = children[2]
+            return head
+        return [head, children[2]]
 
     def group(self, children):
         name = children[0]
@@ -72,7 +77,10 @@ class _Builder(Transformer):
         name = children[0]
         value = children[2]
         if type(value) is list:
-            value = Word(" ".join(value))
+            # Taken from the source as written, because a path such as
+            # div/u_div/QInv does not read back once spaces are put in
+            first, last = value
+            value = Word(self.text[first.start_pos:last.start_pos + len(last)])
         else:
             value = _atom(value)
         return Attribute(str(name), value, False, name.line, self.source)
@@ -168,6 +176,16 @@ def _describe(error, text, source):
 
 # --- Entry points ------------------------------------------------------------
 
+def _leading_comment(text):
+    # Kept only when it holds comments and white space alone. Tokens never
+    # start with a backslash, so one here is a continuation.
+    end = LEADING_COMMENT.match(text).end()
+    block = text[:end]
+    if text.startswith("\\", end) or not block.strip(" \t\f\r\n"):
+        return None
+    return block
+
+
 def parse_text(text, source="<text>"):
     """Parse Liberty text holding one top-level group (the library)."""
     # The cyclic collector finds nothing in a fresh tree but would walk it
@@ -175,12 +193,14 @@ def parse_text(text, source="<text>"):
     collecting = gc.isenabled()
     with _lock:
         _builder.source = source
+        _builder.text = text
         gc.disable()
         try:
             statements = _lark.parse(text)
         except UnexpectedInput as error:
             raise _describe(error, text, source) from None
         finally:
+            _builder.text = ""
             if collecting:
                 gc.enable()
 
@@ -192,6 +212,7 @@ def parse_text(text, source="<text>"):
         name = stray.kind if isinstance(stray, Group) else stray.name
         raise LibertyError(f"{where(source, stray.line)}: expected a single top-level library group,"
                            f" found '{name}'")
+    first.leading_comment = _leading_comment(text)
     return first
 
 

@@ -17,6 +17,9 @@ NUMBER_LIST = re.compile(
 
 TABLE_STRINGS = frozenset({"values", "index_1", "index_2", "index_3", "index_4"})
 
+# Comments and white space as the grammar skips them, less continuations
+LEADING_COMMENT = re.compile(r"(?:[ \t\f\r\n]+|/\*[\s\S]*?\*/|//[^\n]*)*+")
+
 
 class Number(float):
     """A parsed number that remembers its source text."""
@@ -122,14 +125,17 @@ _REQUIRED = object()
 class Group:
     """A named group with arguments and its items in source order."""
 
-    __slots__ = ("kind", "args", "items", "line", "source")
+    # The leading comment is the text of comments ahead of a top-level
+    # group in its file. It is not part of equality, as no other comment is.
+    __slots__ = ("kind", "args", "items", "line", "source", "leading_comment")
 
-    def __init__(self, kind, args=(), items=None, line=0, source="<tree>"):
+    def __init__(self, kind, args=(), items=None, line=0, source="<tree>", leading_comment=None):
         self.kind = kind
         self.args = list(args)
         self.items = [] if items is None else items
         self.line = line
         self.source = source
+        self.leading_comment = leading_comment
 
     @property
     def name(self):
@@ -187,7 +193,8 @@ class Group:
         raise NotFoundError(f"{self.where}: {self.label()} has no {kind} '{name}'")
 
     def copy(self):
-        return Group(self.kind, self.args, [item.copy() for item in self.items], self.line, self.source)
+        return Group(self.kind, self.args, [item.copy() for item in self.items], self.line, self.source,
+                     self.leading_comment)
 
     def __eq__(self, other):
         if not isinstance(other, Group):

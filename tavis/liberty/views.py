@@ -231,7 +231,8 @@ class Library(_View):
             self.group.find("cell", name)
         items = [item.copy() for item in self.group.items
                  if not (type(item) is Group and item.kind == "cell" and item.name not in wanted)]
-        return Library(Group("library", self.group.args, items, self.group.line, self.group.source))
+        return Library(Group("library", self.group.args, items, self.group.line, self.group.source,
+                             self.group.leading_comment))
 
     def rename(self, new):
         self.group.args[0] = new

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import LibertyError, where
-from .tree import NUMBER_LIST, TABLE_STRINGS, Attribute, Group, Number, Word
+from .tree import LEADING_COMMENT, NUMBER_LIST, TABLE_STRINGS, Attribute, Group, Number, Word
 
 INDENT = "    "
 STRING_BODY = re.compile(r'[^"\\\n]*(?:\\[\s\S][^"\\\n]*)*')
@@ -97,23 +97,42 @@ def _group(group, indent, out):
     out.append(f"{indent}}}\n")
 
 
-def dumps(group):
+def _leading(group):
+    block = group.leading_comment
+    if not block:
+        return ""
+    # The scan must stop exactly at the end of the block, so a trailing
+    # line comment cannot swallow the group name written after it
+    if type(block) is not str or LEADING_COMMENT.match(block + "x").end() != len(block):
+        raise LibertyError(f"{where(group.source, group.line)}: leading comment of '{group.kind}'"
+                           " is not only comments and white space")
+    return block
+
+
+def _render(group, comment):
     if not isinstance(group, Group):
         raise TypeError(f"dumps needs a Group, not {type(group).__name__}")
-    out = []
+
+    # Leading block, then the caller's comment
+    out = [_leading(group)]
+    if comment is not None:
+        if "*/" in comment:
+            raise ValueError("a Liberty comment cannot hold '*/'")
+        out.append("/* " + comment.strip().replace("\n", "\n * ") + " */\n")
+
     _group(group, "", out)
     return "".join(out)
+
+
+def dumps(group):
+    return _render(group, None)
 
 
 # --- Files -------------------------------------------------------------------
 
 def write_file(group, path, comment=None):
     """Write through a temporary file in the target folder, then rename."""
-    text = dumps(group)
-    if comment is not None:
-        if "*/" in comment:
-            raise ValueError("a Liberty comment cannot hold '*/'")
-        text = "/* " + comment.strip().replace("\n", "\n * ") + " */\n" + text
+    text = _render(group, comment)
     path = Path(path)
     mode = path.stat().st_mode & 0o777 if path.exists() else 0o644
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")

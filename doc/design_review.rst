@@ -174,3 +174,105 @@ and their fixes are listed in the following table.
      - the buffer is a mapping companion like inv_1 and nand2_1: if its model misses, the library cannot
        be mapped and CI fails
      - ``tests/test_synth.py::test_library_without_buffer_fails``; ``tavis map`` in ``make check``
+
+4. Cases from a review of the built checks
+==========================================
+
+The project's own checks were run on made-up inputs, and four planted changes were applied to a copy of
+the code. All four planted changes passed the 254 tests of the time, and several checks passed inputs
+they must refuse. The cases, their fixes and the tests that now cover them are listed in the following
+table. Each planted change is a patch under ``tests/faults/``, and ``tests/test_faults.py`` applies it to
+a copy of the package and requires the named tests of its own test file to fail there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - the characteriser accuracy check took ``max()`` over tuples, which drops a NaN that follows a finite
+       value, so a sample of a good point and then a NaN point passed
+     - high
+     - every row's delay and slew error must be finite before the worst is picked
+     - ``tests/test_accuracy.py::test_non_finite_error_fails_wherever_it_stands`` (NaN and infinity, delay
+       and slew, first and last)
+   * - C2
+     - the input-fall threshold taken without ``1 -`` (planted); the kit's 50 % trip points hide it
+     - high
+     - tests on a library of the project's own with input 40 % and 60 %, output 45 % and 55 %, slew 10 % to
+       90 % and a derate of 0.5, against a hand calculation
+     - ``tests/test_thresholds.py::test_case_input_threshold_times`` and
+       ``::test_case_rc_cell_characterised_by_hand`` (an RC stand-in cell through the whole characteriser,
+       within 0.2 % of the analytic ramp response); ``tests/faults/input_fall_threshold.patch``
+   * - C3
+     - the slew derate multiplied instead of divided (planted); the kit's derate of 1.0 hides it
+     - high
+     - as C2
+     - ``tests/test_thresholds.py::test_case_table_slew_is_divided_by_the_derate`` and the RC test;
+       ``tests/faults/derate_multiplied.patch``
+   * - C4
+     - ``rise_capacitance`` filled from the fall value (planted); the characteriser measures the two as
+       equal (V4), so no characterised library shows it
+     - medium
+     - the corner writer is tested with unequal rise and fall values in both orders
+     - ``tests/test_write.py::test_rise_and_fall_capacitance_from_their_own_values``;
+       ``tests/faults/rise_capacitance_from_fall.patch``
+   * - C5
+     - ``rise_capacitance`` deleted by the power stripping (planted); the writer set it again at the end of
+       the pin, so the value survived
+     - medium
+     - power stripping is tested on a cell of the project's own against an independently stripped copy
+     - ``tests/test_write.py::test_power_groups_removed_and_every_other_attribute_kept``;
+       ``tests/faults/rise_capacitance_stripped.patch``
+   * - C6
+     - ``tavis budget`` read deck records without checking them, and a file that was not JSON ended in a
+       traceback
+     - medium
+     - every deck needs a positive finite ``seconds``, a positive integer ``peak_kb`` and a non-negative
+       integer point count, and a bad file fails with its path
+     - ``tests/test_budget.py``
+   * - C7
+     - the peak memory of a deck was the child's ``ru_maxrss``, which on Linux includes the parent's
+       resident memory at the fork: a deck holding 11 MB was recorded at 55 to 58 MB, and a 64 MiB vector
+       showed as 17 MB more
+     - medium
+     - ngspice is started through GNU time, which forks it from its own small process
+     - ``tests/test_budget.py::test_runner_peak_matches_known_allocation`` (difference of two decks
+       against a known allocation, within 10 %; 1.000 when run)
+   * - C8
+     - ``tavis pending`` looked only at the check part of a key, in one case, so
+       ``project:open:kit-median`` or ``CI:ARCS:x`` passed
+     - medium
+     - any part of a key, in any case, that names an accuracy gate fails; ``project:unbuilt`` rows may name
+       one of the project's own gates until its check exists
+     - ``tests/test_pending.py``
+   * - C9
+     - ``tavis map`` skipped report lines it did not know, and a hung ABC would hang the build
+     - medium
+     - every line of the statistics report must be one of its known shapes and the cell counts must add
+       up to the total; Yosys runs under a time-out that fails the map
+     - ``tests/test_synth.py``
+   * - C10
+     - a user error (missing file, unknown kit, a corner at 130 C) ended in a Python traceback, and a bad
+       corner was found only when its deck ran
+     - low
+     - every command reports a user error as one line and exits non-zero; ``tavis build`` checks supply,
+       process, temperature and cells against the kit before any deck runs
+     - ``tests/test_cli.py``
+   * - C11
+     - the writer stored ``bus_type : div/u_div/QInv;`` as ``div / u_div / QInv``, which OpenSTA and
+       liberty-parser reject, and dropped a file's leading comment block
+     - medium
+     - a bare value is kept as its source text, and the leading comment block is written back
+     - ``tests/test_liberty_writer.py``, which reads the written file again with liberty-parser and
+       OpenSTA
+   * - C12
+     - the input edge had no test on a waveform whose corners all differ
+     - low
+     - none needed; the code was right
+     - ``tests/test_decks.py::test_case_edge_by_hand`` (a slew between rows and one in the last
+       interval, at the 21 in-between points) and ``::test_case_edge_past_the_last_row_extrapolates``

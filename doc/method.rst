@@ -40,9 +40,13 @@ library in ``make check`` (``tavis map``).
 ==========================
 
 The input edge is the library's ``normalized_driver_waveform`` at the table's input slew, interpolated
-linearly in slew between the two nearest rows of the waveform table. A slew outside the waveform table is
-refused. The input starts its edge at time zero from the DC operating point, and the side inputs are held
-at the rails of the chosen side state.
+linearly in slew between the two nearest rows of the waveform table. A slew beyond the waveform table is
+extrapolated linearly from the table's nearest interval, as STA extrapolates any table, because shipped
+grids reach past the waveform's own index (the kit's waveform ends at 1.5 ns, and buf_8's tables run to
+5 ns). The kit's waveform is a straight ramp, so its extrapolation is the same straight ramp. A slew that
+would give a waveform starting before time zero or not rising at every point is refused. The input starts
+its edge at time zero from the DC operating point, and the side inputs are held at the rails of the
+chosen side state.
 
 Delay and slew use the header's trip points (input and output 50 %, slew 20 % to 80 %,
 ``slew_derate_from_library`` 1.0 in the kit). Delay is the output's threshold crossing time, measured from
@@ -126,7 +130,10 @@ ngspice version that wrote it. Table entries keep seven significant digits.
 ===================
 
 Decks run as separate ``ngspice -b`` processes, one per worker, each worker in its own folder under
-``build/runs/``. A deck fails when ngspice exits with an error status, prints an error, prints no result or
+``build/runs/``. Each is started through GNU time, which records the deck's peak resident memory. The
+peak of a child started directly by the Python process would include the parent's own resident memory
+(about 55 MB in the tests, against 11 MB for ngspice with a small deck), so the per-worker limit would be
+judged on the wrong figure. A deck fails when ngspice exits with an error status, prints an error, prints no result or
 leaves a result field empty, and the failure names the deck's path. The cache key is the SHA-256 of the
 rendered deck, of every file it includes and of the ngspice version. Included files are followed through
 their own ``.include`` and ``.lib FILE SECTION`` lines, so the combined device models count as 194 files. A

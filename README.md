@@ -28,12 +28,16 @@ The following tools must be on the machine. None is installed by pip.
 | tool | used for |
 |---|---|
 | ngspice 45 | every characterisation deck |
+| GNU time (`time`, a Debian package) | peak memory of each ngspice run; `.ci/run` installs it if missing |
 | `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty |
+| OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; Yosys also maps a design in `tavis map`, and the tests read Liberty with OpenSTA |
 | sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell netlists and shipped Liberty |
 
-Python 3.11 with numpy, scipy, pandas, lark and matplotlib is used, with pytest and liberty-parser for
-the tests. Every package named by the specification is served by PyPI, so none is replaced.
+The code runs on Python 3.11 and imports numpy and lark. The tests add pytest and liberty-parser. The
+specification also names scipy, pandas and matplotlib. No part built so far imports them, so they are
+not installed; each will be added to `pyproject.toml` with the first part that uses it (the scaler,
+the reports and the plots). Every package the specification names is served by PyPI, so none is
+replaced.
 
 ## 3. Layout
 
@@ -41,6 +45,7 @@ the tests. Every package named by the specification is served by PyPI, so none i
 |---|---|
 | `tavis/` | Python package: `liberty/`, `logic/`, `spice/`, `characterise/`, `cli.py` |
 | `decks/` | ngspice deck templates |
+| `synth/` | Yosys script for `tavis map` |
 | `config/` | flow configurations (`ci.toml`, `release.toml`) |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` for inputs the project writes, `faults/` for planted-bug patches |
@@ -49,7 +54,17 @@ the tests. Every package named by the specification is served by PyPI, so none i
 
 Open items stand in `signoff/pending`, one row each, and `make check` prints them.
 
-## 4. Reports
+## 4. What is signed off today
+
+`signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
+simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, and
+compares the tt_025C_1v80 tables with the kit's (median error). Its last line is `SIGNOFF OPEN`, not
+`SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists. The
+project's own held-out check and timed-path check are not built yet, and stand in `signoff/pending` as
+`project:unbuilt` rows with the other unbuilt parts. Nothing is signed off until the last line reads
+`SIGNOFF PASS`.
+
+## 5. Reports
 
 The reports under `reports/` are generated and committed with the command that made them, listed in the
 following table. The sample under `samples/` is the 1.00 V library of the CI flow, as written by

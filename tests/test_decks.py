@@ -80,7 +80,7 @@ def hand_level(time, times, levels):
     raise AssertionError(f"{time} lies outside the edge")
 
 
-# Rows worked by hand from small.lib: 0.16 ns lies 0.3 of the way from the
+# Rows interpolated from small.lib: 0.16 ns lies 0.3 of the way from the
 # 0.1 ns row to the 0.3 ns row, and 0.86 ns lies 0.8 of the way along the
 # last interval, from 0.3 ns to 1.0 ns.
 @pytest.mark.parametrize("slew, times", [
@@ -117,7 +117,7 @@ def test_case_edge_by_hand(case_bench, slew, times, edge):
 
 
 def test_case_edge_spot_values(case_bench):
-    # 0.16 ns: eleven points worked on paper from the hand row above
+    # 0.16 ns: points on the interpolated row above, as fractions of each segment
     points = dict((round(time * 1e9, 9), level) for time, level in case_bench.edge_points(0.16, "rise"))
     assert points[round(0.003 + 2 * 0.00925, 9)] == pytest.approx(CASE_VDD * 0.0185 / 0.035 * 0.3)
     assert points[round(0.003 + 4 * 0.00925, 9)] == pytest.approx(CASE_VDD * (0.3 + 0.002 / 0.07 * 0.4))

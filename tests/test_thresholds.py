@@ -65,7 +65,7 @@ def test_units():
         load_unit((1.0, "nH"))
 
 
-# --- Made-up header, worked by hand ------------------------------------------
+# --- Made-up header and a hand calculation ---------------------------------
 
 CASES = Path(__file__).parent / "cases"
 CASE_VDD = 1.2

@@ -13,8 +13,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .deck import Deck
 from ..errors import TavisError
+from .deck import Deck
 
 INCLUDE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?[ \t]*(\S*)', re.IGNORECASE | re.MULTILINE)
 RECORD = re.compile(r"^tavis\s+(\S+)\s+(\S+)((?:\s+\S+=\S*)*)\s*$")
@@ -177,9 +177,9 @@ class Runner:
         reported = next((line.strip() for line in (errors + "\n" + output).splitlines() if ERROR.search(line)), None)
         if returncode != 0:
             # GNU time notes a signal in its output file and exits with 128 + signal
-            note = peak.read_text().strip().splitlines()[0] if peak.is_file() and peak.read_text().strip() else ""
+            note = peak.read_text().strip().partition("\n")[0] if peak.is_file() else ""
             if "signal" in note:
-                raise DeckError(path, f"ngspice was stopped: {note.strip().lower()}")
+                raise DeckError(path, f"ngspice was stopped: {note.lower()}")
             raise DeckError(path, f"ngspice ended with status {returncode}"
                                   + (f" and reported: {reported}" if reported else ""))
         if reported:

@@ -6,7 +6,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 
-.PHONY: setup build check test clean
+.PHONY: setup build check test roundtrip clean
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,13 +26,21 @@ define flow
 	signoff run signoff/$(2).toml
 endef
 
-build: setup
+# --- Shipped corners ---------------------------------------------------------
+# Outputs in build/roundtrip and build/subset are test outputs, not models
+roundtrip: setup
+	$(BIN)/tavis roundtrip --all --workers $(WORKERS)
+	$(BIN)/tavis subset tt_025C_1v80
+
+build: roundtrip
 	$(call flow,release,tavis)
 
 test: setup
 	$(BIN)/python -m pytest -q
 
 check: test
+	$(BIN)/tavis roundtrip tt_025C_1v80 ff_n40C_1v95_ccsnoise --workers $(WORKERS)
+	$(BIN)/tavis subset tt_025C_1v80
 	$(call flow,ci,ci)
 
 clean:

@@ -100,13 +100,13 @@ where one serves, and each held for the plan.
        (-20 C) and 128 ns (-40 C)
      - high
      - extension rows from the requested corner's predicted slews, characterised at all four temperatures
-       of the supplies used, extrapolated and flagged outside -40 C to 125 C (method, section 9.1)
+       of the supplies used, extrapolated and flagged outside -40 C to 125 C (method, section 10.1)
      - ``project:unbuilt:extension-rows``
    * - S2
      - with extension rows only in the near-threshold table, a cell 12 times slower at every shared point
        shows a ratio of 23 and is dropped at a limit of 15 (worked by arithmetic, not simulated)
      - medium
-     - both means over exactly the points present in both tables (method, section 9.2), with a selection
+     - both means over exactly the points present in both tables (method, section 10.2), with a selection
        test on an extended table
      - ``project:unbuilt:reduced-library``
    * - S3
@@ -114,7 +114,7 @@ where one serves, and each held for the plan.
        cores before any check
      - high
      - CI characterises only the anchors its own corners use, sized from measured costs (method,
-       section 9.3); this release's CI runs the two mode corners directly and its time is measured
+       section 10.3); this release's CI runs the two mode corners directly and its time is measured
      - ``tavis budget config/ci.toml``; anchors: ``project:unbuilt:anchors``
 
 3. Review of the method as built
@@ -276,3 +276,111 @@ a copy of the package and requires the named tests of its own test file to fail 
      - none needed; the code was right
      - ``tests/test_decks.py::test_case_edge_by_hand`` (a slew between rows and one in the last
        interval, at the 21 in-between points) and ``::test_case_edge_past_the_last_row_extrapolates``
+
+5. Cases from a review of the round trip
+========================================
+
+A fresh review worked 40 changes to a written file and 20 bad inputs through the round trip's four
+comparisons, on subsets of tt_025C_1v80 and ff_n40C_1v95_ccsnoise that hold ff, latch, statetable,
+test_cell, pg_pin and ccsnoise groups. Every change to a name, a named attribute, a table or a group's
+presence was reported by at least two comparisons. The faults found, their fixes and the tests that cover
+them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - sdfxtp_1's ``ff ("IQ", "IQ_N")`` written as ``ff ("IQ, IQ_N")`` passed all four comparisons, and
+       OpenSTA then stops with SIGSEGV on the file; the same held for statetable, latch and unquoted or
+       renumbered group arguments, because groups were matched by labels that drop quotes and join
+       arguments
+     - high
+     - both full comparisons compare the arguments of every matched group whole
+     - ``tests/test_liberty_compare.py::test_merged_arguments_are_seen_in_both_full_comparisons`` and
+       ``::test_group_arguments_are_compared_whole``; planted change ``group_arguments_unread.patch``
+   * - T2
+     - ``tavis roundtrip --file d/arcs.lib --output d`` overwrote its own source, and liberty-parser
+       then compared the new file with itself
+     - high
+     - an output that resolves to its source is refused before anything is read
+     - ``tests/test_roundtrip.py::test_output_over_its_own_source_is_refused``
+   * - T3
+     - two ``--file`` arguments with one base name shared one output, and one of them reported a false
+       difference in three runs of three
+     - medium
+     - two jobs with one output are refused before any is run
+     - ``tests/test_roundtrip.py::test_two_files_with_one_output_are_refused``
+   * - T4
+     - a table with rows of unequal length crashed liberty-parser's decode with a traceback after the
+       output was written
+     - medium
+     - every table of the original is decoded before anything is written, and fails with its file and
+       line; liberty-parser's refusal of a table is held as an unreadable table and compared
+     - ``tests/test_roundtrip.py`` (``ragged table``) and
+       ``tests/test_liberty_compare.py::test_ragged_table_fails_in_tavis_and_differs_in_liberty_parser``
+   * - T5
+     - a bad number in ``values`` was refused by the writer at the line of ``values(``, after an empty
+       output folder was made
+     - medium
+     - a table row is checked as it is read and fails at its own line; the output folder is made only
+       after the original has been read
+     - ``tests/test_roundtrip.py`` (``bad number in values``) and ``tests/test_liberty_parser.py``
+   * - T6
+     - a library holding no cell passed with nothing compared
+     - medium
+     - a library without a cell fails the round trip
+     - ``tests/test_roundtrip.py`` (``no cell``)
+   * - T7
+     - an attribute moved past a sibling group was not reported, because attributes and groups were
+       ordered apart
+     - low
+     - TAVIS's full comparison checks one order over attributes and groups together
+     - ``tests/test_liberty_compare.py::test_attribute_moved_past_a_group_is_seen_by_tavis``
+   * - T8
+     - a dropped ``define`` was reported as ``define [10]`` followed by nine changed ones
+     - low
+     - a ``define`` is labelled by the attribute and group it defines, as liberty-parser keys it
+     - ``tests/test_liberty_compare.py::test_define_is_compared``
+   * - T9
+     - the first of sdfxtp_1's 32 ``leakage_power`` groups dropped is reported as ``leakage_power [32]``
+       missing and 62 changed lines, because repeated groups without arguments are matched by place
+     - low
+     - not fixed; the run fails as it must
+     - ``project:open:roundtrip-shifted-place``
+   * - T10
+     - ``1e999`` in ``values`` passed the round trip as infinity in both readers
+     - medium
+     - a table number that is not finite fails its decode with file and line
+     - ``tests/test_roundtrip.py`` (``number out of range``)
+   * - T11
+     - a file whose top group is ``cell`` failed with a message that named no file
+     - low
+     - the message names the file, the line and the group found
+     - ``tests/test_roundtrip.py`` (``not a library``)
+   * - T12
+     - a table against an unreadable table was printed as a numpy array over two lines
+     - low
+     - a table is printed as its shape
+     - ``tests/test_liberty_compare.py::test_ragged_table_fails_in_tavis_and_differs_in_liberty_parser``
+   * - T13
+     - a complex ``related_pin`` was held as a tuple's text by TAVIS and a list's text by
+       liberty-parser, a false reader difference (reasoned, then run)
+     - low
+     - complex named attributes are joined the same way in both readers
+     - ``tests/test_liberty_compare.py::test_other_forms_read_alike``
+   * - T14
+     - a group argument with a unit (``(1ns)``) is labelled ``1ns`` by TAVIS and ``1.0ns`` by
+       liberty-parser, a false reader difference (reasoned, then run); no kit corner has one
+     - low
+     - not fixed
+     - ``project:open:compare-unit-argument``, an expected failure in ``tests/test_liberty_compare.py``
+
+Two cases were found not to be faults. Every ``;`` dropped from a written file is invisible to both readers,
+and the writer always writes them. A bare expression such as ``when : A+S;`` reads alike in both readers
+(``tests/test_liberty_compare.py::test_other_forms_read_alike``).

@@ -140,14 +140,58 @@ their own ``.include`` and ``.lib FILE SECTION`` lines, so the combined device m
 result is stored under ``build/cache/`` only after a clean run, through a temporary file and a rename, so a
 failed or interrupted run leaves no entry.
 
-9. Rules for parts not built yet
-================================
+9. Liberty round trip
+=====================
+
+The reader is an LALR grammar of Liberty's generic structure (groups with any arguments, simple and complex
+attributes, ``define``, bare expressions, comments and line continuations), so the ccsnoise groups need no
+rule of their own. A number keeps its source text, so ``0.0043840000`` is written back as read, and a bare
+expression keeps its source text. A quoted number list of a table is checked when it is read, and a bad
+item is reported at the line where its own row starts. The other rows stay text until a view asks for
+numbers, because a round trip never needs them. The writer keeps source order and writes through a
+temporary file in the target folder that is renamed only after the whole text was rendered, so a failure
+leaves no file.
+
+``tavis roundtrip`` reads a corner, writes it, reads the written file, and runs the four comparisons of the
+following table. Each difference is printed with its path (``cell (NAME) / pin (NAME) / timing [2] /
+cell_rise (del_1_7_7) / values``). A group without arguments, such as ``timing``, always carries its place
+among its siblings, and any other label that repeats does too, so a dropped group is never matched by its
+neighbour.
+
+===========================  =====================  ============================================================
+comparison                   files                  items
+===========================  =====================  ============================================================
+TAVIS                        original, re-read      every group and attribute, in order, numbers by source text
+liberty-parser               original, re-read      every group, attribute and ``define``, in order
+readers, original            original in both       every group below a cell; ``function``, ``related_pin``,
+                                                    ``timing_sense``, ``timing_type``, ``when``; every
+                                                    ``index_1`` to ``index_4`` and ``values`` as numbers
+readers, re-read             re-read in both        as above
+===========================  =====================  ============================================================
+
+The printed counts of pins, timing groups and tables include those inside ``test_cell`` groups. Each file
+runs in its own process, and a worker whose peak resident memory is not under 4 GB fails the run. Each
+corner's time and peak are in the round-trip report under ``reports/``. ``make roundtrip`` runs all 18
+installed corners, and ``make check`` runs tt_025C_1v80 and ff_n40C_1v95_ccsnoise.
+
+``tavis subset`` cuts the six first-release cells, inv_1 and nand2_1 out of a shipped corner, reads the
+result in OpenSTA and fails on any warning or error, and maps ``tests/cases/synth/select4.v`` with Yosys
+through ``abc -liberty``. The inverter and the two-input NAND are carried because ABC cannot map without
+them. ABC's ``map`` command, run as ``yosys-abc -c "read_lib -w LIB; read_blif select4.blif; strash; map"``
+on the subset without them, warns that the "genlib library reader cannot detect the invertor gate" (no
+inverter) or the AND2 and NAND2 gates (no NAND2), then stops with "Could not match both phases of AIG
+node". Yosys 0.69's ``abc -liberty`` runs the ``&nf`` mapper
+instead, which ends with status B without the inverter and with a failed assertion (status 6) without the
+NAND2 (``tests/test_subset.py``).
+
+10. Rules for parts not built yet
+=================================
 
 The following rules come from the design review and bind the parts that do not exist yet. Each part
 stands in ``signoff/pending`` until it is built.
 
-9.1 Extension rows
-------------------
+10.1 Extension rows
+-------------------
 
 Extension rows beyond the last shipped input slew are chosen from the requested corner's own predicted
 output slews, not only from the anchors that happen to carry them. They are characterised at all four
@@ -157,16 +201,16 @@ is a direct run of nor3_2 A to Y rise at 1.00 V, 1.5 ns input and 92.5 fF: its o
 25 C, 62.9 ns at -20 C and 128 ns at -40 C, so a -20 C table ending at the 25 C anchor's rows would leave the
 next gate's input slew far beyond the table.
 
-9.2 Reduced-library delay ratio
--------------------------------
+10.2 Reduced-library delay ratio
+--------------------------------
 
 The near-threshold to nominal delay ratio is the mean near-threshold delay over the mean nominal delay,
 both taken over exactly the (input slew, load) points present in both tables. Extension rows of the
 near-threshold table hold its longest delays and have no nominal counterpart, so including them would
 inflate the ratio and drop cells wrongly.
 
-9.3 CI sample of anchors
-------------------------
+10.3 CI sample of anchors
+-------------------------
 
 When anchors are characterised, CI runs only the anchors that its own corners use (the mode corners and the
 held-out tt_000C_1v65), and the sample is sized from measured per-deck costs including signoff and the

@@ -114,6 +114,71 @@ def command_map(arguments) -> int:
     return 1 if failed else 0
 
 
+def command_roundtrip(arguments) -> int:
+    from .kit import open_kit
+    from .roundtrip import CHECKS, MEMORY_MB, round_trip_all
+
+    output = arguments.output
+    jobs = [(Path(path), output / Path(path).name) for path in arguments.file]
+    if arguments.all or arguments.corners:
+        kit = open_kit(arguments.kit, arguments.library)
+        corners = kit.corners() if arguments.all else arguments.corners
+        jobs += [(kit.liberty(corner), output / f"{corner}.lib") for corner in corners]
+    if not jobs:
+        raise TavisError("name corners, --all or --file")
+
+    failed = False
+    print("| file | MB | cells | pins | timing | tables | " + " | ".join(CHECKS) + " | s | peak MB |")
+    print("|---|---:|---:|---:|---:|---:|" + "---:|" * len(CHECKS) + "---:|---:|")
+    for (source, _), result in zip(jobs, round_trip_all(jobs, arguments.workers)):
+        if isinstance(result, str):
+            print(f"tavis roundtrip: {result}", file=sys.stderr)
+            failed = True
+            continue
+        counts = " | ".join(str(len(result.differences[check])) for check in CHECKS)
+        print(f"| {source.name} | {result.megabytes:.1f} | {result.cells} | {result.pins} | {result.timings} |"
+              f" {result.tables} | {counts} | {result.seconds:.0f} | {result.peak_mb:.0f} |")
+        for check in CHECKS:
+            found = result.differences[check]
+            for line in found[:arguments.show]:
+                print(f"tavis roundtrip: {source.name}: {check}: {line}", file=sys.stderr)
+            if len(found) > arguments.show:
+                print(f"tavis roundtrip: {source.name}: {check}: {len(found) - arguments.show} more",
+                      file=sys.stderr)
+        if result.over_memory:
+            print(f"tavis roundtrip: {source.name}: peak {result.peak_mb:.0f} MB is not under {MEMORY_MB} MB",
+                  file=sys.stderr)
+        failed |= result.failed
+    return 1 if failed else 0
+
+
+def command_subset(arguments) -> int:
+    from .kit import open_kit
+    from .liberty.views import load_library
+    from .liberty.writer import write_file
+    from .roundtrip import RoundTripError
+    from .sta import read_liberty
+    from .synth import map_design
+
+    kit = open_kit(arguments.kit, arguments.library)
+    names = [kit.cell(short) for short in arguments.cells]
+    library = load_library(kit.liberty(arguments.corner)).subset(names)
+    output = arguments.output / f"{arguments.corner}.lib"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    write_file(library.group, output, comment=f"Subset of the shipped {arguments.corner} corner, a test output"
+                                              " of the round trip, not a TAVIS model")
+
+    read = read_liberty(output)
+    if sorted(read) != sorted(names):
+        raise RoundTripError(f"{output}: OpenSTA read cells {sorted(read)}, the subset holds {sorted(names)}")
+    print(f"{output}: OpenSTA read {len(read)} cells with no warning")
+
+    counts = map_design(output, arguments.design, arguments.top, output.with_suffix(".stat"))
+    used = ", ".join(f"{count} {kit.short(name)}" for name, count in sorted(counts.items()))
+    print(f"{output}: {arguments.top} mapped to {sum(counts.values())} cells ({used})")
+    return 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -128,6 +193,8 @@ def command_header(arguments) -> int:
 
 
 def main(argv=None) -> int:
+    from .kit import COMPANIONS, FIRST_RELEASE
+
     parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -149,6 +216,27 @@ def main(argv=None) -> int:
     pending = commands.add_parser("pending", help="print the open rows; fail on an accuracy gate")
     pending.add_argument("file", type=Path)
     pending.set_defaults(run=command_pending)
+
+    roundtrip = commands.add_parser("roundtrip", help="read, write and compare shipped corners in two readers")
+    roundtrip.add_argument("corners", nargs="*", help="kit corners, such as tt_025C_1v80")
+    roundtrip.add_argument("--all", action="store_true", help="every corner the kit installs")
+    roundtrip.add_argument("--file", action="append", default=[], type=Path, help="any Liberty file")
+    roundtrip.add_argument("--output", type=Path, default=Path("build/roundtrip"))
+    roundtrip.add_argument("--show", type=positive, default=20, help="differences printed per check")
+    roundtrip.add_argument("--workers", type=positive, default=workers_default())
+    roundtrip.add_argument("--kit", default="sky130A")
+    roundtrip.add_argument("--library", default="sky130_fd_sc_hd")
+    roundtrip.set_defaults(run=command_roundtrip)
+
+    subset = commands.add_parser("subset", help="cut cells from a shipped corner, read it in OpenSTA, map in Yosys")
+    subset.add_argument("corner")
+    subset.add_argument("--cells", nargs="+", default=list(FIRST_RELEASE + COMPANIONS))
+    subset.add_argument("--output", type=Path, default=Path("build/subset"))
+    subset.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
+    subset.add_argument("--top", default="select4")
+    subset.add_argument("--kit", default="sky130A")
+    subset.add_argument("--library", default="sky130_fd_sc_hd")
+    subset.set_defaults(run=command_subset)
 
     header = commands.add_parser("header", help="print the header record of a shipped corner")
     header.add_argument("corner")

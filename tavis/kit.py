@@ -12,6 +12,10 @@ class KitError(TavisError, RuntimeError):
     pass
 
 
+# First-release cells, and the two that ABC needs in every library
+FIRST_RELEASE = ("a222oi_1", "or4_1", "nor3_2", "mux2i_1", "xor2_4", "buf_8")
+COMPANIONS    = ("inv_1", "nand2_1")
+
 CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d{2,3})C_(\d)v(\d{2})(_ccsnoise)?$")
 SECTION = re.compile(r"^[ \t]*\.lib[ \t]+([^\s\"]+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 

@@ -111,6 +111,25 @@ def stop(process: subprocess.Popen):
     process.communicate()
 
 
+def run_tool(command: list, environment: dict, timeout: float, error: type, doing: str, merge: bool = False):
+    """Run a tool in its own process group; (status, stdout, stderr)."""
+    name = Path(command[0]).name
+    try:
+        process = subprocess.Popen(command, env=environment, text=True, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT if merge else subprocess.PIPE, start_new_session=True)
+    except OSError as failure:
+        raise error(f"cannot run {name} {doing}: {failure}") from None
+    try:
+        output, errors = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        stop(process)
+        raise error(f"{name} did not finish within {timeout:g} s {doing}") from None
+    except BaseException:
+        stop(process)
+        raise
+    return process.returncode, output, errors or ""
+
+
 def map_design(liberty: Path, design: Path, top: str, report: Path, timeout: float = TIMEOUT) -> dict[str, int]:
     for path in (liberty, design, SCRIPT):
         if not Path(path).is_file():
@@ -123,22 +142,11 @@ def map_design(liberty: Path, design: Path, top: str, report: Path, timeout: flo
     # or more with Yosys 0.69), so a hang ends at the time-out.
     environment = dict(os.environ, LIBERTY=str(liberty), DESIGN=str(design), TOP=top, REPORT=str(report),
                        TMPDIR=tempfile.gettempdir())
-    try:
-        process = subprocess.Popen(["yosys", "-q", "-c", str(SCRIPT)], env=environment, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
-    except OSError as error:
-        raise MapError(f"cannot run yosys: {error}") from None
-    try:
-        output, errors = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        stop(process)
-        raise MapError(f"yosys did not finish within {timeout:g} s mapping {design} with {liberty}") from None
-    except BaseException:
-        stop(process)
-        raise
+    status, output, errors = run_tool(["yosys", "-q", "-c", str(SCRIPT)], environment, timeout, MapError,
+                                      f"mapping {design} with {liberty}")
 
-    if process.returncode != 0:
+    if status != 0:
         lines = [line for line in (output + errors).splitlines() if "ERROR" in line]
         raise MapError(f"yosys could not map {design} with {liberty}: "
-                       f"{lines[0] if lines else 'exit status ' + str(process.returncode)}")
+                       f"{lines[0] if lines else 'exit status ' + str(status)}")
     return read_statistics(report, liberty)

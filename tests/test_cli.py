@@ -2,17 +2,13 @@
 # test_cli.py  User errors as one line, configuration refused early
 # ---------------------------------------------------------------------------
 import json
-import os
-import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
+from command import one_line_error, tavis
 from tavis.config import ConfigError, check_cells, check_corners, load_config
-
-ROOT = Path(__file__).resolve().parents[1]
 
 GOOD = '''kit       = "sky130A"
 library   = "sky130_fd_sc_hd"
@@ -36,21 +32,6 @@ def write_config(folder: Path, text: str = GOOD, **changes) -> Path:
     path = folder / "case.toml"
     path.write_text(text)
     return path
-
-
-def tavis(*arguments, cwd: Path, environment: dict | None = None) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "tavis", *map(str, arguments)], cwd=cwd, capture_output=True,
-                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT), **(environment or {})))
-
-
-def one_line_error(result, *words):
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert "Traceback" not in result.stderr
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-    return lines[0]
 
 
 # --- Configuration, refused before any deck ----------------------------------

@@ -26,6 +26,15 @@ CAUGHT_BY = {
     "rise_capacitance_stripped.patch": ("tests/test_write.py",
                                         {"test_power_groups_removed_and_every_other_attribute_kept",
                                          "test_stripped_pin_keeps_its_attribute_order"}),
+    "table_first_row_only.patch": ("tests/test_liberty_compare.py",
+                                   {"test_change_is_reported_by_path_between_readers",
+                                    "test_table_value_is_reported_with_its_place"}),
+    "writer_when_dropped.patch": ("tests/test_roundtrip.py",
+                                  {"test_case_file_round_trips_with_no_difference",
+                                   "test_command_prints_one_row_a_file"}),
+    "group_arguments_unread.patch": ("tests/test_liberty_compare.py",
+                                     {"test_merged_arguments_are_seen_in_both_full_comparisons",
+                                      "test_group_arguments_are_compared_whole"}),
 }
 
 FAILED = re.compile(r"^FAILED (\S+?)::(\w+)", re.MULTILINE)

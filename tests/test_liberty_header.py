@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavis.liberty import HeaderError, RangeError, load_library, parse_text, read_header
+from tavis.liberty import HeaderError, Library, RangeError, load_library, parse_text, read_header
 
 CASE = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 
@@ -143,6 +143,11 @@ def test_waveform_with_a_falling_index_fails():
 
 
 def test_waveform_with_a_garbled_value_fails():
-    text = CASE.read_text().replace('"0.0100000000, 0.0800000000', '"0.0100000000, 0.08o0000000')
+    # The parser refuses a garbled row, so the row is garbled in the tree
+    library = Library(parse_text(CASE.read_text(), "cut.lib"))
+    waveform = library.group.find("normalized_driver_waveform", "driver_waveform_template")
+    rows = list(waveform.get("values"))
+    rows[1] = rows[1].replace("0.0800000000", "0.08o0000000")
+    waveform.set("values", rows, complex=True)
     with pytest.raises(HeaderError, match=r"cut\.lib:\d+: bad number '0\.08o0000000'"):
-        read_header(parse_text(text, "cut.lib"))
+        read_header(library)

@@ -143,6 +143,8 @@ BAD = {
     "spice": ('* inverter deck\n.subckt inv A Y VPWR VGND\n.ends\n', 1, "not Liberty"),
     "stray_attribute": ('area : 1;\n', 1, "single top-level library group"),
     "empty": ('', 1, "empty file"),
+    "bad_number": ('library (x) {\n    cell_rise (t) {\n        values("0.1, 0.2", \\\n'
+                   '            "0.3, 0.4.1");\n    }\n}\n', 4, "bad number '0.4.1' in row 2 of 'values'"),
 }
 
 
@@ -170,14 +172,77 @@ def test_missing_file_names_the_path(tmp_path):
         parse_file(path)
 
 
-def test_bad_number_in_values_fails_on_access_with_file_and_line():
+def test_bad_number_in_values_fails_at_parse_on_its_row_line():
     text = ('library (x) {\n    cell_rise (t) {\n        index_1("0.01, 1.5");\n'
             '        values("0.01, 0.02", \\\n            "0.01x2, 0.04");\n    }\n}\n')
-    library = parse_text(text, "bad_values.lib")
-    table = Table(library.groups()[0])
-    np.testing.assert_array_equal(table.index_1, [0.01, 1.5])
-    with pytest.raises(LibertyError, match=r"^bad_values\.lib:4: bad number '0\.01x2' in row 2"):
-        table.values
+    with pytest.raises(LibertyError, match=r"^bad_values\.lib:5: bad number '0\.01x2' in row 2 of 'values'$"):
+        parse_text(text, "bad_values.lib")
+
+
+def _table(*lines):
+    return "library (x) {\n    cell_rise (t) {\n" + "".join(line + "\n" for line in lines) + "    }\n}\n"
+
+
+# name: (text, message), where the message names the line the bad row starts on
+BAD_ROWS = {
+    "first_row": (_table('        values("0.1, 0.2x", \\', '            "0.3, 0.4");'),
+                  r"rows\.lib:3: bad number '0\.2x' in row 1 of 'values'"),
+    "last_row": (_table('        values("0.1, 0.2", \\', '            "0.3, 0.4", \\', '            "0.5, -");'),
+                 r"rows\.lib:5: bad number '-' in row 3 of 'values'"),
+    "both_rows": (_table('        values("0.1, x1", \\', '            "x2, 0.4");'),
+                  r"rows\.lib:3: bad number 'x1' in row 1 of 'values'"),
+    "two_in_a_row": (_table('        values("0.1, y1, y2");'),
+                     r"rows\.lib:3: bad number 'y1' in row 1 of 'values'"),
+    "index_1": (_table('        index_1("0.01, 1.5O");', '        values("0.1, 0.2");'),
+                r"rows\.lib:3: bad number '1\.5O' in row 1 of 'index_1'"),
+    "index_4": (_table('        index_4("1e");'), r"rows\.lib:3: bad number '1e' in row 1 of 'index_4'"),
+    "empty_item": (_table('        values("0.1, , 0.2");'), r"rows\.lib:3: empty item in row 1 of 'values'"),
+    "trailing_comma": (_table('        index_2("0.1, 0.2,");'), r"rows\.lib:3: empty item in row 1 of 'index_2'"),
+    "empty_string": (_table('        index_1("");'), r"rows\.lib:3: empty item in row 1 of 'index_1'"),
+    "exponent_row": (_table('        values("1.5e-3, 2e+", \\', '            "0.3, 0.4");'),
+                     r"rows\.lib:3: bad number '2e\+' in row 1 of 'values'"),
+    "split_row": (_table('        values("0.1, 0.2", \\', '            "0.3, \\', '            0.4y");'),
+                  r"rows\.lib:4: bad number '0\.4y' in row 2 of 'values'"),
+    "continuation_only": (_table('        values("0.1, \\', '            0.2");'),
+                          r"rows\.lib:3: line continuation inside row 1 of 'values'"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_ROWS))
+def test_bad_table_row_fails_at_parse_on_its_row_line(name):
+    text, message = BAD_ROWS[name]
+    with pytest.raises(LibertyError, match=f"^{message}$"):
+        parse_text(text, "rows.lib")
+
+
+def test_bare_newline_in_a_number_list_is_an_unterminated_string():
+    with pytest.raises(LibertyError, match=r"^rows\.lib:3: unterminated string$"):
+        parse_text(_table('        values("0.1,', '            0.2");'), "rows.lib")
+
+
+def test_signs_exponents_and_bare_fractions_parse():
+    text = _table('        index_1(" -1.5e-3 ,+2E+1");', '        index_2("1., .5, 7");',
+                  '        values("-1.5e-3, +2E+1, .5", \\', '            "0.25,\t-4, 1E3");')
+    table = Table(parse_text(text).groups()[0])
+    np.testing.assert_array_equal(table.index_1, [-1.5e-3, 20.0])
+    np.testing.assert_array_equal(table.index_2, [1.0, 0.5, 7.0])
+    np.testing.assert_array_equal(table.values, [[-1.5e-3, 20.0, 0.5], [0.25, -4.0, 1000.0]])
+
+
+def test_number_lists_outside_tables_stay_strings():
+    library = parse_text('library (x) {\n    label : "0.5";\n    pair("1, 2", "x");\n'
+                         '    cell ("3, 4") {\n        note("a, 1");\n    }\n}\n')
+    assert library.get("label") == "0.5" and type(library.get("label")) is str
+    assert library.get("pair") == ("1, 2", "x")
+    assert library.find("cell", "3, 4").get("note") == ("a, 1",)
+
+
+def test_edited_bad_row_still_fails_on_access_at_the_attribute_line():
+    library = parse_text(FORMS, "forms.lib")
+    values = library.groups("timing")[0].groups()[0].attribute("values")
+    values.value = ["0.1, 0.2", "0.3, 0.4z"]
+    with pytest.raises(LibertyError, match=r"^forms\.lib:20: bad number '0\.4z' in row 2$"):
+        values.numbers()
 
 
 def test_number_keeps_its_text():

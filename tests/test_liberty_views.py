@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 from tavis.kit import KitError, open_kit
-from tavis.liberty import (Library, LibertyError, NotFoundError, dumps, load_library,
-                           parse_text)
+from tavis.liberty import Group, LibertyError, NotFoundError, dumps, load_library, write_file
 
 CASE = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 
@@ -63,13 +62,24 @@ def test_timing_and_tables(library):
         gated.table("cell_fall")
 
 
-def test_table_replace(library):
-    table = library.cell("case_inv").pin("Y").timings[0].table("fall_transition")
-    table.replace([0.02, 0.5, 1.0], [0.001, 0.1], [[1, 2], [3, 4], [5, 6.5]])
-    again = Library(parse_text(dumps(library.group)))
-    table = again.cell("case_inv").pin("Y").timings[0].table("fall_transition")
+def test_table_replace(library, tmp_path):
+    timing = library.cell("case_inv").pin("Y").timings[0]
+    others = {kind: table.group.copy() for kind, table in timing.tables.items() if kind != "fall_transition"}
+    index_2 = [0.001, 1 / 3]
+    values = [[0.1 + 0.2, 2], [3e-7, 4], [5, 6.5]]
+    timing.table("fall_transition").replace([0.02, 0.5, 1.0], index_2, values)
+
+    # Written and read back
+    path = write_file(library.group, tmp_path / "replaced.lib")
+    again = load_library(path).cell("case_inv").pin("Y").timings[0]
+    table = again.table("fall_transition")
     np.testing.assert_array_equal(table.index_1, [0.02, 0.5, 1.0])
-    np.testing.assert_array_equal(table.values, [[1, 2], [3, 4], [5, 6.5]])
+    np.testing.assert_array_equal(table.index_2, index_2)
+    np.testing.assert_array_equal(table.values, values)
+
+    # Other tables of the same timing group
+    kept = {kind: table.group for kind, table in again.tables.items() if kind != "fall_transition"}
+    assert kept == others and sorted(kept) == ["cell_fall", "cell_rise", "rise_transition"]
 
     with pytest.raises(LibertyError, match=r"shape \(3, 2\)"):
         table.replace([0.02, 0.5, 1.0], [0.001, 0.1], [[1, 2, 3], [4, 5, 6]])
@@ -77,16 +87,55 @@ def test_table_replace(library):
         table.replace([0.02, 0.5], [0.001], [[1], [np.nan]])
 
 
-def test_subset_and_rename(library):
-    part = library.subset(["case_and2"]).rename("case_part")
-    assert part.name == "case_part" and list(part.cells) == ["case_and2"]
-    assert part.group.get("nom_voltage") == 1.8
-    assert library.name == "case_tt_025C_1v80" and len(library.cells) == 2
+def test_subset(library, tmp_path):
+    original = dumps(library.group)
 
+    # Cells in source order, whatever the order asked
+    for names in (["case_and2", "case_inv"], ["case_inv", "case_and2"]):
+        assert list(library.subset(names).cells) == ["case_inv", "case_and2"]
+    part = library.subset(["case_and2"])
+    assert list(part.cells) == ["case_and2"]
+    assert part.cell("case_and2").group == library.cell("case_and2").group
+
+    # Header items
+    header = [item for item in library.group.items if not (isinstance(item, Group) and item.kind == "cell")]
+    assert part.group.items[:len(header)] == header and len(part.group.items) == len(header) + 1
+    assert part.name == library.name and part.group.get("nom_voltage") == 1.8
+    assert list(part.templates) == ["del_1_2_3", "driver_waveform_template"]
+
+    # Unknown name
+    with pytest.raises(NotFoundError, match="no cell 'case_nor9'"):
+        library.subset(["case_and2", "case_nor9"])
+
+    # Written and read back
+    path = write_file(part.group, tmp_path / "part.lib")
+    assert load_library(path).group == part.group
+
+    assert dumps(library.group) == original and len(library.cells) == 2
+
+
+def test_cell_rename(library, tmp_path):
+    original = dumps(library.group)
+    part = library.subset(["case_inv", "case_and2"])
     part.cell("case_and2").rename("case_and2_renamed")
-    assert list(part.cells) == ["case_and2_renamed"]
-    assert "case_and2" in library.cells
-    assert list(library.templates) == ["del_1_2_3", "driver_waveform_template"]
+    assert list(part.cells) == ["case_inv", "case_and2_renamed"]
+    assert part.cell("case_and2_renamed").area == 6.256
+    with pytest.raises(NotFoundError, match="no cell 'case_and2'"):
+        part.cell("case_and2")
+
+    text = write_file(part.group, tmp_path / "renamed.lib").read_text()
+    assert 'cell ("case_and2_renamed") {' in text and '"case_and2"' not in text
+
+    assert list(library.cells) == ["case_inv", "case_and2"]
+    assert dumps(library.group) == original
+
+
+def test_library_rename(library, tmp_path):
+    part = library.subset(["case_inv"]).rename("case_part")
+    assert part.name == "case_part"
+    text = write_file(part.group, tmp_path / "part.lib").read_text()
+    assert 'library ("case_part") {' in text
+    assert library.name == "case_tt_025C_1v80"
 
 
 def test_unknown_kit_and_corner_fail_by_name(monkeypatch):

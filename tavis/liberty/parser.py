@@ -12,20 +12,37 @@ from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput
 from lark.lexer import Lexer
 
 from .errors import LibertyError, where
-from .tree import LEADING_COMMENT, Attribute, Group, Number, Word
+from .tree import LEADING_COMMENT, NUMBER_LIST, TABLE_STRINGS, Attribute, Group, Number, Word
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
 
 # --- Tree building -----------------------------------------------------------
 
+CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
+
+
 def _atom(token):
     kind = token.type
-    if kind == "STRING":
+    if kind == "NUMBERS" or kind == "STRING":
         return token[1:-1]
     if kind == "NUMBER":
         return Number(token)
     return Word(token)
+
+
+def _bad_row(name, row, token, source):
+    # Items are named with continuations read as spaces, so a row that is
+    # bad only for holding one says so instead of quoting the backslash
+    items = CONTINUATION.sub(" ", token[1:-1]).split(",")
+    bad = next((item.strip() for item in items if not NUMBER_LIST.fullmatch(item)), None)
+    if bad is None:
+        problem = "line continuation inside"
+    elif not bad:
+        problem = "empty item in"
+    else:
+        problem = f"bad number {bad!r} in"
+    return LibertyError(f"{where(source, token.line)}: {problem} row {row} of '{name}'")
 
 
 class _Builder(Transformer):
@@ -48,10 +65,11 @@ class _Builder(Transformer):
         return items
 
     def arguments(self, children):
+        # Raw tokens, so a bad table row can still name its own line
         if len(children) == 1:
-            return [_atom(children[0])]
+            return [children[0]]
         items = children[0]
-        items.append(_atom(children[2]))
+        items.append(children[2])
         return items
 
     def expression(self, children):
@@ -65,13 +83,21 @@ class _Builder(Transformer):
     def group(self, children):
         name = children[0]
         if type(children[2]) is list:
-            return Group(str(name), children[2], children[5], name.line, self.source)
+            arguments = [_atom(token) for token in children[2]]
+            return Group(str(name), arguments, children[5], name.line, self.source)
         return Group(str(name), [], children[4], name.line, self.source)
 
     def complex(self, children):
         name = children[0]
-        values = children[2] if type(children[2]) is list else []
-        return Attribute(str(name), values, True, name.line, self.source)
+        tokens = children[2] if type(children[2]) is list else []
+
+        # Table rows the lexer left as STRING
+        if name in TABLE_STRINGS:
+            for row, token in enumerate(tokens, 1):
+                if token.type == "STRING" and not NUMBER_LIST.fullmatch(token, 1, len(token) - 1):
+                    raise _bad_row(name, row, token, self.source)
+
+        return Attribute(str(name), [_atom(token) for token in tokens], True, name.line, self.source)
 
     def simple(self, children):
         name = children[0]

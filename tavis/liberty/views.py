@@ -209,6 +209,8 @@ class Cell(_View):
 class Library(_View):
     def __init__(self, group):
         if not isinstance(group, Group) or group.kind != "library":
+            if isinstance(group, Group):
+                raise LibertyError(f"{group.where}: top group is '{group.kind}', not 'library'")
             raise LibertyError(f"expected a library group, got {group!r}")
         super().__init__(group)
 

@@ -13,13 +13,25 @@ in `.venv` on first use.
 
 | command | what it runs |
 |---|---|
-| `make build` | release flow: characterises the configured cells, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
-| `make check` | tests, then the CI sample: characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+| `make build` | `make roundtrip`, then the release flow: characterises the configured cells, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+| `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
-`.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes (one per core by default).
+`.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
+core by default).
 Between the build and signoff, both flows print the deck cost per supply and fail if an ngspice worker
 passed 1 GB (`tavis budget`), map a small design onto every written library with Yosys (`tavis map`), and
 print the open rows of `signoff/pending` (`tavis pending`), failing if one names an accuracy gate.
+
+The round trip reads each shipped corner, writes it to `build/roundtrip/`, reads it again, and compares in
+both readers. TAVIS compares the two trees in full, down to the text of every number. liberty-parser
+compares its own two trees in full. The two readers then compare their named items (every group below a
+cell, `function`, `related_pin`, `timing_sense`, `timing_type`, `when`, and every table's indices and
+values) on the original and on the re-read file. Any difference fails the run and is printed with its path,
+such as `cell (sky130_fd_sc_hd__mux2i_1) / pin (Y) / timing [2] / when`. The subset cuts the six
+first-release cells, inv_1 and nand2_1 from a shipped corner into `build/subset/`, reads it in OpenSTA
+(`sta/read_liberty.tcl`), failing on any warning, and maps `tests/cases/synth/select4.v` with Yosys. Files
+under `build/roundtrip/` and `build/subset/` are test outputs, never TAVIS models.
 
 ## 2. Tools
 
@@ -30,10 +42,11 @@ The following tools must be on the machine. None is installed by pip.
 | ngspice 45 | every characterisation deck |
 | GNU time (`time`, a Debian package) | peak memory of each ngspice run; `.ci/run` installs it if missing |
 | `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; Yosys also maps a design in `tavis map`, and the tests read Liberty with OpenSTA |
+| OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; OpenSTA reads the subset in `tavis subset`, and Yosys maps a design in `tavis map` and `tavis subset` |
 | sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell netlists and shipped Liberty |
 
-The code runs on Python 3.11 and imports numpy and lark. The tests add pytest and liberty-parser. The
+The code runs on Python 3.11 and imports numpy, lark and liberty-parser (the second reader of the round
+trip). The tests add pytest. The
 specification also names scipy, pandas and matplotlib. No part built so far imports them, so they are
 not installed; each will be added to `pyproject.toml` with the first part that uses it (the scaler,
 the reports and the plots). Every package the specification names is served by PyPI, so none is
@@ -45,7 +58,8 @@ replaced.
 |---|---|
 | `tavis/` | Python package: `liberty/`, `logic/`, `spice/`, `characterise/`, `cli.py` |
 | `decks/` | ngspice deck templates |
-| `synth/` | Yosys script for `tavis map` |
+| `synth/` | Yosys script for `tavis map` and `tavis subset` |
+| `sta/` | OpenSTA script for `tavis subset` |
 | `config/` | flow configurations (`ci.toml`, `release.toml`) |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` for inputs the project writes, `faults/` for planted-bug patches |
@@ -62,7 +76,8 @@ compares the tt_025C_1v80 tables with the kit's (median error). Its last line is
 `SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists. The
 project's own held-out check and timed-path check are not built yet, and stand in `signoff/pending` as
 `project:unbuilt` rows with the other unbuilt parts. Nothing is signed off until the last line reads
-`SIGNOFF PASS`.
+`SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
+before the CI flow, and signoff does not run them.
 
 ## 5. Reports
 
@@ -74,3 +89,5 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 |---|---|
 | `characteriser_accuracy.md` | `tavis accuracy config/ci.toml` |
 | `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |
+| `liberty_parse.md` | `python -m tavis.liberty.bench` on tt_025C_1v80 and ff_n40C_1v95_ccsnoise |
+| `roundtrip.md` | `tavis roundtrip --all` |

@@ -3,7 +3,7 @@
 Command: `.venv/bin/python -m tavis.liberty.bench FILE`, with FILE the shipped corner under
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`. Each run parses and writes the file with TAVIS, then
 parses it with liberty-parser 0.0.29 in the same process, and prints the ratio of the two parse times.
-The runs below were made on the parser of the commit that adds this report, on the eight-core machine
+The runs below were made on the parser of commit e393b68, on the eight-core machine
 while other jobs ran, which is why the same file took between 2.4 s and 6.0 s. The specification's budget
 is a parse faster than liberty-parser's, and the goal is twice as fast.
 

@@ -24,3 +24,17 @@ largest worker used 80 MB, against 1 GB. This is ngspice's own peak, recorded by
 106 MB in the earlier run came from the child's `ru_maxrss`, which also counts the parent's resident
 memory at the fork. Loading the models takes about 7 s per deck and is most of the deck time, so a sample
 with more corners gains most from fewer, larger decks.
+
+## Run of e393b68
+
+The round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise and the subset check were added to `make check`
+in commit e393b68. `.ci/run` on a clean clone of that commit, with an empty HOME and under
+`taskset -c 0,1`, took 17 min 30 s. Its parts are listed in the following table.
+
+| part | time |
+|---|---:|
+| pytest, 555 tests and one expected failure | 7 min 28 s |
+| `tavis roundtrip tt_025C_1v80 ff_n40C_1v95_ccsnoise --workers 2` | 3 min 17 s (the ccsnoise corner, run beside the tt corner's 40 s) |
+| `tavis subset tt_025C_1v80` | a few seconds |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 5 min 46 s |
+| Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | the rest, about 1 min |

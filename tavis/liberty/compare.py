@@ -39,8 +39,7 @@ def _labels(names, numbered=frozenset()):
 def _group_labels(pairs):
     # Groups without arguments (timing, internal_power) always carry
     # their place, so a dropped one is never matched by its neighbour
-    names = [f"{kind} ({', '.join(_argument_text(value) for value in args)})" if args else kind
-             for kind, args in pairs]
+    names = [_group_name(kind, args) if args else kind for kind, args in pairs]
     bare = {kind for kind, args in pairs if not args}
     return _labels(names, bare)
 

@@ -19,6 +19,7 @@ setup: $(VENV)/ready
 # --- Flows -------------------------------------------------------------------
 # $(1) flow configuration in config/, $(2) signoff configuration in signoff/
 define flow
+	signoff extract signoff/$(2).toml -j $(WORKERS) --to build/extracted --out build/extract/$(2)
 	$(BIN)/tavis build config/$(1).toml --workers $(WORKERS)
 	$(BIN)/tavis budget config/$(1).toml
 	$(BIN)/tavis map config/$(1).toml

@@ -384,3 +384,36 @@ them are listed in the following table.
 Two cases were found not to be faults. Every ``;`` dropped from a written file is invisible to both readers,
 and the writer always writes them. A bare expression such as ``when : A+S;`` reads alike in both readers
 (``tests/test_liberty_compare.py::test_other_forms_read_alike``).
+
+6. Review of reduced model includes and extracted netlists
+===========================================================
+
+The change to characterise on the kit's layouts extracted with capacitance, and to load only the device
+models a cell uses, was reviewed before it was built. The two findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - 100 ``tt_mm`` copies of extracted inv_1 at 1.00 V, 25 C, built from the section's files with the
+       ``tt`` section's inline ``.param`` lines, gave a switching-point spread of 0.0 mV against 16.3 mV
+       with the full ``tt_mm`` section, because ``MC_MM_SWITCH=1`` is an inline line of that section
+     - high
+     - the reduced include carries the requested section's own ``.param`` lines word for word
+     - the reduced include is not built yet; its tests (a ``tt_mm`` include that sets ``MC_MM_SWITCH=1``
+       and three mismatch copies with three different switching points) come with it
+   * - E2
+     - the merged library's sky130_fd_sc_hd__nor3_2__ntv judged on the kit's plain subcircuit while its
+       tables come from the extracted layout: at 1.80 V the two netlists differ by a median of 14.7 % in
+       nor3_2 cell_rise and 13.7 % in mux2i_1 cell_fall
+     - high
+     - each NTV cell's netlist is its extracted netlist with only the ``.subckt`` and ``.ends`` names
+       changed, and its ``[[cell]]`` entry sets ``parasitics = ""``
+     - the merged library is not built yet; the rule stands in the reason of
+       ``project:unbuilt:merged-library``

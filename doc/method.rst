@@ -9,8 +9,8 @@ TAVIS characterises sky130_fd_sc_hd cells directly in ngspice and writes the res
 header of the shipped tt_025C_1v80 corner. Each timing group of a cell's output becomes one arc, each
 output edge of an arc is its own transient, and each transient is sized from the edge it is expected to
 produce. Every number in a written table comes from a run of the kit's tt device models
-(``libs.tech/combined/sky130.lib.spice``) on the kit's own cell netlist. No value is taken from a shipped
-table.
+(``libs.tech/combined/sky130.lib.spice``) on the kit's layout of the cell, extracted with capacitance.
+No value is taken from a shipped table.
 
 The flow is run by ``tavis build CONFIG``. It reads the reference corner, derives the arcs and their
 side states from each cell's ``function`` and timing groups, runs the transients in batches of decks,
@@ -35,6 +35,47 @@ to map with a library that lacks an inverter or a two-input NAND ("cannot detect
 its ``&nf`` mapper, which Yosys's ``abc -liberty`` runs, stops with status B on a library that has no
 buffer (tests/test_synth.py). Yosys maps the design ``tests/cases/synth/select4.v`` onto every written
 library in ``make check`` (``tavis map``).
+
+2.1 Cell netlists
+-----------------
+
+Cells are characterised on the kit's layouts extracted with capacitance by ``signoff extract`` (Magic),
+written to ``build/extracted/CELL.spice`` by both flows before ``tavis build`` runs. Signoff simulates
+the same extraction when its configuration sets ``parasitics = "c"``, which both signoff configurations
+do, so the written tables are judged on the netlist they came from and against the specification's
+10 % extracted bound on the kit median. The flow configuration names the netlist kind
+(``netlist = "extracted"``, the default, or ``"plain"`` for the kit's schematic netlists) and the folder
+of extracted netlists (``extracted``). The ports are read from the netlist used and must be the
+schematic's in its order. A missing file, an empty file, a file without the cell and a file whose ports
+differ fail by name before any deck runs. The netlist is an include of every deck, so the cache key
+follows it.
+
+The extraction adds the devices' drain and source areas and perimeters (``ad``, ``as``, ``pd``,
+``ps``) and the wiring capacitance, which the schematic lacks. At tt_025C_1v80 the kit median of the
+five CI cells fell from 10.17 % on schematic netlists to 5.58 % on extracted netlists (signoff runs of
+``signoff/ci_plain.toml`` and ``signoff/ci.toml``; per cell and table in the netlist report). nor3_2 A
+to Y fall at 0.122 ns and 6.8 fF went from 63.67 ps to 70.04 ps against the kit's 70.3 ps
+(``tests/test_netlists.py``, which checks both values against a deck of its own).
+
+The rise tables of inv_1 and nand2_1 moved away from the kit (inv_1 rise_transition from 16.6 % to
+29.6 %, nand2_1 from 12.2 % to 19.8 %). A study with its own decks over every point of their 7 by 7
+A to Y tables, on variants of the extracted netlist, found the capacitance right and the pull-up weak:
+
+* The capacitance the cell loads itself with, taken as the intercept over the slope of
+  rise_transition against load at 10 ps input slew, is 1.28 fF in the kit's inv_1 table, 1.42 fF on
+  the extracted netlist and 0.58 fF on the schematic.
+* The slope at the largest loads is 8.03 ps/fF in the kit and 10.49 ps/fF on both netlists, so the
+  pFET of the kit's ``tt`` models drives about 30 % less current than the kit's tables imply. The fall
+  slopes agree within 4 % (inv_1) and 6 % (nand2_1).
+* On the schematic the missing capacitance made small loads fast (-22 % at 10 ps and 0.5 fF) and the
+  weak pull-up made large loads slow (+27 % at 1.5 ns and 181 fF), and the two errors partly cancelled
+  in the median. The extraction removed the fast side, so every rise point of both cells is slow.
+* Neither netlist carries the gate-to-diffusion-edge distances ``sa`` and ``sb``, so the models'
+  stress effect is off. With the distances read from the kit's GDS (0.26 um on both sides of inv_1's
+  gates), the hvt pFET drain current at 1.8 V rose from 133.7 uA to 155.2 uA
+  (``reports/idsat_sa_sb.sp``) and the inv_1 rise_transition median error fell from 29.6 % to 12.9 %.
+* The study's script and its netlist variants were not committed, and the stress distances are not
+  used by the flow, because signoff simulates Magic's extraction as written.
 
 3. Stimulus and thresholds
 ==========================

@@ -80,7 +80,7 @@ def command_accuracy(arguments) -> int:
     failed = False
     cold = Corner("tt_n40C_1v00", "tt", *COLD)
     for corner, samples in [(corner, SAMPLES) for corner in config.corners] + [(cold, COLD_SAMPLES)]:
-        rows = run_samples(kit, reference, header, corner, runner, samples)
+        rows = run_samples(kit, config.netlists(kit), reference, header, corner, runner, samples)
         for row in rows:
             print(f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
                   f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "
@@ -179,6 +179,21 @@ def command_subset(arguments) -> int:
     return 0
 
 
+def command_kit_median(arguments) -> int:
+    from .reference import ReferenceError, comparison_table, read_entries
+
+    named = {}
+    for item in arguments.sets:
+        name, equals, path = item.partition("=")
+        if not equals or not name or not path:
+            raise ReferenceError(f"{item!r} is not NAME=PATH")
+        if name in named:
+            raise ReferenceError(f"set {name} is given twice")
+        named[name] = read_entries(path)
+    print("\n".join(comparison_table(named)))
+    return 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -237,6 +252,10 @@ def main(argv=None) -> int:
     subset.add_argument("--kit", default="sky130A")
     subset.add_argument("--library", default="sky130_fd_sc_hd")
     subset.set_defaults(run=command_subset)
+
+    median = commands.add_parser("kit-median", help="median error against the kit by cell and table, from signoff")
+    median.add_argument("sets", nargs="+", metavar="NAME=CSV", help="signoff's models/reference.CORNER.csv")
+    median.set_defaults(run=command_kit_median)
 
     header = commands.add_parser("header", help="print the header record of a shipped corner")
     header.add_argument("corner")

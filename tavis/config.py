@@ -9,9 +9,10 @@ from pathlib import Path
 from .characterise.decks import Corner
 from .errors import TavisError
 from .liberty.errors import NotFoundError
-from .spice.netlist import NetlistError, subckt_ports
+from .spice.netlist import KINDS, NetlistError, Netlists
 
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
+OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
@@ -32,6 +33,11 @@ class Config:
     output: Path
     cells: tuple
     corners: tuple
+    netlist: str = OPTIONAL["netlist"]
+    extracted: Path = Path(OPTIONAL["extracted"])
+
+    def netlists(self, kit) -> Netlists:
+        return Netlists(self.netlist, kit.netlist, self.extracted)
 
 
 def _line(text: str, value: str) -> int:
@@ -58,15 +64,19 @@ def load_config(path: str | Path) -> Config:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
-    unknown = set(data) - KEYS
+    unknown = set(data) - KEYS - set(OPTIONAL)
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     missing = KEYS - set(data)
     if missing:
         raise ConfigError(f"{path}: missing {sorted(missing)}")
-    for key in ("kit", "library", "reference", "output"):
+    data = OPTIONAL | data
+    for key in ("kit", "library", "reference", "output", *OPTIONAL):
         if not isinstance(data[key], str) or not data[key]:
             raise ConfigError(f"{_where(path, text, str(data[key]))}: {key} must be a name, not {data[key]!r}")
+    if data["netlist"] not in KINDS:
+        raise ConfigError(f"{_where(path, text, data['netlist'])}: netlist {data['netlist']!r} is none of "
+                          f"{', '.join(KINDS)}")
 
     # corners
     if not isinstance(data["corner"], list) or not data["corner"]:
@@ -97,7 +107,7 @@ def load_config(path: str | Path) -> Config:
         if not isinstance(cell, str) or not cell:
             raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
-                  tuple(corners))
+                  tuple(corners), data["netlist"], Path(data["extracted"]))
 
 
 def check_corners(config: Config, kit) -> None:
@@ -122,13 +132,14 @@ def check_corners(config: Config, kit) -> None:
 
 
 def check_cells(config: Config, kit, reference) -> None:
-    """Refuse a cell missing from the reference corner or the netlist."""
+    """Refuse a cell missing from the reference corner or its netlist."""
     text = config.path.read_text(errors="replace")
+    netlists = config.netlists(kit)
     for short in config.cells:
         cell = kit.cell(short)
         where = _where(config.path, text, short)
         try:
             reference.cell(cell)
-            subckt_ports(kit.netlist, cell)
+            netlists.ports(cell)
         except (NotFoundError, NetlistError) as error:
             raise ConfigError(f"{where}: cell {short}: {error}") from None

@@ -53,9 +53,11 @@ def plan_cell(cell) -> tuple[str, list, list]:
     return output.name, inputs, plans
 
 
-def bench_for(kit, cell, header, corner) -> tuple[Bench, list]:
+def bench_for(kit, netlists, cell, header, corner) -> tuple[Bench, list]:
     output, inputs, plans = plan_cell(cell)
-    bench = Bench(kit, cell.name, tuple(inputs), output, corner, header.normalized_driver_waveform,
+    netlists.ports(cell.name)
+    bench = Bench(kit, netlists.path(cell.name), cell.name, tuple(inputs), output, corner,
+                  header.normalized_driver_waveform,
                   Thresholds.from_header(header), time_unit(header.time_unit), load_unit(header.capacitive_load_unit))
     return bench, plans
 
@@ -64,13 +66,14 @@ def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
     kit = open_kit(config.kit, config.library)
     check_corners(config, kit)
     reference = load_library(kit.liberty(config.reference))
+    netlists = config.netlists(kit)
     check_cells(config, kit, reference)
     header = read_header(reference)
 
     jobs = []
     for corner in config.corners:
         for short in config.cells:
-            jobs.append(Job(*bench_for(kit, reference.cell(kit.cell(short)), header, corner)))
+            jobs.append(Job(*bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)))
 
     runner = Runner(build_dir, workers)
     started = time.monotonic()
@@ -84,7 +87,8 @@ def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
         path = output_dir / "lib" / f"{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         comment = (f"Written by TAVIS (tavis build {config.path}) from its own {runner.version} runs of the kit's\n"
-                   f"{config.kit} tt models and {config.library} netlists at {corner.vdd:g} V, {corner.temp:g} C.\n"
+                   f"{config.kit} {corner.process} models at {corner.vdd:g} V, {corner.temp:g} C, on "
+                   f"{netlists.describe()}.\n"
                    f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
         write_corner(reference, config.library, corner, corner_jobs, path, comment)
         written[corner.name] = path

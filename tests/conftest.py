@@ -2,6 +2,7 @@
 # conftest.py  Shared kit and reference library for the tests
 # ---------------------------------------------------------------------------
 import os
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +11,10 @@ from tavis.flow import bench_for
 from tavis.kit import open_kit
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
+from tavis.spice.netlist import Netlists
+
+# written by signoff extract signoff/ci.toml --to tests/fixtures/extracted
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
 
 
 @pytest.fixture(scope="session")
@@ -33,8 +38,13 @@ def workers():
 
 
 @pytest.fixture(scope="session")
-def make_bench(kit, reference, header):
-    def make(short, vdd, temp=25.0, process="tt"):
+def netlists(kit):
+    return Netlists("extracted", kit.netlist, EXTRACTED)
+
+
+@pytest.fixture(scope="session")
+def make_bench(kit, netlists, reference, header):
+    def make(short, vdd, temp=25.0, process="tt", netlists=netlists):
         corner = Corner(f"{process}_{vdd}", process, vdd, temp)
-        return bench_for(kit, reference.cell(kit.cell(short)), header, corner)
+        return bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)
     return make

@@ -12,10 +12,10 @@ from tavis.spice.runner import Runner
 
 
 @pytest.mark.ngspice
-def test_fine_step_reference_cold(kit, reference, header, workers, tmp_path):
+def test_fine_step_reference_cold(kit, netlists, reference, header, workers, tmp_path):
     vdd, temp = COLD
     corner = Corner("tt_n40C_1v00", "tt", vdd, temp)
-    rows = run_samples(kit, reference, header, corner, Runner(tmp_path, workers), COLD_SAMPLES)
+    rows = run_samples(kit, netlists, reference, header, corner, Runner(tmp_path, workers), COLD_SAMPLES)
     assert len(rows) == 16
     error = check(rows)
     print(f"{vdd} V, {temp} C: worst {100 * error:.3f} % over {len(rows)} points")
@@ -28,9 +28,9 @@ def row(delay_error=0.0, transition_error=0.0, probe="p"):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("vdd", [1.80, 1.00])
-def test_fine_step_reference(vdd, kit, reference, header, workers, tmp_path):
+def test_fine_step_reference(vdd, kit, netlists, reference, header, workers, tmp_path):
     corner = Corner(f"tt_025C_{vdd}", "tt", vdd, 25.0)
-    rows = run_samples(kit, reference, header, corner, Runner(tmp_path, workers))
+    rows = run_samples(kit, netlists, reference, header, corner, Runner(tmp_path, workers))
     assert len(rows) == 32
     error = check(rows)
     print(f"{vdd} V: worst {100 * error:.3f} % over {len(rows)} points")

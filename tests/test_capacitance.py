@@ -25,11 +25,11 @@ def integrator_deck(bench, pin, edge, state):
     start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     sides = "\n".join(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in state)
     text = render(CASE.read_text(), {
-        "cell": bench.cell, "pin": pin, "edge": edge, "models": bench.kit.models, "netlist": bench.kit.netlist,
+        "cell": bench.cell, "pin": pin, "edge": edge, "models": bench.kit.models, "netlist": bench.netlist,
         "vdd": vdd, "sides": sides, "node": pin.lower(), "start": start, "end": end,
         "ports": bench.ports(), "output": bench.output.lower()}, str(CASE))
     name = f"integrator.{pin}.{edge}.{'.'.join(f'{n}{level}' for n, level in state)}"
-    return Deck(name, text, (bench.kit.models, bench.kit.netlist))
+    return Deck(name, text, (bench.kit.models, bench.netlist))
 
 
 @pytest.fixture(scope="module")

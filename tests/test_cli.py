@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from command import one_line_error, tavis
+from conftest import EXTRACTED
 from tavis.config import ConfigError, check_cells, check_corners, load_config
 
 GOOD = '''kit       = "sky130A"
@@ -15,6 +16,7 @@ library   = "sky130_fd_sc_hd"
 reference = "tt_025C_1v80"
 output    = "out"
 cells     = ["inv_1"]
+extracted = "EXTRACTED"
 
 [[corner]]
 name    = "case"
@@ -25,6 +27,7 @@ temp    = 25
 
 
 def write_config(folder: Path, text: str = GOOD, **changes) -> Path:
+    text = text.replace("EXTRACTED", str(EXTRACTED))
     for key, value in changes.items():
         lines = [f"{key:7s} = {json.dumps(value)}" if line.split("=")[0].strip() == key else line
                  for line in text.splitlines()]
@@ -37,11 +40,11 @@ def write_config(folder: Path, text: str = GOOD, **changes) -> Path:
 # --- Configuration, refused before any deck ----------------------------------
 
 @pytest.mark.parametrize("changes, words", [
-    ({"vdd": 0.0}, ["case.toml:8", "corner case", "not above 0 V"]),
-    ({"vdd": 1.96}, ["case.toml:8", "1.96 V is above 1.95 V"]),
-    ({"temp": -40.1}, ["case.toml:8", "-40.1 C is outside -40 C to 125 C"]),
-    ({"temp": 125.1}, ["case.toml:8", "125.1 C is outside"]),
-    ({"process": "nokit"}, ["case.toml:8", "process 'nokit' names no section", "tt_mm"]),
+    ({"vdd": 0.0}, ["case.toml:9", "corner case", "not above 0 V"]),
+    ({"vdd": 1.96}, ["case.toml:9", "1.96 V is above 1.95 V"]),
+    ({"temp": -40.1}, ["case.toml:9", "-40.1 C is outside -40 C to 125 C"]),
+    ({"temp": 125.1}, ["case.toml:9", "125.1 C is outside"]),
+    ({"process": "nokit"}, ["case.toml:9", "process 'nokit' names no section", "tt_mm"]),
     ({"cells": ["inv_1", "nocell_1"]}, ["case.toml:5", "cell nocell_1", "sky130_fd_sc_hd__nocell_1"]),
 ])
 def test_build_refuses_a_corner_or_cell_the_kit_cannot_run(tmp_path, changes, words):
@@ -69,10 +72,12 @@ def test_netlist_without_the_cell_fails(tmp_path, kit, reference):
 @pytest.mark.parametrize("text, words", [
     (None, ["missing"]),
     ("kit = \n", ["case.toml", "line 1"]),
-    (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:8", "vdd must be a number"]),
+    (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:9", "vdd must be a number"]),
     ("colour = 3\n" + GOOD, ["unknown keys", "colour"]),
     (GOOD.replace('cells     = ["inv_1"]', "cells = []"), ["no cells"]),
     (GOOD + '\n[[corner]]\nname = "case"\nprocess = "tt"\nvdd = 1.0\ntemp = 25\n', ["corner name case is repeated"]),
+    (GOOD.replace('extracted = "EXTRACTED"', 'netlist = "layout"'), ["case.toml:6", "netlist 'layout' is none of"]),
+    (GOOD.replace('extracted = "EXTRACTED"', 'extracted = 3'), ["extracted must be a name"]),
 ])
 def test_missing_or_garbled_configuration_fails(tmp_path, text, words):
     path = tmp_path / "case.toml"

@@ -68,7 +68,7 @@ CASE_VDD = 1.2
 @pytest.fixture(scope="module")
 def case_bench():
     header = read_header(load_library(CASE))
-    return Bench(None, "case_inv", ("A",), "Y", Corner("case", "tt", CASE_VDD, 25.0),
+    return Bench(None, None, "case_inv", ("A",), "Y", Corner("case", "tt", CASE_VDD, 25.0),
                  header.normalized_driver_waveform, Thresholds.from_header(header), 1e-9, 1e-12)
 
 

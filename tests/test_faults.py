@@ -35,6 +35,9 @@ CAUGHT_BY = {
     "group_arguments_unread.patch": ("tests/test_liberty_compare.py",
                                      {"test_merged_arguments_are_seen_in_both_full_comparisons",
                                       "test_group_arguments_are_compared_whole"}),
+    "deck_schematic_netlist.patch": ("tests/test_netlists.py",
+                                     {"test_tables_of_both_kinds_match_the_own_deck",
+                                      "test_difference_between_kinds_matches_the_own_deck"}),
 }
 
 FAILED = re.compile(r"^FAILED (\S+?)::(\w+)", re.MULTILINE)
@@ -42,7 +45,7 @@ FAILED = re.compile(r"^FAILED (\S+?)::(\w+)", re.MULTILINE)
 
 def copy_project(target: Path) -> Path:
     ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
-    for folder in ("tavis", "tests", "decks"):
+    for folder in ("tavis", "tests", "decks", "signoff"):
         shutil.copytree(ROOT / folder, target / folder, ignore=ignore)
     shutil.copy(ROOT / "pyproject.toml", target / "pyproject.toml")
     return target

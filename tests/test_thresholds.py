@@ -16,6 +16,7 @@ from tavis.characterise.thresholds import Thresholds, UnitError, load_unit, time
 from tavis.flow import bench_for
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
+from tavis.spice.netlist import Netlists
 from tavis.spice.runner import Runner
 
 
@@ -80,10 +81,11 @@ def case_library():
 @pytest.fixture(scope="module")
 def case_bench(case_library):
     # a series resistor stands in for a cell, so its output is a known RC response
-    kit = SimpleNamespace(netlist=CASES / "spice" / "rc_cell.spice", models=CASES / "spice" / "no_devices.lib",
-                          short=lambda cell: cell)
+    netlist = CASES / "spice" / "rc_cell.spice"
+    kit = SimpleNamespace(netlist=netlist, models=CASES / "spice" / "no_devices.lib", short=lambda cell: cell)
     corner = Corner("case_025C_1v20", "tt", CASE_VDD, 25.0)
-    return bench_for(kit, case_library.cell("case_rc"), read_header(case_library), corner)
+    netlists = Netlists("plain", netlist, CASES / "spice")
+    return bench_for(kit, netlists, case_library.cell("case_rc"), read_header(case_library), corner)
 
 
 def rc_response(time, ramp, tau):

@@ -120,11 +120,11 @@ def sample_plans(cell_plans: list, pins_and_grids) -> list:
     return plans
 
 
-def run_samples(kit, reference, header, corner, runner, samples=SAMPLES) -> list[Row]:
+def run_samples(kit, netlists, reference, header, corner, runner, samples=SAMPLES) -> list[Row]:
     from ..flow import bench_for
 
     rows = []
     for short, pins_and_grids in samples.items():
-        bench, plans = bench_for(kit, reference.cell(kit.cell(short)), header, corner)
+        bench, plans = bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)
         rows += sample(bench, sample_plans(plans, pins_and_grids), runner)
     return rows

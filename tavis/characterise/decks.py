@@ -36,6 +36,7 @@ class Corner:
 class Bench:
     """What every deck of one cell at one corner shares."""
     kit: object
+    netlist: object
     cell: str
     inputs: tuple
     output: str
@@ -47,7 +48,7 @@ class Bench:
 
     def ports(self) -> str:
         nodes = []
-        for port in subckt_ports(self.kit.netlist, self.cell):
+        for port in subckt_ports(self.netlist, self.cell):
             if port not in POWER and port not in self.inputs and port != self.output:
                 raise ValueError(f"{self.cell} port {port} is neither supply, input nor {self.output}")
             nodes.append(port.lower())
@@ -105,13 +106,13 @@ class Bench:
             "temp": number(self.corner.temp),
             "models": self.kit.models,
             "section": self.corner.process,
-            "netlist": self.kit.netlist,
+            "netlist": self.netlist,
             "sources": sources,
             "ports": self.ports(),
             "output": self.output.lower(),
             "points": "\n".join(points),
         }, "cell.sp")
-        return Deck(name, text, (self.kit.models, self.kit.netlist))
+        return Deck(name, text, (self.kit.models, self.netlist))
 
     def arc_point(self, probe: Probe, pin: str) -> str:
         levels = output_levels(self.thresholds, probe.output_edge)

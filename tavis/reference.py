@@ -1,0 +1,104 @@
+# ---------------------------------------------------------------------------
+# reference.py  Kit median error by cell and table
+# ---------------------------------------------------------------------------
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import TavisError
+
+COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class ReferenceError(TavisError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    cell: str
+    arc: str
+    table: str
+    own: float
+    kit: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.own - self.kit) / abs(self.kit)
+
+
+def _number(path: Path, line: int, column: str, text: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ReferenceError(f"{path}:{line}: {column} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReferenceError(f"{path}:{line}: {column} {text!r} is not finite")
+    return value
+
+
+def read_entries(path: str | Path) -> list[Entry]:
+    """Entries of signoff's models/reference.CORNER.csv, each against the kit's table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReferenceError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReferenceError(f"{path}: no column {', '.join(missing)}")
+        entries = []
+        for row in reader:
+            line = reader.line_num
+            if None in row or any(row[column] in (None, "") for column in COLUMNS):
+                raise ReferenceError(f"{path}:{line}: row does not fill the columns")
+            if row["table"] not in TABLES:
+                raise ReferenceError(f"{path}:{line}: table {row['table']!r} is none of {', '.join(TABLES)}")
+            kit = _number(path, line, "kit_ps", row["kit_ps"])
+            if kit == 0:
+                raise ReferenceError(f"{path}:{line}: kit value 0 ps gives no relative error")
+            entries.append(Entry(row["cell"], row["arc"], row["table"],
+                                 _number(path, line, "own_ps", row["own_ps"]), kit))
+    if not entries:
+        raise ReferenceError(f"{path} holds no entry")
+    return entries
+
+
+def median(values: list[float]) -> float:
+    if not values:
+        raise ReferenceError("no entry to take a median of")
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def medians(entries: list[Entry]) -> dict[tuple[str, str], tuple[float, int]]:
+    """Median relative error and entry count by (cell, table); '*' gathers all of a cell or of the library."""
+    groups: dict[tuple[str, str], list[float]] = {}
+    for entry in entries:
+        for key in ((entry.cell, entry.table), (entry.cell, "*"), ("*", entry.table), ("*", "*")):
+            groups.setdefault(key, []).append(entry.error)
+    return {key: (median(values), len(values)) for key, values in groups.items()}
+
+
+def _order(key: tuple[str, str]) -> tuple:
+    cell, table = key
+    return cell == "*", cell, table == "*", 0 if table == "*" else TABLES.index(table)
+
+
+def comparison_table(named: dict[str, list[Entry]]) -> list[str]:
+    """Markdown rows: one per cell and table, a column of median error (%) per named set."""
+    figures = {name: medians(entries) for name, entries in named.items()}
+    keys = sorted(set().union(*figures.values()), key=_order)
+    lines = ["| cell | table | " + " | ".join(f"{name} (%)" for name in named) + " | entries |",
+             "|---|---|" + "---:|" * (len(named) + 1)]
+    for cell, table in keys:
+        counts = {figures[name][(cell, table)][1] for name in named if (cell, table) in figures[name]}
+        if len(counts) != 1 or any((cell, table) not in figures[name] for name in named):
+            raise ReferenceError(f"{cell} {table}: the sets do not hold the same entries")
+        values = " | ".join(f"{100 * figures[name][(cell, table)][0]:.2f}" for name in named)
+        label = "all" if cell == "*" else cell.split("__")[-1]
+        lines.append(f"| {label} | {'all' if table == '*' else table} | {values} | {counts.pop()} |")
+    return lines

@@ -1,0 +1,3 @@
+* a netlist of the wrong cell
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends sky130_fd_sc_hd__nand2_1

@@ -13,12 +13,16 @@ in `.venv` on first use.
 
 | command | what it runs |
 |---|---|
-| `make build` | `make roundtrip`, then the release flow: characterises the configured cells, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
-| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+| `make build` | `make roundtrip`, then the release flow: extracts the configured cells' layouts, characterises them, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).
+Both flows first extract the configured cells from the kit's layouts with capacitance
+(`signoff extract`, into `build/extracted/`) and characterise on those netlists, which are the ones
+signoff simulates with `parasitics = "c"`. A flow configuration may set `netlist = "plain"` to use the
+kit's schematic netlists instead, as `config/ci_plain.toml` does for the netlist report.
 Between the build and signoff, both flows print the deck cost per supply and fail if an ngspice worker
 passed 1 GB (`tavis budget`), map a small design onto every written library with Yosys (`tavis map`), and
 print the open rows of `signoff/pending` (`tavis pending`), failing if one names an accuracy gate.
@@ -41,9 +45,9 @@ The following tools must be on the machine. None is installed by pip.
 |---|---|
 | ngspice 45 | every characterisation deck |
 | GNU time (`time`, a Debian package) | peak memory of each ngspice run; `.ci/run` installs it if missing |
-| `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off |
+| `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off. `signoff extract` (Magic) writes the extracted cell netlists |
 | OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; OpenSTA reads the subset in `tavis subset`, and Yosys maps a design in `tavis map` and `tavis subset` |
-| sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell netlists and shipped Liberty |
+| sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell layouts and schematic netlists, shipped Liberty |
 
 The code runs on Python 3.11 and imports numpy, lark and liberty-parser (the second reader of the round
 trip). The tests add pytest. The
@@ -60,9 +64,9 @@ replaced.
 | `decks/` | ngspice deck templates |
 | `synth/` | Yosys script for `tavis map` and `tavis subset` |
 | `sta/` | OpenSTA script for `tavis subset` |
-| `config/` | flow configurations (`ci.toml`, `release.toml`) |
+| `config/` | flow configurations (`ci.toml`, `release.toml`, and `ci_plain.toml` for the netlist report) |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
-| `tests/` | pytest; `cases/` for inputs the project writes, `faults/` for planted-bug patches |
+| `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere (extracted netlists written by `signoff extract signoff/ci.toml --to tests/fixtures/extracted`), `faults/` for planted-bug patches |
 | `doc/` | method description and design review |
 | `samples/`, `reports/` | small generated Liberty and short reports, each naming its generator |
 
@@ -90,4 +94,6 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `characteriser_accuracy.md` | `tavis accuracy config/ci.toml` |
 | `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |
 | `liberty_parse.md` | `python -m tavis.liberty.bench` on tt_025C_1v80 and ff_n40C_1v95_ccsnoise |
+| `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
+| `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |

@@ -38,3 +38,21 @@ in commit e393b68. `.ci/run` on a clean clone of that commit, with an empty HOME
 | `tavis subset tt_025C_1v80` | a few seconds |
 | `tavis build config/ci.toml --workers 2` (characterisation) | 5 min 46 s |
 | Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | the rest, about 1 min |
+
+## Run of 1b1b645
+
+Commit 1b1b645 moved characterisation to extracted netlists and added their tests and planted fault.
+`.ci/run` on a clean clone of that commit, with an empty HOME and under `taskset -c 0,1`, took 23 min
+56 s. Other jobs ran on the machine at the same time without being kept off those two cores, so the
+times are upper figures. Its parts are listed in the following table.
+
+| part | time |
+|---|---:|
+| pytest, 586 tests and one expected failure | 12 min 6 s |
+| `tavis roundtrip tt_025C_1v80 ff_n40C_1v95_ccsnoise --workers 2` | about 4 min |
+| `signoff extract signoff/ci.toml` | a few seconds |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 7 min 1 s |
+| Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | the rest, about 1 min |
+
+`tavis budget` fitted a model load of 8.7 s a deck at both supplies, and signoff's arcs check passed
+196 of 196 items with a kit median of 5.58 % (extracted bound 10 %).

@@ -1,5 +1,5 @@
 * TAVIS <<kind>> deck <<name>>: <<cell>> at <<vdd>> V, <<temp>> C
-.lib "<<models>>" <<section>>
+<<models>>
 .include "<<netlist>>"
 .temp <<temp>>
 .option <<options>>
@@ -17,6 +17,9 @@ cload <<output>> 0 1f
 
 .control
 set num_threads=1
+* model load time, then total time
+rusage
 <<points>>
+rusage
 .endc
 .end

@@ -406,8 +406,10 @@ models a cell uses, was reviewed before it was built. The two findings are liste
        with the full ``tt_mm`` section, because ``MC_MM_SWITCH=1`` is an inline line of that section
      - high
      - the reduced include carries the requested section's own ``.param`` lines word for word
-     - the reduced include is not built yet; its tests (a ``tt_mm`` include that sets ``MC_MM_SWITCH=1``
-       and three mismatch copies with three different switching points) come with it
+     - ``tests/test_models.py::test_kit_parameters_word_for_word``,
+       ``test_mismatch_separates_the_copies`` (three ``tt_mm`` copies of extracted inv_1 under seed 1
+       switch at 431.6, 476.2 and 436.1 mV) and ``test_typical_copies_switch_together``; the planted
+       fault ``tests/faults/include_without_parameters.patch``
    * - E2
      - the merged library's sky130_fd_sc_hd__nor3_2__ntv judged on the kit's plain subcircuit while its
        tables come from the extracted layout: at 1.80 V the two netlists differ by a median of 14.7 % in

@@ -77,6 +77,35 @@ A to Y tables, on variants of the extracted netlist, found the capacitance right
 * The study's script and its netlist variants were not committed, and the stress distances are not
   used by the flow, because signoff simulates Magic's extraction as written.
 
+2.2 Device models
+-----------------
+
+Each deck includes only the model files its cell uses, taken from the section of
+``libs.tech/combined/sky130.lib.spice`` that the corner names. The section's own ``.param`` lines are
+copied word for word, because they carry the corner itself (``tt_mm`` differs from ``tt`` only by
+``MC_MM_SWITCH=1``). Its ``.include`` lines are then followed in order, and each file is treated as
+follows:
+
+* A file whose includes define no device (``.subckt`` or ``.model``) is kept, which keeps the
+  parameter files.
+* A file that defines a device the cell's netlist instantiates is kept whole, with its own includes.
+* A file that holds ``.param`` or ``.option`` lines of its own, outside any subcircuit, is kept whole,
+  because the devices may read them.
+* Any other file is entered when a wanted device lies below it, and left out otherwise.
+
+The devices are read from the netlist used, through the netlist's own subcircuits. The five CI cells use
+``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, so the ``tt`` include holds the five
+``.param`` lines, the three parameter files, ``models_global.spice``, ``models_fet.spice``,
+``models_resistors.spice``, ``models_capacitors.spice``, ``corners/tt/specialized_cells.spice`` and the
+two ``rescap`` files, and leaves out ``corners/tt.spice`` with its legacy, RF and special-device
+models. A device that no kept file defines fails before ngspice runs. A model file that refers to a
+model in a file left out fails when ngspice loads it, never silently.
+
+``tavis include-check`` runs the four table corners of every arc, both output edges and every side
+state with the reduced include and with the full section, and requires equal output crossing times
+and slews within 0.01 %. ``make check`` runs it on mux2i_1 at 1.80 V and nor3_2 at 1.00 V, and
+``make build`` on every configured cell at every corner.
+
 3. Stimulus and thresholds
 ==========================
 
@@ -177,9 +206,14 @@ peak of a child started directly by the Python process would include the parent'
 judged on the wrong figure. A deck fails when ngspice exits with an error status, prints an error, prints no result or
 leaves a result field empty, and the failure names the deck's path. The cache key is the SHA-256 of the
 rendered deck, of every file it includes and of the ngspice version. Included files are followed through
-their own ``.include`` and ``.lib FILE SECTION`` lines, so the combined device models count as 194 files. A
-result is stored under ``build/cache/`` only after a clean run, through a temporary file and a rename, so a
-failed or interrupted run leaves no entry.
+their own ``.include`` and ``.lib FILE SECTION`` lines, so a deck on the full ``tt`` section counts 194
+files and one on the reduced include counts only the files kept and what they include. A result is
+stored under ``build/cache/`` only after a clean run, through a temporary file and a rename, so a failed
+or interrupted run leaves no entry.
+
+Every arc and capacitance deck runs ``rusage`` as its first and last control line. The first elapsed
+time is the model and netlist load, and the difference is the time of the transients. ``tavis budget``
+prints both per supply from these figures. A deck that prints other than two elapsed times fails.
 
 9. Liberty round trip
 =====================

@@ -6,7 +6,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 from .errors import TavisError
 
 # Resident memory of one ngspice worker
@@ -26,6 +25,8 @@ class DeckCost:
     seconds: float
     peak_kb: int
     cached: bool
+    load_seconds: float
+    transient_seconds: float
 
 
 # --- Records ---------------------------------------------------------------
@@ -44,6 +45,8 @@ DECK_FIELDS = {
     "peak_kb": (lambda value: is_integer(value) and value > 0,  "a positive integer"),
     "points":  (lambda value: is_integer(value) and value >= 0, "a non-negative integer"),
     "cached":  (lambda value: isinstance(value, bool),          "true or false"),
+    "load_seconds":      (lambda value: is_finite(value) and value >= 0, "a non-negative finite number"),
+    "transient_seconds": (lambda value: is_finite(value) and value >= 0, "a non-negative finite number"),
 }
 
 
@@ -105,7 +108,7 @@ def read_costs(paths: list[Path]) -> list[DeckCost]:
             for name, deck in decks.items():
                 deck = check_deck(path, name, deck)
                 costs.append(DeckCost(corner, vdd, name, deck["points"], deck["seconds"], deck["peak_kb"],
-                                      deck["cached"]))
+                                      deck["cached"], deck["load_seconds"], deck["transient_seconds"]))
     if not costs:
         raise BudgetError("no deck was recorded")
     return costs
@@ -121,25 +124,20 @@ def check_memory(costs: list[DeckCost], limit_kb: int = MEMORY_LIMIT_KB) -> Deck
     return largest
 
 
-def split_cost(costs: list[DeckCost]) -> tuple[float, float]:
-    """Model load and cost per transient, fitted as seconds = load + points * each."""
-    points = np.array([cost.points for cost in costs], dtype=float)
-    seconds = np.array([cost.seconds for cost in costs])
-    if len(set(points)) < 2:
-        raise BudgetError("the fit needs decks of at least two sizes")
-    each, load = np.polyfit(points, seconds, 1)
-    return float(load), float(each)
-
-
 def summary(costs: list[DeckCost]) -> list[str]:
-    """One row per supply. A cached deck carries the cost measured when it ran."""
-    lines = ["| supply (V) | decks | from cache | transients | deck seconds | load (s) | per transient (s) |"
-             " peak memory (MB) |",
-             "|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    """One row per supply, with model load and transient time as each deck measured them.
+
+    A cached deck carries the cost measured when it ran.
+    """
+    lines = ["| supply (V) | decks | from cache | transients | deck seconds | model load (s) | transients (s) |"
+             " per transient (s) | peak memory (MB) |",
+             "|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for vdd in sorted({cost.vdd for cost in costs}, reverse=True):
         group = [cost for cost in costs if cost.vdd == vdd]
-        load, each = split_cost(group)
-        lines.append(f"| {vdd:.2f} | {len(group)} | {sum(c.cached for c in group)} | "
-                     f"{sum(c.points for c in group)} | {sum(c.seconds for c in group):.0f} | {load:.1f} | "
-                     f"{each:.3f} | {max(c.peak_kb for c in group) / 1024:.0f} |")
+        points = sum(cost.points for cost in group)
+        transients = sum(cost.transient_seconds for cost in group)
+        each = f"{transients / points:.4f}" if points else "-"
+        lines.append(f"| {vdd:.2f} | {len(group)} | {sum(c.cached for c in group)} | {points} | "
+                     f"{sum(c.seconds for c in group):.1f} | {sum(c.load_seconds for c in group):.1f} | "
+                     f"{transients:.1f} | {each} | {max(c.peak_kb for c in group) / 1024:.0f} |")
     return lines

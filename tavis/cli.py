@@ -25,10 +25,11 @@ def positive(text: str) -> int:
 
 def command_build(arguments) -> int:
     from .config import load_config
-    from .flow import build
+    from .flow import Progress, build
 
     config = load_config(arguments.config)
-    result = build(config, arguments.workers)
+    progress = None if arguments.quiet else Progress(sys.stderr)
+    result = build(config, arguments.workers, progress=progress, models=arguments.models)
     for corner, path in result["libraries"].items():
         print(f"{corner}: {path}")
     print(f"characterisation: {result['seconds']:.1f} s on {arguments.workers} workers")
@@ -60,8 +61,7 @@ def command_budget(arguments) -> int:
 
 def command_accuracy(arguments) -> int:
     from .characterise.accuracy import COLD, COLD_SAMPLES, SAMPLES, AccuracyError, check, run_samples
-    from .characterise.decks import Corner
-    from .config import check_cells, check_corners, load_config
+    from .config import Corner, check_cells, check_corners, load_config
     from .kit import open_kit
     from .liberty.header import read_header
     from .liberty.views import load_library
@@ -90,6 +90,52 @@ def command_accuracy(arguments) -> int:
             check(rows)
         except AccuracyError as error:
             print(f"tavis accuracy: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
+def command_include_check(arguments) -> int:
+    from .characterise.equality import EqualityError, check, compare, worst
+    from .characterise.plan import bench_for
+    from .config import check_cells, check_corners, load_config
+    from .kit import open_kit
+    from .liberty.header import read_header
+    from .liberty.views import load_library
+    from .spice.runner import Runner
+
+    config = load_config(arguments.config)
+    kit = open_kit(config.kit, config.library)
+    check_corners(config, kit)
+    reference = load_library(kit.liberty(config.reference))
+    check_cells(config, kit, reference)
+    header = read_header(reference)
+    netlists = config.netlists(kit)
+    corners = {corner.name: corner for corner in config.corners}
+    wanted = [(corner, short) for corner in config.corners for short in config.cells]
+    if arguments.only:
+        wanted = []
+        for item in arguments.only:
+            name, colon, short = item.partition(":")
+            if not colon or name not in corners or short not in config.cells:
+                raise EqualityError(f"{item!r} is not CORNER:CELL of {config.path}")
+            wanted.append((corners[name], short))
+
+    runner = Runner(Path("build"), arguments.workers)
+    print("| corner | cell | values | worst point | quantity | reduced (s) | full (s) | difference (%) |")
+    print("|---|---|---:|---|---|---:|---:|---:|")
+    failed = False
+    for corner, short in wanted:
+        cell = reference.cell(kit.cell(short))
+        reduced, plans = bench_for(kit, netlists, cell, header, corner, "reduced")
+        full, _ = bench_for(kit, netlists, cell, header, corner, "full")
+        pairs = compare(reduced, full, plans, runner)
+        pair = worst(pairs)
+        print(f"| {corner.name} | {short} | {len(pairs)} | {pair.point} | {pair.quantity} | {pair.reduced:.7g} | "
+              f"{pair.full:.7g} | {100 * pair.error:.5f} |")
+        try:
+            check(pairs)
+        except EqualityError as error:
+            print(f"tavis include-check: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
 
@@ -221,9 +267,15 @@ def main(argv=None) -> int:
         sub.set_defaults(run=run)
         return sub
 
-    command("build", command_build, "characterise the configured cells and write their corners", workers=True)
+    build = command("build", command_build, "characterise the configured cells and write their corners", workers=True)
+    build.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
+    build.add_argument("--models", choices=("reduced", "full"), default="reduced",
+                       help="model files the cells use, or the whole section (for comparison)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     command("accuracy", command_accuracy, "sample against a fine-step reference, as a table", workers=True)
+    include = command("include-check", command_include_check,
+                      "table corners with the reduced model include against the full section", workers=True)
+    include.add_argument("--only", nargs="+", metavar="CORNER:CELL", help="pairs to compare (default: all)")
     mapping = command("map", command_map, "map a small design onto every written library with Yosys")
     mapping.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
     mapping.add_argument("--top", default="select4")

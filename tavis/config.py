@@ -6,7 +6,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise.decks import Corner
 from .errors import TavisError
 from .liberty.errors import NotFoundError
 from .spice.netlist import KINDS, NetlistError, Netlists
@@ -22,6 +21,14 @@ TEMPERATURE_SPAN = (-40.0, 125.0)
 
 class ConfigError(TavisError, ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
 
 
 @dataclass(frozen=True)

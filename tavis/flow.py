@@ -5,64 +5,39 @@ import json
 import time
 from pathlib import Path
 
-import numpy as np
-
-from .characterise.decks import Bench
-from .characterise.engine import ArcPlan, Job, characterise
-from .characterise.thresholds import Thresholds, load_unit, time_unit
+from .characterise.engine import Job, characterise
+from .characterise.plan import bench_for
 from .config import check_cells, check_corners
-from .errors import TavisError
 from .kit import open_kit
 from .liberty.header import read_header
 from .liberty.views import TABLE_KINDS, load_library
-from .logic.arcs import arcs_for_output
+from .logic.arcs import EDGES
 from .spice.runner import Runner
 from .write import write_corner
 
-class FlowError(TavisError, RuntimeError):
-    pass
+
+class Progress:
+    """Running totals of a build, printed as each batch of decks ends."""
+
+    def __init__(self, stream, clock=time.monotonic):
+        self.stream = stream
+        self.clock = clock
+        self.started = clock()
+        self.planned = 0
+        self.done = 0
+        self.transients = 0
+        self.cached = 0
+
+    def __call__(self, decks: list, results: dict) -> None:
+        self.planned += len(decks)
+        self.done += len(results)
+        self.transients += sum(len(result.records) for result in results.values())
+        self.cached += sum(result.cached for result in results.values())
+        print(f"tavis build: {self.done} of {self.planned} decks, {self.transients} transients, "
+              f"{self.cached} from cache, {self.clock() - self.started:.0f} s", file=self.stream, flush=True)
 
 
-def described(timing) -> dict:
-    """A timing group as the arc builder takes it; absent optional items stay absent."""
-    entry = {"related_pin": timing.related_pin, "timing_sense": timing.timing_sense}
-    if timing.timing_type is not None:
-        entry["timing_type"] = timing.timing_type
-    if timing.when is not None:
-        entry["when"] = timing.when
-    return entry
-
-
-def plan_cell(cell) -> tuple[str, list, list]:
-    outputs = cell.outputs
-    if len(outputs) != 1:
-        raise FlowError(f"{cell.name} has {len(outputs)} outputs; only single-output cells are characterised")
-    output = outputs[0]
-    inputs = [pin.name for pin in cell.inputs]
-    timings = output.timings
-    arcs = arcs_for_output(output.function, output.name, inputs, [described(timing) for timing in timings])
-
-    plans = []
-    for timing, arc in zip(timings, arcs):
-        first = timing.table(TABLE_KINDS[0])
-        for kind in TABLE_KINDS[1:]:
-            table = timing.table(kind)
-            if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
-                raise FlowError(f"{cell.name} {arc.related_pin}: {kind} and {TABLE_KINDS[0]} have different indices")
-        plans.append(ArcPlan(arc, np.array(first.index_1, dtype=float), np.array(first.index_2, dtype=float)))
-    return output.name, inputs, plans
-
-
-def bench_for(kit, netlists, cell, header, corner) -> tuple[Bench, list]:
-    output, inputs, plans = plan_cell(cell)
-    netlists.ports(cell.name)
-    bench = Bench(kit, netlists.path(cell.name), cell.name, tuple(inputs), output, corner,
-                  header.normalized_driver_waveform,
-                  Thresholds.from_header(header), time_unit(header.time_unit), load_unit(header.capacitive_load_unit))
-    return bench, plans
-
-
-def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
+def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:
     kit = open_kit(config.kit, config.library)
     check_corners(config, kit)
     reference = load_library(kit.liberty(config.reference))
@@ -73,9 +48,9 @@ def build(config, workers: int, build_dir: Path = Path("build")) -> dict:
     jobs = []
     for corner in config.corners:
         for short in config.cells:
-            jobs.append(Job(*bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)))
+            jobs.append(Job(*bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)))
 
-    runner = Runner(build_dir, workers)
+    runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()
     characterise(jobs, runner)
     elapsed = time.monotonic() - started
@@ -107,13 +82,16 @@ def record_corner(path: Path, corner, jobs: list, runner) -> None:
                 "timing_sense": plan.arc.timing_sense,
                 "index_1": plan.slews.tolist(),
                 "index_2": plan.loads.tolist(),
-                "swept": {edge: [dict(case[3]) | {"input_edge": case[2]} for case in job.swept[(arc_index, edge)]]
-                          for edge in ("rise", "fall")},
+                "swept": {edge: [case.state | {"input_edge": case.input_edge} for case in job.swept[(arc_index, edge)]]
+                          for edge in EDGES},
                 "tables": {kind: job.tables[(arc_index, kind)].tolist() for kind in TABLE_KINDS},
             })
-        decks = {name: {"points": len(runner.history[name].records), "seconds": runner.history[name].seconds,
-                        "peak_kb": runner.history[name].peak_kb, "cached": runner.history[name].cached}
-                 for name in job.decks}
+        decks = {}
+        for name in job.decks:
+            result = runner.history[name]
+            decks[name] = {"points": len(result.records), "seconds": result.seconds, "peak_kb": result.peak_kb,
+                           "cached": result.cached, "load_seconds": result.load_seconds,
+                           "transient_seconds": result.transient_seconds}
         cells[job.bench.cell] = {"arcs": arcs, "capacitance": job.capacitance, "decks": decks}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": corner.__dict__, "ngspice": runner.version, "cells": cells}, indent=1))

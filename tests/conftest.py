@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from tavis.characterise.decks import Corner
-from tavis.flow import bench_for
+from tavis.characterise.plan import bench_for
+from tavis.config import Corner
 from tavis.kit import open_kit
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
@@ -44,7 +44,7 @@ def netlists(kit):
 
 @pytest.fixture(scope="session")
 def make_bench(kit, netlists, reference, header):
-    def make(short, vdd, temp=25.0, process="tt", netlists=netlists):
+    def make(short, vdd, temp=25.0, process="tt", netlists=netlists, models="reduced"):
         corner = Corner(f"{process}_{vdd}", process, vdd, temp)
-        return bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)
+        return bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)
     return make

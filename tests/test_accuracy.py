@@ -7,7 +7,7 @@ import pytest
 
 from tavis.characterise.accuracy import (COLD, COLD_SAMPLES, LIMIT, SCALE_FLOOR, AccuracyError, Row, check,
                                         run_samples, worst)
-from tavis.characterise.decks import Corner
+from tavis.config import Corner
 from tavis.spice.runner import Runner
 
 

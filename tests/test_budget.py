@@ -6,21 +6,22 @@ from pathlib import Path
 
 import pytest
 
-from tavis.budget import MEMORY_LIMIT_KB, BudgetError, DeckCost, check_memory, read_costs, split_cost, summary
+from tavis.budget import MEMORY_LIMIT_KB, BudgetError, DeckCost, check_memory, read_costs, summary
 from tavis.spice.deck import Deck, render
-from tavis.spice.runner import Runner
+from tavis.spice.runner import DeckError, Runner, read_times
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
 # Smallest good deck fields
-GOOD_DECK = {"points": 0, "seconds": 1e-9, "peak_kb": 1, "cached": False}
+GOOD_DECK = {"points": 0, "seconds": 1e-9, "peak_kb": 1, "cached": False, "load_seconds": 0,
+             "transient_seconds": 0}
 
 # 64 MiB of doubles
 VECTOR = 2 ** 23
 
 
-def cost(name, peak_kb, points=100, seconds=10.0, vdd=1.0, cached=False):
-    return DeckCost("tt_025C_1v00", vdd, name, points, seconds, peak_kb, cached)
+def cost(name, peak_kb, points=100, seconds=10.0, vdd=1.0, cached=False, load=0.3, transients=9.0):
+    return DeckCost("tt_025C_1v00", vdd, name, points, seconds, peak_kb, cached, load, transients)
 
 
 def write_record(path, deck=None, corner=None):
@@ -58,22 +59,13 @@ def test_largest_found_in_either_order():
             check_memory(costs)
 
 
-def test_cost_split_by_hand():
-    # 7 s to load plus 0.25 s a transient
-    costs = [cost("a", 1, points=10, seconds=9.5), cost("b", 1, points=50, seconds=19.5),
-             cost("c", 1, points=150, seconds=44.5)]
-    load, each = split_cost(costs)
-    assert load == pytest.approx(7.0) and each == pytest.approx(0.25)
-
-
-def test_cost_needs_two_sizes():
-    with pytest.raises(BudgetError, match="two sizes"):
-        split_cost([cost("a", 1), cost("b", 1)])
-
-
-def test_summary_counts_cached_decks():
-    rows = summary([cost("a", 1, points=10, seconds=9.5, cached=True), cost("b", 1, points=50, seconds=19.5)])
-    assert rows[2].startswith("| 1.00 | 2 | 1 | 60 | 29 | 7.0 | 0.250 |")
+def test_summary_by_hand():
+    # 0.3 + 0.2 s of model load and 4 + 6 s over 10 + 50 transients
+    rows = summary([cost("a", 2048, points=10, seconds=4.5, cached=True, load=0.3, transients=4.0),
+                    cost("b", 1024, points=50, seconds=6.5, load=0.2, transients=6.0),
+                    cost("c", 1024, points=5, seconds=1.0, vdd=1.8, load=0.1, transients=0.5)])
+    assert rows[2] == "| 1.80 | 1 | 0 | 5 | 1.0 | 0.1 | 0.5 | 0.1000 | 1 |"
+    assert rows[3] == "| 1.00 | 2 | 1 | 60 | 11.0 | 0.5 | 10.0 | 0.1667 | 2 |"
 
 
 def test_missing_or_empty_record_fails(tmp_path):
@@ -98,6 +90,8 @@ def test_smallest_good_deck_passes(tmp_path):
     ("peak_kb", 0), ("peak_kb", 1.5), ("peak_kb", True), ("peak_kb", -1),
     ("points", -1), ("points", 2.5),
     ("cached", 0),
+    ("load_seconds", -1e-9), ("load_seconds", None), ("transient_seconds", float("nan")),
+    ("transient_seconds", "1"),
 ])
 def test_deck_value_past_limit_fails(tmp_path, key, value):
     path = write_record(tmp_path / "corner.json", GOOD_DECK | {key: value})
@@ -158,3 +152,45 @@ def test_runner_peak_matches_known_allocation(tmp_path, capsys):
               f"the vector, difference {measured_kb / 1024:.1f} MB against {expected_kb / 1024:.1f} MB "
               f"allocated, ratio {ratio:.3f}")
     assert 0.9 < ratio < 1.1
+
+
+# --- Model load and transient time inside a deck ------------------------------
+
+def elapsed(*seconds) -> str:
+    return "".join(f"Total elapsed time (seconds) = {value} \nline\n" for value in seconds)
+
+
+def test_times_read_from_two_rusage_lines(tmp_path):
+    deck = "rusage\ntran 1p 1n\nrusage\n"
+    assert read_times(tmp_path, deck, elapsed("0.250", "0.75")) == (0.25, 0.5)
+    assert read_times(tmp_path, "tran 1p 1n\n", "") == (None, None)
+
+
+@pytest.mark.parametrize("deck, output, words", [
+    ("rusage\nrusage\n", "", "0 elapsed times printed for 2"),
+    ("rusage\nrusage\n", elapsed("0.25"), "1 elapsed times printed for 2"),
+    ("rusage\n", elapsed("0.25"), "1 elapsed times printed for 1"),
+    ("rusage\nrusage\n", elapsed("0.8", "0.7"), "out of order"),
+    ("rusage\nrusage\n", elapsed("0.8", "x"), "not a number"),
+])
+def test_times_missing_or_garbled_fail(tmp_path, deck, output, words):
+    with pytest.raises(DeckError, match=words):
+        read_times(tmp_path, deck, output)
+
+
+@pytest.mark.ngspice
+def test_load_and_transient_times_against_the_whole_run(make_bench, tmp_path):
+    runner = Runner(tmp_path / "build", workers=1)
+    results = {}
+    for models in ("full", "reduced"):
+        bench, _ = make_bench("inv_1", 1.80, models=models)
+        point = bench.capacitance_point("c0", "A", 0.01, 0.0005, "rise", {}, 1e-12, 2e-9)
+        results[models] = runner.run([bench.deck("timing test", f"times.{models}", [point])])[f"times.{models}"]
+    full, reduced = results["full"], results["reduced"]
+
+    # the process's own wall time, less start and exit, is load plus transients
+    for result in (full, reduced):
+        inside = result.load_seconds + result.transient_seconds
+        assert 0.5 * result.seconds < inside <= result.seconds, result
+    assert full.load_seconds > 10 * full.transient_seconds
+    assert reduced.load_seconds < full.load_seconds / 5

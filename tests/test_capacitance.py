@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import ArcPlan, Job, capacitance_pass, corner_pass, greatest
+from tavis.characterise.engine import CharacterisationError, Job, capacitance_pass, corner_pass, largest
+from tavis.characterise.plan import ArcPlan
 from tavis.spice.deck import Deck, render
 from tavis.spice.runner import Runner
 
@@ -77,11 +78,23 @@ def test_factor_of_two_and_swapped_pin_fail(measured):
     assert not within(swapped, second[("A0", "rise", state)])
 
 
-def test_greatest_state_in_both_orders():
-    assert greatest({"low": 2.0e-3, "high": 2.2e-3}) == 2.2e-3
-    assert greatest({"high": 2.2e-3, "low": 2.0e-3}) == 2.2e-3
-    with pytest.raises(ValueError):
-        greatest({"low": 2.0e-3, "failed": float("nan")})
+def test_largest_state_in_both_orders():
+    assert largest({"low": 2.0e-3, "high": 2.2e-3}) == 2.2e-3
+    assert largest({"high": 2.2e-3, "low": 2.0e-3}) == 2.2e-3
+
+
+@pytest.mark.parametrize("failed", [float("nan"), float("inf"), None, "2.2e-3", True])
+@pytest.mark.parametrize("position", [0, 1])
+def test_largest_with_a_failed_value_fails(failed, position):
+    values = [2.0e-3, 2.2e-3]
+    values.insert(position, failed)
+    with pytest.raises(CharacterisationError, match="not a finite number"):
+        largest({index: value for index, value in enumerate(values)})
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(CharacterisationError, match="no values"):
+        largest({})
 
 
 def test_comparison_limit_and_bad_input():

@@ -135,7 +135,8 @@ def test_accuracy_with_a_bad_corner_fails_before_any_deck(tmp_path):
 
 @pytest.mark.ngspice
 def test_failed_deck_is_named(tmp_path, kit):
-    # a kit whose tt section defines no device, so the first deck fails
+    # a kit whose tt section defines the cell's devices as empty subcircuits,
+    # so the model include is found and the first deck fails
     root = tmp_path / "pdk"
     library = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
     library.mkdir(parents=True)
@@ -143,7 +144,9 @@ def test_failed_deck_is_named(tmp_path, kit):
     (library / "spice").symlink_to(kit.netlist.parent)
     models = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     models.parent.mkdir(parents=True)
-    models.write_text("* no devices\n.lib tt\n.endl tt\n")
+    models.write_text('* empty devices\n.lib tt\n.include "empty.spice"\n.endl tt\n')
+    (models.parent / "empty.spice").write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n"
+                                               ".subckt sky130_fd_pr__pfet_01v8_hvt d g s b\n.ends\n")
 
     result = tavis("build", write_config(tmp_path), "--workers", 1, cwd=tmp_path,
                    environment={"PDK_ROOT": str(root)})

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavis.characterise.decks import EDGE_SEGMENTS, HOLD_POINTS, HOLD_SPACING, Bench, Corner
+from tavis.characterise.decks import EDGE_SEGMENTS, HOLD_POINTS, HOLD_SPACING, Bench
 from tavis.characterise.thresholds import Thresholds
+from tavis.config import Corner
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
 from tavis.spice.deck import number
@@ -68,7 +69,7 @@ CASE_VDD = 1.2
 @pytest.fixture(scope="module")
 def case_bench():
     header = read_header(load_library(CASE))
-    return Bench(None, None, "case_inv", ("A",), "Y", Corner("case", "tt", CASE_VDD, 25.0),
+    return Bench(None, None, None, "case_inv", ("A",), "Y", Corner("case", "tt", CASE_VDD, 25.0),
                  header.normalized_driver_waveform, Thresholds.from_header(header), 1e-9, 1e-12)
 
 

@@ -1,13 +1,17 @@
 # ---------------------------------------------------------------------------
 # test_engine.py  Side-state choice and table assembly, without ngspice
 # ---------------------------------------------------------------------------
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import (SETTLED, ArcPlan, CharacterisationError, Job, arc_cases, assemble,
-                                      choose_states, delay_of, input_charge)
+from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
+                                      choose_states, delay_of, input_charge, run_batch)
+from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
-from tavis.logic.arcs import arcs_for_output
+from tavis.logic.arcs import Case, arcs_for_output
+from tavis.spice.runner import DeckResult
 
 SLEWS = np.array([0.01, 1.5])
 LOADS = np.array([0.0005, 0.09])
@@ -41,7 +45,7 @@ def fill(job, output_edge, delays, slews=None):
     slews = slews or [[10e-12] * 4 for _ in delays]
     for case, delay_row, slew_row in zip(cases(job, output_edge), delays, slews):
         for point, delay, slew in zip(POINTS, delay_row, slew_row):
-            start = Ramp().input_threshold_time(SLEWS[point[0]], case[2])
+            start = Ramp().input_threshold_time(SLEWS[point[0]], case.input_edge)
             job.edges[(case, point)] = Edge(start + delay, start + delay - slew / 2, start + delay + slew / 2)
 
 
@@ -90,9 +94,17 @@ def test_delay_and_slew_take_their_own_worst_state():
     assert delay_table[0, 0] == pytest.approx(0.02) and slew_table[0, 0] == pytest.approx(0.04)
     # point (0, 1): state 0 is slower, state 1 has the longer slew
     assert delay_table[0, 1] == pytest.approx(0.05) and slew_table[0, 1] == pytest.approx(0.06)
-    state0, state1 = (dict(case[3]) for case in cases(job, "fall"))
+    state0, state1 = (case.state for case in cases(job, "fall"))
     assert job.picks[(0, "fall")][0][0] == (state1, state0)
     assert job.picks[(0, "fall")][0][1] == (state0, state1)
+
+
+def test_cases_take_the_place_of_their_plan():
+    job = mux_job()
+    sampled = arc_cases(2, job.arcs[0], "fall")
+    assert sampled == [Case(2, "fall", "rise", {"A1": 0, "S": 0}), Case(2, "fall", "rise", {"A1": 1, "S": 0})]
+    assert [case.arc for case in cases(job, "fall")] == [0, 0]
+    assert len({(case, (0, 0)) for case in sampled + cases(job, "fall")}) == 4
 
 
 def test_negative_delay_from_positive_crossing():
@@ -114,3 +126,51 @@ def test_capacitance_needs_a_settled_output():
         input_charge({"vend": SETTLED * 1.001, "charge": 4e-15}, 1.0, "fall")
     with pytest.raises(KeyError):
         input_charge({"vend": 0.0}, 1.0, "fall")
+
+
+# --- Batches -----------------------------------------------------------------
+
+class Listing:
+    """Stands in for the bench: a deck is its name and point texts."""
+    kit = SimpleNamespace(short=lambda cell: cell)
+    cell = "inv"
+    corner = SimpleNamespace(name="tt")
+
+    def deck(self, kind, name, points, options):
+        return SimpleNamespace(name=name, points=points)
+
+
+class Echo:
+    """Stands in for the runner: each point text comes back as a record id, less the dropped ones."""
+
+    def __init__(self, dropped=()):
+        self.dropped = dropped
+        self.batches = []
+
+    def run(self, decks):
+        self.batches.append([deck.name for deck in decks])
+        return {deck.name: DeckResult(deck.name, "", [{"id": text} for text in deck.points if text not in self.dropped],
+                                      0.0, 1, False) for deck in decks}
+
+
+def stage(job, number):
+    return f"{job.label}.stage.{number}"
+
+
+def test_batch_splits_points_into_decks_and_keeps_their_order():
+    jobs = [Job(Listing(), []), Job(Listing(), [])]
+    ids = [f"p{number}" for number in range(POINTS_PER_DECK + 1)]
+    runner = Echo()
+    found = run_batch(jobs, {1: [(id, id, number) for number, id in enumerate(ids)]}, runner, "case", stage)
+    assert runner.batches == [["inv.tt.stage.0", "inv.tt.stage.1"]]
+    assert jobs[1].decks == ["inv.tt.stage.0", "inv.tt.stage.1"] and jobs[0].decks == []
+    assert [item for _, _, item, _ in found] == list(range(len(ids)))
+    assert [record["id"] for *_, record in found] == ids
+    assert {index for index, *_ in found} == {1}
+    assert found[POINTS_PER_DECK - 1][1] == "inv.tt.stage.0" and found[POINTS_PER_DECK][1] == "inv.tt.stage.1"
+
+
+def test_batch_point_without_a_record_fails():
+    points = [(id, id, None) for id in ("p0", "p1", "p2")]
+    with pytest.raises(CharacterisationError, match="deck inv.tt.stage.0: no result for point p1"):
+        run_batch([Job(Listing(), [])], {0: points}, Echo(dropped={"p1"}), "case", stage)

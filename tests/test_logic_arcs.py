@@ -32,7 +32,7 @@ def single_arc(function_text, output_pin, inputs, timing):
 def test_inv_1():
     arc = single_arc("(!A)", "Y", ["A"], group("A", "negative_unate", timing_type="combinational"))
     assert (arc.related_pin, arc.pin, arc.timing_sense, arc.when) == ("A", "Y", "negative_unate", None)
-    assert arc.cases == [Case("rise", "fall", {}), Case("fall", "rise", {})]
+    assert arc.cases == [Case(0, "fall", "rise", {}), Case(0, "rise", "fall", {})]
     assert arc.states("fall") == [("rise", {})]
     assert arc.states("rise") == [("fall", {})]
 
@@ -57,10 +57,10 @@ def test_mux2i_1():
 
     assert arcs[0].states("fall") == [("rise", {"A1": 0, "S": 0}), ("rise", {"A1": 1, "S": 0})]
     assert arcs[1].states("fall") == [("rise", {"A0": 0, "S": 1}), ("rise", {"A0": 1, "S": 1})]
-    assert arcs[2].cases == [Case("rise", "fall", {"A0": 0, "A1": 1}),
-                             Case("fall", "rise", {"A0": 0, "A1": 1})]
-    assert arcs[3].cases == [Case("rise", "rise", {"A0": 1, "A1": 0}),
-                             Case("fall", "fall", {"A0": 1, "A1": 0})]
+    assert arcs[2].cases == [Case(2, "fall", "rise", {"A0": 0, "A1": 1}),
+                             Case(2, "rise", "fall", {"A0": 0, "A1": 1})]
+    assert arcs[3].cases == [Case(3, "rise", "rise", {"A0": 1, "A1": 0}),
+                             Case(3, "fall", "fall", {"A0": 1, "A1": 0})]
 
 
 def test_mux2i_1_side_states():
@@ -95,23 +95,36 @@ def test_xor2_4_non_unate():
 def test_xor2_4_split_groups():
     positive, negative = arcs_for_output(XOR2, "X", ["A", "B"],
                                          [group("A", "positive_unate"), group("A", "negative_unate")])
-    assert positive.cases == [Case("rise", "rise", {"B": 0}), Case("fall", "fall", {"B": 0})]
-    assert negative.cases == [Case("rise", "fall", {"B": 1}), Case("fall", "rise", {"B": 1})]
+    assert positive.cases == [Case(0, "rise", "rise", {"B": 0}), Case(0, "fall", "fall", {"B": 0})]
+    assert negative.cases == [Case(1, "fall", "rise", {"B": 1}), Case(1, "rise", "fall", {"B": 1})]
 
 
 def test_or4_1():
     arcs = arcs_for_output("(A) | (B) | (C) | (D)", "X", list("ABCD"),
                            [group(pin, "positive_unate") for pin in "ABCD"])
-    assert arcs[3].cases == [Case("rise", "rise", {"A": 0, "B": 0, "C": 0}),
-                             Case("fall", "fall", {"A": 0, "B": 0, "C": 0})]
+    assert arcs[3].cases == [Case(3, "rise", "rise", {"A": 0, "B": 0, "C": 0}),
+                             Case(3, "fall", "fall", {"A": 0, "B": 0, "C": 0})]
 
 
 def test_buf_8():
     arc = single_arc("(A)", "X", ["A"], group("A", "positive_unate"))
-    assert arc.cases == [Case("rise", "rise", {}), Case("fall", "fall", {})]
+    assert arc.cases == [Case(0, "rise", "rise", {}), Case(0, "fall", "fall", {})]
 
 
-# --- When conditions ---------------------------------------------------------
+# --- Cases as keys -----------------------------------------------------------
+
+def test_case_keys_by_value():
+    arcs = arcs_for_output(MUX2I, "Y", ["A0", "A1", "S"], [group("S", "negative_unate")])
+    case = arcs[0].cases[0]
+    assert case.side_state == (("A0", 0), ("A1", 1)) and case.state == {"A0": 0, "A1": 1}
+    again = Case(0, "fall", "rise", (("A0", False), ("A1", True)))
+    assert again == case and hash(again) == hash(case)
+    assert {case: "found"}[again] == "found"
+    assert Case(1, "fall", "rise", case.side_state) != case
+    with pytest.raises(AttributeError):
+        case.arc = 1
+
+
 
 def test_when_keeps_only_the_states_it_allows():
     arc = single_arc(MUX2I, "Y", ["A0", "A1", "S"], group("A0", "negative_unate", when="A1&!S"))
@@ -197,7 +210,9 @@ def test_side_states_for_a_pin_that_is_no_input_fails():
 
 def test_edges_are_checked():
     with pytest.raises(ArcError):
-        Case("up", "fall", {})
+        Case(0, "fall", "up", {})
+    with pytest.raises(ArcError):
+        Case(0, "down", "rise", {})
     arc = single_arc("(!A)", "Y", ["A"], group("A", "negative_unate"))
     with pytest.raises(ArcError):
         arc.states("high")

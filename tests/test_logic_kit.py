@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from tavis.flow import described
+from tavis.characterise.plan import described
 from tavis.liberty.tree import Group
 from tavis.logic import ArcError, FunctionError, arcs_for_output, parse_function
 

@@ -10,8 +10,9 @@ import pytest
 
 from command import one_line_error, tavis
 from conftest import EXTRACTED
-from tavis.characterise.engine import ArcPlan, Job, assemble, choose_states, corner_pass
-from tavis.flow import plan_cell
+from tavis.characterise.engine import Job, assemble, choose_states, corner_pass
+from tavis.characterise.plan import ArcPlan
+from tavis.liberty.views import TABLE_KINDS_BY_EDGE
 from tavis.spice.deck import Deck, number, render
 from tavis.spice.netlist import NetlistError, Netlists
 from tavis.spice.runner import Runner
@@ -124,13 +125,12 @@ def both_kinds(kit, reference, make_bench, workers, tmp_path_factory):
 
         decks = {}
         for output_edge in ("rise", "fall"):
-            (_, _, input_edge, state), = job.swept[(0, output_edge)]
-            deck, _ = own_measure(bench, "A", input_edge, dict(state))
+            case, = job.swept[(0, output_edge)]
+            deck, _ = own_measure(bench, "A", case.input_edge, case.state)
             decks[output_edge] = deck
         results = runner.run(list(decks.values()))
         for output_edge, deck in decks.items():
-            delay_kind, slew_kind = ("cell_rise", "rise_transition") if output_edge == "rise" else \
-                                    ("cell_fall", "fall_transition")
+            delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
             record = results[deck.name].records[0]
             found[(kind, output_edge)] = {
                 "tables": (job.tables[(0, delay_kind)][0, 0] * bench.time_unit,

@@ -9,11 +9,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tavis.characterise.decks import Corner
 from tavis.characterise.engine import Job, arc_cases, assemble, characterise
+from tavis.characterise.plan import bench_for
 from tavis.characterise.probe import Edge, output_levels
 from tavis.characterise.thresholds import Thresholds, UnitError, load_unit, time_unit
-from tavis.flow import bench_for
+from tavis.config import Corner
 from tavis.liberty.header import read_header
 from tavis.liberty.views import load_library
 from tavis.spice.netlist import Netlists
@@ -134,7 +134,7 @@ def test_case_table_slew_is_divided_by_the_derate(case_bench):
         job.swept[(0, output_edge)] = arc_cases(0, plan, output_edge)
         for case in job.swept[(0, output_edge)]:
             for i, j in points:
-                start = bench.input_threshold_time(plan.slews[i], case[2])
+                start = bench.input_threshold_time(plan.slews[i], case.input_edge)
                 # 30 ps delay and 80 ps measured slew at every point
                 job.edges[(case, (i, j))] = Edge(start + 30e-12, start + 10e-12, start + 90e-12)
     assemble(job)

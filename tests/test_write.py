@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tavis.characterise.decks import Corner
+from tavis.config import Corner
 from tavis.liberty import Group, dumps, load_library, parse_file
 from tavis.liberty.views import TABLE_KINDS
 from tavis.write import WriteError, fill_cell, library_name, set_corner, strip_power, write_corner

@@ -5,9 +5,9 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .engine import ArcPlan, Job, corner_pass, delay_of, run_probes
 from ..errors import TavisError
-from .probe import Probe
+from .engine import Job, corner_pass, delay_of, run_probes
+from .plan import ArcPlan, bench_for
 
 # Each accepted transient is rerun with a twentieth of its step and a hundredth
 # of ngspice's default relative tolerance.
@@ -95,13 +95,13 @@ def sample(bench, plans: list, runner) -> list[Row]:
     items = []
     for (case, point), probe in sorted(job.accepted.items(), key=lambda item: item[1].id):
         fine = replace(probe, step=probe.step / REFERENCE_STEP_DIVISOR, attempt=1)
-        items.append((fine, plans[case[0]].arc.related_pin, point))
+        items.append((case, point, fine))
     run_probes([reference], {0: items}, runner, "reference", REFERENCE_OPTIONS)
 
     rows = []
     for key, probe in sorted(job.accepted.items(), key=lambda item: item[1].id):
         case, point = key
-        plan = plans[case[0]]
+        plan = plans[case.arc]
         slew = plan.slews[point[0]]
         ours, theirs = job.edges[key], reference.edges[key]
         rows.append(Row(bench.corner.vdd, f"{bench.kit.short(bench.cell)}.{plan.arc.related_pin}.{probe.id}",
@@ -121,8 +121,6 @@ def sample_plans(cell_plans: list, pins_and_grids) -> list:
 
 
 def run_samples(kit, netlists, reference, header, corner, runner, samples=SAMPLES) -> list[Row]:
-    from ..flow import bench_for
-
     rows = []
     for short, pins_and_grids in samples.items():
         bench, plans = bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)

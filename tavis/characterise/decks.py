@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..config import Corner
 from ..spice.deck import Deck, load_template, number, render
 from ..spice.netlist import subckt_ports
 from .probe import Probe, output_levels
@@ -25,18 +26,11 @@ HOLD_SPACING = 0.1
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclass(frozen=True)
 class Bench:
     """What every deck of one cell at one corner shares."""
     kit: object
     netlist: object
+    models: object
     cell: str
     inputs: tuple
     output: str
@@ -104,15 +98,14 @@ class Bench:
             "cell": self.cell,
             "vdd": number(self.corner.vdd),
             "temp": number(self.corner.temp),
-            "models": self.kit.models,
-            "section": self.corner.process,
+            "models": self.models.text,
             "netlist": self.netlist,
             "sources": sources,
             "ports": self.ports(),
             "output": self.output.lower(),
             "points": "\n".join(points),
         }, "cell.sp")
-        return Deck(name, text, (self.kit.models, self.netlist))
+        return Deck(name, text, (*self.models.files, self.netlist))
 
     def arc_point(self, probe: Probe, pin: str) -> str:
         levels = output_levels(self.thresholds, probe.output_edge)

@@ -1,17 +1,20 @@
 # ---------------------------------------------------------------------------
 # engine.py  Passes of probes over cells and corners
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass, field
+import math
+import numbers
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from ..errors import TavisError
-from ..logic.arcs import pick_slowest, state_key
+from ..liberty.views import TABLE_KINDS_BY_EDGE
+from ..logic.arcs import EDGES, Case, pick_slowest
 from .decks import OPTIONS, Bench
+from .plan import ArcPlan
 from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
 
 POINTS_PER_DECK = 160
-TABLE_KINDS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 # A capacitance point is kept when the output has settled within this share
 # of the swing, so that the Miller charge is wholly counted.
@@ -20,13 +23,6 @@ SETTLED = 0.02
 
 class CharacterisationError(TavisError, RuntimeError):
     pass
-
-
-@dataclass
-class ArcPlan:
-    arc: object
-    slews: np.ndarray
-    loads: np.ndarray
 
 
 @dataclass
@@ -47,21 +43,55 @@ class Job:
         return f"{self.bench.kit.short(self.bench.cell)}.{self.bench.corner.name}"
 
 
-def cases(plan: ArcPlan, output_edge: str) -> list:
-    return [(input_edge, state_key(state)) for input_edge, state in plan.arc.states(output_edge)]
+def arc_cases(arc_index: int, plan: ArcPlan, output_edge: str) -> list[Case]:
+    """Cases of one output edge in state order.
 
-
-def arc_cases(arc_index: int, plan: ArcPlan, output_edge: str) -> list:
-    """Case keys (arc, output edge, input edge, state) of one output edge, in state order."""
-    return [(arc_index, output_edge, input_edge, state) for input_edge, state in cases(plan, output_edge)]
+    A sample of plans can repeat or skip arcs of the cell, so each case takes
+    the place of its plan in the job as its arc index.
+    """
+    return [replace(case, arc=arc_index) for case in plan.arc.cases_for(output_edge)]
 
 
 def table_corners(plan: ArcPlan) -> list:
     return sorted({(i, j) for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)})
 
 
-def probe_id(arc: int, output_edge: str, input_edge: str, state_index: int, i: int, j: int) -> str:
-    return f"a{arc}{output_edge[0]}{input_edge[0]}{state_index}_{i}_{j}"
+def case_probe(case: Case, state_index: int, point: tuple, slew: float, load: float, step: float,
+               stop: float) -> Probe:
+    i, j = point
+    id = f"a{case.arc}{case.output_edge[0]}{case.input_edge[0]}{state_index}_{i}_{j}"
+    return Probe(id, case.arc, case.input_edge, case.output_edge, case.side_state, slew, load, step, stop)
+
+
+# --- Batches of decks --------------------------------------------------------
+
+def run_batch(jobs: list[Job], wanted: dict, runner, kind: str, name, options: str = OPTIONS) -> list:
+    """Run wanted points in decks of at most POINTS_PER_DECK, as one batch.
+
+    wanted maps a job index to (point id, point text, item) triples, and
+    name(job, number) names the decks of a job. The result holds (job index,
+    deck name, item, record) in deck and point order. A point without a
+    record fails.
+    """
+    decks, members = [], {}
+    for index, points in wanted.items():
+        job = jobs[index]
+        for start in range(0, len(points), POINTS_PER_DECK):
+            chunk = points[start:start + POINTS_PER_DECK]
+            deck_name = name(job, start // POINTS_PER_DECK)
+            decks.append(job.bench.deck(kind, deck_name, [text for _, text, _ in chunk], options))
+            members[deck_name] = (index, chunk)
+            job.decks.append(deck_name)
+    results = runner.run(decks)
+
+    found = []
+    for deck_name, (index, chunk) in members.items():
+        records = {record["id"]: record for record in results[deck_name].records}
+        for id, _, item in chunk:
+            if id not in records:
+                raise CharacterisationError(f"deck {deck_name}: no result for point {id}")
+            found.append((index, deck_name, item, records[id]))
+    return found
 
 
 # --- Probe loop --------------------------------------------------------------
@@ -69,48 +99,40 @@ def probe_id(arc: int, output_edge: str, input_edge: str, state_index: int, i: i
 def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str = OPTIONS) -> None:
     """Run every wanted probe until each has a clean edge.
 
-    wanted maps a job index to a list of (probe, related pin, grid point);
-    results land in job.edges keyed by (case, grid point).
+    wanted maps a job index to a list of (case, grid point, probe). Results
+    land in job.edges keyed by (case, grid point).
     """
     active = {index: list(items) for index, items in wanted.items() if items}
     iteration = 0
     while active:
         iteration += 1
-        decks, members = [], {}
+        points = {}
         for index, items in active.items():
             job = jobs[index]
-            for start in range(0, len(items), POINTS_PER_DECK):
-                chunk = items[start:start + POINTS_PER_DECK]
-                name = f"{job.label}.{stage}{iteration}.{start // POINTS_PER_DECK}"
-                points = [job.bench.arc_point(probe, pin) for probe, pin, _ in chunk]
-                decks.append(job.bench.deck("transition arc", name, points, options))
-                members[name] = (index, chunk)
-                job.decks.append(name)
-        results = runner.run(decks)
+            points[index] = [(probe.id, job.bench.arc_point(probe, job.arcs[case.arc].arc.related_pin),
+                              (case, point, probe)) for case, point, probe in items]
+        prefix = f"{stage}{iteration}"
+        found = run_batch(jobs, points, runner, "transition arc",
+                          lambda job, number: f"{job.label}.{prefix}.{number}", options)
+
         next_active: dict = {}
-        for name, (index, chunk) in members.items():
+        for index, deck_name, (case, point, probe), record in found:
             job = jobs[index]
-            records = {record["id"]: record for record in results[name].records}
-            for probe, pin, point in chunk:
-                if probe.id not in records:
-                    raise CharacterisationError(f"deck {name}: no result for point {probe.id}")
-                ramp = job.bench.ramp(probe.slew)
-                try:
-                    outcome = settle(probe, records[probe.id], job.bench.corner.vdd, ramp)
-                except ProbeError as error:
-                    raise CharacterisationError(f"{job.label} deck {name}: {error}") from error
-                if isinstance(outcome, Edge):
-                    job.edges[(probe.case, point)] = outcome
-                    job.accepted[(probe.case, point)] = probe
-                else:
-                    next_active.setdefault(index, []).append((outcome, pin, point))
+            try:
+                outcome = settle(probe, record, job.bench.corner.vdd, job.bench.ramp(probe.slew))
+            except ProbeError as error:
+                raise CharacterisationError(f"{job.label} deck {deck_name}: {error}") from error
+            if isinstance(outcome, Edge):
+                job.edges[(case, point)] = outcome
+                job.accepted[(case, point)] = probe
+            else:
+                next_active.setdefault(index, []).append((case, point, outcome))
         active = next_active
 
 
-def delay_of(job: Job, case: tuple, point: tuple, slew: float) -> float:
+def delay_of(job: Job, case: Case, point: tuple, slew: float) -> float:
     edge = job.edges[(case, point)]
-    input_edge = case[2]
-    return edge.mid - job.bench.input_threshold_time(slew, input_edge)
+    return edge.mid - job.bench.input_threshold_time(slew, case.input_edge)
 
 
 # --- Passes ------------------------------------------------------------------
@@ -120,14 +142,13 @@ def corner_pass(jobs: list[Job], runner) -> None:
     for index, job in enumerate(jobs):
         items = []
         for arc_index, plan in enumerate(job.arcs):
-            for output_edge in ("rise", "fall"):
-                for state_index, (input_edge, state) in enumerate(cases(plan, output_edge)):
+            for output_edge in EDGES:
+                for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     for i, j in table_corners(plan):
                         slew, load = plan.slews[i], plan.loads[j]
                         step, stop = first_window(job.bench.ramp(slew))
-                        probe = Probe(probe_id(arc_index, output_edge, input_edge, state_index, i, j), arc_index,
-                                      input_edge, output_edge, state, float(slew), float(load), step, stop)
-                        items.append((probe, plan.arc.related_pin, (i, j)))
+                        probe = case_probe(case, state_index, (i, j), float(slew), float(load), step, stop)
+                        items.append((case, (i, j), probe))
         wanted[index] = items
     run_probes(jobs, wanted, runner, "corners")
 
@@ -135,7 +156,7 @@ def corner_pass(jobs: list[Job], runner) -> None:
 def choose_states(job: Job) -> None:
     """Keep one state where it has the longest delay and the longest slew at all four table corners, else all."""
     for arc_index, plan in enumerate(job.arcs):
-        for output_edge in ("rise", "fall"):
+        for output_edge in EDGES:
             all_cases = arc_cases(arc_index, plan, output_edge)
             winners = set()
             for i, j in table_corners(plan):
@@ -152,7 +173,7 @@ def full_pass(jobs: list[Job], runner) -> None:
         items = []
         for arc_index, plan in enumerate(job.arcs):
             n, m = len(plan.slews), len(plan.loads)
-            for output_edge in ("rise", "fall"):
+            for output_edge in EDGES:
                 all_cases = arc_cases(arc_index, plan, output_edge)
                 for case in job.swept[(arc_index, output_edge)]:
                     state_index = all_cases.index(case)
@@ -165,9 +186,8 @@ def full_pass(jobs: list[Job], runner) -> None:
                             slew, load = float(plan.slews[i]), float(plan.loads[j])
                             far, edge_slew = corner_estimate(plan.slews, plan.loads, corner_edges, slew, load)
                             step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
-                            probe = Probe(probe_id(arc_index, output_edge, case[2], state_index, i, j), arc_index,
-                                          case[2], output_edge, case[3], slew, load, step, stop)
-                            items.append((probe, plan.arc.related_pin, (i, j)))
+                            probe = case_probe(case, state_index, (i, j), slew, load, step, stop)
+                            items.append((case, (i, j), probe))
         wanted[index] = items
     run_probes(jobs, wanted, runner, "table")
 
@@ -177,8 +197,8 @@ def assemble(job: Job) -> None:
     time_unit = job.bench.time_unit
     for arc_index, plan in enumerate(job.arcs):
         n, m = len(plan.slews), len(plan.loads)
-        for output_edge in ("rise", "fall"):
-            delay_kind, slew_kind = TABLE_KINDS[output_edge]
+        for output_edge in EDGES:
+            delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
             swept = job.swept[(arc_index, output_edge)]
             delays, slews = np.empty((n, m)), np.empty((n, m))
             picks = []
@@ -191,7 +211,7 @@ def assemble(job: Job) -> None:
                     slew_case, slew = pick_slowest(by_slew)
                     delays[i, j] = delay / time_unit
                     slews[i, j] = slew / job.bench.thresholds.derate / time_unit
-                    row.append((dict(delay_case[3]), dict(slew_case[3])))
+                    row.append((delay_case.state, slew_case.state))
                 picks.append(row)
             job.tables[(arc_index, delay_kind)] = delays
             job.tables[(arc_index, slew_kind)] = slews
@@ -200,44 +220,48 @@ def assemble(job: Job) -> None:
 
 # --- Capacitance -------------------------------------------------------------
 
+def capacitance_deck(job: Job, number: int) -> str:
+    return f"{job.label}.capacitance" if number == 0 else f"{job.label}.capacitance.{number}"
+
+
 def capacitance_pass(jobs: list[Job], runner) -> None:
-    decks, members = [], {}
+    wanted = {}
     for index, job in enumerate(jobs):
-        points, chunk = [], []
+        points = []
         for arc_index, plan in enumerate(job.arcs):
             pin = plan.arc.related_pin
             slew, load = float(plan.slews[0]), float(plan.loads[0])
-            for output_edge in ("rise", "fall"):
-                for state_index, (input_edge, state) in enumerate(cases(plan, output_edge)):
-                    case = (arc_index, output_edge, input_edge, state)
+            for output_edge in EDGES:
+                for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     edge = job.edges[(case, (0, 0))]
                     ramp = job.bench.ramp(slew)
                     stop = 3.0 * max(ramp, edge.far)
                     step = min(ramp, edge.slew) / 40
-                    id = f"c{arc_index}{output_edge[0]}{input_edge[0]}{state_index}"
-                    points.append(job.bench.capacitance_point(id, pin, slew, load, input_edge, dict(state), step, stop))
-                    chunk.append((id, pin, input_edge, output_edge, state))
-        name = f"{job.label}.capacitance"
-        decks.append(job.bench.deck("input capacitance", name, points))
-        members[name] = (index, chunk)
-        job.decks.append(name)
-    results = runner.run(decks)
-    for name, (index, chunk) in members.items():
+                    id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
+                    text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
+                    points.append((id, text, case))
+        wanted[index] = points
+
+    charges: dict = {}
+    for index, deck_name, case, record in run_batch(jobs, wanted, runner, "input capacitance", capacitance_deck):
         job = jobs[index]
         vdd = job.bench.corner.vdd
-        records = {record["id"]: record for record in results[name].records}
-        charges: dict = {}
-        for id, pin, input_edge, output_edge, state in chunk:
-            if id not in records:
-                raise CharacterisationError(f"deck {name}: no result for point {id}")
-            try:
-                farads = input_charge(records[id], vdd, output_edge) / vdd
-            except CharacterisationError as error:
-                raise CharacterisationError(f"deck {name}: point {id}: {error}") from None
-            charges.setdefault((pin, input_edge), {})[state] = farads / job.bench.load_unit
-        for (pin, input_edge), values in charges.items():
+        try:
+            farads = input_charge(record, vdd, case.output_edge) / vdd
+        except CharacterisationError as error:
+            raise CharacterisationError(f"deck {deck_name}: point {record['id']}: {error}") from None
+        pin = job.arcs[case.arc].arc.related_pin
+        by_state = charges.setdefault(index, {}).setdefault((pin, case.input_edge), {})
+        by_state[case.side_state] = farads / job.bench.load_unit
+
+    for index, by_pin in charges.items():
+        job = jobs[index]
+        for (pin, input_edge), values in by_pin.items():
             job.capacitance_states[(pin, input_edge)] = values
-            job.capacitance.setdefault(pin, {})[input_edge] = greatest(values)
+            try:
+                job.capacitance.setdefault(pin, {})[input_edge] = largest(values)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{job.label} pin {pin} input {input_edge}: {error}") from None
 
 
 def input_charge(record: dict, vdd: float, output_edge: str) -> float:
@@ -247,9 +271,14 @@ def input_charge(record: dict, vdd: float, output_edge: str) -> float:
     return abs(record["charge"])
 
 
-def greatest(values: dict) -> float:
-    """The largest input capacitance over side states; a missing value fails."""
-    return pick_slowest(values)[1]
+def largest(values: dict) -> float:
+    """The greatest value of a dict; an empty dict or a value that is no finite number fails."""
+    if not values:
+        raise CharacterisationError("no values to compare")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise CharacterisationError(f"{key}: {value!r} is not a finite number")
+    return max(values.values())
 
 
 def characterise(jobs: list[Job], runner) -> None:

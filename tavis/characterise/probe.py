@@ -44,10 +44,6 @@ class Probe:
     stop: float
     attempt: int = 1
 
-    @property
-    def case(self) -> tuple:
-        return (self.arc, self.output_edge, self.input_edge, self.state)
-
 
 @dataclass(frozen=True)
 class Edge:

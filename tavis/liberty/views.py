@@ -11,7 +11,10 @@ from .parser import parse_file
 from .tree import Group
 from .writer import format_number
 
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# delay and transition table of each output edge
+TABLE_KINDS_BY_EDGE = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+TABLE_KINDS = (tuple(delay for delay, _ in TABLE_KINDS_BY_EDGE.values())
+               + tuple(transition for _, transition in TABLE_KINDS_BY_EDGE.values()))
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 
 def _number(group, name):

@@ -57,14 +57,22 @@ def state_key(side_state):
 
 @dataclass(frozen=True)
 class Case:
-    input_edge: str
+    arc: int
     output_edge: str
-    side_state: dict
+    input_edge: str
+    side_state: tuple
 
     def __post_init__(self):
         for edge in (self.input_edge, self.output_edge):
             if edge not in EDGES:
                 raise ArcError(f"edge {edge!r} is neither rise nor fall")
+        # A side state given as a dict is kept as (pin, level) pairs, so that
+        # a case can key a dict.
+        object.__setattr__(self, "side_state", state_key(dict(self.side_state)))
+
+    @property
+    def state(self) -> dict:
+        return dict(self.side_state)
 
 
 @dataclass(frozen=True)
@@ -83,10 +91,13 @@ class Arc:
             raise ArcError(f"pin {self.pin} related_pin {self.related_pin}: "
                            f"unknown timing_sense {self.timing_sense!r}")
 
-    def states(self, output_edge):
+    def cases_for(self, output_edge):
         if output_edge not in EDGES:
             raise ArcError(f"edge {output_edge!r} is neither rise nor fall")
-        return [(case.input_edge, case.side_state) for case in self.cases if case.output_edge == output_edge]
+        return [case for case in self.cases if case.output_edge == output_edge]
+
+    def states(self, output_edge):
+        return [(case.input_edge, case.state) for case in self.cases_for(output_edge)]
 
 
 def arcs_for_output(function_text, output_pin, inputs, timings):
@@ -98,10 +109,10 @@ def arcs_for_output(function_text, output_pin, inputs, timings):
     if missing:
         raise ArcError(f"pin {output_pin}: function {function_text!r} uses {missing}, which are not inputs")
 
-    return [_arc(expression, output_pin, inputs, timing) for timing in timings]
+    return [_arc(expression, output_pin, inputs, timing, index) for index, timing in enumerate(timings)]
 
 
-def _arc(expression, output_pin, inputs, timing):
+def _arc(expression, output_pin, inputs, timing, index):
     for key in ("related_pin", "timing_sense"):
         if key not in timing:
             raise ArcError(f"pin {output_pin}: timing group {timing} has no {key}")
@@ -142,7 +153,7 @@ def _arc(expression, output_pin, inputs, timing):
     for input_edge in EDGES:
         for polarity, state in allowed:
             output_edge = input_edge if polarity == "positive" else OPPOSITE[input_edge]
-            cases.append(Case(input_edge, output_edge, state))
+            cases.append(Case(index, output_edge, input_edge, state))
     return Arc(related_pin, output_pin, sense, timing_type, when, cases)
 
 

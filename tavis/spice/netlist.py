@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # netlist.py  Cell netlists and their subcircuit ports
 # ---------------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -42,6 +43,68 @@ def subckt_ports(path: Path, cell: str) -> list[str]:
     if cell not in table:
         raise NetlistError(f"{path} has no subcircuit {cell}")
     return list(table[cell])
+
+
+def _statements(path: Path) -> list[list[str]]:
+    """Lines with their continuations joined, comments dropped, as words."""
+    statements: list[list[str]] = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += line[1:].split()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            statements.append(line.split())
+    return statements
+
+
+def _model_of(words: list[str]) -> str | None:
+    """Subcircuit or model an element line names, if any."""
+    plain = [word for word in words if "=" not in word]
+    letter = words[0][0].lower()
+    if letter == "x":
+        return plain[-1]
+    if letter == "m" and len(plain) >= 6:
+        return plain[5]
+    if letter == "d" and len(plain) >= 4:
+        return plain[3]
+    # a number, a brace or a quoted expression is a value, not a model
+    if letter in "rcl" and len(plain) >= 4 and not re.match(r"^[-+.\d{'\"]", plain[3]):
+        return plain[3]
+    return None
+
+
+def instantiated(path: Path, cell: str) -> set[str]:
+    """Subcircuits and models a cell uses, through the netlist's own subcircuits."""
+    if not Path(path).is_file():
+        raise NetlistError(f"{path} is missing, so it has no subcircuit {cell}")
+    bodies: dict[str, list[list[str]]] = {}
+    current = None
+    for words in _statements(path):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            bodies[current].append(words)
+    if cell not in bodies:
+        raise NetlistError(f"{path} has no subcircuit {cell}")
+
+    found, seen, waiting = set(), set(), [cell]
+    while waiting:
+        name = waiting.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        for words in bodies[name]:
+            model = _model_of(words)
+            if model is None:
+                continue
+            if model in bodies:
+                waiting.append(model)
+            else:
+                found.add(model)
+    return found
 
 
 @dataclass(frozen=True)

@@ -18,6 +18,8 @@ from .deck import Deck
 
 INCLUDE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?[ \t]*(\S*)', re.IGNORECASE | re.MULTILINE)
 RECORD = re.compile(r"^tavis\s+(\S+)\s+(\S+)((?:\s+\S+=\S*)*)\s*$")
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *(\S+)", re.MULTILINE)
+USAGE = re.compile(r"^[ \t]*rusage[ \t]*$", re.MULTILINE)
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -36,6 +38,8 @@ class DeckResult:
     seconds: float
     peak_kb: int
     cached: bool
+    load_seconds: float | None = None
+    transient_seconds: float | None = None
 
 
 def ngspice_version(command: str = "ngspice") -> str:
@@ -88,6 +92,23 @@ def parse_records(path: Path, text: str) -> list[dict]:
     return records
 
 
+def read_times(path: Path, deck_text: str, output: str) -> tuple[float | None, float | None]:
+    """Model load and transient seconds from a deck's first and last rusage."""
+    asked = len(USAGE.findall(deck_text))
+    if asked == 0:
+        return None, None
+    found = ELAPSED.findall(output)
+    if asked != 2 or len(found) != 2:
+        raise DeckError(path, f"{len(found)} elapsed times printed for {asked} rusage lines, not 2")
+    try:
+        first, last = float(found[0]), float(found[1])
+    except ValueError:
+        raise DeckError(path, f"elapsed time {found[0]!r} or {found[1]!r} is not a number") from None
+    if not 0 <= first <= last:
+        raise DeckError(path, f"elapsed times {first} and {last} s are out of order")
+    return first, last - first
+
+
 def read_peak(deck: Path, path: Path) -> int:
     """Resident peak in kB, the last line GNU time wrote."""
     try:
@@ -100,7 +121,7 @@ def read_peak(deck: Path, path: Path) -> int:
 
 
 class Runner:
-    def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time"):
+    def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time", progress=None):
         if workers < 1:
             raise DeckError(Path(build), f"{workers} workers asked; at least one is needed")
         self.build = Path(build)
@@ -114,6 +135,8 @@ class Runner:
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
         self.digests: dict[Path, bytes] = {}
+        # called as progress(decks, results) once a batch has run clean
+        self.progress = progress
 
     # --- Cache -------------------------------------------------------------
 
@@ -143,7 +166,8 @@ class Runner:
         if not path.is_file():
             return None
         stored = json.loads(path.read_text())
-        return DeckResult(deck.name, key, stored["records"], stored["seconds"], stored["peak_kb"], True)
+        return DeckResult(deck.name, key, stored["records"], stored["seconds"], stored["peak_kb"], True,
+                          stored.get("load_seconds"), stored.get("transient_seconds"))
 
     def store(self, result: DeckResult) -> None:
         path = self.entry(result.key)
@@ -151,7 +175,9 @@ class Runner:
         temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
         try:
             temporary.write_text(json.dumps({"deck": result.name, "records": result.records,
-                                             "seconds": result.seconds, "peak_kb": result.peak_kb}))
+                                             "seconds": result.seconds, "peak_kb": result.peak_kb,
+                                             "load_seconds": result.load_seconds,
+                                             "transient_seconds": result.transient_seconds}))
             os.replace(temporary, path)
         finally:
             temporary.unlink(missing_ok=True)
@@ -188,7 +214,8 @@ class Runner:
         records = parse_records(path, output)
         if not records:
             raise DeckError(path, "no result lines")
-        return DeckResult(deck.name, key, records, seconds, peak_kb, False)
+        load, transients = read_times(path, deck.text, output)
+        return DeckResult(deck.name, key, records, seconds, peak_kb, False, load, transients)
 
     def run(self, decks: list[Deck]) -> dict[str, DeckResult]:
         names = [deck.name for deck in decks]
@@ -231,4 +258,6 @@ class Runner:
         if failures:
             raise failures[0] if len(failures) == 1 else DeckError(
                 failures[0].path, f"{failures[0].reason} (and {len(failures) - 1} more failed decks)")
+        if self.progress is not None:
+            self.progress(decks, results)
         return results

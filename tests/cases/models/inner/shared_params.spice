@@ -1,0 +1,2 @@
+* parameters only
+.param case_temp_shift=0

@@ -1,0 +1,3 @@
+* device groups, no settings of its own
+.include inner/diode.spice
+.include inner/pfet.spice

@@ -1,0 +1,2 @@
+* parameters only
+.param case_vth_shift=0

@@ -1,0 +1,2 @@
+* shared settings, through an include only
+.include inner/shared_params.spice

@@ -19,13 +19,19 @@ in `.venv` on first use.
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).
+`tavis build` prints one progress line on stderr as each batch of decks finishes (decks, transients, cache
+hits, elapsed seconds); `--quiet` turns it off.
 Both flows first extract the configured cells from the kit's layouts with capacitance
 (`signoff extract`, into `build/extracted/`) and characterise on those netlists, which are the ones
 signoff simulates with `parasitics = "c"`. A flow configuration may set `netlist = "plain"` to use the
 kit's schematic netlists instead, as `config/ci_plain.toml` does for the netlist report.
-Between the build and signoff, both flows print the deck cost per supply and fail if an ngspice worker
-passed 1 GB (`tavis budget`), map a small design onto every written library with Yosys (`tavis map`), and
-print the open rows of `signoff/pending` (`tavis pending`), failing if one names an accuracy gate.
+Each deck loads only the model files its cell's devices need from the kit's model section, with the
+section's own `.param` lines. After the build, both flows run the table corners of their cells again with
+the full section and fail on any difference over 0.01 % (`tavis include-check`; `make check` takes one
+cell a corner). Before signoff, both flows print the model-load and transient seconds per supply and fail
+if an ngspice worker passed 1 GB (`tavis budget`), map a small design onto every written library with
+Yosys (`tavis map`), and print the open rows of `signoff/pending` (`tavis pending`), failing if one names
+an accuracy gate.
 
 The round trip reads each shipped corner, writes it to `build/roundtrip/`, reads it again, and compares in
 both readers. TAVIS compares the two trees in full, down to the text of every number. liberty-parser
@@ -94,6 +100,7 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `characteriser_accuracy.md` | `tavis accuracy config/ci.toml` |
 | `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |
 | `liberty_parse.md` | `python -m tavis.liberty.bench` on tt_025C_1v80 and ff_n40C_1v95_ccsnoise |
+| `model_include.md` | `farm-bench` on two cores, pairing `tavis build config/ci.toml` with the reduced include and with `--models full`, and `tavis include-check config/ci.toml` |
 | `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |

@@ -61,18 +61,12 @@ def command_budget(arguments) -> int:
 
 def command_accuracy(arguments) -> int:
     from .characterise.accuracy import COLD, COLD_SAMPLES, SAMPLES, AccuracyError, check, run_samples
-    from .config import Corner, check_cells, check_corners, load_config
-    from .kit import open_kit
-    from .liberty.header import read_header
-    from .liberty.views import load_library
+    from .characterise.plan import prepare
+    from .config import Corner, load_config
     from .spice.runner import Runner
 
     config = load_config(arguments.config)
-    kit = open_kit(config.kit, config.library)
-    check_corners(config, kit)
-    reference = load_library(kit.liberty(config.reference))
-    check_cells(config, kit, reference)
-    header = read_header(reference)
+    setting = prepare(config)
     runner = Runner(Path("build"), arguments.workers)
     print("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) |"
           " error (%) |")
@@ -80,7 +74,8 @@ def command_accuracy(arguments) -> int:
     failed = False
     cold = Corner("tt_n40C_1v00", "tt", *COLD)
     for corner, samples in [(corner, SAMPLES) for corner in config.corners] + [(cold, COLD_SAMPLES)]:
-        rows = run_samples(kit, config.netlists(kit), reference, header, corner, runner, samples)
+        rows = run_samples(setting.kit, setting.netlists, setting.reference, setting.header, corner, runner,
+                           samples)
         for row in rows:
             print(f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
                   f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "
@@ -96,20 +91,13 @@ def command_accuracy(arguments) -> int:
 
 def command_include_check(arguments) -> int:
     from .characterise.equality import EqualityError, check, compare, worst
-    from .characterise.plan import bench_for
-    from .config import check_cells, check_corners, load_config
-    from .kit import open_kit
-    from .liberty.header import read_header
-    from .liberty.views import load_library
+    from .characterise.plan import bench_for, prepare
+    from .config import load_config
     from .spice.runner import Runner
 
     config = load_config(arguments.config)
-    kit = open_kit(config.kit, config.library)
-    check_corners(config, kit)
-    reference = load_library(kit.liberty(config.reference))
-    check_cells(config, kit, reference)
-    header = read_header(reference)
-    netlists = config.netlists(kit)
+    setting = prepare(config)
+    kit = setting.kit
     corners = {corner.name: corner for corner in config.corners}
     wanted = [(corner, short) for corner in config.corners for short in config.cells]
     if arguments.only:
@@ -125,9 +113,9 @@ def command_include_check(arguments) -> int:
     print("|---|---|---:|---|---|---:|---:|---:|")
     failed = False
     for corner, short in wanted:
-        cell = reference.cell(kit.cell(short))
-        reduced, plans = bench_for(kit, netlists, cell, header, corner, "reduced")
-        full, _ = bench_for(kit, netlists, cell, header, corner, "full")
+        cell = setting.reference.cell(kit.cell(short))
+        reduced, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, "reduced")
+        full, _ = bench_for(kit, setting.netlists, cell, setting.header, corner, "full")
         pairs = compare(reduced, full, plans, runner)
         pair = worst(pairs)
         print(f"| {corner.name} | {short} | {len(pairs)} | {pair.point} | {pair.quantity} | {pair.reduced:.7g} | "

@@ -6,11 +6,8 @@ import time
 from pathlib import Path
 
 from .characterise.engine import Job, characterise
-from .characterise.plan import bench_for
-from .config import check_cells, check_corners
-from .kit import open_kit
-from .liberty.header import read_header
-from .liberty.views import TABLE_KINDS, load_library
+from .characterise.plan import bench_for, prepare
+from .liberty.views import TABLE_KINDS
 from .logic.arcs import EDGES
 from .spice.runner import Runner
 from .write import write_corner
@@ -38,12 +35,8 @@ class Progress:
 
 
 def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:
-    kit = open_kit(config.kit, config.library)
-    check_corners(config, kit)
-    reference = load_library(kit.liberty(config.reference))
-    netlists = config.netlists(kit)
-    check_cells(config, kit, reference)
-    header = read_header(reference)
+    setting = prepare(config)
+    kit, reference, header, netlists = setting.kit, setting.reference, setting.header, setting.netlists
 
     jobs = []
     for corner in config.corners:

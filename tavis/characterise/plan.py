@@ -5,8 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..config import check_cells, check_corners
 from ..errors import TavisError
-from ..liberty.views import TABLE_KINDS
+from ..kit import open_kit
+from ..liberty.header import read_header
+from ..liberty.views import TABLE_KINDS, load_library
 from ..logic.arcs import arcs_for_output
 from ..spice.models import full_include, reduced_include
 from ..spice.netlist import instantiated
@@ -23,6 +26,23 @@ class ArcPlan:
     arc: object
     slews: np.ndarray
     loads: np.ndarray
+
+
+@dataclass(frozen=True)
+class Setting:
+    kit: object
+    reference: object
+    header: object
+    netlists: object
+
+
+def prepare(config) -> Setting:
+    """Kit, reference corner, header and netlists of a flow, each checked before any deck runs."""
+    kit = open_kit(config.kit, config.library)
+    check_corners(config, kit)
+    reference = load_library(kit.liberty(config.reference))
+    check_cells(config, kit, reference)
+    return Setting(kit, reference, read_header(reference), config.netlists(kit))
 
 
 def described(timing) -> dict:

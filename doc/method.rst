@@ -104,7 +104,11 @@ model in a file left out fails when ngspice loads it, never silently.
 ``tavis include-check`` runs the four table corners of every arc, both output edges and every side
 state with the reduced include and with the full section, and requires equal output crossing times
 and slews within 0.01 %. ``make check`` runs it on mux2i_1 at 1.80 V and nor3_2 at 1.00 V, and
-``make build`` on every configured cell at every corner.
+``make build`` on every configured cell at every corner. At commit 69d3f02 every CI cell at both
+corners gave equal values to the printed seven digits, and a reduced and a full build of the CI sample
+wrote byte-identical libraries. Model load fell to about 0.3 s a deck, and the CI characterisation on two
+cores took 110 s against 419 s with the full section (medians of three paired runs, in the model include
+report).
 
 3. Stimulus and thresholds
 ==========================

@@ -56,3 +56,20 @@ times are upper figures. Its parts are listed in the following table.
 
 `tavis budget` fitted a model load of 8.7 s a deck at both supplies, and signoff's arcs check passed
 196 of 196 items with a kit median of 5.58 % (extracted bound 10 %).
+
+## Run of c2b6e4c
+
+Commit 93cc2cf gave every deck the reduced model include and added `tavis include-check` to the flow.
+`.ci/run` on a clean clone of c2b6e4c, with an empty HOME and under `taskset -c 0,1`, took 17 min 29 s
+while the release flow ran on the other six cores. Its parts are listed in the following table.
+
+| part | time |
+|---|---:|
+| pytest, 647 tests and one expected failure | 8 min 27 s |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 2 min 10 s |
+| round trip, subset, extraction, `tavis include-check` (mux2i_1 at 1.80 V, nor3_2 at 1.00 V), Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | about 7 min together, not timed apart |
+
+`tavis budget` measured 10.2 s of model load over 34 decks at 1.80 V and 12.3 s over 40 decks at
+1.00 V, against 101.8 s and 109.5 s of transients. signoff's arcs check passed 196 of 196 items with a
+kit median of 5.58 % (extracted bound 10 %), and the written 1.00 V library equals the committed sample
+byte for byte.

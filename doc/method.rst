@@ -29,8 +29,10 @@ tt_025C_1v80            1.80        25        nominal mode, compared with the ki
 tt_025C_1v00            1.00        25        near-threshold (NTV) mode
 ======================  ==========  ========  =====================================
 
-The cells are sky130_fd_sc_hd__nor3_2, __mux2i_1 and __buf_8 of the first release, with __inv_1 and
-__nand2_1. The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
+The release flow characterises all six first-release cells (sky130_fd_sc_hd__a222oi_1, __or4_1,
+__nor3_2, __mux2i_1, __xor2_4 and __buf_8) with __inv_1 and __nand2_1. The CI sample carries nor3_2,
+mux2i_1, buf_8, inv_1 and nand2_1. The anchors other than the two mode corners are not characterised
+yet. The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
 to map with a library that lacks an inverter or a two-input NAND ("cannot detect the invertor gate"), and
 its ``&nf`` mapper, which Yosys's ``abc -liberty`` runs, stops with status B on a library that has no
 buffer (tests/test_synth.py). Yosys maps the design ``tests/cases/synth/select4.v`` onto every written

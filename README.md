@@ -80,7 +80,9 @@ Open items stand in `signoff/pending`, one row each, and `make check` prints the
 
 ## 4. What is signed off today
 
-`signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
+The release flow characterises all eight cells of the first release (six cells and the two companions)
+at the two mode corners, and `signoff run signoff/tavis.toml` judges them in the same way; its open
+items are the scaled and held-out corners. `signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
 simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, and
 compares the tt_025C_1v80 tables with the kit's (median error). Its last line is `SIGNOFF OPEN`, not
 `SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists. The
@@ -101,6 +103,7 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |
 | `liberty_parse.md` | `python -m tavis.liberty.bench` on tt_025C_1v80 and ff_n40C_1v95_ccsnoise |
 | `model_include.md` | `farm-bench` on two cores, pairing `tavis build config/ci.toml` with the reduced include and with `--models full`, and `tavis include-check config/ci.toml` |
+| `first_release_cells.md` | the release flow (`make build` without its round trip), with `tavis kit-median` on its reference CSV |
 | `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |

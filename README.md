@@ -80,12 +80,13 @@ Open items stand in `signoff/pending`, one row each, and `make check` prints the
 
 ## 4. What is signed off today
 
-The release flow characterises all eight cells of the first release (six cells and the two companions)
-at the two mode corners, and `signoff run signoff/tavis.toml` judges them in the same way; its open
-items are the scaled and held-out corners. `signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
+`signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
 simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, and
 compares the tt_025C_1v80 tables with the kit's (median error). Its last line is `SIGNOFF OPEN`, not
-`SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists. The
+`SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists.
+The release flow characterises all eight cells of the first release (six cells and the two companions)
+at the two mode corners, and `signoff run signoff/tavis.toml` judges them in the same way. Its open items
+are the scaled and held-out corners. The
 project's own held-out check and timed-path check are not built yet, and stand in `signoff/pending` as
 `project:unbuilt` rows with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`

@@ -388,8 +388,9 @@ and the writer always writes them. A bare expression such as ``when : A+S;`` rea
 6. Review of reduced model includes and extracted netlists
 ===========================================================
 
-The change to characterise on the kit's layouts extracted with capacitance, and to load only the device
-models a cell uses, was reviewed before it was built. The two findings are listed in the following table.
+Before the change to characterise on the kit's layouts extracted with capacitance, and to load only the
+device models a cell uses, was built, cases were worked through the changed plan with only the
+specification beside it. The two faults found are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ def write(tmp_path: Path, text: str) -> Path:
     return path
 
 
-# Errors of small.csv by hand: case__a cell_rise 10, 5 and 30 %, cell_fall
+# Errors of small.csv from its rows: case__a cell_rise 10, 5 and 30 %, cell_fall
 # 25 and 10 %, case__b rise_transition 50 % (own -1 ps against the kit's -2 ps).
 def test_medians_by_hand():
     figures = medians(read_entries(SMALL))

@@ -182,3 +182,10 @@ def test_close_limit_and_bad_input():
         with pytest.raises(ValueError):
             close(ours, theirs)
 
+
+
+def test_subckt_without_a_name_fails(tmp_path):
+    netlist = tmp_path / "nameless.spice"
+    netlist.write_text("* a garbled netlist\n.subckt\n+ A Y\n.ends\n")
+    with pytest.raises(NetlistError, match="nameless.spice: .subckt without a name"):
+        Netlists("plain", netlist, tmp_path).ports(INV)

@@ -7,9 +7,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..errors import TavisError
+from .runner import INCLUDE
 
-STATEMENT = re.compile(r"^[ \t]*(\.\S+)(.*)$")
-INCLUDE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?[ \t]*(\S*)', re.IGNORECASE | re.MULTILINE)
 DEFINES = re.compile(r"^[ \t]*\.(subckt|model)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 SETTINGS = re.compile(r"^[ \t]*\.(param|option|options|func|csparam)\b", re.IGNORECASE | re.MULTILINE)
 BIN = re.compile(r"\.\d+$")

@@ -17,17 +17,10 @@ class NetlistError(TavisError, RuntimeError):
 @lru_cache(maxsize=64)
 def _subcircuits(path: Path, stamp: tuple) -> dict[str, list[str]]:
     ports: dict[str, list[str]] = {}
-    lines = Path(path).read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            # continuation lines
-            follow = number + 1
-            while follow < len(lines) and lines[follow].startswith("+"):
-                words += lines[follow][1:].split()
-                follow += 1
+    for words in _statements(path):
+        if words[0].lower() == ".subckt":
             if len(words) < 2:
-                raise NetlistError(f"{path}:{number + 1}: .subckt without a name")
+                raise NetlistError(f"{path}: .subckt without a name")
             ports[words[1]] = [word for word in words[2:] if "=" not in word]
     return ports
 

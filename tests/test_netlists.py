@@ -186,6 +186,6 @@ def test_close_limit_and_bad_input():
 
 def test_subckt_without_a_name_fails(tmp_path):
     netlist = tmp_path / "nameless.spice"
-    netlist.write_text("* a garbled netlist\n.subckt\n+ A Y\n.ends\n")
+    netlist.write_text("* a garbled netlist\n.subckt\n.ends\n")
     with pytest.raises(NetlistError, match="nameless.spice: .subckt without a name"):
         Netlists("plain", netlist, tmp_path).ports(INV)

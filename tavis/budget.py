@@ -16,11 +16,18 @@ class BudgetError(TavisError, RuntimeError):
     pass
 
 
+# Passes of the engine as recorded, and as the budget names them
+STAGES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "retries", "capacitance")
+
+
 @dataclass(frozen=True)
 class DeckCost:
     corner: str
     vdd: float
     name: str
+    stage: str
+    round: int
     points: int
     seconds: float
     peak_kb: int
@@ -41,6 +48,8 @@ def is_finite(value) -> bool:
 
 # Deck fields and their tests
 DECK_FIELDS = {
+    "pass":    (lambda value: value in STAGES,                  f"one of {', '.join(STAGES)}"),
+    "round":   (lambda value: is_integer(value) and value > 0,  "a positive integer"),
     "seconds": (lambda value: is_finite(value) and value > 0,   "a positive finite number"),
     "peak_kb": (lambda value: is_integer(value) and value > 0,  "a positive integer"),
     "points":  (lambda value: is_integer(value) and value >= 0, "a non-negative integer"),
@@ -107,8 +116,9 @@ def read_costs(paths: list[Path]) -> list[DeckCost]:
                 raise BudgetError(f"{path}: cell {cell_name} has no decks")
             for name, deck in decks.items():
                 deck = check_deck(path, name, deck)
-                costs.append(DeckCost(corner, vdd, name, deck["points"], deck["seconds"], deck["peak_kb"],
-                                      deck["cached"], deck["load_seconds"], deck["transient_seconds"]))
+                costs.append(DeckCost(corner, vdd, name, deck["pass"], deck["round"], deck["points"],
+                                      deck["seconds"], deck["peak_kb"], deck["cached"], deck["load_seconds"],
+                                      deck["transient_seconds"]))
     if not costs:
         raise BudgetError("no deck was recorded")
     return costs
@@ -140,4 +150,26 @@ def summary(costs: list[DeckCost]) -> list[str]:
         lines.append(f"| {vdd:.2f} | {len(group)} | {sum(c.cached for c in group)} | {points} | "
                      f"{sum(c.seconds for c in group):.1f} | {sum(c.load_seconds for c in group):.1f} | "
                      f"{transients:.1f} | {each} | {max(c.peak_kb for c in group) / 1024:.0f} |")
+    return lines
+
+
+def pass_of(cost: DeckCost) -> str:
+    """Later rounds of the corner and sweep passes are retries of points whose window or step missed."""
+    if cost.stage != "capacitance" and cost.round > 1:
+        return "retries"
+    return STAGES[cost.stage]
+
+
+def passes(costs: list[DeckCost]) -> list[str]:
+    """One row per corner and pass, in the order the engine runs them."""
+    lines = ["| corner | pass | decks | transients | deck seconds | transients (s) |",
+             "|---|---|---:|---:|---:|---:|"]
+    corners = list(dict.fromkeys(cost.corner for cost in costs))
+    for corner in corners:
+        for name in PASSES:
+            group = [cost for cost in costs if cost.corner == corner and pass_of(cost) == name]
+            if not group:
+                continue
+            lines.append(f"| {corner} | {name} | {len(group)} | {sum(c.points for c in group)} | "
+                         f"{sum(c.seconds for c in group):.1f} | {sum(c.transient_seconds for c in group):.1f} |")
     return lines

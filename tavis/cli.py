@@ -47,13 +47,15 @@ def command_pending(arguments) -> int:
 
 
 def command_budget(arguments) -> int:
-    from .budget import check_memory, read_costs, summary
+    from .budget import check_memory, passes, read_costs, summary
     from .config import load_config
 
     config = load_config(arguments.config)
     paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner in config.corners]
     costs = read_costs(paths)
     print("\n".join(summary(costs)))
+    print()
+    print("\n".join(passes(costs)))
     largest = check_memory(costs)
     print(f"largest worker: {largest.peak_kb / 1024:.0f} MB ({largest.name})")
     return 0
@@ -90,7 +92,7 @@ def command_accuracy(arguments) -> int:
 
 
 def command_include_check(arguments) -> int:
-    from .characterise.equality import EqualityError, check, compare, worst
+    from .characterise.equality import EqualityError, check, checked
     from .characterise.plan import bench_for, prepare
     from .config import load_config
     from .spice.runner import Runner
@@ -109,19 +111,20 @@ def command_include_check(arguments) -> int:
             wanted.append((corners[name], short))
 
     runner = Runner(Path("build"), arguments.workers)
-    print("| corner | cell | values | worst point | quantity | reduced (s) | full (s) | difference (%) |")
-    print("|---|---|---:|---|---|---:|---:|---:|")
+    print("| corner | cell | checked at | values | worst point | quantity | reduced (s) | full (s) | difference (%) |")
+    print("|---|---|---|---:|---|---|---:|---:|---:|")
     failed = False
     for corner, short in wanted:
         cell = setting.reference.cell(kit.cell(short))
         reduced, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, "reduced")
         full, _ = bench_for(kit, setting.netlists, cell, setting.header, corner, "full")
-        pairs = compare(reduced, full, plans, runner)
-        pair = worst(pairs)
-        print(f"| {corner.name} | {short} | {len(pairs)} | {pair.point} | {pair.quantity} | {pair.reduced:.7g} | "
-              f"{pair.full:.7g} | {100 * pair.error:.5f} |")
+        verdict, reused = checked(reduced, full, plans, runner, Path("build") / "include-check")
+        pair = verdict.worst
+        print(f"| {corner.name} | {short} | {verdict.corner}{' (reused)' if reused else ''} | {verdict.values} | "
+              f"{pair.point} | {pair.quantity} | {pair.reduced:.7g} | {pair.full:.7g} | {100 * pair.error:.5f} |",
+              flush=True)
         try:
-            check(pairs)
+            check([pair])
         except EqualityError as error:
             print(f"tavis include-check: {error}", file=sys.stderr)
             failed = True
@@ -163,15 +166,16 @@ def command_roundtrip(arguments) -> int:
 
     failed = False
     print("| file | MB | cells | pins | timing | tables | " + " | ".join(CHECKS) + " | s | peak MB |")
-    print("|---|---:|---:|---:|---:|---:|" + "---:|" * len(CHECKS) + "---:|---:|")
-    for (source, _), result in zip(jobs, round_trip_all(jobs, arguments.workers)):
+    print("|---|---:|---:|---:|---:|---:|" + "---:|" * len(CHECKS) + "---:|---:|", flush=True)
+    for index, result in round_trip_all(jobs, arguments.workers):
+        source = jobs[index][0]
         if isinstance(result, str):
             print(f"tavis roundtrip: {result}", file=sys.stderr)
             failed = True
             continue
         counts = " | ".join(str(len(result.differences[check])) for check in CHECKS)
         print(f"| {source.name} | {result.megabytes:.1f} | {result.cells} | {result.pins} | {result.timings} |"
-              f" {result.tables} | {counts} | {result.seconds:.0f} | {result.peak_mb:.0f} |")
+              f" {result.tables} | {counts} | {result.seconds:.0f} | {result.peak_mb:.0f} |", flush=True)
         for check in CHECKS:
             found = result.differences[check]
             for line in found[:arguments.show]:

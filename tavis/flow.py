@@ -13,25 +13,36 @@ from .spice.runner import Runner
 from .write import write_corner
 
 
+# Pass names as the progress line prints them
+PASS_NAMES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
+
+
 class Progress:
-    """Running totals of a build, printed as each batch of decks ends."""
+    """Running totals of a build, printed as each round of a pass ends.
+
+    The runner calls it with every clean batch of decks; the engine calls
+    round() once a round's points have been read, which is when the points
+    left for the next round are known.
+    """
 
     def __init__(self, stream, clock=time.monotonic):
         self.stream = stream
         self.clock = clock
         self.started = clock()
-        self.planned = 0
-        self.done = 0
+        self.decks = 0
         self.transients = 0
         self.cached = 0
 
     def __call__(self, decks: list, results: dict) -> None:
-        self.planned += len(decks)
-        self.done += len(results)
+        self.decks += len(results)
         self.transients += sum(len(result.records) for result in results.values())
         self.cached += sum(result.cached for result in results.values())
-        print(f"tavis build: {self.done} of {self.planned} decks, {self.transients} transients, "
-              f"{self.cached} from cache, {self.clock() - self.started:.0f} s", file=self.stream, flush=True)
+
+    def round(self, stage: str, number: int, points: int, left: int, where: str = "") -> None:
+        name = PASS_NAMES.get(stage, stage) + (f" of {where}" if where else "")
+        print(f"tavis build: {name}, round {number}: {points} points run, {left} left; "
+              f"{self.decks} decks, {self.transients} transients, {self.cached} from cache, "
+              f"{self.clock() - self.started:.0f} s", file=self.stream, flush=True)
 
 
 def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:
@@ -45,7 +56,7 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()
-    characterise(jobs, runner)
+    characterise(jobs, runner, progress)
     elapsed = time.monotonic() - started
 
     output_dir = Path(config.output)
@@ -82,7 +93,9 @@ def record_corner(path: Path, corner, jobs: list, runner) -> None:
         decks = {}
         for name in job.decks:
             result = runner.history[name]
-            decks[name] = {"points": len(result.records), "seconds": result.seconds, "peak_kb": result.peak_kb,
+            stage, number = job.rounds[name]
+            decks[name] = {"pass": stage, "round": number,
+                           "points": len(result.records), "seconds": result.seconds, "peak_kb": result.peak_kb,
                            "cached": result.cached, "load_seconds": result.load_seconds,
                            "transient_seconds": result.transient_seconds}
         cells[job.bench.cell] = {"arcs": arcs, "capacitance": job.capacitance, "decks": decks}

@@ -5,7 +5,7 @@ import gc
 import multiprocessing
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -116,13 +116,17 @@ def _guarded(source, output):
         return f"{' '.join(str(error).split())}"
 
 
-def round_trip_all(jobs: list[tuple[Path, Path]], workers: int) -> list:
-    """Each job in its own process, so the peak figure is its own."""
+def round_trip_all(jobs: list[tuple[Path, Path]], workers: int):
+    """Each job in its own process, so the peak figure is its own.
+
+    Yields (job index, result) as each job ends.
+    """
     outputs = [Path(output).resolve() for _, output in jobs]
     for (source, output), resolved in zip(jobs, outputs):
         if outputs.count(resolved) > 1:
             raise RoundTripError(f"{source}: its output {output} is also the output of another file")
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [pool.submit(_guarded, source, output) for source, output in jobs]
-        return [future.result() for future in futures]
+        futures = {pool.submit(_guarded, source, output): index for index, (source, output) in enumerate(jobs)}
+        for future in as_completed(futures):
+            yield futures[future], future.result()

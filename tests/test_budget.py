@@ -6,22 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from tavis.budget import MEMORY_LIMIT_KB, BudgetError, DeckCost, check_memory, read_costs, summary
+from tavis.budget import MEMORY_LIMIT_KB, BudgetError, DeckCost, check_memory, passes, read_costs, summary
 from tavis.spice.deck import Deck, render
 from tavis.spice.runner import DeckError, Runner, read_times
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
 # Smallest good deck fields
-GOOD_DECK = {"points": 0, "seconds": 1e-9, "peak_kb": 1, "cached": False, "load_seconds": 0,
+GOOD_DECK = {"pass": "corners", "round": 1, "points": 0, "seconds": 1e-9, "peak_kb": 1, "cached": False, "load_seconds": 0,
              "transient_seconds": 0}
 
 # 64 MiB of doubles
 VECTOR = 2 ** 23
 
 
-def cost(name, peak_kb, points=100, seconds=10.0, vdd=1.0, cached=False, load=0.3, transients=9.0):
-    return DeckCost("tt_025C_1v00", vdd, name, points, seconds, peak_kb, cached, load, transients)
+def cost(name, peak_kb, points=100, seconds=10.0, vdd=1.0, cached=False, load=0.3, transients=9.0,
+         stage="table", round=1, corner="tt_025C_1v00"):
+    return DeckCost(corner, vdd, name, stage, round, points, seconds, peak_kb, cached, load, transients)
 
 
 def write_record(path, deck=None, corner=None):
@@ -66,6 +67,26 @@ def test_summary_by_hand():
                     cost("c", 1024, points=5, seconds=1.0, vdd=1.8, load=0.1, transients=0.5)])
     assert rows[2] == "| 1.80 | 1 | 0 | 5 | 1.0 | 0.1 | 0.5 | 0.1000 | 1 |"
     assert rows[3] == "| 1.00 | 2 | 1 | 60 | 11.0 | 0.5 | 10.0 | 0.1667 | 2 |"
+
+
+def test_passes_by_corner_with_later_rounds_as_retries():
+    rows = passes([cost("a", 1, points=40, seconds=2.0, transients=1.5, stage="corners"),
+                   cost("b", 1, points=8, seconds=1.0, transients=0.5, stage="corners", round=2),
+                   cost("c", 1, points=300, seconds=20.0, transients=18.0),
+                   cost("d", 1, points=2, seconds=3.0, transients=2.5, stage="table", round=3),
+                   cost("e", 1, points=6, seconds=4.0, transients=3.5, stage="capacitance"),
+                   cost("f", 1, points=10, seconds=0.5, transients=0.25, corner="tt_025C_1v80")])
+    assert rows[2:] == ["| tt_025C_1v00 | table corners | 1 | 40 | 2.0 | 1.5 |",
+                        "| tt_025C_1v00 | table sweep | 1 | 300 | 20.0 | 18.0 |",
+                        "| tt_025C_1v00 | retries | 2 | 10 | 4.0 | 3.0 |",
+                        "| tt_025C_1v00 | capacitance | 1 | 6 | 4.0 | 3.5 |",
+                        "| tt_025C_1v80 | table sweep | 1 | 10 | 0.5 | 0.2 |"]
+
+
+def test_unknown_pass_or_round_fails(tmp_path):
+    for field, value in (("pass", "sweep"), ("round", 0), ("round", 1.0)):
+        path = write_record(tmp_path / f"{field}.json", GOOD_DECK | {field: value})
+        raises_naming(path, field, repr(value))
 
 
 def test_missing_or_empty_record_fails(tmp_path):

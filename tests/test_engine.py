@@ -7,9 +7,11 @@ import numpy as np
 import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
-                                      choose_states, delay_of, input_charge, run_batch)
+                                      choose_states, corner_distance, corner_waves, cut, deck_limits, delay_of,
+                                      input_charge, nearest_finished, opening_window, run_batch)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
+from tavis.config import Corner
 from tavis.logic.arcs import Case, arcs_for_output
 from tavis.spice.runner import DeckResult
 
@@ -143,8 +145,9 @@ class Listing:
 class Echo:
     """Stands in for the runner: each point text comes back as a record id, less the dropped ones."""
 
-    def __init__(self, dropped=()):
+    def __init__(self, dropped=(), workers=1):
         self.dropped = dropped
+        self.workers = workers
         self.batches = []
 
     def run(self, decks):
@@ -161,16 +164,96 @@ def test_batch_splits_points_into_decks_and_keeps_their_order():
     jobs = [Job(Listing(), []), Job(Listing(), [])]
     ids = [f"p{number}" for number in range(POINTS_PER_DECK + 1)]
     runner = Echo()
-    found = run_batch(jobs, {1: [(id, id, number) for number, id in enumerate(ids)]}, runner, "case", stage)
+    found = run_batch(jobs, {1: [(id, id, number, 1.0) for number, id in enumerate(ids)]}, runner, "case", stage)
     assert runner.batches == [["inv.tt.stage.0", "inv.tt.stage.1"]]
     assert jobs[1].decks == ["inv.tt.stage.0", "inv.tt.stage.1"] and jobs[0].decks == []
+    assert jobs[1].rounds == {"inv.tt.stage.0": ("batch", 1), "inv.tt.stage.1": ("batch", 1)}
     assert [item for _, _, item, _ in found] == list(range(len(ids)))
     assert [record["id"] for *_, record in found] == ids
     assert {index for index, *_ in found} == {1}
     assert found[POINTS_PER_DECK - 1][1] == "inv.tt.stage.0" and found[POINTS_PER_DECK][1] == "inv.tt.stage.1"
 
 
+@pytest.mark.parametrize("count, sizes", [(3, [1, 1, 1]), (4, [1, 1, 1, 1]), (5, [1, 1, 1, 1, 1]),
+                                          (8, [2, 2, 2, 2]), (9, [2, 2, 2, 2, 1])])
+def test_every_worker_has_a_deck_once_points_reach_the_workers(count, sizes):
+    # four workers: below, at and just above, and twice the worker count
+    runner = Echo(workers=4)
+    jobs = [Job(Listing(), [])]
+    found = run_batch(jobs, {0: [(f"p{n}", f"p{n}", n, 1.0) for n in range(count)]}, runner, "case", stage)
+    assert [len([item for _, name, item, _ in found if name == deck]) for deck in runner.batches[0]] == sizes
+    assert deck_limits([1.0] * count, 4)[0] == sizes[0]
+
+
+def test_deck_closes_at_a_quarter_of_the_steps_and_the_costliest_runs_first():
+    # 12 steps over four workers is 3 a deck; the 5-step point stands alone
+    runner = Echo(workers=4)
+    jobs = [Job(Listing(), [])]
+    costs = [1.0, 1.0, 1.0, 1.0, 5.0, 1.0, 1.0, 1.0]
+    points = [(f"p{n}", f"p{n}", n, cost) for n, cost in enumerate(costs)]
+    assert deck_limits(costs, 4) == (2, 3.0)
+    found = run_batch(jobs, {0: points}, runner, "case", stage)
+    members = {}
+    for _, name, item, _ in found:
+        members.setdefault(name, []).append(item)
+    assert list(members.values()) == [[0, 1], [2, 3], [4], [5, 6], [7]]
+    assert runner.batches[0][0] == "inv.tt.stage.2"
+    assert cut(points, 8, 100.0) == [points]
+
+
+def test_one_point_makes_one_deck_whatever_the_workers():
+    assert deck_limits([7.0], 8) == (1, 7.0 / 8)
+    assert cut([("p0", "p0", 0, 7.0)], 1, 7.0 / 8) == [[("p0", "p0", 0, 7.0)]]
+
+
 def test_batch_point_without_a_record_fails():
-    points = [(id, id, None) for id in ("p0", "p1", "p2")]
+    points = [(id, id, None, 1.0) for id in ("p0", "p1", "p2")]
     with pytest.raises(CharacterisationError, match="deck inv.tt.stage.0: no result for point p1"):
         run_batch([Job(Listing(), [])], {0: points}, Echo(dropped={"p1"}), "case", stage)
+
+
+# --- Corner order and opening windows ----------------------------------------
+
+class Placed:
+    """Stands in for the bench of one cell at one corner, with a 100 ps ramp."""
+
+    def __init__(self, vdd, temp, cell="inv", netlist="inv.spice"):
+        self.corner = Corner(f"c{vdd:g}_{temp:g}", "tt", vdd, temp)
+        self.cell = cell
+        self.netlist = netlist
+
+    def ramp(self, slew):
+        return 100e-12
+
+
+def placed(vdd, temp, **named):
+    return Job(Placed(vdd, temp, **named), mux_job().arcs)
+
+
+def test_corner_waves_run_highest_supply_then_hottest_first():
+    jobs = [placed(1.0, -40), placed(1.8, 25), placed(1.0, 125), placed(1.8, 25, cell="nand"), placed(1.25, 25)]
+    assert corner_waves(jobs) == [[1, 3], [4], [2], [0]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_finished_corner_in_either_order(order):
+    job = placed(1.0, -40)
+    near, far = placed(1.1, -40), placed(1.0, 125)
+    other_cell, other_netlist = placed(1.0, -40, cell="nand"), placed(1.0, -40, netlist="plain.spice")
+    finished = [near, far] if order == 0 else [far, near]
+    assert nearest_finished(job, finished + [other_cell, other_netlist]) is near
+    assert nearest_finished(job, [other_cell, other_netlist]) is None
+    # 0.1 V is an eighth of the supply span, 20.625 C an eighth of the temperature span
+    assert corner_distance(near.bench.corner, job.bench.corner) == pytest.approx(0.125)
+    assert corner_distance(placed(1.0, -19.375).bench.corner, job.bench.corner) == pytest.approx(0.125)
+
+
+def test_opening_window_from_a_finished_neighbour_and_without_one():
+    job, neighbour = placed(1.0, -40), placed(1.1, -40)
+    case = cases(job, "fall")[0]
+    neighbour.edges[(case, (1, 1))] = Edge(2e-9, 1.5e-9, 2.5e-9)
+    # planned from the neighbour: a twentieth of its 1 ns slew, 1.3 x 2.5 ns + 3 x 1 ns
+    assert opening_window(job, neighbour, case, (1, 1), 1.5) == pytest.approx((50e-12, 6.25e-9))
+    # generic: ramp plus 0.5 ns over 400 steps, where the neighbour lacks the point or there is none
+    assert opening_window(job, neighbour, case, (0, 1), 0.01) == pytest.approx((1.5e-12, 0.6e-9))
+    assert opening_window(job, None, case, (1, 1), 1.5) == pytest.approx((1.5e-12, 0.6e-9))

@@ -16,7 +16,8 @@ from tavis.spice.deck import Deck, render
 from tavis.spice.runner import DeckError, DeckResult, Runner
 
 CASES = Path(__file__).parent / "cases" / "spice"
-LINE = re.compile(r"^tavis build: (\d+) of (\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
+LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|capacitance), round (\d+): (\d+) points run, (\d+) left; "
+                  r"(\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
 
 CONFIG = f'''kit       = "sky130A"
 library   = "sky130_fd_sc_hd"
@@ -53,29 +54,31 @@ def rc_deck(tmp_path, name, level="0.5"):
     return Deck(name, text, (include,))
 
 
-def test_totals_run_over_batches():
+def test_totals_run_over_batches_and_print_at_each_round():
     stream = io.StringIO()
     progress = Progress(stream, Clock(100.0, 112.4, 151.6))
     progress(["a", "b"], {"a": result("a", 160, False), "b": result("b", 3, True)})
+    progress.round("corners", 1, 163, 12)
     progress(["c"], {"c": result("c", 10, True)})
+    progress.round("corners", 2, 12, 0, "tt_025C_1v00")
     assert stream.getvalue().splitlines() == [
-        "tavis build: 2 of 2 decks, 163 transients, 1 from cache, 12 s",
-        "tavis build: 3 of 3 decks, 173 transients, 2 from cache, 52 s",
+        "tavis build: table corners, round 1: 163 points run, 12 left; 2 decks, 163 transients, 1 from cache, 12 s",
+        "tavis build: table corners of tt_025C_1v00, round 2: 12 points run, 0 left; 3 decks, 173 transients, 2 from cache, 52 s",
     ]
 
 
 @pytest.mark.ngspice
-def test_runner_reports_each_clean_batch(tmp_path):
+def test_runner_adds_each_clean_batch(tmp_path):
     stream = io.StringIO()
-    runner = Runner(tmp_path / "build", 2, progress=Progress(stream))
+    progress = Progress(stream)
+    runner = Runner(tmp_path / "build", 2, progress=progress)
     decks = [rc_deck(tmp_path, "one"), rc_deck(tmp_path, "two")]
     runner.run(decks)
     runner.run(decks)
     with pytest.raises(DeckError):
         runner.run([rc_deck(tmp_path, "never", level="2.0")])
-    lines = [LINE.match(line) for line in stream.getvalue().splitlines()]
-    assert all(lines) and len(lines) == 2
-    assert [match.groups()[:4] for match in lines] == [("2", "2", "2", "0"), ("4", "4", "4", "2")]
+    assert (progress.decks, progress.transients, progress.cached) == (4, 4, 2)
+    assert stream.getvalue() == ""
 
 
 @pytest.mark.ngspice
@@ -86,15 +89,22 @@ def test_build_prints_progress_and_quiet_prints_none(tmp_path):
     assert first.returncode == 0, first.stderr
     lines = [LINE.match(line) for line in first.stderr.splitlines()]
     assert len(lines) >= 3 and all(lines), first.stderr
-    totals = [tuple(int(value) for value in match.groups()) for match in lines]
-    assert totals == sorted(totals)
+    stages = [match.group(1) for match in lines]
+    assert stages[0] == "table corners of case" and stages[-1] == "capacitance" and "table sweep" in stages
+    for match, following in zip(lines, lines[1:]):
+        # points left in a round are the points run in the next round of the same pass
+        if match.group(1) == following.group(1):
+            assert int(match.group(4)) == int(following.group(3)) > 0
+        else:
+            assert int(match.group(4)) == 0
+    assert lines[-1].group(4) == "0"
 
     decks = json.loads((tmp_path / "out" / "char" / "case.json").read_text())["cells"][
         "sky130_fd_sc_hd__inv_1"]["decks"]
-    done, planned, transients, cached, _ = totals[-1]
-    assert done == planned == len(decks)
-    assert transients == sum(deck["points"] for deck in decks.values())
-    assert cached == 0
+    *_, done, transients, cached, _ = lines[-1].groups()
+    assert int(done) == len(decks)
+    assert int(transients) == sum(deck["points"] for deck in decks.values())
+    assert int(cached) == 0
 
     library = (tmp_path / "out" / "lib" / "case.lib").read_bytes()
     again = tavis("build", config, "--workers", 2, "--quiet", cwd=tmp_path)

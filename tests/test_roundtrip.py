@@ -153,7 +153,7 @@ def test_differences_are_printed_by_path_and_fail(monkeypatch, capsys, tmp_path)
         differences = {check: [] for check in CHECKS}
         differences["liberty-parser"] = [f"cell (case_mux) / pin (Y) / timing [{n}] / when: only in the original"
                                          for n in (1, 2, 3)]
-        return [Result(str(CASE), str(tmp_path / "arcs.lib"), 0.01, 2, 5, 3, 5, 1.0, 50.0, differences)]
+        return [(0, Result(str(CASE), str(tmp_path / "arcs.lib"), 0.01, 2, 5, 3, 5, 1.0, 50.0, differences))]
 
     monkeypatch.setattr(tavis.roundtrip, "round_trip_all", found)
     assert main(["roundtrip", "--file", str(CASE), "--output", str(tmp_path), "--show", "2"]) == 1
@@ -161,3 +161,23 @@ def test_differences_are_printed_by_path_and_fail(monkeypatch, capsys, tmp_path)
         "tavis roundtrip: arcs.lib: liberty-parser: cell (case_mux) / pin (Y) / timing [1] / when: only in the original",
         "tavis roundtrip: arcs.lib: liberty-parser: cell (case_mux) / pin (Y) / timing [2] / when: only in the original",
         "tavis roundtrip: arcs.lib: liberty-parser: 1 more"]
+
+
+def test_each_row_is_printed_as_its_file_ends(monkeypatch, capsys, tmp_path):
+    import tavis.roundtrip
+    from tavis.cli import main
+
+    printed = []
+
+    def found(jobs, workers):
+        clean = {check: [] for check in CHECKS}
+        for index in (1, 0):
+            yield index, Result(str(CASE), str(tmp_path / f"{index}.lib"), 0.01, 2, 5, 3, 5, 1.0, 50.0, clean)
+            printed.append(capsys.readouterr().out)
+
+    monkeypatch.setattr(tavis.roundtrip, "round_trip_all", found)
+    second = tmp_path / "second.lib"
+    second.write_bytes(CASE.read_bytes())
+    assert main(["roundtrip", "--file", str(CASE), "--file", str(second), "--output", str(tmp_path / "out")]) == 0
+    assert "| second.lib |" in printed[0] and "| arcs.lib |" not in printed[0]
+    assert "| arcs.lib |" in printed[1]

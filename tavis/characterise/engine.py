@@ -10,10 +10,12 @@ import numpy as np
 from ..errors import TavisError
 from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, Case, pick_slowest
-from .decks import OPTIONS, Bench
+from .decks import EDGE_SEGMENTS, HOLD_POINTS, OPTIONS, Bench
 from .plan import ArcPlan
-from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
+from .probe import (STEPS_PER_SLEW, Edge, Probe, ProbeError, corner_estimate, first_window, planned_window,
+                    settle)
 
+# Points in one deck at most, for the worker's memory
 POINTS_PER_DECK = 160
 
 # A capacitance point is kept when the output has settled within this share
@@ -37,6 +39,7 @@ class Job:
     capacitance: dict = field(default_factory=dict)
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
+    rounds: dict = field(default_factory=dict)
 
     @property
     def label(self) -> str:
@@ -65,38 +68,74 @@ def case_probe(case: Case, state_index: int, point: tuple, slew: float, load: fl
 
 # --- Batches of decks --------------------------------------------------------
 
-def run_batch(jobs: list[Job], wanted: dict, runner, kind: str, name, options: str = OPTIONS) -> list:
-    """Run wanted points in decks of at most POINTS_PER_DECK, as one batch.
+def deck_limits(costs: list[float], workers: int) -> tuple[int, float]:
+    """Most points and most estimated steps in one deck of a batch.
 
-    wanted maps a job index to (point id, point text, item) triples, and
-    name(job, number) names the decks of a job. The result holds (job index,
-    deck name, item, record) in deck and point order. A point without a
-    record fails.
+    Both shares are floored, so a batch of at least as many points as
+    workers makes at least one deck per worker.
     """
-    decks, members = [], {}
+    points = max(1, min(POINTS_PER_DECK, len(costs) // workers))
+    return points, sum(costs) / workers
+
+
+def cut(points: list, most_points: int, most_steps: float) -> list[list]:
+    """Consecutive points in decks within both limits; a point over the step limit stands alone."""
+    chunks, chunk, steps = [], [], 0.0
+    for point in points:
+        cost = point[3]
+        if chunk and (len(chunk) == most_points or steps + cost > most_steps):
+            chunks.append(chunk)
+            chunk, steps = [], 0.0
+        chunk.append(point)
+        steps += cost
+    if chunk:
+        chunks.append(chunk)
+    return chunks
+
+
+def run_batch(jobs: list[Job], wanted: dict, runner, kind: str, name, options: str = OPTIONS,
+              round: tuple = ("batch", 1)) -> list:
+    """Run wanted points as one batch of decks, the costliest first.
+
+    wanted maps a job index to (point id, point text, item, estimated steps)
+    tuples, name(job, number) names the decks of a job, and round (pass name
+    and number) is kept for each deck in job.rounds. The result holds
+    (job index, deck name, item, record) in deck and point order. A point
+    without a record fails.
+    """
+    costs = [point[3] for points in wanted.values() for point in points]
+    most_points, most_steps = deck_limits(costs, runner.workers)
+    decks, members, steps = [], {}, {}
     for index, points in wanted.items():
         job = jobs[index]
-        for start in range(0, len(points), POINTS_PER_DECK):
-            chunk = points[start:start + POINTS_PER_DECK]
-            deck_name = name(job, start // POINTS_PER_DECK)
-            decks.append(job.bench.deck(kind, deck_name, [text for _, text, _ in chunk], options))
+        for number, chunk in enumerate(cut(points, most_points, most_steps)):
+            deck_name = name(job, number)
+            decks.append(job.bench.deck(kind, deck_name, [text for _, text, _, _ in chunk], options))
             members[deck_name] = (index, chunk)
+            steps[deck_name] = sum(cost for *_, cost in chunk)
             job.decks.append(deck_name)
-    results = runner.run(decks)
+            job.rounds[deck_name] = round
+    results = runner.run(sorted(decks, key=lambda deck: -steps[deck.name]))
 
     found = []
     for deck_name, (index, chunk) in members.items():
         records = {record["id"]: record for record in results[deck_name].records}
-        for id, _, item in chunk:
+        for id, _, item, _ in chunk:
             if id not in records:
                 raise CharacterisationError(f"deck {deck_name}: no result for point {id}")
             found.append((index, deck_name, item, records[id]))
     return found
 
 
+def estimated_steps(step: float, stop: float) -> float:
+    """Time points of one transient: its window over its step, and the input source's breakpoints."""
+    return stop / step + EDGE_SEGMENTS + HOLD_POINTS
+
+
 # --- Probe loop --------------------------------------------------------------
 
-def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str = OPTIONS) -> None:
+def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str = OPTIONS, progress=None,
+               where: str = "") -> None:
     """Run every wanted probe until each has a clean edge.
 
     wanted maps a job index to a list of (case, grid point, probe). Results
@@ -110,10 +149,11 @@ def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str =
         for index, items in active.items():
             job = jobs[index]
             points[index] = [(probe.id, job.bench.arc_point(probe, job.arcs[case.arc].arc.related_pin),
-                              (case, point, probe)) for case, point, probe in items]
+                              (case, point, probe), estimated_steps(probe.step, probe.stop))
+                             for case, point, probe in items]
         prefix = f"{stage}{iteration}"
         found = run_batch(jobs, points, runner, "transition arc",
-                          lambda job, number: f"{job.label}.{prefix}.{number}", options)
+                          lambda job, number: f"{job.label}.{prefix}.{number}", options, (stage, iteration))
 
         next_active: dict = {}
         for index, deck_name, (case, point, probe), record in found:
@@ -128,6 +168,8 @@ def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str =
             else:
                 next_active.setdefault(index, []).append((case, point, outcome))
         active = next_active
+        if progress is not None:
+            progress.round(stage, iteration, len(found), sum(len(items) for items in active.values()), where)
 
 
 def delay_of(job: Job, case: Case, point: tuple, slew: float) -> float:
@@ -135,22 +177,65 @@ def delay_of(job: Job, case: Case, point: tuple, slew: float) -> float:
     return edge.mid - job.bench.input_threshold_time(slew, case.input_edge)
 
 
+# --- Corner order ------------------------------------------------------------
+
+# Supply and temperature spans that make one unit of distance between corners
+SUPPLY_SCALE = 0.8
+TEMPERATURE_SCALE = 165.0
+
+
+def corner_distance(one, other) -> float:
+    return math.hypot((one.vdd - other.vdd) / SUPPLY_SCALE, (one.temp - other.temp) / TEMPERATURE_SCALE)
+
+
+def corner_waves(jobs: list[Job]) -> list[list[int]]:
+    """Job indices grouped by corner, highest supply first, then highest temperature.
+
+    The order depends on the configured corners alone, so the windows a
+    corner starts from, and with them its tables, do not depend on what
+    the cache holds.
+    """
+    corners = sorted({job.bench.corner for job in jobs}, key=lambda corner: (-corner.vdd, -corner.temp, corner.name))
+    return [[index for index, job in enumerate(jobs) if job.bench.corner == corner] for corner in corners]
+
+
+def nearest_finished(job: Job, finished: list[Job]) -> Job | None:
+    """The finished job of the same cell and netlist at the nearest corner; the first listed on a tie."""
+    same = [other for other in finished if other.bench.cell == job.bench.cell and other.bench.netlist == job.bench.netlist]
+    if not same:
+        return None
+    return min(same, key=lambda other: corner_distance(job.bench.corner, other.bench.corner))
+
+
+def opening_window(job: Job, source: Job | None, case: Case, point: tuple, slew: float) -> tuple[float, float]:
+    """Planned from the source corner's edge at the same case and point, else the generic first window."""
+    ramp = job.bench.ramp(slew)
+    if source is not None and (case, point) in source.edges:
+        edge = source.edges[(case, point)]
+        return planned_window(ramp, edge.far, edge.slew)
+    return first_window(ramp)
+
+
 # --- Passes ------------------------------------------------------------------
 
-def corner_pass(jobs: list[Job], runner) -> None:
+def corner_pass(jobs: list[Job], runner, progress=None, sources: dict | None = None) -> None:
+    """Table corners of the jobs in sources (every job when None), each from its source job's edges."""
+    sources = {index: None for index in range(len(jobs))} if sources is None else sources
     wanted = {}
-    for index, job in enumerate(jobs):
+    for index, source in sources.items():
+        job = jobs[index]
         items = []
         for arc_index, plan in enumerate(job.arcs):
             for output_edge in EDGES:
                 for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     for i, j in table_corners(plan):
-                        slew, load = plan.slews[i], plan.loads[j]
-                        step, stop = first_window(job.bench.ramp(slew))
-                        probe = case_probe(case, state_index, (i, j), float(slew), float(load), step, stop)
+                        slew, load = float(plan.slews[i]), float(plan.loads[j])
+                        step, stop = opening_window(job, source, case, (i, j), slew)
+                        probe = case_probe(case, state_index, (i, j), slew, load, step, stop)
                         items.append((case, (i, j), probe))
         wanted[index] = items
-    run_probes(jobs, wanted, runner, "corners")
+    where = ", ".join(sorted({jobs[index].bench.corner.name for index in sources}))
+    run_probes(jobs, wanted, runner, "corners", progress=progress, where=where)
 
 
 def choose_states(job: Job) -> None:
@@ -167,7 +252,7 @@ def choose_states(job: Job) -> None:
             job.swept[(arc_index, output_edge)] = list(winners) if len(winners) == 1 else all_cases
 
 
-def full_pass(jobs: list[Job], runner) -> None:
+def full_pass(jobs: list[Job], runner, progress=None) -> None:
     wanted = {}
     for index, job in enumerate(jobs):
         items = []
@@ -189,7 +274,7 @@ def full_pass(jobs: list[Job], runner) -> None:
                             probe = case_probe(case, state_index, (i, j), slew, load, step, stop)
                             items.append((case, (i, j), probe))
         wanted[index] = items
-    run_probes(jobs, wanted, runner, "table")
+    run_probes(jobs, wanted, runner, "table", progress=progress)
 
 
 def assemble(job: Job) -> None:
@@ -224,7 +309,7 @@ def capacitance_deck(job: Job, number: int) -> str:
     return f"{job.label}.capacitance" if number == 0 else f"{job.label}.capacitance.{number}"
 
 
-def capacitance_pass(jobs: list[Job], runner) -> None:
+def capacitance_pass(jobs: list[Job], runner, progress=None) -> None:
     wanted = {}
     for index, job in enumerate(jobs):
         points = []
@@ -234,16 +319,18 @@ def capacitance_pass(jobs: list[Job], runner) -> None:
             for output_edge in EDGES:
                 for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     edge = job.edges[(case, (0, 0))]
-                    ramp = job.bench.ramp(slew)
-                    stop = 3.0 * max(ramp, edge.far)
-                    step = min(ramp, edge.slew) / 40
+                    stop = 3.0 * max(job.bench.ramp(slew), edge.far)
+                    step = edge.slew / STEPS_PER_SLEW
                     id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
                     text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
-                    points.append((id, text, case))
+                    points.append((id, text, case, estimated_steps(step, stop)))
         wanted[index] = points
 
     charges: dict = {}
-    for index, deck_name, case, record in run_batch(jobs, wanted, runner, "input capacitance", capacitance_deck):
+    found = run_batch(jobs, wanted, runner, "input capacitance", capacitance_deck, round=("capacitance", 1))
+    if progress is not None:
+        progress.round("capacitance", 1, len(found), 0)
+    for index, deck_name, case, record in found:
         job = jobs[index]
         vdd = job.bench.corner.vdd
         try:
@@ -281,11 +368,15 @@ def largest(values: dict) -> float:
     return max(values.values())
 
 
-def characterise(jobs: list[Job], runner) -> None:
-    corner_pass(jobs, runner)
+def characterise(jobs: list[Job], runner, progress=None) -> None:
+    finished: list[Job] = []
+    for wave in corner_waves(jobs):
+        sources = {index: nearest_finished(jobs[index], finished) for index in wave}
+        corner_pass(jobs, runner, progress, sources)
+        finished += [jobs[index] for index in wave]
     for job in jobs:
         choose_states(job)
-    full_pass(jobs, runner)
+    full_pass(jobs, runner, progress)
     for job in jobs:
         assemble(job)
-    capacitance_pass(jobs, runner)
+    capacitance_pass(jobs, runner, progress)

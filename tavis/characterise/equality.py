@@ -1,8 +1,12 @@
 # ---------------------------------------------------------------------------
 # equality.py  Reduced model include against the full section
 # ---------------------------------------------------------------------------
+import hashlib
+import json
 import math
-from dataclasses import dataclass
+import os
+from dataclasses import asdict, dataclass
+from pathlib import Path
 
 from ..errors import TavisError
 from .engine import Job, corner_pass
@@ -67,3 +71,68 @@ def compare(reduced_bench, full_bench, plans: list, runner) -> list[Pair]:
         for quantity, mine, other in (("crossing", ours.mid, theirs.mid), ("slew", ours.slew, theirs.slew)):
             pairs.append(Pair(reduced_bench.corner.name, reduced_bench.cell, probe.id, quantity, mine, other))
     return pairs
+
+
+# --- Verdicts ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Verdict:
+    """The worst pair of one check, stored under the key of the includes it compared."""
+    corner: str
+    values: int
+    worst: Pair
+
+    @property
+    def passed(self) -> bool:
+        return self.worst.error <= LIMIT
+
+
+def verdict_key(runner, reduced_bench, full_bench) -> str:
+    """Both includes' text and files, the netlist and the ngspice version.
+
+    Supply and temperature are left out: they choose no model file, so a
+    verdict holds at every corner whose includes are the same.
+    """
+    digest = hashlib.sha256()
+    for bench in (reduced_bench, full_bench):
+        digest.update(bench.models.text.encode() + b"\0")
+        for path in (*bench.models.files, bench.netlist):
+            digest.update(b"\0include\0" + runner.include_digest(path))
+    digest.update(b"\0cell\0" + reduced_bench.cell.encode())
+    digest.update(b"\0ngspice\0" + runner.version.encode())
+    return digest.hexdigest()
+
+
+def load_verdict(folder: Path, key: str) -> Verdict | None:
+    path = Path(folder) / f"{key}.json"
+    if not path.is_file():
+        return None
+    try:
+        stored = json.loads(path.read_text())
+        return Verdict(stored["corner"], stored["values"], Pair(**stored["worst"]))
+    except (ValueError, KeyError, TypeError) as error:
+        raise EqualityError(f"{path}: not a stored verdict ({error})") from None
+
+
+def store_verdict(folder: Path, key: str, verdict: Verdict) -> None:
+    path = Path(folder) / f"{key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".tmp{os.getpid()}")
+    try:
+        temporary.write_text(json.dumps({"corner": verdict.corner, "values": verdict.values,
+                                         "worst": asdict(verdict.worst)}))
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def checked(reduced_bench, full_bench, plans: list, runner, folder: Path) -> tuple[Verdict, bool]:
+    """The stored verdict of these includes, else a fresh comparison at this corner; True when reused."""
+    key = verdict_key(runner, reduced_bench, full_bench)
+    stored = load_verdict(folder, key)
+    if stored is not None:
+        return stored, True
+    pairs = compare(reduced_bench, full_bench, plans, runner)
+    verdict = Verdict(reduced_bench.corner.name, len(pairs), worst(pairs))
+    store_verdict(folder, key, verdict)
+    return verdict, False

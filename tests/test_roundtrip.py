@@ -1,15 +1,25 @@
 # ---------------------------------------------------------------------------
 # test_roundtrip.py  Read, write, compare; bad input writes nothing
 # ---------------------------------------------------------------------------
+import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from command import one_line_error, tavis
+from tavis.liberty.parser import parse_file
+from tavis.liberty.writer import write_file
 from tavis.roundtrip import CHECKS, Result, RoundTripError, round_trip
+from tavis.sta import COMPLAINT, read_liberty
 
-ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "liberty" / "arcs.lib"
+ROOT  = Path(__file__).resolve().parents[1]
+CASE  = ROOT / "tests" / "cases" / "liberty" / "arcs.lib"
+CLEAN = {check: [] for check in CHECKS}
+
+
+def differences(result):
+    return {check: result.differences[check] for check in CHECKS}
 
 
 # --- Good input --------------------------------------------------------------
@@ -17,7 +27,7 @@ CASE = ROOT / "tests" / "cases" / "liberty" / "arcs.lib"
 def test_case_file_round_trips_with_no_difference(tmp_path):
     output = tmp_path / "out" / "arcs.lib"
     result = round_trip(CASE, output)
-    assert {check: result.differences[check] for check in CHECKS} == {check: [] for check in CHECKS}
+    assert differences(result) == CLEAN
     assert (result.cells, result.pins, result.timings, result.tables) == (2, 5, 3, 5)
     assert output.read_text().count("timing () {") == 3
     assert [path.name for path in output.parent.iterdir()] == ["arcs.lib"]
@@ -161,3 +171,62 @@ def test_differences_are_printed_by_path_and_fail(monkeypatch, capsys, tmp_path)
         "tavis roundtrip: arcs.lib: liberty-parser: cell (case_mux) / pin (Y) / timing [1] / when: only in the original",
         "tavis roundtrip: arcs.lib: liberty-parser: cell (case_mux) / pin (Y) / timing [2] / when: only in the original",
         "tavis roundtrip: arcs.lib: liberty-parser: 1 more"]
+
+
+# --- Name run into a line continuation ---------------------------------------
+
+CONTINUED = ROOT / "tests" / "cases" / "liberty" / "continued_name.lib"
+
+
+def spaced(folder):
+    # The same library with a space between each name and its backslash
+    text = CONTINUED.read_text()
+    for name in ("capacitive_load_unit", "function"):
+        assert text.count(f"{name}\\\n") == 1, name
+        text = text.replace(f"{name}\\\n", f"{name} \\\n")
+    path = folder / "spaced.lib"
+    path.write_text(text)
+    return path
+
+
+def opensta_output_pin(liberty, folder):
+    script = folder / "report.tcl"
+    script.write_text(f"read_liberty {{{liberty}}}\nreport_lib_cell case_continued_name/case_inv\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not any(COMPLAINT.match(line) for line in output.splitlines()), output
+    line, = [line.strip() for line in output.splitlines() if line.startswith(" Y output")]
+    return line
+
+
+# Listed miss: TAVIS reads the bare names, liberty-parser and OpenSTA do not
+@pytest.mark.xfail(strict=True, reason="project:open:compare-continued-name")
+def test_name_run_into_a_continuation_round_trips_clean(tmp_path):
+    assert differences(round_trip(CONTINUED, tmp_path / "continued_name.lib")) == CLEAN
+
+
+def test_space_before_the_continuation_round_trips_clean(tmp_path):
+    assert differences(round_trip(spaced(tmp_path), tmp_path / "out" / "spaced.lib")) == CLEAN
+
+
+def test_liberty_parser_keeps_the_continuation_in_the_name():
+    ours = parse_file(CONTINUED)
+    ours_output, = [pin for pin in ours.groups("cell")[0].groups("pin") if pin.name == "Y"]
+    assert ours.attribute("capacitive_load_unit") is not None
+    assert [item.name for item in ours_output.items][:2] == ["direction", "function"]
+
+    theirs = parse_liberty(CONTINUED.read_text())
+    their_output, = [pin for pin in theirs.groups[-1].groups if pin.args == ["Y"]]
+    assert [item.name for item in theirs.attributes][-1] == "capacitive_load_unit\\\n"
+    assert [item.name for item in their_output.attributes] == ["direction", "function\\\n"]
+
+
+def test_opensta_drops_the_continued_name_the_writer_restores(tmp_path):
+    # OpenSTA 3.1.0 reads the case without a warning but without its
+    # function, while TAVIS's written copy and the spaced form have one
+    assert read_liberty(CONTINUED) == ["case_inv"]
+    written = tmp_path / "written.lib"
+    write_file(parse_file(CONTINUED), written)
+    assert [opensta_output_pin(path, tmp_path) for path in (CONTINUED, written, spaced(tmp_path))] == [
+        "Y output", "Y output function=!A", "Y output function=!A"]

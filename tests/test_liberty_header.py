@@ -142,6 +142,19 @@ def test_waveform_with_a_falling_index_fails():
         read_header(parse_text(text))
 
 
+# Two equal points would put a zero-width interval in the lookup
+@pytest.mark.parametrize("name, index, repeated", [
+    ("index_1", "0.1000000000, 0.3000000000, 1.0000000000", "0.1000000000, 0.3000000000, 0.3000000000"),
+    ("index_2", "0.0000000000, 0.3000000000, 0.7000000000, 1.0000000000",
+     "0.0000000000, 0.3000000000, 0.3000000000, 1.0000000000"),
+])
+def test_waveform_with_a_repeated_index_point_fails(name, index, repeated):
+    text = CASE.read_text()
+    assert text.count(f'{name}("{index}")') == 1
+    with pytest.raises(HeaderError, match=f"{name} must rise"):
+        read_header(parse_text(text.replace(f'{name}("{index}")', f'{name}("{repeated}")')))
+
+
 def test_waveform_with_a_garbled_value_fails():
     # The parser refuses a garbled row, so the row is garbled in the tree
     library = Library(parse_text(CASE.read_text(), "cut.lib"))

@@ -166,6 +166,14 @@ def test_open_group_is_named_when_a_brace_is_missing():
         parse_text(text, "cut.lib")
 
 
+def test_undecodable_byte_names_its_line(tmp_path):
+    path = tmp_path / "latin1.lib"
+    path.write_bytes(b'library (x) {\n    cell (a) {\n        area : 1; /* 2\xb5m */\n    }\n}\n')
+    with pytest.raises(LibertyError) as error:
+        parse_file(path)
+    assert str(error.value) == f"{path}:3: not Liberty text, undecodable byte"
+
+
 def test_missing_file_names_the_path(tmp_path):
     path = tmp_path / "absent.lib"
     with pytest.raises(LibertyError, match=re.escape(str(path))):

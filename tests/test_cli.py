@@ -9,6 +9,9 @@ import pytest
 
 from command import one_line_error, tavis
 from conftest import EXTRACTED
+from tavis.characterise import accuracy
+from tavis.characterise.accuracy import Row
+from tavis.cli import main
 from tavis.config import ConfigError, check_cells, check_corners, load_config
 
 GOOD = '''kit       = "sky130A"
@@ -129,6 +132,43 @@ def test_accuracy_with_a_bad_corner_fails_before_any_deck(tmp_path):
     result = tavis("accuracy", write_config(tmp_path, temp=130), "--workers", 1, cwd=tmp_path)
     one_line_error(result, "tavis accuracy:", "130 C is outside")
     assert not (tmp_path / "build").exists()
+
+
+# Numbers differ in every column, so a column printed in the wrong unit or
+# place shows. The larger error is the delay's in one row and the
+# transition's in the other; both stay under 1 % so the command passes.
+ACCURACY_ROWS = {
+    "case": Row(1.80, "nor3_2.A.3", 0.1224745, 0.0067999, 61.234e-12, 61.5e-12, 83.21e-12, 83.05e-12),
+    "tt_n40C_1v00": Row(1.00, "buf_8.A.1", 0.07937005, 0.01077217, 142.7e-12, 142.1e-12, 27.35e-12, 27.5e-12),
+}
+
+
+def test_accuracy_prints_each_row_as_recorded(tmp_path, monkeypatch, capsys):
+    corners = []
+
+    def recorded(kit, netlists, reference, header, corner, runner, samples):
+        corners.append(corner.name)
+        return [ACCURACY_ROWS[corner.name]]
+
+    monkeypatch.setattr(accuracy, "run_samples", recorded)
+    monkeypatch.chdir(tmp_path)
+    assert main(["accuracy", str(write_config(tmp_path)), "--workers", "1"]) == 0
+    assert corners == ["case", "tt_n40C_1v00"]
+
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    lines = captured.out.splitlines()
+    assert lines[0].startswith("| corner | point | slew (ns) | load (pF) | delay (ps) |")
+    printed = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    assert [cells[0] for cells in printed] == corners
+    for cells in printed:
+        row = ACCURACY_ROWS[cells[0]]
+        assert cells[1] == row.probe
+        assert [float(cell) for cell in cells[2:4]] == pytest.approx([row.slew, row.load], rel=1e-5)
+        picoseconds = [row.delay, row.delay_reference, row.transition, row.transition_reference]
+        assert [float(cell) for cell in cells[4:8]] == pytest.approx([1e12 * value for value in picoseconds],
+                                                                     abs=5e-4)
+        assert float(cells[8]) == pytest.approx(100 * max(row.delay_error, row.transition_error), abs=5e-4)
 
 
 # --- A deck that fails -------------------------------------------------------

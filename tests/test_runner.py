@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tavis.spice.deck import Deck, TemplateError, render
+from tavis.spice.deck import DECK_DIR, Deck, TemplateError, load_template, render
 from tavis.spice.runner import DeckError, Runner, parse_records, read_peak
 
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -128,6 +128,14 @@ def test_template_needs_every_value():
         render("v <<level>> <<name>>", {"name": "x"})
     with pytest.raises(TemplateError, match="extra not in the template"):
         render("v <<name>>", {"name": "x", "extra": 1})
+
+
+def test_missing_template_is_named():
+    assert "tran <<step>> <<stop>>" in load_template("arc_point.sp")
+    with pytest.raises(TemplateError) as error:
+        load_template("nodeck.sp")
+    assert type(error.value) is TemplateError
+    assert str(error.value) == f"deck template {DECK_DIR / 'nodeck.sp'} is missing"
 
 
 def test_missing_ngspice_fails(tmp_path):

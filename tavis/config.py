@@ -18,6 +18,8 @@ CORNER_KEYS = {"name", "process", "vdd", "temp"}
 # outside that span is refused.
 TEMPERATURE_SPAN = (-40.0, 125.0)
 
+CORNER_TABLE = re.compile(r"[ \t]*\[\[[ \t]*corner[ \t]*\]\]")
+
 
 class ConfigError(TavisError, ValueError):
     pass
@@ -58,6 +60,26 @@ def _where(path: Path, text: str, value: str) -> str:
     return f"{path}:{line}" if line else str(path)
 
 
+def _corner_line(text: str, index: int, key: str) -> int:
+    """Line of "key =" in the index-th [[corner]] table (from 0), else 0."""
+    setting = re.compile(rf"[ \t]*{re.escape(key)}[ \t]*=")
+    corner = -1
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("["):
+            inside = CORNER_TABLE.match(line) is not None
+            if inside:
+                corner += 1
+        elif inside and corner == index and setting.match(line):
+            return number
+    return 0
+
+
+def _corner_where(path: Path, text: str, index: int, key: str) -> str:
+    line = _corner_line(text, index, key)
+    return f"{path}:{line}" if line else str(path)
+
+
 def _is_number(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
@@ -89,22 +111,27 @@ def load_config(path: str | Path) -> Config:
     if not isinstance(data["corner"], list) or not data["corner"]:
         raise ConfigError(f"{path}: no [[corner]] tables")
     corners = []
-    for entry in data["corner"]:
+    for index, entry in enumerate(data["corner"]):
         name = entry.get("name", "?")
-        where = _where(path, text, str(name))
         if set(entry) != CORNER_KEYS:
-            raise ConfigError(f"{where}: corner {name} needs exactly {sorted(CORNER_KEYS)}")
+            raise ConfigError(f"{_corner_where(path, text, index, 'name')}: corner {name} needs exactly "
+                              f"{sorted(CORNER_KEYS)}")
         for key in ("name", "process"):
             if not isinstance(entry[key], str) or not entry[key]:
-                raise ConfigError(f"{where}: corner {name}: {key} must be a name, not {entry[key]!r}")
+                raise ConfigError(f"{_corner_where(path, text, index, key)}: corner {name}: {key} must be a "
+                                  f"name, not {entry[key]!r}")
         for key in ("vdd", "temp"):
             if not _is_number(entry[key]):
-                raise ConfigError(f"{where}: corner {name}: {key} must be a number, not {entry[key]!r}")
+                raise ConfigError(f"{_corner_where(path, text, index, key)}: corner {name}: {key} must be a "
+                                  f"number, not {entry[key]!r}")
         corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    names = [corner.name for corner in corners]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise ConfigError(f"{_where(path, text, repeated[0])}: corner name {repeated[0]} is repeated")
+
+    # corner names
+    seen = set()
+    for index, corner in enumerate(corners):
+        if corner.name in seen:
+            raise ConfigError(f"{_corner_where(path, text, index, 'name')}: corner name {corner.name} is repeated")
+        seen.add(corner.name)
 
     # cells
     cells = data["cells"]
@@ -123,19 +150,20 @@ def check_corners(config: Config, kit) -> None:
     highest = kit.highest_supply()
     sections = kit.model_sections()
     low, high = TEMPERATURE_SPAN
-    for corner in config.corners:
-        where = f"{_where(config.path, text, corner.name)}: corner {corner.name}"
+    for index, corner in enumerate(config.corners):
+        where = {key: f"{_corner_where(config.path, text, index, key)}: corner {corner.name}"
+                 for key in ("vdd", "process", "temp")}
         if not corner.vdd > 0:
-            raise ConfigError(f"{where}: supply {corner.vdd:g} V is not above 0 V")
+            raise ConfigError(f"{where['vdd']}: supply {corner.vdd:g} V is not above 0 V")
         if corner.vdd > highest:
-            raise ConfigError(f"{where}: supply {corner.vdd:g} V is above {highest:g} V, the highest supply of "
-                              f"the shipped {kit.library} corners")
+            raise ConfigError(f"{where['vdd']}: supply {corner.vdd:g} V is above {highest:g} V, the highest "
+                              f"supply of the shipped {kit.library} corners")
         if corner.process not in sections:
-            raise ConfigError(f"{where}: process {corner.process!r} names no section of {kit.models} "
+            raise ConfigError(f"{where['process']}: process {corner.process!r} names no section of {kit.models} "
                               f"({', '.join(sections)})")
         if not low <= corner.temp <= high:
-            raise ConfigError(f"{where}: {corner.temp:g} C is outside {low:g} C to {high:g} C, where the kit's "
-                              f"device models are qualified, so it is not run directly")
+            raise ConfigError(f"{where['temp']}: {corner.temp:g} C is outside {low:g} C to {high:g} C, where the "
+                              f"kit's device models are qualified, so it is not run directly")
 
 
 def check_cells(config: Config, kit, reference) -> None:

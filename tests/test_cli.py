@@ -11,6 +11,8 @@ from command import one_line_error, tavis
 from conftest import EXTRACTED
 from tavis.config import ConfigError, check_cells, check_corners, load_config
 
+CASES = Path(__file__).parent / "cases" / "config"
+
 GOOD = '''kit       = "sky130A"
 library   = "sky130_fd_sc_hd"
 reference = "tt_025C_1v80"
@@ -40,11 +42,11 @@ def write_config(folder: Path, text: str = GOOD, **changes) -> Path:
 # --- Configuration, refused before any deck ----------------------------------
 
 @pytest.mark.parametrize("changes, words", [
-    ({"vdd": 0.0}, ["case.toml:9", "corner case", "not above 0 V"]),
-    ({"vdd": 1.96}, ["case.toml:9", "1.96 V is above 1.95 V"]),
-    ({"temp": -40.1}, ["case.toml:9", "-40.1 C is outside -40 C to 125 C"]),
-    ({"temp": 125.1}, ["case.toml:9", "125.1 C is outside"]),
-    ({"process": "nokit"}, ["case.toml:9", "process 'nokit' names no section", "tt_mm"]),
+    ({"vdd": 0.0}, ["case.toml:11:", "corner case", "not above 0 V"]),
+    ({"vdd": 1.96}, ["case.toml:11:", "1.96 V is above 1.95 V"]),
+    ({"temp": -40.1}, ["case.toml:12:", "-40.1 C is outside -40 C to 125 C"]),
+    ({"temp": 125.1}, ["case.toml:12:", "125.1 C is outside"]),
+    ({"process": "nokit"}, ["case.toml:10:", "process 'nokit' names no section", "tt_mm"]),
     ({"cells": ["inv_1", "nocell_1"]}, ["case.toml:5", "cell nocell_1", "sky130_fd_sc_hd__nocell_1"]),
 ])
 def test_build_refuses_a_corner_or_cell_the_kit_cannot_run(tmp_path, changes, words):
@@ -72,10 +74,10 @@ def test_netlist_without_the_cell_fails(tmp_path, kit, reference):
 @pytest.mark.parametrize("text, words", [
     (None, ["missing"]),
     ("kit = \n", ["case.toml", "line 1"]),
-    (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:9", "vdd must be a number"]),
+    (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:11:", "vdd must be a number"]),
     ("colour = 3\n" + GOOD, ["unknown keys", "colour"]),
     (GOOD.replace('cells     = ["inv_1"]', "cells = []"), ["no cells"]),
-    (GOOD + '\n[[corner]]\nname = "case"\nprocess = "tt"\nvdd = 1.0\ntemp = 25\n', ["corner name case is repeated"]),
+    (GOOD + '\n[[corner]]\nname = "case"\nprocess = "tt"\nvdd = 1.0\ntemp = 25\n', ["case.toml:15: corner name case is repeated"]),
     (GOOD.replace('extracted = "EXTRACTED"', 'netlist = "layout"'), ["case.toml:6", "netlist 'layout' is none of"]),
     (GOOD.replace('extracted = "EXTRACTED"', 'extracted = 3'), ["extracted must be a name"]),
 ])
@@ -84,6 +86,28 @@ def test_missing_or_garbled_configuration_fails(tmp_path, text, words):
     if text is not None:
         path.write_text(text)
     one_line_error(tavis("build", path, cwd=tmp_path), "tavis build:", *words)
+
+
+# --- Line of the bad value --------------------------------------------------
+
+@pytest.mark.parametrize("case, line, words", [
+    ("hot_second_corner.toml", 17, "corner tt_200C_1v80: 200 C is outside -40 C to 125 C"),
+    ("high_supply_second_corner.toml", 15, "corner tt_025C_2v00: supply 2 V is above 1.95 V"),
+    ("unknown_process_second_corner.toml", 16, "corner nokit_025C_1v80: process 'nokit' names no section"),
+    ("text_supply_second_corner.toml", 16, "corner tt_025C_high: vdd must be a number, not 'high'"),
+])
+def test_second_corner_names_the_line_of_its_bad_value(kit, case, line, words):
+    path = CASES / case
+    with pytest.raises(ConfigError) as raised:
+        check_corners(load_config(path), kit)
+    assert str(raised.value).startswith(f"{path}:{line}: {words}"), raised.value
+
+
+def test_corner_without_a_table_line_names_the_file(kit):
+    path = CASES / "inline_corner.toml"
+    with pytest.raises(ConfigError) as raised:
+        check_corners(load_config(path), kit)
+    assert str(raised.value).startswith(f"{path}: corner tt_200C_1v80: 200 C is outside"), raised.value
 
 
 def test_wrong_kit_library_and_corner_fail_by_name(tmp_path):

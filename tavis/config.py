@@ -20,6 +20,10 @@ TEMPERATURE_SPAN = (-40.0, 125.0)
 
 CORNER_TABLE = re.compile(r"[ \t]*\[\[[ \t]*corner[ \t]*\]\]")
 
+# Python 3.11's TOMLDecodeError has no line attribute, only this ending of its
+# message; a message of another form is printed whole, naming the file.
+SYNTAX_PLACE = re.compile(r"(.*) \(at (?:line (\d+), column (\d+)|end of document)\)", re.DOTALL)
+
 
 class ConfigError(TavisError, ValueError):
     pass
@@ -80,6 +84,16 @@ def _corner_where(path: Path, text: str, index: int, key: str) -> str:
     return f"{path}:{line}" if line else str(path)
 
 
+def _syntax_error(path: Path, text: str, error: tomllib.TOMLDecodeError) -> str:
+    match = SYNTAX_PLACE.fullmatch(str(error))
+    if not match:
+        return f"{path}: {error}"
+    message, line, column = match.groups()
+    if line is None:
+        return f"{path}:{max(1, len(text.splitlines()))}: {message} at the end of the file"
+    return f"{path}:{line}: {message} at column {column}"
+
+
 def _is_number(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
@@ -92,7 +106,7 @@ def load_config(path: str | Path) -> Config:
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+        raise ConfigError(_syntax_error(path, text, error)) from None
     unknown = set(data) - KEYS - set(OPTIONAL)
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")

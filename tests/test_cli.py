@@ -73,7 +73,7 @@ def test_netlist_without_the_cell_fails(tmp_path, kit, reference):
 
 @pytest.mark.parametrize("text, words", [
     (None, ["missing"]),
-    ("kit = \n", ["case.toml", "line 1"]),
+    ("kit = \n", ["case.toml:1: Invalid value at column 7"]),
     (GOOD.replace("vdd     = 1.80", 'vdd     = "high"'), ["case.toml:11:", "vdd must be a number"]),
     ("colour = 3\n" + GOOD, ["unknown keys", "colour"]),
     (GOOD.replace('cells     = ["inv_1"]', "cells = []"), ["no cells"]),
@@ -108,6 +108,29 @@ def test_corner_without_a_table_line_names_the_file(kit):
     with pytest.raises(ConfigError) as raised:
         check_corners(load_config(path), kit)
     assert str(raised.value).startswith(f"{path}: corner tt_200C_1v80: 200 C is outside"), raised.value
+
+
+# tomllib of Python 3.11 gives the place only in its message, so a change of
+# that message form fails here
+@pytest.mark.parametrize("case, words", [
+    ("unquoted_value.toml", "3: Invalid value at column 13"),
+    ("unclosed_array.toml", "5: Unclosed array at the end of the file"),
+])
+def test_syntax_error_names_its_line(case, words):
+    path = CASES / case
+    with pytest.raises(ConfigError) as raised:
+        load_config(path)
+    assert str(raised.value) == f"{path}:{words}"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("unquoted_value.toml", "unquoted_value.toml:3: Invalid value"),
+    ("hot_second_corner.toml", "hot_second_corner.toml:17: corner tt_200C_1v80: 200 C is outside"),
+])
+def test_build_prints_the_line_of_the_error(tmp_path, case, words):
+    result = tavis("build", CASES / case, "--workers", 1, cwd=tmp_path)
+    line = one_line_error(result, f"tavis build: {CASES / words}")
+    assert not (tmp_path / "build").exists(), line
 
 
 def test_wrong_kit_library_and_corner_fail_by_name(tmp_path):

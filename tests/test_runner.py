@@ -4,6 +4,7 @@
 import os
 import shutil
 import stat
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -36,6 +37,36 @@ def test_clean_run_is_cached(tmp_path):
     assert first["two"].records[0]["t50"] > first["one"].records[0]["t50"]
     again = runner.run(decks)
     assert again["one"].cached and again["one"].records == first["one"].records
+    assert not any(runner.run_dir.iterdir())
+
+
+def test_two_runners_of_one_build_keep_apart_and_keep_failures(tmp_path):
+    failed = []
+    for _ in range(2):
+        with pytest.raises(DeckError) as caught:
+            Runner(tmp_path / "build", workers=1).run([rc_deck(tmp_path, "never", level="2.0")])
+        failed.append(caught.value.path)
+    batches = [path.parent.parent for path in failed]
+    assert batches[0] != batches[1]
+    assert sorted(batches) == sorted((tmp_path / "build" / "runs").iterdir())
+    assert all(path.is_file() and path.with_suffix(".out").is_file() for path in failed)
+
+
+def test_peak_is_that_of_ngspice_alone(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1)
+    deck = rc_deck(tmp_path)
+    guarded = runner.run([deck])[deck.name].peak_kb
+
+    # the same deck under GNU time alone, and setpriv's own peak
+    (tmp_path / "rc.sp").write_text(deck.text)
+    for name, command in [("bare", [runner.command, "-b", "rc.sp"]),
+                          ("setpriv", [runner.setpriv, "--pdeathsig", "KILL", "true"])]:
+        subprocess.run([runner.timer, "-f", "%M", "-o", f"{name}.peak", *command], cwd=tmp_path,
+                       capture_output=True, check=True)
+    bare = read_peak(tmp_path / "rc.sp", tmp_path / "bare.peak")
+    alone = read_peak(tmp_path / "rc.sp", tmp_path / "setpriv.peak")
+    assert abs(guarded - bare) < 0.1 * bare
+    assert alone < 0.5 * bare
 
 
 def test_failed_measurement_names_deck_and_leaves_no_entry(tmp_path):
@@ -138,6 +169,11 @@ def test_missing_ngspice_fails(tmp_path):
 def test_missing_timer_fails(tmp_path):
     with pytest.raises(DeckError, match="GNU time"):
         Runner(tmp_path, workers=1, timer=str(tmp_path / "no-such-time"))
+
+
+def test_missing_setpriv_fails(tmp_path):
+    with pytest.raises(DeckError, match="setpriv"):
+        Runner(tmp_path, workers=1, setpriv=str(tmp_path / "no-such-setpriv"))
 
 
 def test_no_worker_fails(tmp_path):

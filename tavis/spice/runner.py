@@ -8,6 +8,7 @@ import queue
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from dataclasses import dataclass
@@ -121,7 +122,8 @@ def read_peak(deck: Path, path: Path) -> int:
 
 
 class Runner:
-    def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time", progress=None):
+    def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time",
+                 setpriv: str = "setpriv", progress=None):
         if workers < 1:
             raise DeckError(Path(build), f"{workers} workers asked; at least one is needed")
         self.build = Path(build)
@@ -131,6 +133,10 @@ class Runner:
         self.timer = shutil.which(timer)
         if self.timer is None:
             raise DeckError(Path(build), f"GNU time ({timer}) is not installed; it measures each deck's memory")
+        self.setpriv = shutil.which(setpriv)
+        if self.setpriv is None:
+            raise DeckError(Path(build), f"util-linux setpriv ({setpriv}) is not installed; it ends each ngspice "
+                                         f"with the build that started it")
         self.cache_dir = self.build / "cache"
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
@@ -195,7 +201,12 @@ class Runner:
             # ngspice's peak comes from GNU time, which forks it from its own
             # small process. A child forked from this process would report
             # the Python parent's resident memory when it is the larger.
-            returncode = subprocess.call([self.timer, "-f", "%M", "-o", peak.name, self.command, "-b", path.name],
+            # GNU time is killed when this worker thread ends and ngspice when
+            # GNU time ends, so no ngspice outlives a killed build. The parent
+            # death signal is cleared on fork, hence setpriv at both levels.
+            guard = [self.setpriv, "--pdeathsig", "KILL"]
+            returncode = subprocess.call([*guard, self.timer, "-f", "%M", "-o", peak.name,
+                                          *guard, self.command, "-b", path.name],
                                          cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
         seconds = time.monotonic() - started
         output = (folder / f"{deck.name}.out").read_text(errors="replace")
@@ -233,8 +244,15 @@ class Runner:
                 pending.put((deck, key))
         lock = threading.Lock()
 
+        # Each batch runs in a new folder, so a rerun never shares one with a
+        # deck of a killed build.
+        batch = None
+        if not pending.empty():
+            self.run_dir.mkdir(parents=True, exist_ok=True)
+            batch = Path(tempfile.mkdtemp(prefix="batch.", dir=self.run_dir))
+
         def work(index: int) -> None:
-            folder = self.run_dir / f"worker{index}"
+            folder = batch / f"worker{index}"
             while True:
                 try:
                     deck, key = pending.get_nowait()
@@ -258,6 +276,10 @@ class Runner:
         if failures:
             raise failures[0] if len(failures) == 1 else DeckError(
                 failures[0].path, f"{failures[0].reason} (and {len(failures) - 1} more failed decks)")
+
+        # a clean batch keeps nothing; a failed one keeps its decks to read
+        if batch is not None and len(results) == len(decks):
+            shutil.rmtree(batch)
         if self.progress is not None:
             self.progress(decks, results)
         return results

@@ -9,9 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def start(*arguments, cwd: Path, environment: dict | None = None) -> subprocess.Popen:
+    return subprocess.Popen([sys.executable, "-m", "tavis", *map(str, arguments)], cwd=cwd,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT), **(environment or {})))
+
+
 def tavis(*arguments, cwd: Path, environment: dict | None = None) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "tavis", *map(str, arguments)], cwd=cwd, capture_output=True,
-                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT), **(environment or {})))
+    process = start(*arguments, cwd=cwd, environment=environment)
+    stdout, stderr = process.communicate()
+    return subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
 
 
 def one_line_error(result, *words):

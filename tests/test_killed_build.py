@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# test_killed_build.py  A killed build leaves no ngspice behind
+# ---------------------------------------------------------------------------
+import os
+import re
+import shutil
+import signal
+import time
+from pathlib import Path
+
+import pytest
+
+from command import start
+from conftest import EXTRACTED
+
+CONFIG = Path(__file__).parent / "cases" / "flow" / "inv_1.toml"
+LIBRARY = Path("out") / "lib" / "tt_025C_1v80.lib"
+TOTALS = re.compile(r"^tavis build: (\d+) of \d+ decks, \d+ transients, (\d+) from cache", re.MULTILINE)
+
+
+def start_build(folder: Path):
+    if not folder.exists():
+        folder.mkdir()
+        shutil.copy(CONFIG, folder / CONFIG.name)
+        (folder / "extracted").symlink_to(EXTRACTED)
+    return start("build", CONFIG.name, "--workers", 1, cwd=folder)
+
+
+def processes_under(folder: Path) -> dict[int, list[str]]:
+    """Live processes working in folder or below it, with their arguments."""
+    found = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        # a zombie has no working folder and is skipped with the vanished
+        try:
+            where = Path(os.readlink(entry / "cwd"))
+            arguments = (entry / "cmdline").read_bytes().decode(errors="replace").split("\0")
+        except OSError:
+            continue
+        if where.is_relative_to(folder):
+            found[int(entry.name)] = arguments
+    return found
+
+
+def finished(process, seconds=300):
+    stdout, stderr = process.communicate(timeout=seconds)
+    assert process.returncode == 0, stderr
+    return stdout, stderr
+
+
+@pytest.mark.ngspice
+def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
+    whole = start_build(tmp_path / "whole")
+    folder = tmp_path / "killed"
+    runs = folder / "build" / "runs"
+    killed = start_build(folder)
+    rerun = None
+    try:
+        # kill while a table deck runs, the longest deck of the build
+        deadline = time.monotonic() + 120
+        while not any(Path(arguments[0]).name == "ngspice" and "table" in " ".join(arguments)
+                      for arguments in processes_under(runs).values()):
+            assert killed.poll() is None, "the build ended before a table deck ran: " + killed.communicate()[1]
+            assert time.monotonic() < deadline, "no table deck ran within 120 s"
+            time.sleep(0.02)
+        killed.send_signal(signal.SIGKILL)
+        killed.wait()
+        killed_at = time.monotonic()
+        left_behind = sorted(runs.iterdir())
+        rerun = start_build(folder)
+
+        time.sleep(max(0.0, killed_at + 1.0 - time.monotonic()))
+        survivors = {pid: arguments for path in left_behind for pid, arguments in processes_under(path).items()}
+        assert not survivors, f"still running 1 s after the kill: {survivors}"
+
+        _, stderr = finished(rerun)
+        finished(whole)
+    finally:
+        for process in (whole, killed, rerun):
+            if process is not None and process.poll() is None:
+                process.kill()
+                process.wait()
+
+    # the rerun took the decks done before the kill from the cache
+    done, cached = map(int, TOTALS.findall(stderr)[-1])
+    assert 0 < cached < done, stderr
+    assert (folder / LIBRARY).read_bytes() == (tmp_path / "whole" / LIBRARY).read_bytes()
+
+    # the killed build's folder stays, the rerun's clean folders are gone
+    assert sorted(runs.iterdir()) == left_behind

@@ -205,11 +205,23 @@ ngspice version that wrote it. Table entries keep seven significant digits.
 8. Runner and cache
 ===================
 
-Decks run as separate ``ngspice -b`` processes, one per worker, each worker in its own folder under
-``build/runs/``. Each is started through GNU time, which records the deck's peak resident memory. The
-peak of a child started directly by the Python process would include the parent's own resident memory
-(about 55 MB in the tests, against 11 MB for ngspice with a small deck), so the per-worker limit would be
-judged on the wrong figure. A deck fails when ngspice exits with an error status, prints an error, prints no result or
+Decks run as separate ``ngspice -b`` processes, one per worker. Each deck is started through GNU time,
+which records the deck's peak resident memory. The peak of a child started directly by the Python
+process would include the parent's own resident memory (about 55 MB in the tests, against 11 MB for
+ngspice with a small deck), so the per-worker limit would be judged on the wrong figure. GNU time and
+ngspice are each started through util-linux ``setpriv --pdeathsig KILL``, so GNU time is killed when the
+worker thread that started it ends and ngspice when GNU time ends. A build killed by SIGKILL, or by any
+signal it does not catch, leaves no ngspice running. The peak reported through ``setpriv`` is ngspice's
+own: in three runs of a small deck it differed from the peak under GNU time alone by at most 200 kB of
+11.4 MB.
+
+Each batch of decks gets a new folder under ``build/runs/``, with one folder per worker inside it, so two
+builds in the same folder, or a rerun after a killed build, never write to the same files. A batch whose
+decks all ran clean removes its folder. A failed batch keeps its decks, outputs and GNU time notes, and
+the error names the failed deck's path in that folder. A killed build's folder stays as it was, no later
+build uses it, and it can be removed while no build runs.
+
+A deck fails when ngspice exits with an error status, prints an error, prints no result or
 leaves a result field empty, and the failure names the deck's path. The cache key is the SHA-256 of the
 rendered deck, of every file it includes and of the ngspice version. Included files are followed through
 their own ``.include`` and ``.lib FILE SECTION`` lines, so a deck on the full ``tt`` section counts 194

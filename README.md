@@ -51,6 +51,7 @@ The following tools must be on the machine. None is installed by pip.
 |---|---|
 | ngspice 45 | every characterisation deck |
 | GNU time (`time`, a Debian package) | peak memory of each ngspice run; `.ci/run` installs it if missing |
+| `setpriv` (util-linux, a Debian package) | ends each ngspice run with the build that started it; `.ci/run` installs it if missing |
 | `signoff` | sign-off of every written library; only a run that ends `SIGNOFF PASS` is signed off. `signoff extract` (Magic) writes the extracted cell netlists |
 | OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; OpenSTA reads the subset in `tavis subset`, and Yosys maps a design in `tavis map` and `tavis subset` |
 | sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell layouts and schematic netlists, shipped Liberty |

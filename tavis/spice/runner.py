@@ -277,7 +277,7 @@ class Runner:
             raise failures[0] if len(failures) == 1 else DeckError(
                 failures[0].path, f"{failures[0].reason} (and {len(failures) - 1} more failed decks)")
 
-        # a clean batch keeps nothing; a failed one keeps its decks to read
+        # a batch keeps its decks to read unless every one ran clean
         if batch is not None and len(results) == len(decks):
             shutil.rmtree(batch)
         if self.progress is not None:

@@ -17,12 +17,11 @@ $(VENV)/ready: pyproject.toml
 setup: $(VENV)/ready
 
 # --- Flows -------------------------------------------------------------------
-# $(1) flow configuration in config/, $(2) signoff configuration in signoff/,
-# $(3) corner and cell pairs whose model includes are compared (default: all)
+# $(1) flow configuration in config/, $(2) signoff configuration in signoff/
 define flow
 	signoff extract signoff/$(2).toml -j $(WORKERS) --to build/extracted --out build/extract/$(2)
 	$(BIN)/tavis build config/$(1).toml --workers $(WORKERS)
-	$(BIN)/tavis include-check config/$(1).toml --workers $(WORKERS) $(3)
+	$(BIN)/tavis include-check config/$(1).toml --workers $(WORKERS)
 	$(BIN)/tavis budget config/$(1).toml
 	$(BIN)/tavis map config/$(1).toml
 	$(BIN)/tavis pending signoff/pending
@@ -36,7 +35,7 @@ roundtrip: setup
 	$(BIN)/tavis subset tt_025C_1v80
 
 build: roundtrip
-	$(call flow,release,tavis,)
+	$(call flow,release,tavis)
 
 test: setup
 	$(BIN)/python -m pytest -q
@@ -44,7 +43,7 @@ test: setup
 check: test
 	$(BIN)/tavis roundtrip tt_025C_1v80 ff_n40C_1v95_ccsnoise --workers $(WORKERS)
 	$(BIN)/tavis subset tt_025C_1v80
-	$(call flow,ci,ci,--only tt_025C_1v80:mux2i_1 tt_025C_1v00:nor3_2)
+	$(call flow,ci,ci)
 
 clean:
 	rm -rf build

@@ -143,6 +143,17 @@ def test_interrupted_store_leaves_no_entry(tmp_path, monkeypatch):
     assert not [path for path in entries(runner) if path.is_file()]
 
 
+def test_fault_of_a_worker_fails_its_deck_by_name(tmp_path, monkeypatch):
+    runner = Runner(tmp_path / "build", workers=2)
+
+    def broken(*args, **kwargs):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(os, "replace", broken)
+    with pytest.raises(DeckError, match=r"stored\.sp: worker failed: OSError\('disk full'\)"):
+        runner.run([rc_deck(tmp_path, "stored")])
+
+
 def test_garbled_and_empty_records_fail(tmp_path):
     path = tmp_path / "x.sp"
     with pytest.raises(DeckError, match="no value for t50"):

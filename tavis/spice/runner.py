@@ -266,6 +266,10 @@ class Runner:
                 except DeckError as error:
                     with lock:
                         failures.append(error)
+                except Exception as error:
+                    # any other fault of a worker, such as a full disk while storing, fails its deck
+                    with lock:
+                        failures.append(DeckError(folder / f"{deck.name}.sp", f"worker failed: {error!r}"))
 
         threads = [threading.Thread(target=work, args=(index,)) for index in range(min(self.workers, pending.qsize()))]
         for thread in threads:

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_capacitance.py  Input capacitance against a second simulation
 # ---------------------------------------------------------------------------
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 
 from tavis.characterise.engine import CharacterisationError, Job, capacitance_pass, corner_pass, largest
 from tavis.characterise.plan import ArcPlan
+from tavis.characterise.probe import STEPS_PER_SLEW
 from tavis.spice.deck import Deck, render
 from tavis.spice.runner import Runner
 
@@ -76,6 +78,33 @@ def test_factor_of_two_and_swapped_pin_fail(measured):
     swapped = job.capacitance["S"]["rise"]
     state = next(iter(job.capacitance_states[("A0", "rise")]))
     assert not within(swapped, second[("A0", "rise", state)])
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("vdd", [1.80, 1.00])
+def test_step_from_the_output_edge_against_a_tenth_of_it(make_bench, workers, tmp_path, vdd):
+    # nand2_1 A at the smallest slew and load; the rise input edge at -40 C had the longest deck
+    bench, plans = make_bench("nand2_1", vdd, temp=-40.0)
+    plan = plans[0]
+    job = Job(bench, [ArcPlan(plan.arc, plan.slews[[0, -1]], plan.loads[[0, -1]])])
+    runner = Runner(tmp_path, workers)
+    corner_pass([job], runner)
+    capacitance_pass([job], runner)
+
+    slew, load = float(plan.slews[0]), float(plan.loads[0])
+    decks, expected = [], {}
+    for case in plan.arc.cases_for("fall") + plan.arc.cases_for("rise"):
+        edge = job.edges[(replace(case, arc=0), (0, 0))]
+        stop = 3.0 * max(bench.ramp(slew), edge.far)
+        step = edge.slew / STEPS_PER_SLEW / 10
+        name = f"fine.{case.output_edge}"
+        text = bench.capacitance_point(name, plan.arc.related_pin, slew, load, case.input_edge, case.state, step, stop)
+        decks.append(bench.deck("input capacitance", name, [text]))
+        expected[name] = job.capacitance_states[(plan.arc.related_pin, case.input_edge)][case.side_state]
+    results = runner.run(decks)
+    for name, ours in expected.items():
+        fine = abs(results[name].records[0]["charge"]) / vdd / bench.load_unit
+        assert within(ours, fine, 0.005), (name, ours, fine)
 
 
 def test_largest_state_in_both_orders():

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from tavis.characterise.probe import (ACCEPT_STEPS_PER_SLEW, MAX_ATTEMPTS, START_TOLERANCE, Edge, Probe,
-                                      ProbeError, corner_estimate, planned_window, settle)
+                                      ProbeError, corner_estimate, planned_window, settle, window_growth)
 
 VDD = 1.0
 RAMP = 100e-12
@@ -37,8 +37,18 @@ def test_step_just_past_a_tenth_of_slew_is_rerun_finer():
 
 
 def test_short_window_grows():
+    # a tenth of the swing covered: ten times the window and the step
     retry = settle(probe(step=2e-12, stop=1e-9), {"status": "short", "v0": 1.0, "vend": 0.9}, VDD, RAMP)
-    assert retry.stop == pytest.approx(4e-9) and retry.step == pytest.approx(8e-12)
+    assert retry.stop == pytest.approx(10e-9) and retry.step == pytest.approx(20e-12)
+    rising = settle(probe(step=2e-12, stop=1e-9, output_edge="rise"), {"status": "short", "v0": 0.0, "vend": 0.5},
+                    VDD, RAMP)
+    assert rising.stop == pytest.approx(4e-9) and rising.step == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("moved, growth", [(0.5, 4), (0.25, 4), (0.2, 5), (1 / 16 + 1e-9, 16), (1 / 16, 16),
+                                           (0.01, 16), (0.0, 16)])
+def test_window_grows_by_the_share_covered_within_bounds(moved, growth):
+    assert window_growth(moved) == pytest.approx(growth)
 
 
 def test_attempts_are_counted():
@@ -106,13 +116,14 @@ def test_estimate_reproduces_corners():
         assert far == pytest.approx(edge.far) and edge_slew == pytest.approx(edge.slew)
 
 
-@pytest.mark.parametrize("slew, load", [(0.1, 0.01), (0.03, 0.05), (0.7, 0.002)])
+@pytest.mark.parametrize("slew, load", [(0.1, 0.01), (0.03, 0.05), (0.7, 0.002), (0.5, 0.06)])
 def test_estimate_off_grid_both_axes(slew, load):
     u = math.log(slew / 0.01) / math.log(100)
-    v = math.log(load / 0.001) / math.log(100)
-    far = math.exp((1 - u) * (1 - v) * math.log(2e-11) + (1 - u) * v * math.log(3e-10)
-                   + u * (1 - v) * math.log(2.1e-9) + u * v * math.log(7e-9))
-    assert corner_estimate(SLEWS, LOADS, CORNERS, slew, load)[0] == pytest.approx(far)
+    v = (load - 0.001) / 0.099
+    far = math.exp((1 - u) * math.log((1 - v) * 2e-11 + v * 3e-10) + u * math.log((1 - v) * 2.1e-9 + v * 7e-9))
+    edge_slew = math.exp((1 - u) * math.log((1 - v) * 1.5e-11 + v * 2.5e-10)
+                         + u * math.log((1 - v) * 0.2e-9 + v * 3e-9))
+    assert corner_estimate(SLEWS, LOADS, CORNERS, slew, load) == pytest.approx((far, edge_slew))
 
 
 def test_estimate_axis_swap_differs():

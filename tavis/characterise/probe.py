@@ -12,8 +12,14 @@ from ..errors import TavisError
 STEPS_PER_SLEW = 20
 ACCEPT_STEPS_PER_SLEW = 10
 STEPS_PER_WINDOW = 400
-WINDOW_GROWTH = 4
 MAX_ATTEMPTS = 8
+
+# A window that ends before the far crossing grows by the inverse of the share
+# of the swing the output covered in it, which is the whole edge at the rate
+# seen so far, within these bounds. An output that has barely moved gives no
+# rate, so it grows by the largest factor.
+WINDOW_GROWTH = 4
+MAX_WINDOW_GROWTH = 16
 
 # The output must start within a tenth of the swing of its first rail.
 START_TOLERANCE = 0.1
@@ -76,6 +82,12 @@ def planned_window(ramp: float, far: float, slew: float) -> tuple[float, float]:
     return step, stop
 
 
+def window_growth(moved: float) -> float:
+    if moved * MAX_WINDOW_GROWTH <= 1:
+        return MAX_WINDOW_GROWTH
+    return max(WINDOW_GROWTH, 1 / moved)
+
+
 def check_start(probe: Probe, v0: float, vdd: float) -> None:
     start = 0.0 if probe.output_edge == "rise" else vdd
     if abs(v0 - start) > START_TOLERANCE * vdd:
@@ -87,8 +99,8 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
     """The measured edge, or the probe to run next for this point."""
     check_start(probe, record["v0"], vdd)
     if record["status"] == "short":
-        retry = replace(probe, step=probe.step * WINDOW_GROWTH, stop=probe.stop * WINDOW_GROWTH,
-                        attempt=probe.attempt + 1)
+        growth = window_growth(abs(record["vend"] - record["v0"]) / vdd)
+        retry = replace(probe, step=probe.step * growth, stop=probe.stop * growth, attempt=probe.attempt + 1)
     elif record["status"] == "done":
         edge = Edge(record["tmid"], record["tnear"], record["tfar"])
         if not (edge.slew > 0 and edge.mid > 0):
@@ -106,15 +118,21 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
 
 
 def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tuple[float, float]:
-    """Far-crossing time and slew at (slew, load), bilinear in log space over the table corners.
+    """Far-crossing time and slew at (slew, load) from the four table corners.
 
-    corners maps (slew, load) at the four table corners to an Edge.
+    Each is linear in load along both slew edges of the table, then
+    geometric between them in input slew. An output edge grows about linearly
+    with its load, so logarithms across load would put the middle of a 0.5 to
+    92 fF axis up to seven times too slow.
     """
     s0, s1 = slews[0], slews[-1]
     l0, l1 = loads[0], loads[-1]
     u = 0.0 if s1 == s0 else (np.log(slew) - np.log(s0)) / (np.log(s1) - np.log(s0))
-    v = 0.0 if l1 == l0 else (np.log(load) - np.log(l0)) / (np.log(l1) - np.log(l0))
-    weights = {(s0, l0): (1 - u) * (1 - v), (s0, l1): (1 - u) * v, (s1, l0): u * (1 - v), (s1, l1): u * v}
-    far = sum(weight * np.log(corners[point].far) for point, weight in weights.items())
-    edge_slew = sum(weight * np.log(corners[point].slew) for point, weight in weights.items())
-    return float(np.exp(far)), float(np.exp(edge_slew))
+    v = 0.0 if l1 == l0 else (load - l0) / (l1 - l0)
+
+    def estimate(value) -> float:
+        low = (1 - v) * value(corners[(s0, l0)]) + v * value(corners[(s0, l1)])
+        high = (1 - v) * value(corners[(s1, l0)]) + v * value(corners[(s1, l1)])
+        return float(np.exp((1 - u) * np.log(low) + u * np.log(high)))
+
+    return estimate(lambda edge: edge.far), estimate(lambda edge: edge.slew)

@@ -232,6 +232,18 @@ def command_kit_median(arguments) -> int:
     return 0
 
 
+def command_difference(arguments) -> int:
+    from .difference import compare_libraries
+
+    changes = compare_libraries(arguments.old, arguments.new)
+    print("| quantity | values | largest change (%) | where | old | new |")
+    print("|---|---:|---:|---|---:|---:|")
+    for change in changes:
+        print(f"| {change.quantity} | {change.values} | {100 * change.error:.3f} | {change.where} | "
+              f"{change.old:.7g} | {change.new:.7g} |")
+    return 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -300,6 +312,11 @@ def main(argv=None) -> int:
     median = commands.add_parser("kit-median", help="median error against the kit by cell and table, from signoff")
     median.add_argument("sets", nargs="+", metavar="NAME=CSV", help="signoff's models/reference.CORNER.csv")
     median.set_defaults(run=command_kit_median)
+
+    difference = commands.add_parser("difference", help="largest change of each table kind and capacitance")
+    difference.add_argument("old", type=Path)
+    difference.add_argument("new", type=Path)
+    difference.set_defaults(run=command_difference)
 
     header = commands.add_parser("header", help="print the header record of a shipped corner")
     header.add_argument("corner")

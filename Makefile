@@ -25,7 +25,8 @@ define flow
 	$(BIN)/tavis budget config/$(1).toml
 	$(BIN)/tavis map config/$(1).toml
 	$(BIN)/tavis pending signoff/pending
-	signoff run signoff/$(2).toml
+	signoff run signoff/$(2).toml; status=$$?; \
+	$(BIN)/tavis kit-figures build/signoff/$(2)/report.json; exit $$status
 endef
 
 # --- Shipped corners ---------------------------------------------------------

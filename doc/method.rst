@@ -105,10 +105,15 @@ model in a file left out fails when ngspice loads it, never silently.
 
 ``tavis include-check`` runs the four table corners of every arc, both output edges and every side
 state with the reduced include and with the full section, and requires equal output crossing times
-and slews within 0.01 %. ``make check`` runs it on mux2i_1 at 1.80 V and nor3_2 at 1.00 V, and
-``make build`` on every configured cell at every corner. At commit 69d3f02 every CI cell at both
-corners gave equal values to the printed seven digits, and a reduced and a full build of the CI sample
-wrote byte-identical libraries. Model load fell to about 0.3 s a deck, and the CI characterisation on two
+and slews within 0.01 %. Supply and temperature choose no model file and no bin, so the two includes
+of one cell and section are the same text at every corner. Each cell is therefore checked once per
+section, at the first corner of that section in the configuration, and the verdict is stored under
+``build/include-check/`` by a key of both includes' text and files, the netlist, the cell and the
+ngspice version. The other corners of the section find the stored verdict and print it as reused. A
+corner whose include differs, such as one of another section, has another key and is checked afresh.
+Both ``make check`` and ``make build`` check every configured cell this way. At commit 69d3f02 every CI
+cell at both mode corners gave equal values to the printed seven digits, and a reduced and a full
+build of the CI sample wrote byte-identical libraries. Model load fell to about 0.3 s a deck, and the CI characterisation on two
 cores took 110 s against 419 s with the full section (medians of three paired runs, in the model include
 report).
 
@@ -142,11 +147,13 @@ item                        rule
 ==========================  ===========================================================================
 input edge                  driver waveform written as 20 equal segments, then held with a breakpoint
                             every tenth of a ramp for two more ramps
-first window                input ramp plus 0.5 ns, step a 400th of the window
+first window                planned from the nearest finished corner's edge at the same case and point;
+                            else input ramp plus 0.5 ns, step a 400th of the window
 planned step                expected output slew / 20
 planned window              1.3 x expected far crossing + 3 x expected slew, at least 1.05 x the ramp
 kept                        the output crossed its far slew level, and step <= measured slew / 10
-window too short            window and step grow 4 times
+window too short            window and step grow by the inverse of the share of the swing the output
+                            covered, at least 4 and at most 16 times
 step too coarse             rerun at the measured slew / 20
 attempts                    at most 8 per point, then the build stops and names the point
 start check                 output within 10 % of the swing of its starting rail, else the point fails
@@ -163,9 +170,25 @@ less than 0.1 ps where a delay passes through zero. The characteriser accuracy r
 and its figures.
 
 Expected values come from the table's four corners, which are run first. A point inside the table takes
-its expectation from those corners, bilinear in the logarithms of slew, load, crossing time and slew. Every
-deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy all`` after
-each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160 points.
+its expectation from those corners, linear in load along both slew edges of the table and geometric
+between them in input slew. An output edge grows about linearly with its load, so an estimate in the
+logarithm of load put the middle of the 0.5 to 92 fF axis up to seven times too slow, and 14 % of the
+points of the eight cells at 1.00 V (-40 C and 125 C) were run twice for a step too coarse; with the
+linear estimate 43 of 7,650 were.
+
+The table corners of each corner take their first windows from the nearest corner whose table corners
+have already run, for the same cell, side state and point, at a distance measured in shares of the
+supply span (0.8 V) and the temperature span (165 C). Corners run their table corners one after
+another, lowest supply first and then lowest temperature, so that the source is usually the slower and
+its window holds the whole edge. The order depends only on the configured corners, so a corner's tables
+do not depend on what the cache holds. The table sweeps and capacitance points of every corner then run
+as one batch each.
+
+Every deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy
+all`` after each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160
+points, and at most the batch's points and estimated time points (window over step, plus the input
+source's breakpoints) divided by the workers, so that every worker has a deck while a batch has as many
+points as workers. Decks are started costliest first.
 
 5. Side states
 ==============
@@ -185,7 +208,8 @@ groups, one for each sense, with one state each.
 Input capacitance is charge over swing. For each input pin, edge and side state, the pin is driven by the
 driver waveform at the smallest table slew into the smallest table load, and the charge delivered by the
 input source is integrated until the output has settled within 2 % of the swing (three times the later of
-the ramp end and the far crossing). The largest value over side states is written as ``rise_capacitance``
+the ramp end and the far crossing). The maximum step is a twentieth of the output slew at that table
+point, as for an arc point, and the input edge is resolved by the breakpoints of its own source. The largest value over side states is written as ``rise_capacitance``
 or ``fall_capacitance``, and ``capacitance`` is their mean. Charge between two settled states depends
 only on those states, so rise and fall values come out equal (inv_1 A at 1.80 V: 2.0563 and 2.0560 fF).
 This is kept on purpose, because it is the charge a driver must move for either edge. The Miller charge

@@ -244,6 +244,15 @@ def command_difference(arguments) -> int:
     return 0
 
 
+def command_kit_figures(arguments) -> int:
+    from .reference import kit_medians
+
+    verdict, medians = kit_medians(arguments.report)
+    for corner, kind, percent in medians:
+        print(f"signoff {verdict}: kit median error at {corner} ({kind} netlists) {percent:.2f} %")
+    return 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -312,6 +321,10 @@ def main(argv=None) -> int:
     median = commands.add_parser("kit-median", help="median error against the kit by cell and table, from signoff")
     median.add_argument("sets", nargs="+", metavar="NAME=CSV", help="signoff's models/reference.CORNER.csv")
     median.set_defaults(run=command_kit_median)
+
+    figures = commands.add_parser("kit-figures", help="the kit median figures of a signoff report.json")
+    figures.add_argument("report", type=Path)
+    figures.set_defaults(run=command_kit_figures)
 
     difference = commands.add_parser("difference", help="largest change of each table kind and capacitance")
     difference.add_argument("old", type=Path)

@@ -2,7 +2,9 @@
 # reference.py  Kit median error by cell and table
 # ---------------------------------------------------------------------------
 import csv
+import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -102,3 +104,32 @@ def comparison_table(named: dict[str, list[Entry]]) -> list[str]:
         label = "all" if cell == "*" else cell.split("__")[-1]
         lines.append(f"| {label} | {'all' if table == '*' else table} | {values} | {counts.pop()} |")
     return lines
+
+
+# --- Figures of a signoff run ------------------------------------------------
+
+KIT_MEDIAN = re.compile(r"^kit_median_error_(\w+?)_(extracted|plain)_pct$")
+
+
+def kit_medians(path: str | Path) -> tuple[str, list[tuple[str, str, float]]]:
+    """Verdict and every kit median figure (corner, netlist kind, percent) of a signoff report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReferenceError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_bytes())
+    except ValueError as error:
+        raise ReferenceError(f"{path}: not JSON ({error})") from None
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) or "verdict" not in report:
+        raise ReferenceError(f"{path}: no verdict and figures")
+    medians = []
+    for name, value in report["figures"].items():
+        match = KIT_MEDIAN.match(name)
+        if not match:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReferenceError(f"{path}: figure {name} is {value!r}, not a number")
+        medians.append((match.group(1), match.group(2), float(value)))
+    if not medians:
+        raise ReferenceError(f"{path}: no kit median figure")
+    return str(report["verdict"]), sorted(medians)

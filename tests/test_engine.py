@@ -230,9 +230,9 @@ def placed(vdd, temp, **named):
     return Job(Placed(vdd, temp, **named), mux_job().arcs)
 
 
-def test_corner_waves_run_highest_supply_then_hottest_first():
-    jobs = [placed(1.0, -40), placed(1.8, 25), placed(1.0, 125), placed(1.8, 25, cell="nand"), placed(1.25, 25)]
-    assert corner_waves(jobs) == [[1, 3], [4], [2], [0]]
+def test_corner_waves_run_lowest_supply_then_coldest_first():
+    jobs = [placed(1.0, 125), placed(1.8, 25), placed(1.0, -40), placed(1.8, 25, cell="nand"), placed(1.25, 25)]
+    assert corner_waves(jobs) == [[2], [0], [4], [1, 3]]
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -15,7 +15,7 @@ from conftest import EXTRACTED
 
 CONFIG = Path(__file__).parent / "cases" / "flow" / "inv_1.toml"
 LIBRARY = Path("out") / "lib" / "tt_025C_1v80.lib"
-TOTALS = re.compile(r"^tavis build: (\d+) of \d+ decks, \d+ transients, (\d+) from cache", re.MULTILINE)
+TOTALS = re.compile(r"; (\d+) decks, \d+ transients, (\d+) from cache", re.MULTILINE)
 
 
 def start_build(folder: Path):
@@ -49,6 +49,42 @@ def finished(process, seconds=300):
     return stdout, stderr
 
 
+def wait_for_table_deck(build, runs: Path) -> Path:
+    """The output file of the first table deck seen running."""
+    deadline = time.monotonic() + 120
+    while True:
+        for pid, arguments in processes_under(runs).items():
+            if Path(arguments[0]).name == "ngspice" and "table" in " ".join(arguments):
+                deck = [argument for argument in arguments if argument][-1]
+                return Path(os.readlink(f"/proc/{pid}/cwd")) / Path(deck).with_suffix(".out").name
+        assert build.poll() is None, "the build ended before a table deck ran: " + build.communicate()[1]
+        assert time.monotonic() < deadline, "no table deck ran within 120 s"
+        time.sleep(0.02)
+
+
+@pytest.mark.ngspice
+def test_interrupted_build_ends_at_once_with_its_ngspice(tmp_path):
+    folder = tmp_path / "interrupted"
+    runs = folder / "build" / "runs"
+    build = start_build(folder)
+    try:
+        output = wait_for_table_deck(build, runs)
+        build.send_signal(signal.SIGINT)
+        build.communicate(timeout=60)
+        ended_at = time.monotonic()
+        assert build.returncode != 0
+        time.sleep(max(0.0, ended_at + 1.0 - time.monotonic()))
+        survivors = processes_under(runs)
+        assert not survivors, f"still running 1 s after the build ended: {survivors}"
+
+        # the running deck was stopped, not run to its last rusage
+        assert output.read_text().count("Total elapsed time") < 2, output
+    finally:
+        if build.poll() is None:
+            build.kill()
+            build.wait()
+
+
 @pytest.mark.ngspice
 def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
     whole = start_build(tmp_path / "whole")
@@ -58,12 +94,7 @@ def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
     rerun = None
     try:
         # kill while a table deck runs, the longest deck of the build
-        deadline = time.monotonic() + 120
-        while not any(Path(arguments[0]).name == "ngspice" and "table" in " ".join(arguments)
-                      for arguments in processes_under(runs).values()):
-            assert killed.poll() is None, "the build ended before a table deck ran: " + killed.communicate()[1]
-            assert time.monotonic() < deadline, "no table deck ran within 120 s"
-            time.sleep(0.02)
+        wait_for_table_deck(killed, runs)
         killed.send_signal(signal.SIGKILL)
         killed.wait()
         killed_at = time.monotonic()

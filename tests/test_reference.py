@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_reference.py  Kit median error by cell and table
 # ---------------------------------------------------------------------------
+import json
 from pathlib import Path
 
 import pytest
 
 from command import one_line_error, tavis
-from tavis.reference import ReferenceError, comparison_table, median, medians, read_entries
+from tavis.reference import ReferenceError, comparison_table, kit_medians, median, medians, read_entries
 
 SMALL = Path(__file__).parent / "cases" / "reference" / "small.csv"
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -78,3 +79,34 @@ def test_command_prints_one_column_a_set(tmp_path):
     assert lines[-1] == "| all | all | 17.50 | 17.50 | 6 |"
     one_line_error(tavis("kit-median", str(SMALL), cwd=tmp_path), "tavis kit-median:", "is not NAME=PATH")
     one_line_error(tavis("kit-median", f"a={SMALL}", f"a={SMALL}", cwd=tmp_path), "set a is given twice")
+
+
+# --- Figures of a signoff run ------------------------------------------------
+
+def report(tmp_path, record):
+    path = tmp_path / "report.json"
+    path.write_text(record if isinstance(record, str) else json.dumps(record))
+    return path
+
+
+def test_kit_medians_of_a_report(tmp_path):
+    path = report(tmp_path, {"verdict": "OPEN", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 5.58,
+                                                            "arcs_failed": 0}})
+    assert kit_medians(path) == ("OPEN", [("tt_025C_1v80", "extracted", 5.58)])
+    result = tavis("kit-figures", path, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "signoff OPEN: kit median error at tt_025C_1v80 (extracted netlists) 5.58 %\n"
+
+
+@pytest.mark.parametrize("record, words", [
+    (None, "is missing"),
+    ("{", "not JSON"),
+    ({"figures": {}}, "no verdict"),
+    ({"verdict": "PASS", "figures": {"arcs_failed": 0}}, "no kit median figure"),
+    ({"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": None}}, "not a number"),
+])
+def test_report_without_a_kit_median_fails(tmp_path, record, words):
+    path = tmp_path / "absent.json" if record is None else report(tmp_path, record)
+    with pytest.raises(ReferenceError, match=words):
+        kit_medians(path)
+    one_line_error(tavis("kit-figures", path, cwd=tmp_path), "tavis kit-figures:", words)

@@ -189,13 +189,15 @@ def corner_distance(one, other) -> float:
 
 
 def corner_waves(jobs: list[Job]) -> list[list[int]]:
-    """Job indices grouped by corner, highest supply first, then highest temperature.
+    """Job indices grouped by corner, lowest supply first, then lowest temperature.
 
-    The order depends on the configured corners alone, so the windows a
-    corner starts from, and with them its tables, do not depend on what
-    the cache holds.
+    A corner whose source is slower than itself sees every edge in its first
+    window, and at worst reruns it once at the planned step; one started from
+    a faster source can need several longer windows. The order depends on the
+    configured corners alone, so the windows a corner starts from, and with
+    them its tables, do not depend on what the cache holds.
     """
-    corners = sorted({job.bench.corner for job in jobs}, key=lambda corner: (-corner.vdd, -corner.temp, corner.name))
+    corners = sorted({job.bench.corner for job in jobs}, key=lambda corner: (corner.vdd, corner.temp, corner.name))
     return [[index for index, job in enumerate(jobs) if job.bench.corner == corner] for corner in corners]
 
 

@@ -8,8 +8,11 @@ library it writes against fresh ngspice runs.
 
 ## 1. Commands
 
-The two commands below set up and run everything on a fresh machine. Each creates the Python environment
-in `.venv` on first use.
+`make build` and `make check` set up and run everything on a fresh machine. Each creates the Python
+environment in `.venv` on first use. The third row, `make roundtrip`, is the first step of `make build` and
+can be run alone. A flow exits 0 when signoff's last line is `SIGNOFF OPEN`, because every open item then
+stands in `signoff/pending`, but only `SIGNOFF PASS` is signed off. Under the verdict each flow prints the
+kit median error that signoff reported (`tavis kit-figures` on signoff's `report.json`).
 
 | command | what it runs |
 |---|---|
@@ -19,17 +22,19 @@ in `.venv` on first use.
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).
-`tavis build` prints one progress line on stderr as each batch of decks finishes (decks, transients, cache
-hits, elapsed seconds); `--quiet` turns it off.
+`tavis build` prints one progress line on stderr as each round of a pass ends: the pass, the points run and
+the points left for the next round, then the running totals of decks, transients, cache hits and elapsed
+seconds; `--quiet` turns it off. `tavis roundtrip` prints each corner's row as that corner finishes.
 Both flows first extract the configured cells from the kit's layouts with capacitance
 (`signoff extract`, into `build/extracted/`) and characterise on those netlists, which are the ones
 signoff simulates with `parasitics = "c"`. A flow configuration may set `netlist = "plain"` to use the
 kit's schematic netlists instead, as `config/ci_plain.toml` does for the netlist report.
 Each deck loads only the model files its cell's devices need from the kit's model section, with the
 section's own `.param` lines. After the build, both flows run the table corners of their cells again with
-the full section and fail on any difference over 0.01 % (`tavis include-check`; `make check` takes one
-cell a corner). Before signoff, both flows print the model-load and transient seconds per supply and fail
-if an ngspice worker passed 1 GB (`tavis budget`), map a small design onto every written library with
+the full section and fail on any difference over 0.01 % (`tavis include-check`, once per cell and model
+section, with the verdict reused at the section's other corners). Before signoff, both flows print the
+model-load and transient seconds per supply and the transients and seconds of each pass per corner, and
+fail if an ngspice worker passed 1 GB (`tavis budget`), map a small design onto every written library with
 Yosys (`tavis map`), and print the open rows of `signoff/pending` (`tavis pending`), failing if one names
 an accuracy gate.
 

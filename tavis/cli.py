@@ -113,12 +113,14 @@ def command_include_check(arguments) -> int:
     runner = Runner(Path("build"), arguments.workers)
     print("| corner | cell | checked at | values | worst point | quantity | reduced (s) | full (s) | difference (%) |")
     print("|---|---|---|---:|---|---|---:|---:|---:|")
-    failed = False
+    items = []
     for corner, short in wanted:
         cell = setting.reference.cell(kit.cell(short))
         reduced, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, "reduced")
         full, _ = bench_for(kit, setting.netlists, cell, setting.header, corner, "full")
-        verdict, reused = checked(reduced, full, plans, runner, Path("build") / "include-check")
+        items.append((reduced, full, plans))
+    failed = False
+    for (corner, short), (verdict, reused) in zip(wanted, checked(items, runner, Path("build") / "include-check")):
         pair = verdict.worst
         print(f"| {corner.name} | {short} | {verdict.corner}{' (reused)' if reused else ''} | {verdict.values} | "
               f"{pair.point} | {pair.quantity} | {pair.reduced:.7g} | {pair.full:.7g} | {100 * pair.error:.5f} |",

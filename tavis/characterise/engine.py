@@ -40,10 +40,12 @@ class Job:
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
+    tag: str = ""
 
     @property
     def label(self) -> str:
-        return f"{self.bench.kit.short(self.bench.cell)}.{self.bench.corner.name}"
+        label = f"{self.bench.kit.short(self.bench.cell)}.{self.bench.corner.name}"
+        return f"{label}.{self.tag}" if self.tag else label
 
 
 def arc_cases(arc_index: int, plan: ArcPlan, output_edge: str) -> list[Case]:

@@ -54,23 +54,28 @@ def check(pairs: list[Pair], limit: float = LIMIT) -> Pair:
     return pair
 
 
-def compare(reduced_bench, full_bench, plans: list, runner) -> list[Pair]:
-    """The four table corners of every arc, both edges and every side state, with each include."""
-    jobs = {}
-    for kind, bench in (("reduced", reduced_bench), ("full", full_bench)):
-        jobs[kind] = Job(bench, plans)
-        corner_pass([jobs[kind]], runner)
+def compare(items: list, runner) -> list[list[Pair]]:
+    """The four table corners of every arc, both edges and every side state, with each include.
 
-    reduced, full = jobs["reduced"], jobs["full"]
-    if set(reduced.accepted) != set(full.accepted):
-        raise EqualityError(f"{reduced.label}: the two includes accepted different points")
-    pairs = []
-    for key, probe in sorted(reduced.accepted.items(), key=lambda item: item[1].id):
-        ours, theirs = reduced.edges[key], full.edges[key]
-        # crossing time from the start of the input edge, which is positive where a delay may not be
-        for quantity, mine, other in (("crossing", ours.mid, theirs.mid), ("slew", ours.slew, theirs.slew)):
-            pairs.append(Pair(reduced_bench.corner.name, reduced_bench.cell, probe.id, quantity, mine, other))
-    return pairs
+    items holds (reduced bench, full bench, plans) triples, all run in one pass.
+    """
+    jobs = []
+    for reduced_bench, full_bench, plans in items:
+        jobs += [Job(reduced_bench, plans), Job(full_bench, plans, tag="full")]
+    corner_pass(jobs, runner)
+
+    found = []
+    for reduced, full in zip(jobs[::2], jobs[1::2]):
+        if set(reduced.accepted) != set(full.accepted):
+            raise EqualityError(f"{reduced.label}: the two includes accepted different points")
+        pairs = []
+        for key, probe in sorted(reduced.accepted.items(), key=lambda item: item[1].id):
+            ours, theirs = reduced.edges[key], full.edges[key]
+            # crossing time from the start of the input edge, which is positive where a delay may not be
+            for quantity, mine, other in (("crossing", ours.mid, theirs.mid), ("slew", ours.slew, theirs.slew)):
+                pairs.append(Pair(reduced.bench.corner.name, reduced.bench.cell, probe.id, quantity, mine, other))
+        found.append(pairs)
+    return found
 
 
 # --- Verdicts ----------------------------------------------------------------
@@ -126,13 +131,18 @@ def store_verdict(folder: Path, key: str, verdict: Verdict) -> None:
         temporary.unlink(missing_ok=True)
 
 
-def checked(reduced_bench, full_bench, plans: list, runner, folder: Path) -> tuple[Verdict, bool]:
-    """The stored verdict of these includes, else a fresh comparison at this corner; True when reused."""
-    key = verdict_key(runner, reduced_bench, full_bench)
-    stored = load_verdict(folder, key)
-    if stored is not None:
-        return stored, True
-    pairs = compare(reduced_bench, full_bench, plans, runner)
-    verdict = Verdict(reduced_bench.corner.name, len(pairs), worst(pairs))
-    store_verdict(folder, key, verdict)
-    return verdict, False
+def checked(items: list, runner, folder: Path) -> list[tuple[Verdict, bool]]:
+    """For each (reduced bench, full bench, plans), the stored verdict of its includes, else a fresh one.
+
+    Items whose keys have no verdict yet are compared together, the first of
+    each key at its own corner; True marks a verdict that was reused.
+    """
+    keys = [verdict_key(runner, reduced, full) for reduced, full, _ in items]
+    stored = {key: load_verdict(folder, key) for key in dict.fromkeys(keys)}
+    fresh = {key: index for index, key in reversed(list(enumerate(keys))) if stored[key] is None}
+    order = sorted(fresh.values())
+    for index, pairs in zip(order, compare([items[index] for index in order], runner) if order else []):
+        verdict = Verdict(items[index][0].corner.name, len(pairs), worst(pairs))
+        store_verdict(folder, keys[index], verdict)
+        stored[keys[index]] = verdict
+    return [(stored[key], fresh.get(key) != index) for index, key in enumerate(keys)]

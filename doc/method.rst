@@ -208,8 +208,11 @@ groups, one for each sense, with one state each.
 Input capacitance is charge over swing. For each input pin, edge and side state, the pin is driven by the
 driver waveform at the smallest table slew into the smallest table load, and the charge delivered by the
 input source is integrated until the output has settled within 2 % of the swing (three times the later of
-the ramp end and the far crossing). The maximum step is a twentieth of the output slew at that table
-point, as for an arc point, and the input edge is resolved by the breakpoints of its own source. The largest value over side states is written as ``rise_capacitance``
+the ramp end and the far crossing). The maximum step is a 200th of the output slew at that table point,
+where an arc point takes a twentieth, because the charge holds the Miller charge of inner stages that
+switch faster than the output (xor2_4 A rise at 1.00 V, -40 C came out 1.7 % low at a twentieth). The
+input edge is resolved by the breakpoints of its own source. The largest value over side states is
+written as ``rise_capacitance``
 or ``fall_capacitance``, and ``capacitance`` is their mean. Charge between two settled states depends
 only on those states, so rise and fall values come out equal (inv_1 A at 1.80 V: 2.0563 and 2.0560 fF).
 This is kept on purpose, because it is the charge a driver must move for either edge. The Miller charge

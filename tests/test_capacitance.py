@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import CharacterisationError, Job, capacitance_pass, corner_pass, largest
+from tavis.characterise.engine import (CAPACITANCE_STEPS_PER_SLEW, CharacterisationError, Job, capacitance_pass,
+                                      corner_pass, largest)
 from tavis.characterise.plan import ArcPlan
-from tavis.characterise.probe import STEPS_PER_SLEW
 from tavis.spice.deck import Deck, render
 from tavis.spice.runner import Runner
 
@@ -96,7 +96,7 @@ def test_step_from_the_output_edge_against_a_tenth_of_it(make_bench, workers, tm
     for case in plan.arc.cases_for("fall") + plan.arc.cases_for("rise"):
         edge = job.edges[(replace(case, arc=0), (0, 0))]
         stop = 3.0 * max(bench.ramp(slew), edge.far)
-        step = edge.slew / STEPS_PER_SLEW / 10
+        step = edge.slew / CAPACITANCE_STEPS_PER_SLEW / 10
         name = f"fine.{case.output_edge}"
         text = bench.capacitance_point(name, plan.arc.related_pin, slew, load, case.input_edge, case.state, step, stop)
         decks.append(bench.deck("input capacitance", name, [text]))

@@ -12,7 +12,7 @@ from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, Case, pick_slowest
 from .decks import EDGE_SEGMENTS, HOLD_POINTS, OPTIONS, Bench
 from .plan import ArcPlan
-from .probe import (STEPS_PER_SLEW, Edge, Probe, ProbeError, corner_estimate, first_window, planned_window,
+from .probe import (Edge, Probe, ProbeError, corner_estimate, first_window, planned_window,
                     settle)
 
 # Points in one deck at most, for the worker's memory
@@ -21,6 +21,12 @@ POINTS_PER_DECK = 160
 # A capacitance point is kept when the output has settled within this share
 # of the swing, so that the Miller charge is wholly counted.
 SETTLED = 0.02
+
+# The input charge holds the Miller charge of inner stages that switch faster
+# than the output, so its step is finer than an arc point's. xor2_4 A rise at
+# 1.00 V, -40 C came out 1.7 % low at a twentieth of the output slew and
+# within 0.02 % of a tenth of this step.
+CAPACITANCE_STEPS_PER_SLEW = 200
 
 
 class CharacterisationError(TavisError, RuntimeError):
@@ -324,7 +330,7 @@ def capacitance_pass(jobs: list[Job], runner, progress=None) -> None:
                 for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     edge = job.edges[(case, (0, 0))]
                     stop = 3.0 * max(job.bench.ramp(slew), edge.far)
-                    step = edge.slew / STEPS_PER_SLEW
+                    step = edge.slew / CAPACITANCE_STEPS_PER_SLEW
                     id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
                     text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
                     points.append((id, text, case, estimated_steps(step, stop)))

@@ -176,13 +176,16 @@ logarithm of load put the middle of the 0.5 to 92 fF axis up to seven times too 
 points of the eight cells at 1.00 V (-40 C and 125 C) were run twice for a step too coarse; with the
 linear estimate 43 of 7,650 were.
 
-The table corners of each corner take their first windows from the nearest corner whose table corners
-have already run, for the same cell, side state and point, at a distance measured in shares of the
-supply span (0.8 V) and the temperature span (165 C). Corners run their table corners one after
-another, lowest supply first and then lowest temperature, so that the source is usually the slower and
-its window holds the whole edge. The order depends only on the configured corners, so a corner's tables
-do not depend on what the cache holds. The table sweeps and capacitance points of every corner then run
-as one batch each.
+The table corners of each corner take their first windows from the corner of the same supply nearest in
+temperature whose table corners have already run, for the same cell, side state and point. A source at
+another supply is not taken, because 1.80 V table corners started from 1.00 V windows ran 141 transients
+where the generic first window ran 113. Corners run their table corners one after another, lowest supply
+first and then lowest temperature. A rerun for a coarse step is planned afresh from the edge just
+measured, so a long window taken from a slower source is not run again at the fine step. The order
+depends only on the configured corners, so a corner's tables do not depend on what the cache holds, but
+they can depend on which other corners are configured: 1.80 V, 125 C characterised alone and after
+1.00 V, 125 C differed by up to 0.375 % in slew. The table sweeps and capacitance points of every corner
+then run as one batch each.
 
 Every deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy
 all`` after each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160
@@ -208,10 +211,11 @@ groups, one for each sense, with one state each.
 Input capacitance is charge over swing. For each input pin, edge and side state, the pin is driven by the
 driver waveform at the smallest table slew into the smallest table load, and the charge delivered by the
 input source is integrated until the output has settled within 2 % of the swing (three times the later of
-the ramp end and the far crossing). The maximum step is a 200th of the output slew at that table point,
-where an arc point takes a twentieth, because the charge holds the Miller charge of inner stages that
-switch faster than the output (xor2_4 A rise at 1.00 V, -40 C came out 1.7 % low at a twentieth). The
-input edge is resolved by the breakpoints of its own source. The largest value over side states is
+the ramp end and the far crossing). The maximum step is the coarser of a 200th of the output slew at
+that table point and a 40th of the shorter of the ramp and that slew. An arc point takes a twentieth of
+the slew, but the charge holds the Miller charge of inner stages that switch faster than the output
+(xor2_4 A rise at 1.00 V, -40 C came out 1.7 % low at a twentieth). The input edge is resolved by the
+breakpoints of its own source. The largest value over side states is
 written as ``rise_capacitance``
 or ``fall_capacitance``, and ``capacitance`` is their mean. Charge between two settled states depends
 only on those states, so rise and fall values come out equal (inv_1 A at 1.80 V: 2.0563 and 2.0560 fF).

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import (CAPACITANCE_STEPS_PER_SLEW, CharacterisationError, Job, capacitance_pass,
-                                      corner_pass, largest)
+from tavis.characterise.engine import (CharacterisationError, Job, capacitance_pass, capacitance_step, corner_pass,
+                                      largest)
 from tavis.characterise.plan import ArcPlan
 from tavis.spice.deck import Deck, render
 from tavis.spice.runner import Runner
@@ -96,7 +96,7 @@ def test_step_from_the_output_edge_against_a_tenth_of_it(make_bench, workers, tm
     for case in plan.arc.cases_for("fall") + plan.arc.cases_for("rise"):
         edge = job.edges[(replace(case, arc=0), (0, 0))]
         stop = 3.0 * max(bench.ramp(slew), edge.far)
-        step = edge.slew / CAPACITANCE_STEPS_PER_SLEW / 10
+        step = capacitance_step(bench.ramp(slew), edge.slew) / 10
         name = f"fine.{case.output_edge}"
         text = bench.capacitance_point(name, plan.arc.related_pin, slew, load, case.input_edge, case.state, step, stop)
         decks.append(bench.deck("input capacitance", name, [text]))
@@ -105,6 +105,13 @@ def test_step_from_the_output_edge_against_a_tenth_of_it(make_bench, workers, tm
     for name, ours in expected.items():
         fine = abs(results[name].records[0]["charge"]) / vdd / bench.load_unit
         assert within(ours, fine, 0.005), (name, ours, fine)
+
+
+def test_capacitance_step_is_the_coarser_rule():
+    # fast ramp and slow output: a 200th of the 1 ns slew; both fast: a 40th of the 16 ps ramp
+    assert capacitance_step(16e-12, 1e-9) == pytest.approx(5e-12)
+    assert capacitance_step(16e-12, 40e-12) == pytest.approx(0.4e-12)
+    assert capacitance_step(200e-12, 80e-12) == pytest.approx(2e-12)
 
 
 def test_largest_state_in_both_orders():

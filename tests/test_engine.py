@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
-                                      choose_states, corner_distance, corner_waves, cut, deck_limits, delay_of,
+                                      choose_states, corner_waves, cut, deck_limits, delay_of,
                                       input_charge, nearest_finished, opening_window, run_batch)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
@@ -238,18 +238,18 @@ def test_corner_waves_run_lowest_supply_then_coldest_first():
 @pytest.mark.parametrize("order", [0, 1])
 def test_nearest_finished_corner_in_either_order(order):
     job = placed(1.0, -40)
-    near, far = placed(1.1, -40), placed(1.0, 125)
+    near, far = placed(1.0, 25), placed(1.0, 125)
     other_cell, other_netlist = placed(1.0, -40, cell="nand"), placed(1.0, -40, netlist="plain.spice")
+    other_supply = placed(1.1, -40)
     finished = [near, far] if order == 0 else [far, near]
-    assert nearest_finished(job, finished + [other_cell, other_netlist]) is near
-    assert nearest_finished(job, [other_cell, other_netlist]) is None
-    # 0.1 V is an eighth of the supply span, 20.625 C an eighth of the temperature span
-    assert corner_distance(near.bench.corner, job.bench.corner) == pytest.approx(0.125)
-    assert corner_distance(placed(1.0, -19.375).bench.corner, job.bench.corner) == pytest.approx(0.125)
+    assert nearest_finished(job, finished + [other_cell, other_netlist, other_supply]) is near
+    assert nearest_finished(job, [other_cell, other_netlist, other_supply]) is None
+    # 1.1 V at -40 C is nearer in both spans than 1.0 V at 25 C, but at another supply
+    assert nearest_finished(job, [other_supply, far]) is far
 
 
 def test_opening_window_from_a_finished_neighbour_and_without_one():
-    job, neighbour = placed(1.0, -40), placed(1.1, -40)
+    job, neighbour = placed(1.0, -40), placed(1.0, 25)
     case = cases(job, "fall")[0]
     neighbour.edges[(case, (1, 1))] = Edge(2e-9, 1.5e-9, 2.5e-9)
     # planned from the neighbour: a twentieth of its 1 ns slew, 1.3 x 2.5 ns + 3 x 1 ns

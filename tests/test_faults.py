@@ -49,7 +49,7 @@ FAILED = re.compile(r"^FAILED (\S+?)::(\w+)", re.MULTILINE)
 
 def copy_project(target: Path) -> Path:
     ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
-    for folder in ("tavis", "tests", "decks", "signoff"):
+    for folder in ("tavis", "tests", "decks", "signoff", "sta", "synth"):
         shutil.copytree(ROOT / folder, target / folder, ignore=ignore)
     shutil.copy(ROOT / "pyproject.toml", target / "pyproject.toml")
     return target

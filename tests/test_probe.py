@@ -36,6 +36,12 @@ def test_step_just_past_a_tenth_of_slew_is_rerun_finer():
     assert retry.stop >= 330e-12
 
 
+def test_coarse_step_reruns_on_the_planned_window_not_the_longer_one():
+    # 1.3 x 330 ps + 3 x 50 ps, although the first window was 20 ns
+    retry = settle(probe(step=30e-12, stop=20e-9), done(), VDD, RAMP)
+    assert retry.stop == pytest.approx(579e-12) and retry.step == pytest.approx(2.5e-12)
+
+
 def test_short_window_grows():
     # a tenth of the swing covered: ten times the window and the step
     retry = settle(probe(step=2e-12, stop=1e-9), {"status": "short", "v0": 1.0, "vend": 0.9}, VDD, RAMP)

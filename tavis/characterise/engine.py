@@ -25,8 +25,15 @@ SETTLED = 0.02
 # The input charge holds the Miller charge of inner stages that switch faster
 # than the output, so its step is finer than an arc point's. xor2_4 A rise at
 # 1.00 V, -40 C came out 1.7 % low at a twentieth of the output slew and
-# within 0.02 % of a tenth of this step.
+# within 0.02 % of a tenth of a 200th. Where the ramp or the output edge is
+# fast, a 40th of the shorter of the two is already within 0.13 % of a 2000th
+# of the slew, and cheaper, so the coarser of the two rules is taken.
 CAPACITANCE_STEPS_PER_SLEW = 200
+CAPACITANCE_STEPS_PER_EDGE = 40
+
+
+def capacitance_step(ramp: float, slew: float) -> float:
+    return max(slew / CAPACITANCE_STEPS_PER_SLEW, min(ramp, slew) / CAPACITANCE_STEPS_PER_EDGE)
 
 
 class CharacterisationError(TavisError, RuntimeError):
@@ -187,15 +194,6 @@ def delay_of(job: Job, case: Case, point: tuple, slew: float) -> float:
 
 # --- Corner order ------------------------------------------------------------
 
-# Supply and temperature spans that make one unit of distance between corners
-SUPPLY_SCALE = 0.8
-TEMPERATURE_SCALE = 165.0
-
-
-def corner_distance(one, other) -> float:
-    return math.hypot((one.vdd - other.vdd) / SUPPLY_SCALE, (one.temp - other.temp) / TEMPERATURE_SCALE)
-
-
 def corner_waves(jobs: list[Job]) -> list[list[int]]:
     """Job indices grouped by corner, lowest supply first, then lowest temperature.
 
@@ -210,11 +208,16 @@ def corner_waves(jobs: list[Job]) -> list[list[int]]:
 
 
 def nearest_finished(job: Job, finished: list[Job]) -> Job | None:
-    """The finished job of the same cell and netlist at the nearest corner; the first listed on a tie."""
-    same = [other for other in finished if other.bench.cell == job.bench.cell and other.bench.netlist == job.bench.netlist]
+    """The finished job of the same cell, netlist and supply at the nearest temperature; the first listed on a tie.
+
+    A source at another supply is not taken: 1.80 V table corners started
+    from 1.00 V windows ran 141 transients where the generic window ran 113.
+    """
+    same = [other for other in finished if other.bench.cell == job.bench.cell
+            and other.bench.netlist == job.bench.netlist and other.bench.corner.vdd == job.bench.corner.vdd]
     if not same:
         return None
-    return min(same, key=lambda other: corner_distance(job.bench.corner, other.bench.corner))
+    return min(same, key=lambda other: abs(other.bench.corner.temp - job.bench.corner.temp))
 
 
 def opening_window(job: Job, source: Job | None, case: Case, point: tuple, slew: float) -> tuple[float, float]:
@@ -329,8 +332,9 @@ def capacitance_pass(jobs: list[Job], runner, progress=None) -> None:
             for output_edge in EDGES:
                 for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
                     edge = job.edges[(case, (0, 0))]
-                    stop = 3.0 * max(job.bench.ramp(slew), edge.far)
-                    step = edge.slew / CAPACITANCE_STEPS_PER_SLEW
+                    ramp = job.bench.ramp(slew)
+                    stop = 3.0 * max(ramp, edge.far)
+                    step = capacitance_step(ramp, edge.slew)
                     id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
                     text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
                     points.append((id, text, case, estimated_steps(step, stop)))

@@ -107,8 +107,10 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
             raise ProbeError(f"point {probe.id}: crossings out of order {edge}")
         if probe.step <= edge.slew / ACCEPT_STEPS_PER_SLEW:
             return edge
+        # planned afresh from the edge just seen; a window kept from a slower
+        # source or a grown retry would run the fine step over its whole length
         step, stop = planned_window(ramp, edge.far, edge.slew)
-        retry = replace(probe, step=step, stop=max(stop, probe.stop), attempt=probe.attempt + 1)
+        retry = replace(probe, step=step, stop=stop, attempt=probe.attempt + 1)
     else:
         raise ProbeError(f"point {probe.id}: unknown status {record['status']!r}")
     if retry.attempt > MAX_ATTEMPTS:

@@ -420,3 +420,58 @@ specification beside it. The two faults found are listed in the following table.
        changed, and its ``[[cell]]`` entry sets ``parasitics = ""``
      - the merged library is not built yet; the rule stands in the reason of
        ``project:unbuilt:merged-library``
+
+7. Review of the cost of a cold corner
+======================================
+
+The change that cut the cost of a cold corner (table corners started from a finished corner, windows that
+grow by the share of the swing seen, a load-linear estimate inside the table, decks sized to the workers,
+a capacitance step from the output edge, and one include check per cell and section) was described to a
+fresh reviewer with the specification. It was built before that review, and the review was run on the
+built code with the project's own passes and ngspice. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - a point rerun for a coarse step kept the longer of its planned and its first window, so the 125 C
+       corner started from the slower -40 C corner at 1.00 V ran its accepted edges in windows 8.6 times
+       the planned one on average (xor2_4 A fall, 1.5 ns, 0.5 fF: 19 ns at a 5.5 ps step for a far
+       crossing at 2.72 ns)
+     - medium
+     - the rerun takes the window planned from the edge just measured
+     - ``tests/test_probe.py::test_coarse_step_reruns_on_the_planned_window_not_the_longer_one``; the 125 C
+       table corners of buf_8, or4_1, xor2_4 and a222oi_1 fell from 23.2 s to 11.6 s in the review's run
+   * - C2
+     - the nearest corner by supply and temperature can be far slower: 1.80 V, 25 C started from
+       1.00 V, 25 C ran 141 transients where the generic first window ran 113 (buf_8, or4_1, xor2_4)
+     - medium
+     - a source corner must have the same supply; the nearest temperature is taken
+     - ``tests/test_engine.py::test_nearest_finished_corner_in_either_order``
+   * - C3
+     - a 200th of the output slew as the capacitance step cost up to 4.9 times the time points of the old
+       rule at 1.80 V, 25 C (buf_8), where a 40th of the shorter of ramp and slew was within 0.13 % of a
+       2000th of the slew
+     - low
+     - the coarser of the two rules
+     - ``tests/test_capacitance.py::test_capacitance_step_is_the_coarser_rule`` and
+       ``test_step_from_the_output_edge_against_a_tenth_of_it`` (nand2_1 at 1.80 V and 1.00 V, -40 C)
+   * - C4
+     - a point is kept at a step of a tenth of its slew, which admits -2.0 % on or4_1 C rise at 1.00 V,
+       -40 C, 10 ps, 1.32 fF against a 2 ps step; the build plans a twentieth there and is 0.61 % low
+     - medium
+     - none yet; a bound from the delay (a 40th) gave -0.19 % on this point and was tried nowhere else
+     - ``project:open:kept-step-rule``
+   * - C5
+     - a corner's tables depend on which other corners are configured, through its source corner (1.80 V,
+       125 C alone and after 1.00 V, 125 C differed by up to 0.375 % in slew)
+     - low
+     - stated in the method; tables do not depend on the cache, and every value stays within the
+       characteriser's bound
+     - the method, section 4

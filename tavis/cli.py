@@ -51,7 +51,7 @@ def command_budget(arguments) -> int:
     from .config import load_config
 
     config = load_config(arguments.config)
-    paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner in config.corners]
+    paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner, _ in config.characterised()]
     costs = read_costs(paths)
     print("\n".join(summary(costs)))
     print()
@@ -100,13 +100,13 @@ def command_include_check(arguments) -> int:
     config = load_config(arguments.config)
     setting = prepare(config)
     kit = setting.kit
-    corners = {corner.name: corner for corner in config.corners}
-    wanted = [(corner, short) for corner in config.corners for short in config.cells]
+    corners = {corner.name: corner for corner, _ in config.characterised()}
+    wanted = [(corner, short) for corner, cells in config.characterised() for short in cells]
     if arguments.only:
-        wanted = []
+        every, wanted = wanted, []
         for item in arguments.only:
             name, colon, short = item.partition(":")
-            if not colon or name not in corners or short not in config.cells:
+            if not colon or name not in corners or (corners[name], short) not in every:
                 raise EqualityError(f"{item!r} is not CORNER:CELL of {config.path}")
             wanted.append((corners[name], short))
 

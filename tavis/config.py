@@ -13,6 +13,7 @@ from .spice.netlist import KINDS, NetlistError, Netlists
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
+ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
 # outside that span is refused.
@@ -37,6 +38,16 @@ class Corner:
     temp: float
 
 
+def corner_name(process: str, vdd: float, temp: float) -> str:
+    """The kit's way of naming a corner: tt_n40C_1v00 is tt at 1.00 V and -40 C."""
+    degrees = round(temp)
+    millivolts = round(vdd * 1000)
+    if degrees != temp or millivolts % 10:
+        raise ConfigError(f"{vdd:g} V, {temp:g} C has no corner name: whole degrees and 10 mV steps only")
+    place = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+    return f"{process}_{place}C_{millivolts // 1000}v{millivolts % 1000 // 10:02d}"
+
+
 @dataclass(frozen=True)
 class Config:
     path: Path
@@ -48,9 +59,22 @@ class Config:
     corners: tuple
     netlist: str = OPTIONAL["netlist"]
     extracted: Path = Path(OPTIONAL["extracted"])
+    anchors: tuple = ()
+    anchor_cells: tuple = ()
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
+
+    def characterised(self) -> list[tuple[Corner, tuple]]:
+        """Every corner run directly with its cells: written corners, then anchors that are none of them.
+
+        An anchor at a written corner's process, supply and temperature is that corner.
+        """
+        placed = {(corner.process, corner.vdd, corner.temp) for corner in self.corners}
+        found = [(corner, self.cells) for corner in self.corners]
+        found += [(anchor, self.anchor_cells) for anchor in self.anchors
+                  if (anchor.process, anchor.vdd, anchor.temp) not in placed]
+        return found
 
 
 def _line(text: str, value: str) -> int:
@@ -107,7 +131,7 @@ def load_config(path: str | Path) -> Config:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(_syntax_error(path, text, error)) from None
-    unknown = set(data) - KEYS - set(OPTIONAL)
+    unknown = set(data) - KEYS - set(OPTIONAL) - {"anchors"}
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     missing = KEYS - set(data)
@@ -154,8 +178,56 @@ def load_config(path: str | Path) -> Config:
     for cell in cells:
         if not isinstance(cell, str) or not cell:
             raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
+
+    anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
-                  tuple(corners), data["netlist"], Path(data["extracted"]))
+                  tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells)
+
+
+def _anchor_where(path: Path, text: str, key: str) -> str:
+    """FILE:LINE of "key =" in the [anchors] table, else FILE."""
+    setting = re.compile(rf"[ \t]*{re.escape(key)}[ \t]*=")
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("["):
+            inside = re.match(r"[ \t]*\[[ \t]*anchors[ \t]*\]", line) is not None
+        elif inside and setting.match(line):
+            return f"{path}:{number}"
+    return str(path)
+
+
+def _anchors(path: Path, text: str, table, cells: list) -> tuple[tuple, tuple]:
+    """Anchor corners, every supply at every temperature, and the cells run at them."""
+    if table is None:
+        return (), ()
+    if not isinstance(table, dict) or set(table) != ANCHOR_KEYS:
+        raise ConfigError(f"{_anchor_where(path, text, 'cells')}: [anchors] needs exactly {sorted(ANCHOR_KEYS)}")
+    process = table["process"]
+    if not isinstance(process, str) or not process:
+        raise ConfigError(f"{_anchor_where(path, text, 'process')}: anchor process must be a name, not {process!r}")
+    lists = {}
+    for key in ("cells", "vdd", "temp"):
+        values = table[key]
+        where = _anchor_where(path, text, key)
+        if not isinstance(values, list) or not values:
+            raise ConfigError(f"{where}: anchor {key} must be a list of one or more")
+        if len(set(values)) != len(values):
+            raise ConfigError(f"{where}: anchor {key} repeats a value")
+        for value in values:
+            good = value in cells if key == "cells" else _is_number(value)
+            if not good:
+                wanted = "a cell of cells" if key == "cells" else "a number"
+                raise ConfigError(f"{where}: anchor {key} {value!r} is not {wanted}")
+        lists[key] = values
+    anchors = []
+    for vdd in lists["vdd"]:
+        for temp in lists["temp"]:
+            try:
+                name = corner_name(process, float(vdd), float(temp))
+            except ConfigError as error:
+                raise ConfigError(f"{_anchor_where(path, text, 'vdd')}: {error}") from None
+            anchors.append(Corner(name, process, float(vdd), float(temp)))
+    return tuple(anchors), tuple(lists["cells"])
 
 
 def check_corners(config: Config, kit) -> None:
@@ -164,9 +236,11 @@ def check_corners(config: Config, kit) -> None:
     highest = kit.highest_supply()
     sections = kit.model_sections()
     low, high = TEMPERATURE_SPAN
-    for index, corner in enumerate(config.corners):
-        where = {key: f"{_corner_where(config.path, text, index, key)}: corner {corner.name}"
-                 for key in ("vdd", "process", "temp")}
+    placed = [(corner, {key: f"{_corner_where(config.path, text, index, key)}: corner {corner.name}"
+                        for key in ("vdd", "process", "temp")}) for index, corner in enumerate(config.corners)]
+    placed += [(anchor, {key: f"{_anchor_where(config.path, text, key)}: anchor {anchor.name}"
+                         for key in ("vdd", "process", "temp")}) for anchor in config.anchors]
+    for corner, where in placed:
         if not corner.vdd > 0:
             raise ConfigError(f"{where['vdd']}: supply {corner.vdd:g} V is not above 0 V")
         if corner.vdd > highest:

@@ -50,8 +50,8 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     kit, reference, header, netlists = setting.kit, setting.reference, setting.header, setting.netlists
 
     jobs = []
-    for corner in config.corners:
-        for short in config.cells:
+    for corner, cells in config.characterised():
+        for short in cells:
             jobs.append(Job(*bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)))
 
     runner = Runner(build_dir, workers, progress=progress)
@@ -60,6 +60,10 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     elapsed = time.monotonic() - started
 
     output_dir = Path(config.output)
+    for corner, _ in config.characterised():
+        record_corner(output_dir / "char" / f"{corner.name}.json", corner,
+                      [job for job in jobs if job.bench.corner == corner], runner)
+
     written = {}
     for corner in config.corners:
         corner_jobs = [job for job in jobs if job.bench.corner == corner]
@@ -71,7 +75,6 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
                    f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
         write_corner(reference, config.library, corner, corner_jobs, path, comment)
         written[corner.name] = path
-        record_corner(output_dir / "char" / f"{corner.name}.json", corner, corner_jobs, runner)
     return {"libraries": written, "seconds": elapsed, "jobs": jobs, "runner": runner}
 
 

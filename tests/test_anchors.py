@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# test_anchors.py  Anchor corners of a flow configuration
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from tavis.config import ConfigError, check_corners, corner_name, load_config
+
+CASE = Path(__file__).parent / "cases" / "config" / "anchors.toml"
+
+
+def variant(tmp_path, old, new):
+    text = CASE.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "anchors.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("vdd, temp, name", [(1.0, -40, "tt_n40C_1v00"), (1.8, 25, "tt_025C_1v80"),
+                                             (1.62, 125, "tt_125C_1v62"), (1.05, 60, "tt_060C_1v05"),
+                                             (1.18, -15, "tt_n15C_1v18"), (1.35, 0, "tt_000C_1v35")])
+def test_names_follow_the_kit(vdd, temp, name):
+    assert corner_name("tt", vdd, temp) == name
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.625, 25), (1.8, 25.5)])
+def test_corner_off_the_naming_steps_fails(vdd, temp):
+    with pytest.raises(ConfigError, match="no corner name"):
+        corner_name("tt", vdd, temp)
+
+
+def test_every_supply_at_every_temperature():
+    config = load_config(CASE)
+    assert [anchor.name for anchor in config.anchors] == ["tt_n40C_1v00", "tt_025C_1v00", "tt_n40C_1v80",
+                                                          "tt_025C_1v80"]
+    assert config.anchor_cells == ("inv_1",)
+
+
+def test_anchor_at_a_written_corner_is_that_corner():
+    config = load_config(CASE)
+    found = [(corner.name, cells) for corner, cells in config.characterised()]
+    assert found == [("tt_025C_1v80", ("inv_1", "mux2i_1")), ("tt_n40C_1v00", ("inv_1",)),
+                     ("tt_025C_1v00", ("inv_1",)), ("tt_n40C_1v80", ("inv_1",))]
+    assert config.characterised()[0][0] == config.corners[0]
+
+
+def test_no_anchors_leaves_the_written_corners(tmp_path):
+    text = CASE.read_text()
+    path = tmp_path / "bare.toml"
+    path.write_text(text[:text.index("[anchors]")] + text[text.index("[[corner]]"):])
+    config = load_config(path)
+    assert config.anchors == () and config.characterised() == [(config.corners[0], ("inv_1", "mux2i_1"))]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('cells   = ["inv_1"]', 'cells   = ["nor3_2"]', ":8: anchor cells 'nor3_2' is not a cell of cells"),
+    ("vdd     = [1.00, 1.80]", "vdd     = [1.00, 1.00]", ":10: anchor vdd repeats a value"),
+    ("temp    = [-40, 25]", 'temp    = ["cold"]', ":11: anchor temp 'cold' is not a number"),
+    ("temp    = [-40, 25]", "temp    = []", ":11: anchor temp must be a list of one or more"),
+    ('process = "tt"\nvdd     = [1.00', "vdd     = [1.00", ":8: [anchors] needs exactly"),
+    ("vdd     = [1.00, 1.80]", "vdd     = [1.005]", ":10: 1.005 V, -40 C has no corner name"),
+])
+def test_bad_anchor_table_names_its_line(tmp_path, old, new, words):
+    path = variant(tmp_path, old, new)
+    with pytest.raises(ConfigError) as raised:
+        load_config(path)
+    assert str(raised.value).startswith(f"{path}{words}"), raised.value
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("temp    = [-40, 25]", "temp    = [-41, 25]", ":11: anchor tt_n41C_1v00: -41 C is outside"),
+    ("vdd     = [1.00, 1.80]", "vdd     = [1.00, 1.96]", ":10: anchor tt_n40C_1v96: supply 1.96 V is above"),
+    ('process = "tt"\nvdd     = [1.00', 'process = "nokit"\nvdd     = [1.00',
+     ":9: anchor nokit_n40C_1v00: process 'nokit' names no section"),
+])
+def test_anchor_the_kit_cannot_run_is_refused(kit, tmp_path, old, new, words):
+    path = variant(tmp_path, old, new)
+    with pytest.raises(ConfigError) as raised:
+        check_corners(load_config(path), kit)
+    assert str(raised.value).startswith(f"{path}{words}"), raised.value

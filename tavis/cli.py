@@ -246,6 +246,18 @@ def command_difference(arguments) -> int:
     return 0
 
 
+def command_anchors(arguments) -> int:
+    from .anchors import middle_table, read_middles
+    from .config import load_config
+
+    config = load_config(arguments.config)
+    paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner, _ in config.characterised()]
+    corners, found = read_middles(paths)
+    library = config.library + "__"
+    print("\n".join(middle_table(corners, found, lambda cell: cell.removeprefix(library))))
+    return 0
+
+
 def command_kit_figures(arguments) -> int:
     from .reference import kit_medians
 
@@ -287,6 +299,7 @@ def main(argv=None) -> int:
     build.add_argument("--models", choices=("reduced", "full"), default="reduced",
                        help="model files the cells use, or the whole section (for comparison)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
+    command("anchors", command_anchors, "middle-point delay and slew of every arc at every characterised corner")
     command("accuracy", command_accuracy, "sample against a fine-step reference, as a table", workers=True)
     include = command("include-check", command_include_check,
                       "table corners with the reduced model include against the full section", workers=True)

@@ -17,8 +17,9 @@ class BudgetError(TavisError, RuntimeError):
 
 
 # Passes of the engine as recorded, and as the budget names them
-STAGES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
-PASSES = ("table corners", "table sweep", "retries", "capacitance")
+STAGES = {"corners": "table corners", "table": "table sweep", "extension": "extension rows",
+          "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "extension rows", "retries", "capacitance")
 
 
 @dataclass(frozen=True)

@@ -14,7 +14,8 @@ from .write import write_corner
 
 
 # Pass names as the progress line prints them
-PASS_NAMES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
+PASS_NAMES = {"corners": "table corners", "table": "table sweep", "extension": "extension rows",
+              "capacitance": "capacitance"}
 
 
 class Progress:

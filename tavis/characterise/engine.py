@@ -290,6 +290,81 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
     run_probes(jobs, wanted, runner, "table", progress=progress)
 
 
+# --- Extension rows ----------------------------------------------------------
+
+# Rows past the last shipped slew, at most, before the build stops
+MAX_EXTENSION_ROWS = 12
+
+
+def extension_slews(slews, largest: float) -> list[float]:
+    """Slews past the last one at the table's last ratio, until one reaches largest (same unit)."""
+    last, ratio = float(slews[-1]), float(slews[-1]) / float(slews[-2])
+    found = []
+    while last < largest:
+        last = float(f"{last * ratio:.7g}")
+        found.append(last)
+        if len(found) > MAX_EXTENSION_ROWS:
+            raise CharacterisationError(f"output slews reach {largest:g}, over {MAX_EXTENSION_ROWS} rows past "
+                                        f"{float(slews[-1]):g} at a ratio of {ratio:.4g}")
+    return found
+
+
+def largest_slews(jobs: list[Job]) -> dict:
+    """The largest output slew of each corner over every written table, in table units."""
+    found: dict = {}
+    for job in jobs:
+        for (arc_index, kind), table in job.tables.items():
+            if kind in ("rise_transition", "fall_transition"):
+                corner = job.bench.corner
+                found[corner] = max(found.get(corner, 0.0), float(np.max(table)))
+    return found
+
+
+def extended_edge(lower: Edge, upper: Edge, ramps: tuple, ramp: float) -> tuple[float, float]:
+    """Far crossing and slew at a longer ramp, power laws in the ramp through the last two rows."""
+    (low, high), scale = ramps, ramp / ramps[1]
+
+    def power(first: float, second: float) -> float:
+        return second * scale ** (math.log(second / first) / math.log(high / low))
+
+    return power(lower.far, upper.far), power(lower.slew, upper.slew)
+
+
+def extension_pass(jobs: list[Job], runner, progress=None) -> None:
+    """Rows past the last shipped slew at corners whose own output slews pass it; tables assembled again."""
+    largest = largest_slews(jobs)
+    wanted = {}
+    for index, job in enumerate(jobs):
+        items = []
+        for arc_index, plan in enumerate(job.arcs):
+            added = extension_slews(plan.slews, largest[job.bench.corner])
+            if not added:
+                continue
+            n = len(plan.slews)
+            plan.slews = np.concatenate((plan.slews, added))
+            ramps = (job.bench.ramp(plan.slews[n - 2]), job.bench.ramp(plan.slews[n - 1]))
+            for output_edge in EDGES:
+                all_cases = arc_cases(arc_index, plan, output_edge)
+                for case in job.swept[(arc_index, output_edge)]:
+                    state_index = all_cases.index(case)
+                    for j, load in enumerate(plan.loads):
+                        lower, upper = job.edges[(case, (n - 2, j))], job.edges[(case, (n - 1, j))]
+                        for i in range(n, len(plan.slews)):
+                            slew = float(plan.slews[i])
+                            ramp = job.bench.ramp(slew)
+                            far, edge_slew = extended_edge(lower, upper, ramps, ramp)
+                            step, stop = planned_window(ramp, far, edge_slew)
+                            probe = case_probe(case, state_index, (i, j), slew, float(load), step, stop)
+                            items.append((case, (i, j), probe))
+        if items:
+            wanted[index] = items
+    if not wanted:
+        return
+    run_probes(jobs, wanted, runner, "extension", progress=progress)
+    for index in wanted:
+        assemble(jobs[index])
+
+
 def assemble(job: Job) -> None:
     """Delay of the slowest state and the longest slew over states, so both bound every state."""
     time_unit = job.bench.time_unit
@@ -393,4 +468,5 @@ def characterise(jobs: list[Job], runner, progress=None) -> None:
     full_pass(jobs, runner, progress)
     for job in jobs:
         assemble(job)
+    extension_pass(jobs, runner, progress)
     capacitance_pass(jobs, runner, progress)

@@ -246,6 +246,42 @@ def command_difference(arguments) -> int:
     return 0
 
 
+def command_refine(arguments) -> int:
+    from .characterise.engine import Job, sweep
+    from .characterise.plan import bench_for, prepare
+    from .characterise.refine import added_points, centre_pass, find_misses, refinement_text
+    from .config import load_config
+    from .flow import Progress
+    from .spice.runner import Runner
+
+    config = load_config(arguments.config)
+    setting = prepare(config)
+    kit = setting.kit
+    jobs = []
+    for corner in config.corners:
+        for short in config.cells:
+            cell = setting.reference.cell(kit.cell(short))
+            jobs.append(Job(*bench_for(kit, setting.netlists, cell, setting.header, corner)))
+    runner = Runner(Path("build"), arguments.workers, progress=Progress(sys.stderr))
+    sweep(jobs, runner, runner.progress)
+    centre_pass(jobs, runner, runner.progress)
+
+    print("| corner | cell | arc | table | cell (i, j) | interpolated | simulated | error |")
+    print("|---|---|---:|---|---|---:|---:|---:|")
+    added = []
+    for job in jobs:
+        found = find_misses(job)
+        for miss in found:
+            print(f"| {job.bench.corner.name} | {kit.short(miss.cell)} | {miss.arc + 1} | {miss.kind} | "
+                  f"{miss.point} | {miss.interpolated:.6g} | {miss.simulated:.6g} | "
+                  f"{100 * miss.error / abs(miss.simulated):.2f} % |")
+        added.append(added_points(job, found))
+    text = refinement_text(f"tavis refine {arguments.config}", jobs, added)
+    arguments.output.write_text(text)
+    print(f"{sum(len(points) for points in added)} arcs refined; written to {arguments.output}")
+    return 0
+
+
 def command_anchors(arguments) -> int:
     from .anchors import middle_table, read_middles
     from .config import load_config
@@ -299,6 +335,9 @@ def main(argv=None) -> int:
     build.add_argument("--models", choices=("reduced", "full"), default="reduced",
                        help="model files the cells use, or the whole section (for comparison)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
+    refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
+                     "corners; write the points to add", workers=True)
+    refine.add_argument("--output", type=Path, default=Path("config/refinement.toml"))
     command("anchors", command_anchors, "middle-point delay and slew of every arc at every characterised corner")
     command("accuracy", command_accuracy, "sample against a fine-step reference, as a table", workers=True)
     include = command("include-check", command_include_check,

@@ -61,6 +61,7 @@ class Config:
     extracted: Path = Path(OPTIONAL["extracted"])
     anchors: tuple = ()
     anchor_cells: tuple = ()
+    refinement: Path | None = None
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
@@ -131,7 +132,7 @@ def load_config(path: str | Path) -> Config:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(_syntax_error(path, text, error)) from None
-    unknown = set(data) - KEYS - set(OPTIONAL) - {"anchors"}
+    unknown = set(data) - KEYS - set(OPTIONAL) - {"anchors", "refinement"}
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     missing = KEYS - set(data)
@@ -180,8 +181,13 @@ def load_config(path: str | Path) -> Config:
             raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
 
     anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
+    refinement = data.get("refinement")
+    if refinement is not None and (not isinstance(refinement, str) or not refinement):
+        raise ConfigError(f"{_where(path, text, str(refinement))}: refinement must be a file name, not "
+                          f"{refinement!r}")
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
-                  tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells)
+                  tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
+                  Path(refinement) if refinement else None)
 
 
 def _anchor_where(path: Path, text: str, key: str) -> str:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .characterise.engine import Job, characterise
 from .characterise.plan import bench_for, prepare
+from .characterise.refine import read_refinement, refine_plans
 from .liberty.views import TABLE_KINDS
 from .logic.arcs import EDGES
 from .spice.runner import Runner
@@ -50,10 +51,12 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     setting = prepare(config)
     kit, reference, header, netlists = setting.kit, setting.reference, setting.header, setting.netlists
 
+    refinement = read_refinement(config.refinement) if config.refinement else {}
     jobs = []
     for corner, cells in config.characterised():
         for short in cells:
-            jobs.append(Job(*bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)))
+            bench, plans = bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)
+            jobs.append(Job(bench, refine_plans(short, plans, refinement, config.refinement)))
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()

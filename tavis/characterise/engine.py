@@ -296,9 +296,15 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
 MAX_EXTENSION_ROWS = 12
 
 
-def extension_slews(slews, largest: float) -> list[float]:
-    """Slews past the last one at the table's last ratio, until one reaches largest (same unit)."""
-    last, ratio = float(slews[-1]), float(slews[-1]) / float(slews[-2])
+def extension_slews(slews, largest: float, ratio: float | None = None) -> list[float]:
+    """Slews past the last one at the given ratio (else the last interval's), until one reaches largest."""
+    last = float(slews[-1])
+    if last >= largest:
+        return []
+    if ratio is None:
+        if len(slews) < 2:
+            raise CharacterisationError(f"output slews reach {largest:g}, but one slew {last:g} gives no ratio")
+        ratio = last / float(slews[-2])
     found = []
     while last < largest:
         last = float(f"{last * ratio:.7g}")
@@ -337,7 +343,7 @@ def extension_pass(jobs: list[Job], runner, progress=None) -> None:
     for index, job in enumerate(jobs):
         items = []
         for arc_index, plan in enumerate(job.arcs):
-            added = extension_slews(plan.slews, largest[job.bench.corner])
+            added = extension_slews(plan.slews, largest[job.bench.corner], plan.ratio)
             if not added:
                 continue
             n = len(plan.slews)
@@ -457,7 +463,8 @@ def largest(values: dict) -> float:
     return max(values.values())
 
 
-def characterise(jobs: list[Job], runner, progress=None) -> None:
+def sweep(jobs: list[Job], runner, progress=None) -> None:
+    """Tables on the planned grid: table corners corner by corner, side states, then the rest."""
     finished: list[Job] = []
     for wave in corner_waves(jobs):
         sources = {index: nearest_finished(jobs[index], finished) for index in wave}
@@ -468,5 +475,9 @@ def characterise(jobs: list[Job], runner, progress=None) -> None:
     full_pass(jobs, runner, progress)
     for job in jobs:
         assemble(job)
+
+
+def characterise(jobs: list[Job], runner, progress=None) -> None:
+    sweep(jobs, runner, progress)
     extension_pass(jobs, runner, progress)
     capacitance_pass(jobs, runner, progress)

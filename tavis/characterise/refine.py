@@ -1,0 +1,175 @@
+# ---------------------------------------------------------------------------
+# refine.py  Index points where linear interpolation misses
+# ---------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import TavisError
+from ..liberty.views import TABLE_KINDS_BY_EDGE
+from ..logic.arcs import EDGES, pick_slowest
+from .engine import Job, arc_cases, case_probe, delay_of, run_probes
+from .probe import corner_estimate, planned_window
+
+# A value between index points may differ from the linear interpolation of
+# its neighbours by the larger of 5 % and 2 ps, the specification's bound
+# against direct runs.
+BOUND = 0.05
+FLOOR_SECONDS = 2e-12
+
+
+class RefineError(TavisError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Miss:
+    cell: str
+    arc: int
+    kind: str
+    point: tuple
+    interpolated: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.interpolated - self.simulated)
+
+
+def misses(interpolated: float, simulated: float, floor: float) -> bool:
+    if not (np.isfinite(interpolated) and np.isfinite(simulated)):
+        raise RefineError(f"{interpolated!r} against {simulated!r} cannot be compared")
+    return abs(interpolated - simulated) > max(BOUND * abs(simulated), floor)
+
+
+def centre(plan, i: int, j: int) -> tuple[float, float]:
+    """Midpoint of grid cell (i, j) in both axes, as STA interpolates."""
+    return (float(plan.slews[i] + plan.slews[i + 1]) / 2, float(plan.loads[j] + plan.loads[j + 1]) / 2)
+
+
+def centre_pass(jobs: list[Job], runner, progress=None) -> None:
+    """Every swept case at the centre of every grid cell; edges land under point ("c", i, j)."""
+    wanted = {}
+    for index, job in enumerate(jobs):
+        items = []
+        for arc_index, plan in enumerate(job.arcs):
+            for output_edge in EDGES:
+                all_cases = arc_cases(arc_index, plan, output_edge)
+                for case in job.swept[(arc_index, output_edge)]:
+                    state_index = all_cases.index(case)
+                    corners = {(plan.slews[i], plan.loads[j]): job.edges[(case, (i, j))]
+                               for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)}
+                    for i in range(len(plan.slews) - 1):
+                        for j in range(len(plan.loads) - 1):
+                            slew, load = centre(plan, i, j)
+                            far, edge_slew = corner_estimate(plan.slews, plan.loads, corners, slew, load)
+                            step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
+                            probe = case_probe(case, state_index, (f"c{i}", j), slew, load, step, stop)
+                            items.append((case, ("c", i, j), probe))
+        wanted[index] = items
+    run_probes(jobs, wanted, runner, "centres", progress=progress)
+
+
+def find_misses(job: Job) -> list[Miss]:
+    """Grid cells whose centre misses the mean of its four corners, per table."""
+    found = []
+    time_unit = job.bench.time_unit
+    floor = FLOOR_SECONDS / time_unit
+    for arc_index, plan in enumerate(job.arcs):
+        for output_edge in EDGES:
+            delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
+            swept = job.swept[(arc_index, output_edge)]
+            for i in range(len(plan.slews) - 1):
+                for j in range(len(plan.loads) - 1):
+                    slew, _ = centre(plan, i, j)
+                    point = ("c", i, j)
+                    _, delay = pick_slowest({case: delay_of(job, case, point, slew) for case in swept})
+                    _, edge = pick_slowest({case: job.edges[(case, point)].slew for case in swept})
+                    simulated = {delay_kind: delay / time_unit,
+                                 slew_kind: edge / job.bench.thresholds.derate / time_unit}
+                    for kind, value in simulated.items():
+                        table = job.tables[(arc_index, kind)]
+                        interpolated = float(table[i:i + 2, j:j + 2].mean())
+                        if misses(interpolated, value, floor):
+                            found.append(Miss(job.bench.cell, arc_index, kind, (i, j), interpolated, value))
+    return found
+
+
+def added_points(job: Job, found: list[Miss]) -> dict:
+    """Per arc index, the slew and load midpoints of every grid cell that missed."""
+    added: dict = {}
+    for miss in found:
+        plan = job.arcs[miss.arc]
+        slew, load = centre(plan, *miss.point)
+        slews, loads = added.setdefault(miss.arc, (set(), set()))
+        slews.add(float(f"{slew:.7g}"))
+        loads.add(float(f"{load:.7g}"))
+    return {arc: (sorted(slews), sorted(loads)) for arc, (slews, loads) in added.items()}
+
+
+# --- Refinement file ---------------------------------------------------------
+
+def refinement_text(command: str, jobs: list[Job], added_by_job: list[dict]) -> str:
+    """The refinement file: one [[arc]] table per timing group that gains points."""
+    lines = [f"# Written by TAVIS ({command}): index points added where linear interpolation",
+             "# between shipped points missed the bound at a grid-cell centre.", ""]
+    merged: dict = {}
+    for job, added in zip(jobs, added_by_job):
+        for arc_index, (slews, loads) in added.items():
+            arc = job.arcs[arc_index].arc
+            key = (job.bench.kit.short(job.bench.cell), arc_index + 1, arc.related_pin, arc.timing_sense)
+            found = merged.setdefault(key, (set(), set()))
+            found[0].update(slews)
+            found[1].update(loads)
+    for (cell, number, pin, sense), (slews, loads) in sorted(merged.items()):
+        lines += ["[[arc]]", f'cell         = "{cell}"', f"group        = {number}",
+                  f'related_pin  = "{pin}"', f'timing_sense = "{sense}"',
+                  f"slews        = [{', '.join(f'{value:.7g}' for value in sorted(slews))}]",
+                  f"loads        = [{', '.join(f'{value:.7g}' for value in sorted(loads))}]", ""]
+    return "\n".join(lines)
+
+
+ARC_KEYS = {"cell", "group", "related_pin", "timing_sense", "slews", "loads"}
+
+
+def read_refinement(path: Path) -> dict:
+    """{(cell, group number): entry} of a refinement file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RefineError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RefineError(f"{path}: {error}") from None
+    if set(data) - {"arc"}:
+        raise RefineError(f"{path}: unknown keys {sorted(set(data) - {'arc'})}")
+    found = {}
+    for entry in data.get("arc", []):
+        if set(entry) != ARC_KEYS:
+            raise RefineError(f"{path}: an [[arc]] needs exactly {sorted(ARC_KEYS)}")
+        for key in ("slews", "loads"):
+            values = entry[key]
+            if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                       and value > 0 for value in values):
+                raise RefineError(f"{path}: {entry['cell']} group {entry['group']}: {key} must be positive numbers")
+        found[(entry["cell"], entry["group"])] = entry
+    return found
+
+
+def refine_plans(short: str, plans: list, refinement: dict, path) -> list:
+    """Plans with the file's points added to the arcs it names; an arc that does not match fails."""
+    for number, plan in enumerate(plans, 1):
+        entry = refinement.get((short, number))
+        if entry is None:
+            continue
+        if (entry["related_pin"], entry["timing_sense"]) != (plan.arc.related_pin, plan.arc.timing_sense):
+            raise RefineError(f"{path}: {short} group {number} is {plan.arc.related_pin} {plan.arc.timing_sense}, "
+                              f"not {entry['related_pin']} {entry['timing_sense']}")
+        for axis, added in (("slews", entry["slews"]), ("loads", entry["loads"])):
+            values = getattr(plan, axis)
+            if any(not values[0] < value < values[-1] for value in added):
+                raise RefineError(f"{path}: {short} group {number}: a refinement of {axis} lies outside the table")
+            setattr(plan, axis, np.union1d(values, np.array(added, dtype=float)))
+    return plans

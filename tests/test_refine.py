@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_refine.py  Index points where linear interpolation misses
+# ---------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from tavis.characterise.engine import Job, arc_cases
+from tavis.characterise.plan import ArcPlan
+from tavis.characterise.probe import Edge
+from tavis.characterise.refine import (RefineError, added_points, centre, find_misses, misses, read_refinement,
+                                       refine_plans, refinement_text)
+from tavis.logic.arcs import arcs_for_output
+
+SLEWS = np.array([0.01, 0.1, 1.5])
+LOADS = np.array([0.001, 0.01, 0.1])
+
+
+class Bench:
+    time_unit = 1e-9
+    cell = "case__inv"
+    kit = SimpleNamespace(short=lambda cell: cell.removeprefix("case__"))
+
+    class thresholds:
+        derate = 1.0
+
+    def input_threshold_time(self, slew, edge):
+        return 0.0
+
+
+def inverter():
+    arc, = arcs_for_output("!A", "Y", ["A"], [{"related_pin": "A", "timing_sense": "negative_unate"}])
+    job = Job(Bench(), [ArcPlan(arc, SLEWS.copy(), LOADS.copy(), 15.0)])
+    # tables whose four entries around every cell differ; centres at their mean, less one
+    base = np.array([[1.0, 2.0, 4.0], [1.5, 3.0, 7.0], [3.0, 5.0, 12.0]])
+    for output_edge in ("rise", "fall"):
+        case, = arc_cases(0, job.arcs[0], output_edge)
+        job.swept[(0, output_edge)] = [case]
+        delay, slew = ("cell_rise", "rise_transition") if output_edge == "rise" else ("cell_fall", "fall_transition")
+        job.tables[(0, delay)] = base.copy()
+        job.tables[(0, slew)] = base / 2
+        for i in range(2):
+            for j in range(2):
+                mean = float(base[i:i + 2, j:j + 2].mean())
+                job.edges[(case, ("c", i, j))] = Edge(mean * 1e-9, 0.75 * mean * 1e-9, 1.25 * mean * 1e-9)
+    return job
+
+
+def test_bound_just_past_either_side():
+    assert not misses(1.0499, 1.0, 0.002) and misses(1.0501, 1.0, 0.002)
+    assert not misses(0.9501, 1.0, 0.002) and misses(0.9499, 1.0, 0.002)
+    # a small value is held to 2 ps
+    assert not misses(0.0119, 0.010, 0.002) and misses(0.0121, 0.010, 0.002)
+    with pytest.raises(RefineError):
+        misses(float("nan"), 1.0, 0.002)
+
+
+def test_centre_is_the_midpoint_of_both_axes():
+    plan = ArcPlan(None, SLEWS, LOADS)
+    assert centre(plan, 1, 1) == pytest.approx((0.8, 0.055))
+
+
+def test_a_centre_off_its_cell_mean_gains_both_midpoints():
+    job = inverter()
+    assert find_misses(job) == []
+    # cell (1, 1): mean 6.75 ns, simulated 7.2 ns is 6.3 % off; slew 3.9 ns against 3.375 ns
+    case, = job.swept[(0, "rise")]
+    job.edges[(case, ("c", 1, 1))] = Edge(7.2e-9, 5e-9, 8.9e-9)
+    found = find_misses(job)
+    assert [(miss.kind, miss.point) for miss in found] == [("cell_rise", (1, 1)), ("rise_transition", (1, 1))]
+    assert found[0].interpolated == pytest.approx(6.75) and found[0].simulated == pytest.approx(7.2)
+    assert added_points(job, found) == {0: ([0.8], [0.055])}
+
+
+def test_file_round_trip_and_refined_plans(tmp_path):
+    job = inverter()
+    path = tmp_path / "refinement.toml"
+    path.write_text(refinement_text("tavis refine case.toml", [job], [{0: ([0.8], [0.055])}]))
+    assert path.read_text().startswith("# Written by TAVIS (tavis refine case.toml)")
+    entries = read_refinement(path)
+    assert entries[("inv", 1)]["slews"] == [0.8]
+    plans = refine_plans("inv", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy(), 15.0)], entries, path)
+    assert list(plans[0].slews) == [0.01, 0.1, 0.8, 1.5] and list(plans[0].loads) == [0.001, 0.01, 0.055, 0.1]
+    assert plans[0].ratio == 15.0
+    # a cell the file does not name keeps its grid
+    other = refine_plans("nand2_1", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy())], entries, path)
+    assert list(other[0].slews) == list(SLEWS)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "is missing"),
+    ("[[arc]]\ncell = 'inv'\n", "needs exactly"),
+    ("[[arc]]\ncell = 'inv'\ngroup = 1\nrelated_pin = 'A'\ntiming_sense = 'negative_unate'\nslews = [-1]\n"
+     "loads = []\n", "slews must be positive numbers"),
+    ("[[arc]\n", "inv"),
+    ("other = 1\n", "unknown keys"),
+])
+def test_garbled_refinement_fails(tmp_path, text, words):
+    path = tmp_path / "refinement.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RefineError, match=words if text != "[[arc]\n" else str(path)):
+        read_refinement(path)
+
+
+def test_refinement_of_another_arc_or_outside_the_table_fails(tmp_path):
+    job = inverter()
+    plan = ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy())
+    wrong = {("inv", 1): {"related_pin": "B", "timing_sense": "negative_unate", "slews": [0.8], "loads": []}}
+    with pytest.raises(RefineError, match="group 1 is A negative_unate, not B"):
+        refine_plans("inv", [plan], wrong, "case.toml")
+    outside = {("inv", 1): {"related_pin": "A", "timing_sense": "negative_unate", "slews": [2.0], "loads": []}}
+    with pytest.raises(RefineError, match="outside the table"):
+        refine_plans("inv", [plan], outside, "case.toml")

@@ -109,7 +109,7 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `characteriser_accuracy.md` | `tavis accuracy config/ci.toml` |
 | `ci_budget.md` | `tavis budget config/ci.toml` after `.ci/run` on two cores |
 | `liberty_parse.md` | `python -m tavis.liberty.bench` on tt_025C_1v80 and ff_n40C_1v95_ccsnoise |
-| `model_include.md` | `farm-bench` on two cores, pairing `tavis build config/ci.toml` with the reduced include and with `--models full`, and `tavis include-check config/ci.toml` |
+| `model_include.md` | paired whole-process timings on two cores of `tavis build config/ci.toml` with the reduced include and with `--models full`, and `tavis include-check config/ci.toml` |
 | `first_release_cells.md` | the release flow (`make build` without its round trip), with `tavis kit-median` on its reference CSV |
 | `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |

@@ -8,8 +8,8 @@ from a copy of the tree with the extracted netlists of `signoff extract signoff/
 
 Each run was one cold `tavis build config/ci.toml --workers 2 --quiet` (the cache and run folders
 removed first) with `--models reduced` (A) or `--models full` (B). The runs were paired by
-`farm-bench -n 3 --warmup 0 --pin 0,1 --timeout 3600 --vs './run_one.sh full' -- ./run_one.sh reduced`
-on cores 0 and 1, with other jobs on the remaining cores. `run_one.sh MODE` removed `build/cache` and
+a benchmark harness of this machine that timed each run as a whole process, three pairs in turn (A B A B)
+with no warm-up, on cores 0 and 1, with other jobs on the remaining cores. `run_one.sh MODE` removed `build/cache` and
 `build/runs` and ran `tavis build` with `--models MODE`. The figures are listed in the following table.
 
 | figure | reduced (A), median | full (B), median | A/B, median (min to max) |

@@ -249,7 +249,8 @@ def command_difference(arguments) -> int:
 def command_refine(arguments) -> int:
     from .characterise.engine import Job, sweep
     from .characterise.plan import bench_for, prepare
-    from .characterise.refine import added_points, centre_pass, find_misses, refinement_text
+    from .characterise.refine import (MAX_ROUNDS, RefineError, added_points, centre_pass, find_misses,
+                                      merge_added, read_refinement, refine_plans, refinement_text)
     from .config import load_config
     from .flow import Progress
     from .spice.runner import Runner
@@ -257,28 +258,32 @@ def command_refine(arguments) -> int:
     config = load_config(arguments.config)
     setting = prepare(config)
     kit = setting.kit
-    jobs = []
-    for corner in config.corners:
-        for short in config.cells:
-            cell = setting.reference.cell(kit.cell(short))
-            jobs.append(Job(*bench_for(kit, setting.netlists, cell, setting.header, corner)))
+    refinement = read_refinement(config.refinement) if config.refinement else {}
     runner = Runner(Path("build"), arguments.workers, progress=Progress(sys.stderr))
-    sweep(jobs, runner, runner.progress)
-    centre_pass(jobs, runner, runner.progress)
-
-    print("| corner | cell | arc | table | cell (i, j) | interpolated | simulated | error |")
-    print("|---|---|---:|---|---|---:|---:|---:|")
-    added = []
-    for job in jobs:
-        found = find_misses(job)
-        for miss in found:
-            print(f"| {job.bench.corner.name} | {kit.short(miss.cell)} | {miss.arc + 1} | {miss.kind} | "
-                  f"{miss.point} | {miss.interpolated:.6g} | {miss.simulated:.6g} | "
-                  f"{100 * miss.error / abs(miss.simulated):.2f} % |")
-        added.append(added_points(job, found))
-    text = refinement_text(f"tavis refine {arguments.config}", jobs, added)
-    arguments.output.write_text(text)
-    print(f"{sum(len(points) for points in added)} arcs refined; written to {arguments.output}")
+    print("| round | corner | cell | group | table | cell (i, j) | interpolated | simulated | error |")
+    print("|---:|---|---|---:|---|---|---:|---:|---:|")
+    for number in range(1, MAX_ROUNDS + 2):
+        jobs = []
+        for corner in config.corners:
+            for short in config.cells:
+                cell = setting.reference.cell(kit.cell(short))
+                bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner)
+                jobs.append(Job(bench, refine_plans(short, plans, refinement, config.refinement)))
+        sweep(jobs, runner, runner.progress)
+        centre_pass(jobs, runner, runner.progress)
+        found = [find_misses(job) for job in jobs]
+        for job, misses in zip(jobs, found):
+            for miss in misses:
+                print(f"| {number} | {job.bench.corner.name} | {kit.short(miss.cell)} | {miss.arc + 1} | {miss.kind} "
+                      f"| {miss.point} | {miss.interpolated:.6g} | {miss.simulated:.6g} | "
+                      f"{100 * miss.error / abs(miss.simulated):.2f} % |", flush=True)
+        if not any(found):
+            break
+        if number > MAX_ROUNDS:
+            raise RefineError(f"grid cells still miss after {MAX_ROUNDS} rounds of refinement")
+        refinement = merge_added(refinement, jobs, [added_points(job, misses) for job, misses in zip(jobs, found)])
+    arguments.output.write_text(refinement_text(f"tavis refine {arguments.config}", refinement))
+    print(f"{len(refinement)} timing groups refined, no grid-cell centre missing; written to {arguments.output}")
     return 0
 
 

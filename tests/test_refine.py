@@ -9,8 +9,8 @@ import pytest
 from tavis.characterise.engine import Job, arc_cases
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
-from tavis.characterise.refine import (RefineError, added_points, centre, find_misses, misses, read_refinement,
-                                       refine_plans, refinement_text)
+from tavis.characterise.refine import (RefineError, added_points, axes_of, bow, centre, find_misses, misses,
+                                       merge_added, read_refinement, refine_plans, refinement_text)
 from tavis.logic.arcs import arcs_for_output
 
 SLEWS = np.array([0.01, 0.1, 1.5])
@@ -70,15 +70,36 @@ def test_a_centre_off_its_cell_mean_gains_both_midpoints():
     found = find_misses(job)
     assert [(miss.kind, miss.point) for miss in found] == [("cell_rise", (1, 1)), ("rise_transition", (1, 1))]
     assert found[0].interpolated == pytest.approx(6.75) and found[0].simulated == pytest.approx(7.2)
-    assert added_points(job, found) == {0: ([0.8], [0.055])}
+    # the cell bends along slew (5 to 12 ns across loads) more than twice as much as along load
+    assert added_points(job, found) == {0: ([0.8], [])}
+
+
+def test_bow_of_a_quadratic_by_hand():
+    # x squared at 0.5 is 0.25 below the chord from 0 to 1
+    assert bow(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 4.0]), 0) == pytest.approx(0.25)
+    assert bow(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 4.0]), 1) == pytest.approx(0.25)
+    assert bow(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), 0) == 0.0
+
+
+@pytest.mark.parametrize("slew_bend, load_bend, axes", [(1.0, 0.0, (True, False)), (0.0, 1.0, (False, True)),
+                                                         (1.0, 0.6, (True, True)), (1.0, 0.4, (True, False)),
+                                                         (0.4, 1.0, (False, True))])
+def test_axes_that_bend_a_cell(slew_bend, load_bend, axes):
+    grid = np.array([0.0, 1.0, 2.0])
+    plan = ArcPlan(None, grid, grid)
+    table = slew_bend * grid[:, None] ** 2 + load_bend * grid[None, :] ** 2 + 3.0
+    assert axes_of(plan, table, 0, 0) == axes
 
 
 def test_file_round_trip_and_refined_plans(tmp_path):
     job = inverter()
     path = tmp_path / "refinement.toml"
-    path.write_text(refinement_text("tavis refine case.toml", [job], [{0: ([0.8], [0.055])}]))
+    path.write_text(refinement_text("tavis refine case.toml", merge_added({}, [job], [{0: ([0.8], [0.055])}])))
     assert path.read_text().startswith("# Written by TAVIS (tavis refine case.toml)")
     entries = read_refinement(path)
+    assert entries[("inv", 1)]["slews"] == [0.8]
+    again = merge_added(entries, [job], [{0: ([0.4, 0.8], [])}])
+    assert again[("inv", 1)]["slews"] == [0.4, 0.8] and again[("inv", 1)]["loads"] == [0.055]
     assert entries[("inv", 1)]["slews"] == [0.8]
     plans = refine_plans("inv", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy(), 15.0)], entries, path)
     assert list(plans[0].slews) == [0.01, 0.1, 0.8, 1.5] and list(plans[0].loads) == [0.001, 0.01, 0.055, 0.1]

@@ -19,6 +19,9 @@ from .probe import corner_estimate, planned_window
 BOUND = 0.05
 FLOOR_SECONDS = 2e-12
 
+# Rounds of added points before refinement stops
+MAX_ROUNDS = 3
+
 
 class RefineError(TavisError, ValueError):
     pass
@@ -97,37 +100,69 @@ def find_misses(job: Job) -> list[Miss]:
     return found
 
 
+def bow(axis, values, low: int) -> float:
+    """Distance of the quadratic through three neighbouring points from the chord at the middle of
+    interval [low, low + 1], the largest over the triples that hold that interval."""
+    width = float(axis[low + 1] - axis[low])
+    found = 0.0
+    for first in (low - 1, low):
+        if first < 0 or first + 2 >= len(axis):
+            continue
+        x, y = axis[first:first + 3], values[first:first + 3]
+        second = ((y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])) / (x[2] - x[0])
+        found = max(found, abs(float(second)) * width ** 2 / 4)
+    return found
+
+
+def axes_of(plan, table, i: int, j: int) -> tuple[bool, bool]:
+    """Whether the slew axis, the load axis or both bend a grid cell: the axis whose bow is the larger,
+    and the other too where its bow is at least half of it."""
+    along_slew = max(bow(plan.slews, table[:, column], i) for column in (j, j + 1))
+    along_load = max(bow(plan.loads, table[row, :], j) for row in (i, i + 1))
+    larger = max(along_slew, along_load)
+    return along_slew >= larger / 2, along_load >= larger / 2
+
+
 def added_points(job: Job, found: list[Miss]) -> dict:
-    """Per arc index, the slew and load midpoints of every grid cell that missed."""
+    """Per arc index, the midpoints that split every grid cell that missed, on the axes that bend it."""
     added: dict = {}
     for miss in found:
         plan = job.arcs[miss.arc]
         slew, load = centre(plan, *miss.point)
+        by_slew, by_load = axes_of(plan, job.tables[(miss.arc, miss.kind)], *miss.point)
         slews, loads = added.setdefault(miss.arc, (set(), set()))
-        slews.add(float(f"{slew:.7g}"))
-        loads.add(float(f"{load:.7g}"))
+        if by_slew:
+            slews.add(float(f"{slew:.7g}"))
+        if by_load:
+            loads.add(float(f"{load:.7g}"))
     return {arc: (sorted(slews), sorted(loads)) for arc, (slews, loads) in added.items()}
 
 
 # --- Refinement file ---------------------------------------------------------
 
-def refinement_text(command: str, jobs: list[Job], added_by_job: list[dict]) -> str:
-    """The refinement file: one [[arc]] table per timing group that gains points."""
-    lines = [f"# Written by TAVIS ({command}): index points added where linear interpolation",
-             "# between shipped points missed the bound at a grid-cell centre.", ""]
-    merged: dict = {}
+def merge_added(refinement: dict, jobs: list[Job], added_by_job: list[dict]) -> dict:
+    """The refinement with the points each job's arcs gained added to it."""
+    merged = {key: dict(entry) for key, entry in refinement.items()}
     for job, added in zip(jobs, added_by_job):
         for arc_index, (slews, loads) in added.items():
             arc = job.arcs[arc_index].arc
-            key = (job.bench.kit.short(job.bench.cell), arc_index + 1, arc.related_pin, arc.timing_sense)
-            found = merged.setdefault(key, (set(), set()))
-            found[0].update(slews)
-            found[1].update(loads)
-    for (cell, number, pin, sense), (slews, loads) in sorted(merged.items()):
-        lines += ["[[arc]]", f'cell         = "{cell}"', f"group        = {number}",
-                  f'related_pin  = "{pin}"', f'timing_sense = "{sense}"',
-                  f"slews        = [{', '.join(f'{value:.7g}' for value in sorted(slews))}]",
-                  f"loads        = [{', '.join(f'{value:.7g}' for value in sorted(loads))}]", ""]
+            key = (job.bench.kit.short(job.bench.cell), arc_index + 1)
+            entry = merged.setdefault(key, {"cell": key[0], "group": key[1], "related_pin": arc.related_pin,
+                                            "timing_sense": arc.timing_sense, "slews": [], "loads": []})
+            entry["slews"] = sorted(set(entry["slews"]) | set(slews))
+            entry["loads"] = sorted(set(entry["loads"]) | set(loads))
+    return merged
+
+
+def refinement_text(command: str, refinement: dict) -> str:
+    """The refinement file: one [[arc]] table per timing group that gains points."""
+    lines = [f"# Written by TAVIS ({command}): index points added where linear interpolation",
+             "# between index points missed the bound at a grid-cell centre.", ""]
+    for _, entry in sorted(refinement.items()):
+        lines += ["[[arc]]", f'cell         = "{entry["cell"]}"', f"group        = {entry['group']}",
+                  f'related_pin  = "{entry["related_pin"]}"', f'timing_sense = "{entry["timing_sense"]}"',
+                  f"slews        = [{', '.join(f'{value:.7g}' for value in entry['slews'])}]",
+                  f"loads        = [{', '.join(f'{value:.7g}' for value in entry['loads'])}]", ""]
     return "\n".join(lines)
 
 

@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 from .errors import TavisError
 from .liberty.tree import Group
-from .liberty.views import TABLE_KINDS, Library
-from .liberty.writer import write_file
+from .liberty.views import TABLE_KINDS, Library, Template
+from .liberty.writer import format_number, write_file
 
 DROPPED_GROUPS = {"internal_power", "leakage_power"}
 DROPPED_ATTRIBUTES = {"cell_leakage_power"}
@@ -105,6 +105,39 @@ def set_transition_limits(cell_view, job) -> None:
             pin.group.set("max_transition", significant(limit))
 
 
+def fit_templates(written: Library) -> None:
+    """Give each table whose index sizes differ from its template a template of its own sizes.
+
+    ABC's Liberty reader asserts that a table's own index has as many
+    points as its template's, so a refined or extended table cannot keep
+    the kit's template. The copy is named for its sizes and placed after
+    the template it was copied from.
+    """
+    group = written.group
+    templates = {item.name: item for item in group.groups("lu_table_template")}
+    made: dict = {}
+    for cell in written.cells.values():
+        for pin in cell.pins.values():
+            for timing in pin.timings:
+                for table in timing.tables.values():
+                    name = table.group.args[0] if table.group.args else None
+                    if name not in templates:
+                        continue
+                    sizes = (table.index_1.size, table.index_2.size)
+                    template = Template.from_group(templates[name])
+                    if tuple(index.size for index in template.indices) == sizes:
+                        continue
+                    own = f"{name}__{sizes[0]}x{sizes[1]}"
+                    if own not in made:
+                        copy = templates[name].copy()
+                        copy.args[0] = own
+                        for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+                            copy.set(axis, [", ".join(format_number(value) for value in index)], complex=True)
+                        group.items.insert(group.items.index(templates[name]) + 1, copy)
+                        made[own] = copy
+                    table.group.args[0] = own
+
+
 def write_corner(reference: Library, library: str, corner, jobs: list, path, comment: str) -> Library:
     written = reference.subset([job.bench.cell for job in jobs])
     set_corner(written, library_name(library, corner), corner)
@@ -113,6 +146,7 @@ def write_corner(reference: Library, library: str, corner, jobs: list, path, com
     slews = [float(plan.slews[-1]) for job in jobs for plan in job.arcs]
     if written.group.attribute("default_max_transition") is not None and slews:
         written.group.set("default_max_transition", significant(max(slews)))
+    fit_templates(written)
     write_file(written.group, path, comment)
     return written
 

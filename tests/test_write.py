@@ -198,3 +198,25 @@ def test_transition_limits_follow_the_extended_tables(tmp_path):
     assert written.group.get("default_max_transition") == 3.46
     again = load_library(tmp_path / "out.lib").cell("case_inv").pin("Y").timings[0].table("fall_transition")
     assert list(again.index_1) == [0.01, 1.5, 3.46] and again.values[2, 2] == 7.25
+
+
+def test_extended_table_gets_a_template_of_its_own_sizes(tmp_path):
+    library = load_library(CASES / "small.lib")
+    cell = library.cell("case_inv")
+    job = job_for(cell, {"A": {"rise": 0.002, "fall": 0.002}})
+    job.arcs[0].slews = np.append(job.arcs[0].slews, 3.46)
+    for kind in TABLE_KINDS:
+        job.tables[(0, kind)] = np.vstack((job.tables[(0, kind)], job.tables[(0, kind)][-1:]))
+    written = write_corner(library, "case", CORNER, [job], tmp_path / "out.lib", "case")
+
+    again = load_library(tmp_path / "out.lib")
+    templates = again.templates
+    table = again.cell("case_inv").pin("Y").timings[0].table("cell_rise")
+    assert table.group.args[0] == "del_1_2_3__3x3"
+    own = templates["del_1_2_3__3x3"]
+    assert [list(index) for index in own.indices] == [[0.01, 1.5, 3.46], [0.0005, 0.01, 0.18]]
+    assert own.variables == templates["del_1_2_3"].variables
+    # the copy follows its original
+    names = [item.name for item in again.group.groups("lu_table_template")]
+    assert names.index("del_1_2_3__3x3") == names.index("del_1_2_3") + 1
+    assert written.name == again.name

@@ -18,8 +18,9 @@ class BudgetError(TavisError, RuntimeError):
 
 # Passes of the engine as recorded, and as the budget names them
 STAGES = {"corners": "table corners", "table": "table sweep", "extension": "extension rows",
-          "capacitance": "capacitance"}
-PASSES = ("table corners", "table sweep", "extension rows", "retries", "capacitance")
+          "centres": "grid-cell centres", "rows": "split rows", "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "extension rows", "grid-cell centres", "split rows", "retries",
+          "capacitance")
 
 
 @dataclass(frozen=True)

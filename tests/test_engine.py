@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_engine.py  Side-state choice and table assembly, without ngspice
 # ---------------------------------------------------------------------------
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,7 +9,8 @@ import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
                                       MAX_EXTENSION_ROWS, choose_states, corner_waves, cut, deck_limits, delay_of,
-                                      extended_edge, extension_slews, input_charge, largest_slews, nearest_finished,
+                                      extended_edge, extension_slews, input_charge, insert_rows, largest_slews,
+                                      nearest_finished,
                                       opening_window, run_batch)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
@@ -303,3 +305,21 @@ def test_extended_edge_follows_power_laws_through_the_last_two_rows():
     lower, upper = Edge(0.8e-9, 0.2e-9, 1e-9), Edge(1.6e-9, 0.4e-9, 2e-9)
     far, slew = extended_edge(lower, upper, (1e-9, 4e-9), 16e-9)
     assert far == pytest.approx(4e-9) and slew == pytest.approx(3.2e-9)
+
+
+def test_inserted_rows_move_the_edges_below_them():
+    job = mux_job()
+    case = cases(job, "fall")[0]
+    other = replace(case, arc=1)
+    for i in range(2):
+        for j in range(2):
+            job.edges[(case, (i, j))] = Edge(float(i), float(j), 9.0)
+    job.edges[(other, (1, 1))] = Edge(7.0, 7.0, 9.0)
+    job.edges[(case, ("c", 0.5, 0.05))] = Edge(3.0, 3.0, 9.0)
+    assert insert_rows(job, 0, [0.5, 1.5, 0.005]) == [0, 2]
+    assert list(job.arcs[0].slews) == [0.005, 0.01, 0.5, 1.5]
+    assert job.edges[(case, (1, 0))] == Edge(0.0, 0.0, 9.0) and job.edges[(case, (3, 1))] == Edge(1.0, 1.0, 9.0)
+    assert (case, (0, 0)) not in job.edges and (case, (2, 0)) not in job.edges
+    # another arc's edges and centre edges keep their keys
+    assert job.edges[(other, (1, 1))] == Edge(7.0, 7.0, 9.0)
+    assert job.edges[(case, ("c", 0.5, 0.05))] == Edge(3.0, 3.0, 9.0)

@@ -43,7 +43,8 @@ def inverter():
         for i in range(2):
             for j in range(2):
                 mean = float(base[i:i + 2, j:j + 2].mean())
-                job.edges[(case, ("c", i, j))] = Edge(mean * 1e-9, 0.75 * mean * 1e-9, 1.25 * mean * 1e-9)
+                key = ("c", *centre(job.arcs[0], i, j))
+                job.edges[(case, key)] = Edge(mean * 1e-9, 0.75 * mean * 1e-9, 1.25 * mean * 1e-9)
     return job
 
 
@@ -66,7 +67,7 @@ def test_a_centre_off_its_cell_mean_gains_both_midpoints():
     assert find_misses(job) == []
     # cell (1, 1): mean 6.75 ns, simulated 7.2 ns is 6.3 % off; slew 3.9 ns against 3.375 ns
     case, = job.swept[(0, "rise")]
-    job.edges[(case, ("c", 1, 1))] = Edge(7.2e-9, 5e-9, 8.9e-9)
+    job.edges[(case, ("c", 0.8, 0.055))] = Edge(7.2e-9, 5e-9, 8.9e-9)
     found = find_misses(job)
     assert [(miss.kind, miss.point) for miss in found] == [("cell_rise", (1, 1)), ("rise_transition", (1, 1))]
     assert found[0].interpolated == pytest.approx(6.75) and found[0].simulated == pytest.approx(7.2)

@@ -53,6 +53,8 @@ class Job:
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
+    # rows of each arc before its extension rows
+    shipped: dict = field(default_factory=dict)
     tag: str = ""
 
     @property
@@ -347,6 +349,7 @@ def extension_pass(jobs: list[Job], runner, progress=None) -> None:
             if not added:
                 continue
             n = len(plan.slews)
+            job.shipped[arc_index] = n
             plan.slews = np.concatenate((plan.slews, added))
             ramps = (job.bench.ramp(plan.slews[n - 2]), job.bench.ramp(plan.slews[n - 1]))
             for output_edge in EDGES:
@@ -463,6 +466,53 @@ def largest(values: dict) -> float:
     return max(values.values())
 
 
+def insert_rows(job: Job, arc_index: int, added: list[float]) -> list[int]:
+    """Slews put into an arc's plan in order, its edges moved to the new row numbers; the new rows' numbers."""
+    plan = job.arcs[arc_index]
+    old = [float(value) for value in plan.slews]
+    new = sorted(set(old) | set(added))
+    moved_to = {row: new.index(value) for row, value in enumerate(old)}
+    for found in (job.edges, job.accepted):
+        moved = {}
+        for key in list(found):
+            case, point = key
+            if case.arc == arc_index and type(point[0]) is int:
+                moved[(case, (moved_to[point[0]], point[1]))] = found.pop(key)
+        found.update(moved)
+    plan.slews = np.array(new)
+    return sorted(new.index(value) for value in set(added) - set(old))
+
+
+def row_pass(jobs: list[Job], rows: dict, runner, progress=None) -> None:
+    """New rows inside a table, every swept case at every load, from the edges of the rows around them.
+
+    rows maps a job index to {arc index: [row index, ...]} in the plans as
+    they now stand; the tables are assembled again.
+    """
+    wanted = {}
+    for index, by_arc in rows.items():
+        job = jobs[index]
+        items = []
+        for arc_index, added in by_arc.items():
+            plan = job.arcs[arc_index]
+            for output_edge in EDGES:
+                all_cases = arc_cases(arc_index, plan, output_edge)
+                for case in job.swept[(arc_index, output_edge)]:
+                    state_index = all_cases.index(case)
+                    for i in added:
+                        slew = float(plan.slews[i])
+                        for j, load in enumerate(plan.loads):
+                            lower, upper = job.edges[(case, (i - 1, j))], job.edges[(case, (i + 1, j))]
+                            far, edge_slew = math.sqrt(lower.far * upper.far), math.sqrt(lower.slew * upper.slew)
+                            step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
+                            probe = case_probe(case, state_index, (i, j), slew, float(load), step, stop)
+                            items.append((case, (i, j), probe))
+        wanted[index] = items
+    run_probes(jobs, wanted, runner, "rows", progress=progress)
+    for index in rows:
+        assemble(jobs[index])
+
+
 def sweep(jobs: list[Job], runner, progress=None) -> None:
     """Tables on the planned grid: table corners corner by corner, side states, then the rest."""
     finished: list[Job] = []
@@ -476,8 +526,3 @@ def sweep(jobs: list[Job], runner, progress=None) -> None:
     for job in jobs:
         assemble(job)
 
-
-def characterise(jobs: list[Job], runner, progress=None) -> None:
-    sweep(jobs, runner, progress)
-    extension_pass(jobs, runner, progress)
-    capacitance_pass(jobs, runner, progress)

@@ -10,7 +10,7 @@ import numpy as np
 from ..errors import TavisError
 from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, pick_slowest
-from .engine import Job, arc_cases, case_probe, delay_of, run_probes
+from .engine import Job, arc_cases, case_probe, delay_of, insert_rows, row_pass, run_probes
 from .probe import corner_estimate, planned_window
 
 # A value between index points may differ from the linear interpolation of
@@ -52,51 +52,67 @@ def centre(plan, i: int, j: int) -> tuple[float, float]:
     return (float(plan.slews[i] + plan.slews[i + 1]) / 2, float(plan.loads[j] + plan.loads[j + 1]) / 2)
 
 
-def centre_pass(jobs: list[Job], runner, progress=None) -> None:
-    """Every swept case at the centre of every grid cell; edges land under point ("c", i, j)."""
+def centre_key(plan, i: int, j: int) -> tuple:
+    """A centre's edges are kept under its slew and load, which stay put when rows are added."""
+    return ("c", *centre(plan, i, j))
+
+
+def every_cell(job: Job) -> dict:
+    return {arc_index: [(i, j) for i in range(len(plan.slews) - 1) for j in range(len(plan.loads) - 1)]
+            for arc_index, plan in enumerate(job.arcs)}
+
+
+def centre_pass(jobs: list[Job], runner, progress=None, cells: dict | None = None) -> None:
+    """Every swept case at the centre of the grid cells asked for (all when None), by job and arc."""
     wanted = {}
     for index, job in enumerate(jobs):
         items = []
-        for arc_index, plan in enumerate(job.arcs):
+        asked = every_cell(job) if cells is None else cells.get(index, {})
+        for arc_index, pairs in asked.items():
+            plan = job.arcs[arc_index]
             for output_edge in EDGES:
                 all_cases = arc_cases(arc_index, plan, output_edge)
                 for case in job.swept[(arc_index, output_edge)]:
                     state_index = all_cases.index(case)
                     corners = {(plan.slews[i], plan.loads[j]): job.edges[(case, (i, j))]
                                for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)}
-                    for i in range(len(plan.slews) - 1):
-                        for j in range(len(plan.loads) - 1):
-                            slew, load = centre(plan, i, j)
-                            far, edge_slew = corner_estimate(plan.slews, plan.loads, corners, slew, load)
-                            step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
-                            probe = case_probe(case, state_index, (f"c{i}", j), slew, load, step, stop)
-                            items.append((case, ("c", i, j), probe))
-        wanted[index] = items
-    run_probes(jobs, wanted, runner, "centres", progress=progress)
+                    for i, j in pairs:
+                        key = centre_key(plan, i, j)
+                        if (case, key) in job.edges:
+                            continue
+                        slew, load = key[1:]
+                        far, edge_slew = corner_estimate(plan.slews, plan.loads, corners, slew, load)
+                        step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
+                        probe = case_probe(case, state_index, (f"c{slew:.7g}", f"{load:.7g}"), slew, load, step,
+                                           stop)
+                        items.append((case, key, probe))
+        if items:
+            wanted[index] = items
+    if wanted:
+        run_probes(jobs, wanted, runner, "centres", progress=progress)
 
 
-def find_misses(job: Job) -> list[Miss]:
+def find_misses(job: Job, cells: dict | None = None) -> list[Miss]:
     """Grid cells whose centre misses the mean of its four corners, per table."""
     found = []
     time_unit = job.bench.time_unit
     floor = FLOOR_SECONDS / time_unit
-    for arc_index, plan in enumerate(job.arcs):
+    for arc_index, pairs in (every_cell(job) if cells is None else cells).items():
+        plan = job.arcs[arc_index]
         for output_edge in EDGES:
             delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
             swept = job.swept[(arc_index, output_edge)]
-            for i in range(len(plan.slews) - 1):
-                for j in range(len(plan.loads) - 1):
-                    slew, _ = centre(plan, i, j)
-                    point = ("c", i, j)
-                    _, delay = pick_slowest({case: delay_of(job, case, point, slew) for case in swept})
-                    _, edge = pick_slowest({case: job.edges[(case, point)].slew for case in swept})
-                    simulated = {delay_kind: delay / time_unit,
-                                 slew_kind: edge / job.bench.thresholds.derate / time_unit}
-                    for kind, value in simulated.items():
-                        table = job.tables[(arc_index, kind)]
-                        interpolated = float(table[i:i + 2, j:j + 2].mean())
-                        if misses(interpolated, value, floor):
-                            found.append(Miss(job.bench.cell, arc_index, kind, (i, j), interpolated, value))
+            for i, j in pairs:
+                key = centre_key(plan, i, j)
+                _, delay = pick_slowest({case: delay_of(job, case, key, key[1]) for case in swept})
+                _, edge = pick_slowest({case: job.edges[(case, key)].slew for case in swept})
+                simulated = {delay_kind: delay / time_unit,
+                             slew_kind: edge / job.bench.thresholds.derate / time_unit}
+                for kind, value in simulated.items():
+                    table = job.tables[(arc_index, kind)]
+                    interpolated = float(table[i:i + 2, j:j + 2].mean())
+                    if misses(interpolated, value, floor):
+                        found.append(Miss(job.bench.cell, arc_index, kind, (i, j), interpolated, value))
     return found
 
 
@@ -208,3 +224,43 @@ def refine_plans(short: str, plans: list, refinement: dict, path) -> list:
                 raise RefineError(f"{path}: {short} group {number}: a refinement of {axis} lies outside the table")
             setattr(plan, axis, np.union1d(values, np.array(added, dtype=float)))
     return plans
+
+
+# --- Extension rows split where they miss ------------------------------------
+
+def extension_cells(job: Job) -> dict:
+    """Grid cells from the last shipped row on, for each arc that has extension rows."""
+    return {arc_index: [(i, j) for i in range(shipped - 1, len(job.arcs[arc_index].slews) - 1)
+                        for j in range(len(job.arcs[arc_index].loads) - 1)]
+            for arc_index, shipped in job.shipped.items()}
+
+
+def split_extension(jobs: list[Job], runner, progress=None) -> None:
+    """Halve extension intervals along slew where a grid-cell centre misses, in rounds.
+
+    Extension rows follow the shipped ratio, which is too wide where delays
+    at slow input slews bend (nor3_2 A fall at 1.80 V, 2.48 ns and 0.85 fF
+    sat 7.6 ps above the interpolation of 1.5 and 3.46 ns).
+    """
+    for number in range(1, MAX_ROUNDS + 2):
+        cells = {index: extension_cells(job) for index, job in enumerate(jobs) if job.shipped}
+        if not cells:
+            return
+        centre_pass(jobs, runner, progress, cells)
+        rows = {}
+        for index, by_arc in cells.items():
+            job = jobs[index]
+            added: dict = {}
+            for miss in find_misses(job, by_arc):
+                slew, _ = centre(job.arcs[miss.arc], *miss.point)
+                added.setdefault(miss.arc, set()).add(float(f"{slew:.7g}"))
+            if added:
+                rows[index] = {arc_index: insert_rows(job, arc_index, sorted(slews))
+                               for arc_index, slews in added.items()}
+        if not rows:
+            return
+        if number > MAX_ROUNDS:
+            listed = ", ".join(f"{jobs[index].label} arc {arc_index + 1}" for index, by_arc in rows.items()
+                               for arc_index in by_arc)
+            raise RefineError(f"extension rows still miss after {MAX_ROUNDS} splits: {listed}")
+        row_pass(jobs, rows, runner, progress)

@@ -17,10 +17,8 @@ class BudgetError(TavisError, RuntimeError):
 
 
 # Passes of the engine as recorded, and as the budget names them
-STAGES = {"corners": "table corners", "table": "table sweep", "extension": "extension rows",
-          "centres": "grid-cell centres", "rows": "split rows", "capacitance": "capacitance"}
-PASSES = ("table corners", "table sweep", "extension rows", "grid-cell centres", "split rows", "retries",
-          "capacitance")
+STAGES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "retries", "capacitance")
 
 
 @dataclass(frozen=True)

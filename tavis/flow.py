@@ -5,8 +5,7 @@ import json
 import time
 from pathlib import Path
 
-from .characterise.engine import Job
-from .characterise.sequence import characterise
+from .characterise.engine import Job, characterise
 from .characterise.plan import bench_for, prepare
 from .characterise.refine import read_refinement, refine_plans
 from .liberty.views import TABLE_KINDS
@@ -16,8 +15,8 @@ from .write import write_corner
 
 
 # Pass names as the progress line prints them
-PASS_NAMES = {"corners": "table corners", "table": "table sweep", "extension": "extension rows",
-              "centres": "grid-cell centres", "rows": "split rows", "capacitance": "capacitance"}
+PASS_NAMES = {"corners": "table corners", "table": "table sweep", "centres": "grid-cell centres",
+              "capacitance": "capacitance"}
 
 
 class Progress:

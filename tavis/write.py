@@ -83,33 +83,13 @@ def fill_cell(cell_view, job) -> None:
     for pin in cell_view.inputs:
         if pin.name not in job.capacitance:
             raise WriteError(f"{cell_view.name}: input {pin.name} has no measured capacitance")
-    set_transition_limits(cell_view, job)
-
-
-def set_transition_limits(cell_view, job) -> None:
-    """max_transition of each pin that has one, from the written tables.
-
-    An input takes the last slew of its arcs and the output the longest slew
-    it drives, as the kit's own limits are set, so that extension rows are
-    within the limits.
-    """
-    inputs = {}
-    for plan in job.arcs:
-        inputs[plan.arc.related_pin] = max(inputs.get(plan.arc.related_pin, 0.0), float(plan.slews[-1]))
-    driven = max(float(table.max()) for (_, kind), table in job.tables.items() if kind.endswith("transition"))
-    for pin in cell_view.pins.values():
-        if pin.group.attribute("max_transition") is None:
-            continue
-        limit = driven if pin.name == job.bench.output else inputs.get(pin.name)
-        if limit is not None:
-            pin.group.set("max_transition", significant(limit))
 
 
 def fit_templates(written: Library) -> None:
     """Give each table whose index sizes differ from its template a template of its own sizes.
 
     ABC's Liberty reader asserts that a table's own index has as many
-    points as its template's, so a refined or extended table cannot keep
+    points as its template's, so a refined table cannot keep
     the kit's template. The copy is named for its sizes and placed after
     the template it was copied from.
     """
@@ -143,9 +123,6 @@ def write_corner(reference: Library, library: str, corner, jobs: list, path, com
     set_corner(written, library_name(library, corner), corner)
     for job in jobs:
         fill_cell(written.cell(job.bench.cell), job)
-    slews = [float(plan.slews[-1]) for job in jobs for plan in job.arcs]
-    if written.group.attribute("default_max_transition") is not None and slews:
-        written.group.set("default_max_transition", significant(max(slews)))
     fit_templates(written)
     write_file(written.group, path, comment)
     return written

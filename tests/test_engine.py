@@ -1,15 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_engine.py  Side-state choice and table assembly, without ngspice
 # ---------------------------------------------------------------------------
-from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
-                                      MAX_EXTENSION_ROWS, choose_states, corner_waves, cut, deck_limits, delay_of,
-                                      extended_edge, extension_slews, input_charge, insert_rows, largest_slews,
+                                      choose_states, corner_waves, cut, deck_limits, delay_of, input_charge,
                                       nearest_finished,
                                       opening_window, run_batch)
 from tavis.characterise.plan import ArcPlan
@@ -260,66 +258,3 @@ def test_opening_window_from_a_finished_neighbour_and_without_one():
     # generic: ramp plus 0.5 ns over 400 steps, where the neighbour lacks the point or there is none
     assert opening_window(job, neighbour, case, (0, 1), 0.01) == pytest.approx((1.5e-12, 0.6e-9))
     assert opening_window(job, None, case, (1, 1), 1.5) == pytest.approx((1.5e-12, 0.6e-9))
-
-
-# --- Extension rows ----------------------------------------------------------
-
-SHIPPED = np.array([0.01, 0.023, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
-
-
-def test_no_row_where_the_output_slews_stay_within_the_last_slew():
-    assert extension_slews(SHIPPED, 1.5) == []
-    assert extension_slews(SHIPPED, 0.9) == []
-
-
-def test_rows_at_the_last_ratio_until_one_reaches_the_largest_slew():
-    ratio = 1.5 / 0.650743
-    first, = extension_slews(SHIPPED, 1.5000001)
-    assert first == pytest.approx(1.5 * ratio)
-    assert extension_slews(SHIPPED, first) == [first]
-    rows = extension_slews(SHIPPED, first * 1.001)
-    assert rows == [pytest.approx(1.5 * ratio), pytest.approx(1.5 * ratio ** 2, rel=1e-6)]
-
-
-def test_rows_past_the_count_limit_fail():
-    ratio = 1.5 / 0.650743
-    assert len(extension_slews(SHIPPED, 1.5 * ratio ** MAX_EXTENSION_ROWS * 0.999)) == MAX_EXTENSION_ROWS
-    with pytest.raises(CharacterisationError, match="rows past 1.5"):
-        extension_slews(SHIPPED, 1.5 * ratio ** MAX_EXTENSION_ROWS * 1.001)
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_largest_slew_of_each_corner_in_either_order(order):
-    cold, hot = placed(1.0, -40), placed(1.0, 125)
-    other = placed(1.0, -40, cell="nand")
-    cold.tables = {(0, "rise_transition"): np.array([[0.1, 7.5], [0.2, 3.0]]), (0, "cell_rise"): np.array([[99.0]])}
-    other.tables = {(0, "fall_transition"): np.array([[0.1, 2.0], [9.5, 3.0]])}
-    hot.tables = {(0, "fall_transition"): np.array([[0.1, 0.2], [0.3, 0.4]])}
-    jobs = [cold, other, hot] if order == 0 else [hot, other, cold]
-    found = largest_slews(jobs)
-    assert found == {cold.bench.corner: 9.5, hot.bench.corner: 0.4}
-
-
-def test_extended_edge_follows_power_laws_through_the_last_two_rows():
-    # far doubles from 1 to 4 ns of ramp (exponent 0.5), so 16 ns gives 4 x; slew alike with exponent 1
-    lower, upper = Edge(0.8e-9, 0.2e-9, 1e-9), Edge(1.6e-9, 0.4e-9, 2e-9)
-    far, slew = extended_edge(lower, upper, (1e-9, 4e-9), 16e-9)
-    assert far == pytest.approx(4e-9) and slew == pytest.approx(3.2e-9)
-
-
-def test_inserted_rows_move_the_edges_below_them():
-    job = mux_job()
-    case = cases(job, "fall")[0]
-    other = replace(case, arc=1)
-    for i in range(2):
-        for j in range(2):
-            job.edges[(case, (i, j))] = Edge(float(i), float(j), 9.0)
-    job.edges[(other, (1, 1))] = Edge(7.0, 7.0, 9.0)
-    job.edges[(case, ("c", 0.5, 0.05))] = Edge(3.0, 3.0, 9.0)
-    assert insert_rows(job, 0, [0.5, 1.5, 0.005]) == [0, 2]
-    assert list(job.arcs[0].slews) == [0.005, 0.01, 0.5, 1.5]
-    assert job.edges[(case, (1, 0))] == Edge(0.0, 0.0, 9.0) and job.edges[(case, (3, 1))] == Edge(1.0, 1.0, 9.0)
-    assert (case, (0, 0)) not in job.edges and (case, (2, 0)) not in job.edges
-    # another arc's edges and centre edges keep their keys
-    assert job.edges[(other, (1, 1))] == Edge(7.0, 7.0, 9.0)
-    assert job.edges[(case, ("c", 0.5, 0.05))] == Edge(3.0, 3.0, 9.0)

@@ -16,7 +16,7 @@ from tavis.spice.deck import Deck, render
 from tavis.spice.runner import DeckError, DeckResult, Runner
 
 CASES = Path(__file__).parent / "cases" / "spice"
-LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|extension rows|grid-cell centres|split rows|capacitance), round (\d+): (\d+) points run, (\d+) left; "
+LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|capacitance), round (\d+): (\d+) points run, (\d+) left; "
                   r"(\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
 
 CONFIG = f'''kit       = "sky130A"

@@ -31,7 +31,7 @@ class Bench:
 
 def inverter():
     arc, = arcs_for_output("!A", "Y", ["A"], [{"related_pin": "A", "timing_sense": "negative_unate"}])
-    job = Job(Bench(), [ArcPlan(arc, SLEWS.copy(), LOADS.copy(), 15.0)])
+    job = Job(Bench(), [ArcPlan(arc, SLEWS.copy(), LOADS.copy())])
     # tables whose four entries around every cell differ; centres at their mean, less one
     base = np.array([[1.0, 2.0, 4.0], [1.5, 3.0, 7.0], [3.0, 5.0, 12.0]])
     for output_edge in ("rise", "fall"):
@@ -102,9 +102,8 @@ def test_file_round_trip_and_refined_plans(tmp_path):
     again = merge_added(entries, [job], [{0: ([0.4, 0.8], [])}])
     assert again[("inv", 1)]["slews"] == [0.4, 0.8] and again[("inv", 1)]["loads"] == [0.055]
     assert entries[("inv", 1)]["slews"] == [0.8]
-    plans = refine_plans("inv", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy(), 15.0)], entries, path)
+    plans = refine_plans("inv", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy())], entries, path)
     assert list(plans[0].slews) == [0.01, 0.1, 0.8, 1.5] and list(plans[0].loads) == [0.001, 0.01, 0.055, 0.1]
-    assert plans[0].ratio == 15.0
     # a cell the file does not name keeps its grid
     other = refine_plans("nand2_1", [ArcPlan(job.arcs[0].arc, SLEWS.copy(), LOADS.copy())], entries, path)
     assert list(other[0].slews) == list(SLEWS)

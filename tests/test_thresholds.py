@@ -9,8 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tavis.characterise.engine import Job, arc_cases, assemble
-from tavis.characterise.sequence import characterise
+from tavis.characterise.engine import Job, arc_cases, assemble, characterise
 from tavis.characterise.plan import bench_for
 from tavis.characterise.probe import Edge, output_levels
 from tavis.characterise.thresholds import Thresholds, UnitError, load_unit, time_unit

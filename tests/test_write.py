@@ -168,45 +168,15 @@ def test_written_corner_reads_back(library, tmp_path):
                            "/* case corner */\nlibrary (")
 
 
-# --- Transition limits -------------------------------------------------------
+# --- Templates ---------------------------------------------------------------
 
-def test_transition_limits_follow_the_extended_tables(tmp_path):
-    text = (CASES / "small.lib").read_text()
-    text = text.replace('    default_operating_conditions : "tt_025C_1v80";',
-                        '    default_operating_conditions : "tt_025C_1v80";\n    default_max_transition : 1.5;')
-    text = text.replace('            direction : "input";\n            fall_capacitance : 0.0020800000;',
-                        '            direction : "input";\n            fall_capacitance : 0.0020800000;\n'
-                        '            max_transition : 1.5;', 1)
-    text = text.replace('            max_capacitance : 0.1500000000;',
-                        '            max_capacitance : 0.1500000000;\n            max_transition : 1.5;', 1)
-    source = tmp_path / "limits.lib"
-    source.write_text(text)
-    library = load_library(source)
-    cell = library.cell("case_inv")
-    job = job_for(cell, {"A": {"rise": 0.002, "fall": 0.002}})
-    # one extension row at 3.46 ns, and a 7.25 ns slew at its largest load
-    plan = job.arcs[0]
-    plan.slews = np.append(plan.slews, 3.46)
-    for kind in TABLE_KINDS:
-        job.tables[(0, kind)] = np.vstack((job.tables[(0, kind)], job.tables[(0, kind)][-1:]))
-    job.tables[(0, "fall_transition")][2, 2] = 7.25
-
-    written = write_corner(library, "case", CORNER, [job], tmp_path / "out.lib", "case")
-    pins = written.cell("case_inv").pins
-    assert pins["A"].group.get("max_transition") == 3.46
-    assert pins["Y"].group.get("max_transition") == 7.25
-    assert written.group.get("default_max_transition") == 3.46
-    again = load_library(tmp_path / "out.lib").cell("case_inv").pin("Y").timings[0].table("fall_transition")
-    assert list(again.index_1) == [0.01, 1.5, 3.46] and again.values[2, 2] == 7.25
-
-
-def test_extended_table_gets_a_template_of_its_own_sizes(tmp_path):
+def test_refined_table_gets_a_template_of_its_own_sizes(tmp_path):
     library = load_library(CASES / "small.lib")
     cell = library.cell("case_inv")
     job = job_for(cell, {"A": {"rise": 0.002, "fall": 0.002}})
-    job.arcs[0].slews = np.append(job.arcs[0].slews, 3.46)
+    job.arcs[0].slews = np.array([0.01, 0.8, 1.5])
     for kind in TABLE_KINDS:
-        job.tables[(0, kind)] = np.vstack((job.tables[(0, kind)], job.tables[(0, kind)][-1:]))
+        job.tables[(0, kind)] = np.vstack((job.tables[(0, kind)][:1], job.tables[(0, kind)]))
     written = write_corner(library, "case", CORNER, [job], tmp_path / "out.lib", "case")
 
     again = load_library(tmp_path / "out.lib")
@@ -214,7 +184,7 @@ def test_extended_table_gets_a_template_of_its_own_sizes(tmp_path):
     table = again.cell("case_inv").pin("Y").timings[0].table("cell_rise")
     assert table.group.args[0] == "del_1_2_3__3x3"
     own = templates["del_1_2_3__3x3"]
-    assert [list(index) for index in own.indices] == [[0.01, 1.5, 3.46], [0.0005, 0.01, 0.18]]
+    assert [list(index) for index in own.indices] == [[0.01, 0.8, 1.5], [0.0005, 0.01, 0.18]]
     assert own.variables == templates["del_1_2_3"].variables
     # the copy follows its original
     names = [item.name for item in again.group.groups("lu_table_template")]

@@ -53,8 +53,6 @@ class Job:
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
-    # rows of each arc before its extension rows
-    shipped: dict = field(default_factory=dict)
     tag: str = ""
 
     @property
@@ -292,88 +290,6 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
     run_probes(jobs, wanted, runner, "table", progress=progress)
 
 
-# --- Extension rows ----------------------------------------------------------
-
-# Rows past the last shipped slew, at most, before the build stops
-MAX_EXTENSION_ROWS = 12
-
-
-def extension_slews(slews, largest: float, ratio: float | None = None) -> list[float]:
-    """Slews past the last one at the given ratio (else the last interval's), until one reaches largest."""
-    last = float(slews[-1])
-    if last >= largest:
-        return []
-    if ratio is None:
-        if len(slews) < 2:
-            raise CharacterisationError(f"output slews reach {largest:g}, but one slew {last:g} gives no ratio")
-        ratio = last / float(slews[-2])
-    found = []
-    while last < largest:
-        last = float(f"{last * ratio:.7g}")
-        found.append(last)
-        if len(found) > MAX_EXTENSION_ROWS:
-            raise CharacterisationError(f"output slews reach {largest:g}, over {MAX_EXTENSION_ROWS} rows past "
-                                        f"{float(slews[-1]):g} at a ratio of {ratio:.4g}")
-    return found
-
-
-def largest_slews(jobs: list[Job]) -> dict:
-    """The largest output slew of each corner over every written table, in table units."""
-    found: dict = {}
-    for job in jobs:
-        for (arc_index, kind), table in job.tables.items():
-            if kind in ("rise_transition", "fall_transition"):
-                corner = job.bench.corner
-                found[corner] = max(found.get(corner, 0.0), float(np.max(table)))
-    return found
-
-
-def extended_edge(lower: Edge, upper: Edge, ramps: tuple, ramp: float) -> tuple[float, float]:
-    """Far crossing and slew at a longer ramp, power laws in the ramp through the last two rows."""
-    (low, high), scale = ramps, ramp / ramps[1]
-
-    def power(first: float, second: float) -> float:
-        return second * scale ** (math.log(second / first) / math.log(high / low))
-
-    return power(lower.far, upper.far), power(lower.slew, upper.slew)
-
-
-def extension_pass(jobs: list[Job], runner, progress=None) -> None:
-    """Rows past the last shipped slew at corners whose own output slews pass it; tables assembled again."""
-    largest = largest_slews(jobs)
-    wanted = {}
-    for index, job in enumerate(jobs):
-        items = []
-        for arc_index, plan in enumerate(job.arcs):
-            added = extension_slews(plan.slews, largest[job.bench.corner], plan.ratio)
-            if not added:
-                continue
-            n = len(plan.slews)
-            job.shipped[arc_index] = n
-            plan.slews = np.concatenate((plan.slews, added))
-            ramps = (job.bench.ramp(plan.slews[n - 2]), job.bench.ramp(plan.slews[n - 1]))
-            for output_edge in EDGES:
-                all_cases = arc_cases(arc_index, plan, output_edge)
-                for case in job.swept[(arc_index, output_edge)]:
-                    state_index = all_cases.index(case)
-                    for j, load in enumerate(plan.loads):
-                        lower, upper = job.edges[(case, (n - 2, j))], job.edges[(case, (n - 1, j))]
-                        for i in range(n, len(plan.slews)):
-                            slew = float(plan.slews[i])
-                            ramp = job.bench.ramp(slew)
-                            far, edge_slew = extended_edge(lower, upper, ramps, ramp)
-                            step, stop = planned_window(ramp, far, edge_slew)
-                            probe = case_probe(case, state_index, (i, j), slew, float(load), step, stop)
-                            items.append((case, (i, j), probe))
-        if items:
-            wanted[index] = items
-    if not wanted:
-        return
-    run_probes(jobs, wanted, runner, "extension", progress=progress)
-    for index in wanted:
-        assemble(jobs[index])
-
-
 def assemble(job: Job) -> None:
     """Delay of the slowest state and the longest slew over states, so both bound every state."""
     time_unit = job.bench.time_unit
@@ -466,53 +382,6 @@ def largest(values: dict) -> float:
     return max(values.values())
 
 
-def insert_rows(job: Job, arc_index: int, added: list[float]) -> list[int]:
-    """Slews put into an arc's plan in order, its edges moved to the new row numbers; the new rows' numbers."""
-    plan = job.arcs[arc_index]
-    old = [float(value) for value in plan.slews]
-    new = sorted(set(old) | set(added))
-    moved_to = {row: new.index(value) for row, value in enumerate(old)}
-    for found in (job.edges, job.accepted):
-        moved = {}
-        for key in list(found):
-            case, point = key
-            if case.arc == arc_index and type(point[0]) is int:
-                moved[(case, (moved_to[point[0]], point[1]))] = found.pop(key)
-        found.update(moved)
-    plan.slews = np.array(new)
-    return sorted(new.index(value) for value in set(added) - set(old))
-
-
-def row_pass(jobs: list[Job], rows: dict, runner, progress=None) -> None:
-    """New rows inside a table, every swept case at every load, from the edges of the rows around them.
-
-    rows maps a job index to {arc index: [row index, ...]} in the plans as
-    they now stand; the tables are assembled again.
-    """
-    wanted = {}
-    for index, by_arc in rows.items():
-        job = jobs[index]
-        items = []
-        for arc_index, added in by_arc.items():
-            plan = job.arcs[arc_index]
-            for output_edge in EDGES:
-                all_cases = arc_cases(arc_index, plan, output_edge)
-                for case in job.swept[(arc_index, output_edge)]:
-                    state_index = all_cases.index(case)
-                    for i in added:
-                        slew = float(plan.slews[i])
-                        for j, load in enumerate(plan.loads):
-                            lower, upper = job.edges[(case, (i - 1, j))], job.edges[(case, (i + 1, j))]
-                            far, edge_slew = math.sqrt(lower.far * upper.far), math.sqrt(lower.slew * upper.slew)
-                            step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
-                            probe = case_probe(case, state_index, (i, j), slew, float(load), step, stop)
-                            items.append((case, (i, j), probe))
-        wanted[index] = items
-    run_probes(jobs, wanted, runner, "rows", progress=progress)
-    for index in rows:
-        assemble(jobs[index])
-
-
 def sweep(jobs: list[Job], runner, progress=None) -> None:
     """Tables on the planned grid: table corners corner by corner, side states, then the rest."""
     finished: list[Job] = []
@@ -526,3 +395,7 @@ def sweep(jobs: list[Job], runner, progress=None) -> None:
     for job in jobs:
         assemble(job)
 
+
+def characterise(jobs: list[Job], runner, progress=None) -> None:
+    sweep(jobs, runner, progress)
+    capacitance_pass(jobs, runner, progress)

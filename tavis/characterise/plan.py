@@ -26,8 +26,6 @@ class ArcPlan:
     arc: object
     slews: np.ndarray
     loads: np.ndarray
-    # last shipped slew over the one before, which extension rows continue
-    ratio: float | None = None
 
 
 @dataclass(frozen=True)
@@ -73,9 +71,7 @@ def plan_cell(cell) -> tuple[str, list, list]:
             table = timing.table(kind)
             if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
                 raise PlanError(f"{cell.name} {arc.related_pin}: {kind} and {TABLE_KINDS[0]} have different indices")
-        slews = np.array(first.index_1, dtype=float)
-        ratio = float(slews[-1] / slews[-2]) if len(slews) > 1 else None
-        plans.append(ArcPlan(arc, slews, np.array(first.index_2, dtype=float), ratio))
+        plans.append(ArcPlan(arc, np.array(first.index_1, dtype=float), np.array(first.index_2, dtype=float)))
     return output.name, inputs, plans
 
 

@@ -10,8 +10,8 @@ import numpy as np
 from ..errors import TavisError
 from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, pick_slowest
-from .engine import Job, arc_cases, case_probe, delay_of, insert_rows, row_pass, run_probes
-from .probe import corner_estimate, planned_window
+from .engine import Job, arc_cases, case_probe, delay_of, run_probes
+from .probe import planned_window
 
 # A value between index points may differ from the linear interpolation of
 # its neighbours by the larger of 5 % and 2 ps, the specification's bound
@@ -74,14 +74,14 @@ def centre_pass(jobs: list[Job], runner, progress=None, cells: dict | None = Non
                 all_cases = arc_cases(arc_index, plan, output_edge)
                 for case in job.swept[(arc_index, output_edge)]:
                     state_index = all_cases.index(case)
-                    corners = {(plan.slews[i], plan.loads[j]): job.edges[(case, (i, j))]
-                               for i in (0, len(plan.slews) - 1) for j in (0, len(plan.loads) - 1)}
                     for i, j in pairs:
                         key = centre_key(plan, i, j)
                         if (case, key) in job.edges:
                             continue
                         slew, load = key[1:]
-                        far, edge_slew = corner_estimate(plan.slews, plan.loads, corners, slew, load)
+                        around = [job.edges[(case, (i + di, j + dj))] for di in (0, 1) for dj in (0, 1)]
+                        far = float(np.exp(np.mean([np.log(edge.far) for edge in around])))
+                        edge_slew = float(np.exp(np.mean([np.log(edge.slew) for edge in around])))
                         step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
                         probe = case_probe(case, state_index, (f"c{slew:.7g}", f"{load:.7g}"), slew, load, step,
                                            stop)
@@ -224,43 +224,3 @@ def refine_plans(short: str, plans: list, refinement: dict, path) -> list:
                 raise RefineError(f"{path}: {short} group {number}: a refinement of {axis} lies outside the table")
             setattr(plan, axis, np.union1d(values, np.array(added, dtype=float)))
     return plans
-
-
-# --- Extension rows split where they miss ------------------------------------
-
-def extension_cells(job: Job) -> dict:
-    """Grid cells from the last shipped row on, for each arc that has extension rows."""
-    return {arc_index: [(i, j) for i in range(shipped - 1, len(job.arcs[arc_index].slews) - 1)
-                        for j in range(len(job.arcs[arc_index].loads) - 1)]
-            for arc_index, shipped in job.shipped.items()}
-
-
-def split_extension(jobs: list[Job], runner, progress=None) -> None:
-    """Halve extension intervals along slew where a grid-cell centre misses, in rounds.
-
-    Extension rows follow the shipped ratio, which is too wide where delays
-    at slow input slews bend (nor3_2 A fall at 1.80 V, 2.48 ns and 0.85 fF
-    sat 7.6 ps above the interpolation of 1.5 and 3.46 ns).
-    """
-    for number in range(1, MAX_ROUNDS + 2):
-        cells = {index: extension_cells(job) for index, job in enumerate(jobs) if job.shipped}
-        if not cells:
-            return
-        centre_pass(jobs, runner, progress, cells)
-        rows = {}
-        for index, by_arc in cells.items():
-            job = jobs[index]
-            added: dict = {}
-            for miss in find_misses(job, by_arc):
-                slew, _ = centre(job.arcs[miss.arc], *miss.point)
-                added.setdefault(miss.arc, set()).add(float(f"{slew:.7g}"))
-            if added:
-                rows[index] = {arc_index: insert_rows(job, arc_index, sorted(slews))
-                               for arc_index, slews in added.items()}
-        if not rows:
-            return
-        if number > MAX_ROUNDS:
-            listed = ", ".join(f"{jobs[index].label} arc {arc_index + 1}" for index, by_arc in rows.items()
-                               for arc_index in by_arc)
-            raise RefineError(f"extension rows still miss after {MAX_ROUNDS} splits: {listed}")
-        row_pass(jobs, rows, runner, progress)

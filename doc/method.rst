@@ -19,8 +19,8 @@ assembles the tables and writes one library per configured corner under ``build/
 2. Cells and corners
 ====================
 
-The cells and corners characterised so far are listed in the following table. Both corners are direct
-characterisations. Scaled corners are listed in ``signoff/pending`` until the scaler exists.
+The written corners are listed in the following table. Both are direct characterisations. Scaled
+corners are listed in ``signoff/pending`` until the scaler exists.
 
 ======================  ==========  ========  =====================================
 corner                  supply (V)  temp (C)  role
@@ -31,8 +31,18 @@ tt_025C_1v00            1.00        25        near-threshold (NTV) mode
 
 The release flow characterises all six first-release cells (sky130_fd_sc_hd__a222oi_1, __or4_1,
 __nor3_2, __mux2i_1, __xor2_4 and __buf_8) with __inv_1 and __nand2_1. The CI sample carries nor3_2,
-mux2i_1, buf_8, inv_1 and nand2_1. The anchors other than the two mode corners are not characterised
-yet. The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
+mux2i_1, buf_8, inv_1 and nand2_1.
+
+Both flows also characterise their anchor cells at the 24 anchors, every supply of 1.00, 1.10, 1.25,
+1.45, 1.62 and 1.80 V at every temperature of -40, 25, 75 and 125 C, as the input of the scaler. The
+anchors are named as the kit names its corners (``tt_n40C_1v00``), an anchor at a written corner is that
+corner, and each anchor's tables, side-state picks and deck costs are recorded in
+``build/<flow>/char/<corner>.json``. No library is written at an anchor that is not a configured corner.
+The release flow runs all eight cells at the anchors, and CI runs nor3_2, inv_1 and nand2_1, with buf_8
+and mux2i_1 at the two mode corners only. ``tavis anchors CONFIG`` prints the middle table point of every
+arc at every characterised corner.
+
+The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
 to map with a library that lacks an inverter or a two-input NAND ("cannot detect the invertor gate"), and
 its ``&nf`` mapper, which Yosys's ``abc -liberty`` runs, stops with status B on a library that has no
 buffer (tests/test_synth.py). Yosys maps the design ``tests/cases/synth/select4.v`` onto every written
@@ -193,6 +203,28 @@ points, and at most the batch's points and estimated time points (window over st
 source's breakpoints) divided by the workers, so that every worker has a deck while a batch has as many
 points as workers. Decks are started costliest first.
 
+4.1 Index points
+----------------
+
+Every arc is run at the shipped index points of its kit table. Where linear interpolation between them
+misses the specification's bound (5 % or 2 ps, whichever is larger) at the centre of a grid cell, the
+cell is split. ``tavis refine CONFIG`` runs the centres of every grid cell of every arc at the configured
+corners (the two mode corners of the release flow), in every swept side state, and compares the slowest
+delay and the longest slew there with the mean of the cell's four corners, which is what STA
+interpolates at a centre. A cell that misses gains the midpoint of its slew interval, of its load
+interval or of both: the axis whose second difference bends the table more is split, and the other too
+where it bends at least half as much. Rounds repeat on the refined grid until no centre misses, three at
+most. The points are written to ``config/refinement.toml``, a generated file that both flows read, so every
+anchor carries them. A refined table gets a template of its own sizes (``del_1_7_7__8x7``), because ABC
+asserts that a table's index has as many points as its template's. In the run at commit 544917e that wrote
+the file, the first round found 47 centres missing at 1.80 V (inv_1 cell_fall between 0.65 and 1.5 ns at
+0.5 fF was 19.7 % off) and 5 at 1.00 V, the second found 3 (inv_1 and buf_8 at 1.80 V, at most 5.86 %),
+and the third none, with 12 timing groups refined.
+
+Slew rows beyond the last shipped slew are not added in this release. A pass that continued the shipped
+ratio up to each corner's largest output slew was built and run on the CI cells, and signoff's between
+points missed in its wide rows. Its figures stand in ``signoff/pending``.
+
 5. Side states
 ==============
 
@@ -336,6 +368,6 @@ inflate the ratio and drop cells wrongly.
 10.3 CI sample of anchors
 -------------------------
 
-When anchors are characterised, CI runs only the anchors that its own corners use (the mode corners and the
-held-out tt_000C_1v65), and the sample is sized from measured per-deck costs including signoff and the
-fault runs, within the 45 min two-core budget.
+CI runs every anchor of its three anchor cells, because the scaler's held-out corner tt_000C_1v65 uses
+all of them. The sample is sized from measured per-deck costs including signoff and the fault runs,
+within the 45 min two-core budget, and ``reports/ci_budget.md`` gives the run that measured it.

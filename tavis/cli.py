@@ -75,7 +75,15 @@ def command_accuracy(arguments) -> int:
     print("|---|---|---:|---:|---:|---:|---:|---:|---:|")
     failed = False
     cold = Corner("tt_n40C_1v00", "tt", *COLD)
-    for corner, samples in [(corner, SAMPLES) for corner in config.corners] + [(cold, COLD_SAMPLES)]:
+    # one anchor at every supply the written corners leave out, at 25 C where the anchors have it
+    supplies = {corner.vdd for corner in config.corners}
+    others = []
+    for anchor in sorted(config.anchors, key=lambda anchor: (anchor.vdd, abs(anchor.temp - 25.0))):
+        if anchor.vdd not in supplies:
+            supplies.add(anchor.vdd)
+            others.append(anchor)
+    for corner, samples in ([(corner, SAMPLES) for corner in (*config.corners, *others)]
+                            + [(cold, COLD_SAMPLES)]):
         rows = run_samples(setting.kit, setting.netlists, setting.reference, setting.header, corner, runner,
                            samples)
         for row in rows:

@@ -239,3 +239,22 @@ def test_failed_deck_is_named(tmp_path, kit):
                    environment={"PDK_ROOT": str(root)})
     line = one_line_error(result, "tavis build:", ".sp:")
     assert "inv_1.case" in line
+
+
+def test_accuracy_takes_one_anchor_at_every_other_supply(tmp_path, monkeypatch, capsys):
+    corners = []
+
+    def recorded(kit, netlists, reference, header, corner, runner, samples):
+        corners.append(corner.name)
+        return [ACCURACY_ROWS["case"]]
+
+    monkeypatch.setattr(accuracy, "run_samples", recorded)
+    monkeypatch.chdir(tmp_path)
+    path = write_config(tmp_path)
+    text = path.read_text().replace("[[corner]]", '[anchors]\ncells = ["inv_1"]\nprocess = "tt"\n'
+                                    "vdd = [1.80, 1.00, 1.25]\ntemp = [-40, 75, 25, 125]\n\n[[corner]]", 1)
+    path.write_text(text)
+    assert main(["accuracy", str(path), "--workers", "1"]) == 0
+    # the written corner holds 1.80 V; 25 C is taken at each other supply
+    assert corners == ["case", "tt_025C_1v00", "tt_025C_1v25", "tt_n40C_1v00"]
+    capsys.readouterr()

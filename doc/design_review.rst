@@ -37,18 +37,24 @@ are listed in the following table. A finding whose part is not built yet names t
      - one extended slew grid at every anchor makes the 1.80 V anchors run 800 ns ramps
      - high
      - shipped index points at every corner, extension rows only where a corner's own slews need them
-     - tables hold the shipped index points only (the CI build); extension: ``project:unbuilt:extension-rows``
+     - tables hold the shipped index points and the points of ``config/refinement.toml`` at every anchor
+       (``tests/test_refine.py``, ``tests/test_anchors.py``); extension rows were built and taken out
+       again after their between points missed: ``project:unbuilt:extension-rows``
    * - R4
      - the CI and release budgets were not summed from point counts
      - high
      - budgets from measured per-deck costs; a smaller CI sample
-     - ``tavis budget config/ci.toml`` in ``make check`` and the CI budget report
+     - ``tavis budget config/ci.toml`` in ``make check`` prints each corner's passes; the CI budget report
+       gives the 24-anchor sample's run on two cores, and the cold-anchor report the release projection
+       (``tests/test_budget.py::test_passes_by_corner_with_later_rounds_as_retries``)
    * - R5
      - a fixed 5 ps step costs 7.2 s a point at 0.90 V / -40 C, and a fixed 1 us window misses an edge
      - high
      - each output edge its own transient, step and window from the expected edge, at most 1 % from a
        fine-step reference
-     - ``tests/test_accuracy.py`` (nor3_2, 16 points at 1.80 V and at 1.00 V), ``tests/test_probe.py``
+     - ``tests/test_accuracy.py`` (nor3_2, 16 points at 1.80 V and at 1.00 V), ``tests/test_probe.py``;
+       ``tavis accuracy config/ci.toml`` at one anchor of every supply (``tests/test_cli.py::
+       test_accuracy_takes_one_anchor_at_every_other_supply``) in the characteriser accuracy report
    * - R6
      - the merged two-supply library cannot pass one signoff corner
      - high
@@ -70,8 +76,9 @@ are listed in the following table. A finding whose part is not built yet names t
      - medium
      - decks save only the measured node and run ``destroy all`` after each point; at most 160 points a
        deck
-     - the peak memory of every CI deck is checked against 1 GB by ``tavis budget`` in ``make check``;
-       ``tests/test_budget.py``
+     - the peak memory of every deck of both flows, at every anchor, is checked against 1 GB by ``tavis
+       budget`` (``tests/test_budget.py::test_memory_limit_just_past_fails``); the largest at the 24 anchors
+       of the eight cells was 55 MB
    * - R10
      - a user limit of 6.0 on the delay ratio drops nand2_1, and ABC can no longer map
      - medium

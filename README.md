@@ -76,7 +76,7 @@ replaced.
 | `decks/` | ngspice deck templates |
 | `synth/` | Yosys script for `tavis map` and `tavis subset` |
 | `sta/` | OpenSTA script for `tavis subset` |
-| `config/` | flow configurations (`ci.toml`, `release.toml`, and `ci_plain.toml` for the netlist report) |
+| `config/` | flow configurations (`ci.toml`, `release.toml`, and `ci_plain.toml` for the netlist report), and `refinement.toml`, the index points written by `tavis refine config/release.toml` |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere (extracted netlists written by `signoff extract signoff/ci.toml --to tests/fixtures/extracted`), `faults/` for planted-bug patches |
 | `doc/` | method description and design review |
@@ -91,12 +91,25 @@ simulates every delay and slew table on and off the grid and every pin capacitan
 compares the tt_025C_1v80 tables with the kit's (median error). Its last line is `SIGNOFF OPEN`, not
 `SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists.
 The release flow characterises all eight cells of the first release (six cells and the two companions)
-at the two mode corners, and `signoff run signoff/tavis.toml` judges them in the same way. Its open items
+at the 24 anchors, writes the two mode corners, and `signoff run signoff/tavis.toml` judges them in the
+same way. The CI flow runs nor3_2, inv_1 and nand2_1 at every anchor. The anchors are the scaler's input
+and are recorded, not written as libraries. Its open items
 are the scaled and held-out corners. The
 project's own held-out check and timed-path check are not built yet, and stand in `signoff/pending` as
 `project:unbuilt` rows with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
 before the CI flow, and signoff does not run them.
+
+Other commands of `tavis` serve the method and its reports, as listed in the following table.
+
+| command | what it does |
+|---|---|
+| `tavis refine CONFIG` | runs the centre of every grid cell at the configured corners and writes the index points that linear interpolation needs (`--output`, default `config/refinement.toml`) |
+| `tavis anchors CONFIG` | prints the middle-point delay and slew of every arc at every characterised corner |
+| `tavis accuracy CONFIG` | a sample against a fine-step reference at the written corners, one anchor of every other supply and 1.00 V, -40 C |
+| `tavis difference OLD NEW` | the largest change of each table kind and capacitance between two libraries of the same cells |
+| `tavis kit-figures REPORT` | the kit median figures of a signoff `report.json` |
+| `tavis kit-median NAME=CSV ...` | the median error against the kit by cell and table, from signoff's reference CSV |
 
 ## 5. Reports
 
@@ -114,3 +127,4 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |
+| `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |

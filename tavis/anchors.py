@@ -26,9 +26,10 @@ def middle(table: list, path: Path, where: str) -> float:
     return float(value)
 
 
-def read_middles(paths: list[Path]) -> tuple[list[str], dict]:
-    """Corner names in order, and {(cell, arc label, table): {corner: ps}} from char records."""
-    corners, found = [], {}
+def read_middles(paths: list[Path]) -> tuple[list[str], dict, dict]:
+    """Corner names in order, {(cell, arc label, table): {corner: ps}}, and
+    {(cell, arc label, output edge): {corner: states swept}} where more than one state was swept."""
+    corners, found, swept = [], {}, {}
     for path in paths:
         path = Path(path)
         if not path.is_file():
@@ -51,9 +52,14 @@ def read_middles(paths: list[Path]) -> tuple[list[str], dict]:
                     where = f"{cell} {label} {kind}"
                     found.setdefault((cell, label, kind), {})[name] = PICOSECONDS * middle(
                         arc["tables"].get(kind), path, where)
+                for edge, states in arc.get("swept", {}).items():
+                    if not isinstance(states, list) or not states:
+                        raise AnchorError(f"{path}: {cell} {label} {edge}: no swept state")
+                    if len(states) > 1:
+                        swept.setdefault((cell, label, edge), {})[name] = len(states)
     if not found:
         raise AnchorError("no arc in the records")
-    return corners, found
+    return corners, found, swept
 
 
 def middle_table(corners: list[str], found: dict, short) -> list[str]:
@@ -62,4 +68,15 @@ def middle_table(corners: list[str], found: dict, short) -> list[str]:
     for (cell, label, kind), values in found.items():
         cells = [f"{values[corner]:.2f}" if corner in values else "" for corner in corners]
         lines.append(f"| {short(cell)} | {label} | {kind} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sweep_table(corners: list[str], swept: dict, short) -> list[str]:
+    """Arcs that swept every state rather than one, with the corners where they did."""
+    lines = ["| cell | arc | output edge | states | corners |", "|---|---|---|---:|---|"]
+    for (cell, label, edge), by_corner in swept.items():
+        listed = [corner for corner in corners if corner in by_corner]
+        states = sorted(set(by_corner.values()))
+        lines.append(f"| {short(cell)} | {label} | {edge} | {', '.join(map(str, states))} | "
+                     f"{len(listed)} of {len(corners)}: {', '.join(listed)} |")
     return lines

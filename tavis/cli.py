@@ -296,14 +296,16 @@ def command_refine(arguments) -> int:
 
 
 def command_anchors(arguments) -> int:
-    from .anchors import middle_table, read_middles
+    from .anchors import middle_table, read_middles, sweep_table
     from .config import load_config
 
     config = load_config(arguments.config)
     paths = [Path(config.output) / "char" / f"{corner.name}.json" for corner, _ in config.characterised()]
-    corners, found = read_middles(paths)
+    corners, found, swept = read_middles(paths)
     library = config.library + "__"
     print("\n".join(middle_table(corners, found, lambda cell: cell.removeprefix(library))))
+    print()
+    print("\n".join(sweep_table(corners, swept, lambda cell: cell.removeprefix(library))))
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tavis.anchors import AnchorError, middle, middle_table, read_middles
+from tavis.anchors import AnchorError, middle, middle_table, read_middles, sweep_table
 
 CASES = Path(__file__).parent / "cases" / "anchors"
 RECORDS = [CASES / "tt_n40C_1v00.json", CASES / "tt_025C_1v80.json"]
@@ -19,8 +19,11 @@ def test_middle_of_odd_and_even_tables():
 
 
 def test_every_arc_and_table_at_every_corner():
-    corners, found = read_middles(RECORDS)
+    corners, found, swept = read_middles(RECORDS)
     assert corners == ["tt_n40C_1v00", "tt_025C_1v80"]
+    assert swept == {("case__mux", "S negative", "rise"): {"tt_n40C_1v00": 2}}
+    assert sweep_table(corners, swept, lambda cell: cell.removeprefix("case__"))[2] == (
+        "| mux | S negative | rise | 2 | 1 of 2: tt_n40C_1v00 |")
     # cell_fall of the second S group at -40 C: 3.0 + 0.011 + 0.1 ns
     assert found[("case__mux", "S positive", "cell_fall")]["tt_n40C_1v00"] == pytest.approx(3111.0)
     assert found[("case__mux", "S positive [2]", "rise_transition")]["tt_025C_1v80"] == pytest.approx(2261.0)
@@ -36,6 +39,7 @@ def test_every_arc_and_table_at_every_corner():
     (lambda record: record["cells"]["case__mux"]["arcs"][0]["tables"]["cell_fall"][1].__setitem__(1, None),
      "middle value None is not a number"),
     (lambda record: record["cells"]["case__mux"]["arcs"][0]["tables"]["cell_fall"][2].pop(), "not a table"),
+    (lambda record: record["cells"]["case__mux"]["arcs"][1]["swept"].__setitem__("fall", []), "no swept state"),
 ])
 def test_garbled_record_fails(tmp_path, change, words):
     record = json.loads(RECORDS[0].read_text())

@@ -1,31 +1,44 @@
 # CI budget on two cores
 
-Run: `.ci/run` on a clean clone of commit 0d29f00 with an empty HOME, under `taskset -c 0,1`, so that the
-run had two cores. The whole run took 12 min 40 s, against 45 min for CI on two cores (specification:
-60 min). Its parts are listed in the following table.
+## Run of 90db55a: three cells at the 24 anchors
+
+From commit 90db55a the CI flow characterises nor3_2, inv_1 and nand2_1 at all 24 anchors (1.00, 1.10,
+1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75 and 125 C) on the refined grid, with buf_8 and mux2i_1 at the
+two mode corners. `.ci/run` on a clean clone of that commit, with an empty HOME and under
+`taskset -c 0,1`, exited 0 in 21 min 51 s, while the release flow ran on the other six cores. The limit is
+45 min on two cores (specification: 60 min). Its parts are listed in the following table.
 
 | part | time |
 |---|---:|
-| pytest, 418 tests, ngspice tests included | 6 min 15 s |
-| `tavis build config/ci.toml --workers 2` (characterisation) | 5 min 34 s |
-| Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | about 50 s together |
+| pytest, 771 tests and two expected failures | 8 min 32 s |
+| `tavis roundtrip tt_025C_1v80 ff_n40C_1v95_ccsnoise --workers 2` | 3 min 1 s (the ccsnoise corner, beside the tt corner's 52 s) |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 7 min 21 s |
+| Python environment, subset, extraction, `tavis include-check`, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | the rest, about 3 min together, not timed apart |
 
-The deck costs below were printed by `tavis budget config/ci.toml` in that run. The load and per
-transient figures come from a straight-line fit of deck time over transients per deck at each supply. The
-fit is rough because decks mix short and long transients, and loading the device models dominates.
+`tavis budget config/ci.toml` in that run printed the following costs per supply.
 
-| supply (V) | decks | from cache | transients | deck seconds | load (s) | per transient (s) | peak memory (MB) |
+| supply (V) | decks | transients | deck seconds | model load (s) | transients (s) | per transient (s) | peak memory (MB) |
 |---:|---:|---:|---:|---:|---:|---:|---:|
-| 1.80 | 34 | 0 | 1693 | 288 | 7.1 | 0.027 | 80 |
-| 1.00 | 41 | 0 | 1642 | 342 | 7.3 | 0.027 | 80 |
+| 1.80 | 72 | 4686 | 159.1 | 17.2 | 141.0 | 0.0301 | 39 |
+| 1.62 | 61 | 3826 | 115.4 | 14.9 | 99.6 | 0.0260 | 31 |
+| 1.45 | 66 | 3840 | 114.2 | 15.6 | 97.7 | 0.0254 | 31 |
+| 1.25 | 72 | 3930 | 123.1 | 18.4 | 103.7 | 0.0264 | 31 |
+| 1.10 | 76 | 3934 | 130.4 | 19.5 | 109.8 | 0.0279 | 31 |
+| 1.00 | 96 | 4756 | 180.6 | 25.3 | 153.9 | 0.0324 | 39 |
 
-Five cells (inv_1, nand2_1, buf_8, nor3_2, mux2i_1) at two corners gave 3,335 transients in 75 decks. The
-largest worker used 80 MB, against 1 GB. This is ngspice's own peak, recorded by GNU time. The figure of
-106 MB in the earlier run came from the child's `ru_maxrss`, which also counts the parent's resident
-memory at the fork. Loading the models takes about 7 s per deck and is most of the deck time, so a sample
-with more corners gains most from fewer, larger decks.
+Over all corners the table corners took 1,264 transients (63.0 deck seconds), the table sweeps 22,792
+(654.7 s), retries 600 (53.3 s) and capacitance 316 (51.7 s). The 822.7 deck seconds ran in 440.8 s on
+two workers, 93 % of their time. The largest worker used 39 MB against 1 GB. signoff ended `SIGNOFF OPEN`
+with arcs 196 of 196, logic 10 of 10 and the reference check passed at a kit median of 5.66 % (extracted
+bound 10 %); its only open item is the held-out corner tt_000C_1v65, which waits for the scaler.
 
-## Run of e393b68
+## Earlier runs
+
+The first runs before the anchors are kept for their figures. The run of commit 0d29f00 (`.ci/run` on a
+clean clone with an empty HOME, under `taskset -c 0,1`) took 12 min 40 s, with a characterisation of 5 min
+34 s for five cells at the two mode corners and a largest worker of 80 MB.
+
+### Run of e393b68
 
 The round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise and the subset check were added to `make check`
 in commit e393b68. `.ci/run` on a clean clone of that commit, with an empty HOME and under
@@ -39,7 +52,7 @@ in commit e393b68. `.ci/run` on a clean clone of that commit, with an empty HOME
 | `tavis build config/ci.toml --workers 2` (characterisation) | 5 min 46 s |
 | Python environment, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` | the rest, about 1 min |
 
-## Run of 1b1b645
+### Run of 1b1b645
 
 Commit 1b1b645 moved characterisation to extracted netlists and added their tests and planted fault.
 `.ci/run` on a clean clone of that commit, with an empty HOME and under `taskset -c 0,1`, took 23 min
@@ -57,7 +70,7 @@ times are upper figures. Its parts are listed in the following table.
 `tavis budget` fitted a model load of 8.7 s a deck at both supplies, and signoff's arcs check passed
 196 of 196 items with a kit median of 5.58 % (extracted bound 10 %).
 
-## Run of c2b6e4c
+### Run of c2b6e4c
 
 Commit 93cc2cf gave every deck the reduced model include and added `tavis include-check` to the flow.
 `.ci/run` on a clean clone of c2b6e4c, with an empty HOME and under `taskset -c 0,1`, took 17 min 29 s

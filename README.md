@@ -127,4 +127,5 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `netlist_kinds.md` | `tavis kit-median plain=... extracted=...` on signoff's `models/reference.tt_025C_1v80.csv` of `signoff/ci_plain.toml` and `signoff/ci.toml` |
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |
+| `anchor_tables.md` | the release flow (`make build`), with `tavis anchors config/release.toml` and `tavis kit-median` on its reference CSV |
 | `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |

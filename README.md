@@ -20,6 +20,11 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
+On clean clones of commit 90db55a with an empty HOME, run side by side, `make check` (as `.ci/run`, under
+`taskset -c 0,1`) took 21 min 51 s on two cores, and `make build WORKERS=6` (under `taskset -c 2-7`) took
+33 min 23 s on six cores, of which 26 min were the characterisation of eight cells at 24 anchors. The
+limits are 45 min for CI on two cores and 60 min for the release flow on eight.
+
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).
 `tavis build` prints one progress line on stderr as each round of a pass ends: the pass, the points run and

@@ -92,5 +92,8 @@ each corner lay between 249 and 323, 6,683 in all, so a cold anchor costs about 
 now that each step follows its own edge. The cells' shares were 3,250 s (a222oi_1), 1,531 (xor2_4), 604
 (mux2i_1), 544 (or4_1), 327 (nor3_2), 271 (buf_8), 109 (nand2_1) and 47 (inv_1). At the 91.7 % share of
 worker time of section 2, the 24 anchors take 6,683 / (8 x 0.917) = 911 s on eight cores, about 15 min.
-With the round trip of the 18 shipped corners, the include check and signoff, the release flow was
-projected at well within 45 min on eight cores, and its measured time is given in the README.
+The round trip of the 18 shipped corners, the include check and signoff added about 7 min in the runs
+of this work, so the release flow was projected at about 22 min on eight cores, within 45 min. The
+release flow with the 24 anchors on the refined grid (about a fifth more points) was then run in full
+at commit 90db55a on six cores beside a CI run, and took 33 min 23 s, of which 1,556 s were the
+characterisation (`reports/anchor_tables.md`).

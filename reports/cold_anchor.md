@@ -94,6 +94,6 @@ now that each step follows its own edge. The cells' shares were 3,250 s (a222oi_
 worker time of section 2, the 24 anchors take 6,683 / (8 x 0.917) = 911 s on eight cores, about 15 min.
 The round trip of the 18 shipped corners, the include check and signoff added about 7 min in the runs
 of this work, so the release flow was projected at about 22 min on eight cores, within 45 min. The
-release flow with the 24 anchors on the refined grid (about a fifth more points) was then run in full
+release flow with the 24 anchors on the refined grid (12 % more transients, 8,329 deck seconds) was then run in full
 at commit 90db55a on six cores beside a CI run, and took 33 min 23 s, of which 1,556 s were the
 characterisation (`reports/anchor_tables.md`).

@@ -12,8 +12,7 @@ from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, Case, pick_slowest
 from .decks import EDGE_SEGMENTS, HOLD_POINTS, OPTIONS, Bench
 from .plan import ArcPlan
-from .probe import (Edge, Probe, ProbeError, corner_estimate, first_window, planned_window,
-                    settle)
+from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
 
 # Points in one deck at most, for the worker's memory
 POINTS_PER_DECK = 160

@@ -14,8 +14,8 @@ from .engine import Job, arc_cases, case_probe, delay_of, run_probes
 from .probe import planned_window
 
 # A value between index points may differ from the linear interpolation of
-# its neighbours by the larger of 5 % and 2 ps, the specification's bound
-# against direct runs.
+# its neighbours by the larger of 5 % and 2 ps, the bound held between
+# written tables and direct runs.
 BOUND = 0.05
 FLOOR_SECONDS = 2e-12
 

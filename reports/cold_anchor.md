@@ -41,13 +41,15 @@ the two corners gave the following figures (842.3 s before and 144.3 s after, ch
 | 125 C | capacitance | 150 | 72.1 | 150 | 23.6 |
 
 The attempts per point (every arc transient over the points of the table corners and sweep) fell from
-1.391 to 1.180 at -40 C and from 1.291 to 1.078 at 125 C. At 1.80 V, 25 C the before release build needed
-1.313 attempts a point. Most of the remaining retries are the table corners of the first corner of each
+1.391 to 1.180 at -40 C and from 1.291 to 1.078 at 125 C. The release build of the eight cells at the two
+mode corners (`tavis build config/release.toml --workers 4`, cores 4 to 7) needed 1.313 attempts a point
+at 1.80 V, 25 C before and 1.054 after, and 1.311 and 1.129 at 1.00 V, 25 C. It took 392.9 s before and
+169.7 s after. Most of the remaining retries are the table corners of the first corner of each
 supply, which start from the generic window.
 
 The share of worker time used (deck seconds over four workers times the characterisation's wall time)
-rose from 49.6 % (1,670 deck seconds in 842.3 s) to 91.7 % (529 in 144.3 s). The before build of the two
-mode corners used 68.2 % (1,073 in 392.9 s). Decks are now no larger than the batch's points and estimated
+rose from 49.6 % (1,670 deck seconds in 842.3 s) to 91.7 % (529 in 144.3 s). The build of the two mode
+corners used 68.2 % before (1,073 in 392.9 s) and 91.1 % after (618 in 169.7 s). Decks are now no larger than the batch's points and estimated
 time points divided by the workers and start costliest first, so no deck of a222oi_1 runs alone at the end.
 
 ## 3. Capacitance
@@ -66,15 +68,17 @@ following table.
 | xor2_4 | 1.00 V, -40 C | 8 | 0.198 % |
 
 `tests/test_capacitance.py::test_step_from_the_output_edge_against_a_tenth_of_it` holds nand2_1 to 0.5 %
-at both supplies on every run. Against the before build, `tavis difference` gave a largest capacitance
-change of 0.067 % at 1.00 V, -40 C and 0.079 % at 125 C. A 20th of the output slew, tried first, put
+at both supplies on every run. Against the before builds, `tavis difference` gave a largest capacitance
+change of 0.099 % at the mode corners over every pin of the eight cells, which hold the CI sample's five
+(limit 0.5 %), and 0.067 % at 1.00 V, -40 C and 0.079 % at 125 C. A 20th of the output slew, tried first, put
 xor2_4 A rise at -40 C 1.7 % low, so the finer rule was kept for slow outputs.
 
 ## 4. Tables
 
 `tavis difference` compared every table of the after libraries with the before ones. The largest changes
 were 0.78 % (or4_1 C cell_rise at -40 C, 10 ps and 1.32 fF, where the two builds planned different steps)
-and 0.51 % in slew, within the characteriser's 1 % bound. The case of that point is the open row
+and 0.51 % in slew at 1.00 V, -40 C and 125 C, and 0.51 % (mux2i_1 S cell_rise at 1.00 V) and 0.59 %
+(a222oi_1 A1 fall_transition at 1.00 V) at the mode corners, within the characteriser's 1 % bound. The case of that point is the open row
 `project:open:kept-step-rule`.
 
 ## 5. Include check

@@ -104,8 +104,15 @@ def _corner_line(text: str, index: int, key: str) -> int:
     return 0
 
 
+def _corner_header(text: str, index: int) -> int:
+    """Line of the index-th [[corner]] header (from 0), else 0."""
+    headers = [number for number, line in enumerate(text.splitlines(), 1) if CORNER_TABLE.match(line)]
+    return headers[index] if index < len(headers) else 0
+
+
 def _corner_where(path: Path, text: str, index: int, key: str) -> str:
-    line = _corner_line(text, index, key)
+    """FILE:LINE of key in the index-th corner, else of that corner's header, else FILE."""
+    line = _corner_line(text, index, key) or _corner_header(text, index)
     return f"{path}:{line}" if line else str(path)
 
 

@@ -106,6 +106,20 @@ def test_second_corner_names_the_line_of_its_bad_value(kit, case, line, words):
     assert str(raised.value).startswith(f"{path}:{line}: {words}"), raised.value
 
 
+def test_corner_missing_a_key_names_its_table(tmp_path):
+    path = CASES / "missing_temp_second_corner.toml"
+    with pytest.raises(ConfigError) as raised:
+        load_config(path)
+    assert str(raised.value).startswith(f"{path}:14: corner tt_025C_1v00 needs exactly"), raised.value
+
+    # without its name the corner is found by its header line
+    nameless = tmp_path / "nameless.toml"
+    nameless.write_text(path.read_text().replace('name    = "tt_025C_1v00"\n', ""))
+    with pytest.raises(ConfigError) as raised:
+        load_config(nameless)
+    assert str(raised.value).startswith(f"{nameless}:13: corner ? needs exactly"), raised.value
+
+
 def test_corner_without_a_table_line_names_the_file(kit):
     path = CASES / "inline_corner.toml"
     with pytest.raises(ConfigError) as raised:

@@ -16,8 +16,8 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 
 | command | what it runs |
 |---|---|
-| `make build` | `make roundtrip`, then the release flow: extracts the configured cells' layouts, characterises them, writes `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
-| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises afresh, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 24 anchors, writes the mode corners to `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners and three of them at the 24 anchors, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 On clean clones of commit 90db55a with an empty HOME, run side by side, `make check` (as `.ci/run`, under

@@ -255,12 +255,12 @@ def command_difference(arguments) -> int:
 
 
 def command_refine(arguments) -> int:
-    from .characterise.engine import Job, sweep
-    from .characterise.plan import bench_for, prepare
+    from .characterise.engine import sweep
+    from .characterise.plan import prepare
     from .characterise.refine import (MAX_ROUNDS, RefineError, added_points, centre_pass, find_misses,
-                                      merge_added, read_refinement, refine_plans, refinement_text)
+                                      merge_added, read_refinement, refinement_text)
     from .config import load_config
-    from .flow import Progress
+    from .flow import Progress, plan_jobs
     from .spice.runner import Runner
 
     config = load_config(arguments.config)
@@ -271,12 +271,8 @@ def command_refine(arguments) -> int:
     print("| round | corner | cell | group | table | cell (i, j) | interpolated | simulated | error |")
     print("|---:|---|---|---:|---|---|---:|---:|---:|")
     for number in range(1, MAX_ROUNDS + 2):
-        jobs = []
-        for corner in config.corners:
-            for short in config.cells:
-                cell = setting.reference.cell(kit.cell(short))
-                bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner)
-                jobs.append(Job(bench, refine_plans(short, plans, refinement, config.refinement)))
+        jobs = plan_jobs(setting, [(corner, config.cells) for corner in config.corners], refinement,
+                         config.refinement)
         sweep(jobs, runner, runner.progress)
         centre_pass(jobs, runner, runner.progress)
         found = [find_misses(job) for job in jobs]

@@ -47,16 +47,24 @@ class Progress:
               f"{self.clock() - self.started:.0f} s", file=self.stream, flush=True)
 
 
+def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
+    """A job for every cell of every (corner, cells) pair, on the shipped grid with the refinement's points."""
+    kit = setting.kit
+    jobs = []
+    for corner, cells in pairs:
+        for short in cells:
+            cell = setting.reference.cell(kit.cell(short))
+            bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, models)
+            jobs.append(Job(bench, refine_plans(short, plans, refinement, source)))
+    return jobs
+
+
 def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:
     setting = prepare(config)
-    kit, reference, header, netlists = setting.kit, setting.reference, setting.header, setting.netlists
+    reference, netlists = setting.reference, setting.netlists
 
     refinement = read_refinement(config.refinement) if config.refinement else {}
-    jobs = []
-    for corner, cells in config.characterised():
-        for short in cells:
-            bench, plans = bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner, models)
-            jobs.append(Job(bench, refine_plans(short, plans, refinement, config.refinement)))
+    jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models)
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()

@@ -95,6 +95,8 @@ def fit_templates(written: Library) -> None:
     """
     group = written.group
     templates = {item.name: item for item in group.groups("lu_table_template")}
+    sizes_of = {name: tuple(index.size for index in Template.from_group(item).indices)
+                for name, item in templates.items()}
     made: dict = {}
     for cell in written.cells.values():
         for pin in cell.pins.values():
@@ -104,8 +106,7 @@ def fit_templates(written: Library) -> None:
                     if name not in templates:
                         continue
                     sizes = (table.index_1.size, table.index_2.size)
-                    template = Template.from_group(templates[name])
-                    if tuple(index.size for index in template.indices) == sizes:
+                    if sizes_of[name] == sizes:
                         continue
                     own = f"{name}__{sizes[0]}x{sizes[1]}"
                     if own not in made:

@@ -92,9 +92,10 @@ def test_two_sections_are_checked_apart(tmp_path, compared):
 def test_failed_verdict_is_reused_as_failed(tmp_path, monkeypatch):
     monkeypatch.setattr(equality, "compare", lambda items, runner: [[pair(100e-12 * (1 + 2 * LIMIT))] for _ in items])
     first, second = checked(items(("tt", 1.8, "inv_1"), ("tt", 1.0, "inv_1")), Digests(), tmp_path)
-    assert not first[0].passed and second == (first[0], True)
-    with pytest.raises(EqualityError):
-        check([second[0].worst])
+    assert second == (first[0], True)
+    for verdict, _ in (first, second):
+        with pytest.raises(EqualityError):
+            check([verdict.worst])
 
 
 def test_garbled_stored_verdict_fails(tmp_path, compared):

@@ -4,11 +4,11 @@
 import hashlib
 import json
 import math
-import os
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..errors import TavisError
+from ..spice.runner import write_atomically
 from .engine import Job, corner_pass
 
 # Both includes hold the same device models, so a difference is a fault of the
@@ -87,10 +87,6 @@ class Verdict:
     values: int
     worst: Pair
 
-    @property
-    def passed(self) -> bool:
-        return self.worst.error <= LIMIT
-
 
 def verdict_key(runner, reduced_bench, full_bench) -> str:
     """Both includes' text and files, the netlist and the ngspice version.
@@ -120,15 +116,8 @@ def load_verdict(folder: Path, key: str) -> Verdict | None:
 
 
 def store_verdict(folder: Path, key: str, verdict: Verdict) -> None:
-    path = Path(folder) / f"{key}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".tmp{os.getpid()}")
-    try:
-        temporary.write_text(json.dumps({"corner": verdict.corner, "values": verdict.values,
-                                         "worst": asdict(verdict.worst)}))
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+    write_atomically(Path(folder) / f"{key}.json", json.dumps(
+        {"corner": verdict.corner, "values": verdict.values, "worst": asdict(verdict.worst)}))
 
 
 def checked(items: list, runner, folder: Path) -> list[tuple[Verdict, bool]]:
@@ -139,8 +128,11 @@ def checked(items: list, runner, folder: Path) -> list[tuple[Verdict, bool]]:
     """
     keys = [verdict_key(runner, reduced, full) for reduced, full, _ in items]
     stored = {key: load_verdict(folder, key) for key in dict.fromkeys(keys)}
-    fresh = {key: index for index, key in reversed(list(enumerate(keys))) if stored[key] is None}
-    order = sorted(fresh.values())
+    fresh: dict = {}
+    for index, key in enumerate(keys):
+        if stored[key] is None:
+            fresh.setdefault(key, index)
+    order = list(fresh.values())
     for index, pairs in zip(order, compare([items[index] for index in order], runner) if order else []):
         verdict = Verdict(items[index][0].corner.name, len(pairs), worst(pairs))
         store_verdict(folder, keys[index], verdict)

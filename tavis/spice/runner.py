@@ -121,6 +121,17 @@ def read_peak(deck: Path, path: Path) -> int:
     return int(lines[-1])
 
 
+def write_atomically(path: Path, text: str) -> None:
+    """Write through a temporary name and a rename, so an interrupted write leaves no file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
 class Runner:
     def __init__(self, build: Path, workers: int, command: str = "ngspice", timer: str = "time",
                  setpriv: str = "setpriv", progress=None):
@@ -176,17 +187,9 @@ class Runner:
                           stored.get("load_seconds"), stored.get("transient_seconds"))
 
     def store(self, result: DeckResult) -> None:
-        path = self.entry(result.key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
-        try:
-            temporary.write_text(json.dumps({"deck": result.name, "records": result.records,
-                                             "seconds": result.seconds, "peak_kb": result.peak_kb,
-                                             "load_seconds": result.load_seconds,
-                                             "transient_seconds": result.transient_seconds}))
-            os.replace(temporary, path)
-        finally:
-            temporary.unlink(missing_ok=True)
+        write_atomically(self.entry(result.key), json.dumps({
+            "deck": result.name, "records": result.records, "seconds": result.seconds, "peak_kb": result.peak_kb,
+            "load_seconds": result.load_seconds, "transient_seconds": result.transient_seconds}))
 
     # --- Execution ---------------------------------------------------------
 

@@ -36,6 +36,42 @@ def command_build(arguments) -> int:
     return 0
 
 
+def command_scale(arguments) -> int:
+    import time
+
+    from .characterise.plan import prepare
+    from .config import Corner, corner_name, load_config
+    from .scale.corner import read_anchors
+    from .scale.library import scaled_corner, write_corners
+
+    started = time.monotonic()
+    config = load_config(arguments.config)
+    if (arguments.vdd is None) != (arguments.temp is None):
+        raise TavisError("--vdd and --temp go together")
+    setting = prepare(config)
+    if arguments.vdd is None:
+        for name, path in write_corners(config, setting).items():
+            print(f"{name}: {path}")
+        cells = len(config.cells)
+    else:
+        anchors = read_anchors(config)
+        process = config.anchors[0].process
+        name = arguments.name or corner_name(process, arguments.vdd, arguments.temp)
+        corner = Corner(name, process, arguments.vdd, arguments.temp)
+        path = arguments.out or Path(config.output) / "scaled" / f"{name}.lib"
+        flag = scaled_corner(config, setting, anchors, corner, config.anchor_cells, path)
+        if flag:
+            print(f"tavis scale: warning: {name} is model extrapolation: {flag}", file=sys.stderr)
+        print(f"{name}: {path}")
+        cells = len(config.anchor_cells)
+    elapsed = time.monotonic() - started
+    print(f"scaling: {cells} anchor cells in {elapsed:.1f} s, reference corner read included")
+    if arguments.budget is not None and elapsed > arguments.budget:
+        print(f"tavis scale: {elapsed:.1f} s is over the budget of {arguments.budget:g} s", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_pending(arguments) -> int:
     from .pending import check_pending
 
@@ -345,6 +381,13 @@ def main(argv=None) -> int:
     build.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     build.add_argument("--models", choices=("reduced", "full"), default="reduced",
                        help="model files the cells use, or the whole section (for comparison)")
+    scale = command("scale", command_scale, "write corners from the anchor records: every configured corner, "
+                    "or one at --vdd and --temp")
+    scale.add_argument("--vdd", type=float, help="supply of one corner, in V")
+    scale.add_argument("--temp", type=float, help="temperature of that corner, in C")
+    scale.add_argument("--name", help="its name (default: the kit's way, such as tt_060C_1v05)")
+    scale.add_argument("--out", type=Path, help="its Liberty file (default: OUTPUT/scaled/NAME.lib)")
+    scale.add_argument("--budget", type=float, help="fail when the whole command takes longer, in s")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

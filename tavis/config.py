@@ -13,6 +13,7 @@ from .spice.netlist import KINDS, NetlistError, Netlists
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
+CORNER_OPTIONAL = {"held_out"}
 ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
@@ -62,20 +63,41 @@ class Config:
     anchors: tuple = ()
     anchor_cells: tuple = ()
     refinement: Path | None = None
+    held_out: frozenset = frozenset()
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
 
-    def characterised(self) -> list[tuple[Corner, tuple]]:
-        """Every corner run directly with its cells: written corners, then anchors that are none of them.
+    def scaled(self, short: str) -> bool:
+        """A cell with anchors is written by the scaler at every corner."""
+        return short in self.anchor_cells
 
-        An anchor at a written corner's process, supply and temperature is that corner.
+    def written_cells(self, corner: Corner) -> tuple:
+        """Cells of a written corner: a held-out corner holds only scaled cells."""
+        if corner.name in self.held_out:
+            return tuple(short for short in self.cells if self.scaled(short))
+        return self.cells
+
+    def characterised(self) -> list[tuple[Corner, tuple]]:
+        """Every corner run directly with its cells, in the order written corners, then anchors.
+
+        A written corner runs its cells without anchors, and a held-out one
+        its cells with anchors, for comparison only. An anchor at a written
+        corner's process, supply and temperature is that corner.
         """
-        placed = {(corner.process, corner.vdd, corner.temp) for corner in self.corners}
-        found = [(corner, self.cells) for corner in self.corners]
-        found += [(anchor, self.anchor_cells) for anchor in self.anchors
-                  if (anchor.process, anchor.vdd, anchor.temp) not in placed]
-        return found
+        runs = {}
+        for corner in self.corners:
+            if corner.name in self.held_out:
+                wanted = set(self.anchor_cells)
+            else:
+                wanted = {short for short in self.cells if not self.scaled(short)}
+            runs[(corner.process, corner.vdd, corner.temp)] = (corner, wanted)
+        for anchor in self.anchors:
+            place = (anchor.process, anchor.vdd, anchor.temp)
+            corner, wanted = runs.get(place, (anchor, set()))
+            runs[place] = (corner, wanted | set(self.anchor_cells))
+        return [(corner, tuple(short for short in self.cells if short in wanted))
+                for corner, wanted in runs.values() if wanted]
 
 
 def _line(text: str, value: str) -> int:
@@ -156,12 +178,17 @@ def load_config(path: str | Path) -> Config:
     # corners
     if not isinstance(data["corner"], list) or not data["corner"]:
         raise ConfigError(f"{path}: no [[corner]] tables")
-    corners = []
+    corners, held_out = [], []
     for index, entry in enumerate(data["corner"]):
         name = entry.get("name", "?")
-        if set(entry) != CORNER_KEYS:
+        if not CORNER_KEYS <= set(entry) <= CORNER_KEYS | CORNER_OPTIONAL:
             raise ConfigError(f"{_corner_where(path, text, index, 'name')}: corner {name} needs exactly "
-                              f"{sorted(CORNER_KEYS)}")
+                              f"{sorted(CORNER_KEYS)}, and may have {sorted(CORNER_OPTIONAL)}")
+        if not isinstance(entry.get("held_out", False), bool):
+            raise ConfigError(f"{_corner_where(path, text, index, 'held_out')}: corner {name}: held_out must be "
+                              f"true or false, not {entry['held_out']!r}")
+        if entry.get("held_out"):
+            held_out.append((index, entry["name"]))
         for key in ("name", "process"):
             if not isinstance(entry[key], str) or not entry[key]:
                 raise ConfigError(f"{_corner_where(path, text, index, key)}: corner {name}: {key} must be a "
@@ -188,13 +215,30 @@ def load_config(path: str | Path) -> Config:
             raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
 
     anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
+    _check_held_out(path, text, corners, held_out, anchors)
     refinement = data.get("refinement")
     if refinement is not None and (not isinstance(refinement, str) or not refinement):
         raise ConfigError(f"{_where(path, text, str(refinement))}: refinement must be a file name, not "
                           f"{refinement!r}")
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
                   tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
-                  Path(refinement) if refinement else None)
+                  Path(refinement) if refinement else None, frozenset(name for _, name in held_out))
+
+
+def _check_held_out(path: Path, text: str, corners: list, held_out: list, anchors: tuple) -> None:
+    """A held-out corner lies inside the anchors' supply span and is none of them."""
+    for index, name in held_out:
+        corner = corners[index]
+        where = _corner_where(path, text, index, "held_out")
+        if not anchors:
+            raise ConfigError(f"{where}: corner {name} is held out, but there are no [anchors] to scale from")
+        low, high = min(anchor.vdd for anchor in anchors), max(anchor.vdd for anchor in anchors)
+        if not low <= corner.vdd <= high:
+            raise ConfigError(f"{_corner_where(path, text, index, 'vdd')}: held-out corner {name} at {corner.vdd:g} V "
+                              f"is outside the anchors' span, {low:g} V to {high:g} V")
+        for anchor in anchors:
+            if (anchor.process, anchor.vdd, anchor.temp) == (corner.process, corner.vdd, corner.temp):
+                raise ConfigError(f"{where}: held-out corner {name} is the anchor {anchor.name}")
 
 
 def _anchor_where(path: Path, text: str, key: str) -> str:

@@ -11,7 +11,7 @@ from .characterise.refine import read_refinement, refine_plans
 from .liberty.views import TABLE_KINDS
 from .logic.arcs import EDGES
 from .spice.runner import Runner
-from .write import write_corner
+from .scale.library import write_corners
 
 
 # Pass names as the progress line prints them
@@ -61,7 +61,6 @@ def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced")
 
 def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:
     setting = prepare(config)
-    reference, netlists = setting.reference, setting.netlists
 
     refinement = read_refinement(config.refinement) if config.refinement else {}
     jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models)
@@ -76,17 +75,7 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
         record_corner(output_dir / "char" / f"{corner.name}.json", corner,
                       [job for job in jobs if job.bench.corner == corner], runner)
 
-    written = {}
-    for corner in config.corners:
-        corner_jobs = [job for job in jobs if job.bench.corner == corner]
-        path = output_dir / "lib" / f"{corner.name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        comment = (f"Written by TAVIS (tavis build {config.path}) from its own {runner.version} runs of the kit's\n"
-                   f"{config.kit} {corner.process} models at {corner.vdd:g} V, {corner.temp:g} C, on "
-                   f"{netlists.describe()}.\n"
-                   f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
-        write_corner(reference, config.library, corner, corner_jobs, path, comment)
-        written[corner.name] = path
+    written = write_corners(config, setting)
     return {"libraries": written, "seconds": elapsed, "jobs": jobs, "runner": runner}
 
 
@@ -113,6 +102,6 @@ def record_corner(path: Path, corner, jobs: list, runner) -> None:
                            "points": len(result.records), "seconds": result.seconds, "peak_kb": result.peak_kb,
                            "cached": result.cached, "load_seconds": result.load_seconds,
                            "transient_seconds": result.transient_seconds}
-        cells[job.bench.cell] = {"arcs": arcs, "capacitance": job.capacitance, "decks": decks}
+        cells[job.bench.cell] = {"output": job.bench.output, "arcs": arcs, "capacitance": job.capacitance, "decks": decks}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": corner.__dict__, "ngspice": runner.version, "cells": cells}, indent=1))

@@ -1,8 +1,12 @@
 # ---------------------------------------------------------------------------
 # write.py  Characterised corner as Liberty on the shipped header
 # ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+
 from .errors import TavisError
-from .liberty.tree import Group
+from .liberty.tree import Attribute, Group, Word
 from .liberty.views import TABLE_KINDS, Library, Template
 from .liberty.writer import format_number, write_file
 
@@ -14,9 +18,45 @@ DROPPED_ATTRIBUTES = {"cell_leakage_power"}
 # characteriser's own 1 % and free of subtraction noise in the last places.
 DIGITS = 7
 
+# library attribute of a corner outside the anchors' temperatures
+EXTRAPOLATION = "tavis_model_extrapolation"
+
 
 class WriteError(TavisError, RuntimeError):
     pass
+
+
+@dataclass
+class ArcTables:
+    related_pin: str
+    timing_sense: str
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict
+
+
+@dataclass
+class CellTables:
+    """Everything written into one cell: its arcs' tables and its input capacitances."""
+    cell: str
+    output: str
+    arcs: list
+    capacitance: dict
+
+    @classmethod
+    def from_job(cls, job) -> "CellTables":
+        arcs = [ArcTables(plan.arc.related_pin, plan.arc.timing_sense, plan.slews, plan.loads,
+                          {kind: job.tables[(index, kind)] for kind in TABLE_KINDS})
+                for index, plan in enumerate(job.arcs)]
+        return cls(job.bench.cell, job.bench.output, arcs, job.capacitance)
+
+    @classmethod
+    def from_record(cls, cell: str, entry: dict) -> "CellTables":
+        arcs = [ArcTables(arc["related_pin"], arc["timing_sense"], np.array(arc["index_1"], dtype=float),
+                          np.array(arc["index_2"], dtype=float),
+                          {kind: np.array(arc["tables"][kind], dtype=float) for kind in TABLE_KINDS})
+                for arc in entry["arcs"]]
+        return cls(cell, entry["output"], arcs, entry["capacitance"])
 
 
 def significant(values):
@@ -61,19 +101,19 @@ def strip_power(cell: Group) -> None:
             strip_power(child)
 
 
-def fill_cell(cell_view, job) -> None:
+def fill_cell(cell_view, job: CellTables) -> None:
     strip_power(cell_view.group)
-    output = cell_view.pin(job.bench.output)
+    output = cell_view.pin(job.output)
     timings = output.timings
     if len(timings) != len(job.arcs):
         raise WriteError(f"{cell_view.name}: {len(timings)} timing groups, {len(job.arcs)} arcs characterised")
-    for arc_index, (timing, plan) in enumerate(zip(timings, job.arcs)):
-        if timing.related_pin != plan.arc.related_pin or timing.timing_sense != plan.arc.timing_sense:
+    for arc_index, (timing, arc) in enumerate(zip(timings, job.arcs)):
+        if timing.related_pin != arc.related_pin or timing.timing_sense != arc.timing_sense:
             raise WriteError(f"{cell_view.name}: timing group {arc_index} is {timing.related_pin} "
-                             f"{timing.timing_sense}, characterised {plan.arc.related_pin} {plan.arc.timing_sense}")
+                             f"{timing.timing_sense}, characterised {arc.related_pin} {arc.timing_sense}")
         for kind in TABLE_KINDS:
-            values = significant(job.tables[(arc_index, kind)])
-            timing.table(kind).replace(plan.slews, plan.loads, values)
+            values = significant(arc.tables[kind])
+            timing.table(kind).replace(arc.slews, arc.loads, values)
     for pin, by_edge in job.capacitance.items():
         group = cell_view.pin(pin).group
         rise, fall = significant(by_edge["rise"]), significant(by_edge["fall"])
@@ -119,12 +159,25 @@ def fit_templates(written: Library) -> None:
                     table.group.args[0] = own
 
 
-def write_corner(reference: Library, library: str, corner, jobs: list, path, comment: str) -> Library:
-    written = reference.subset([job.bench.cell for job in jobs])
+def flag_extrapolation(written: Library, reason: str) -> None:
+    """Say in the library itself that its corner lies outside the anchors."""
+    group = written.group
+    place = next(index for index, item in enumerate(group.items)
+                 if type(item) is not Group and item.name == "default_operating_conditions")
+    group.items[place:place] = [
+        Attribute("define", [Word(EXTRAPOLATION), Word("library"), Word("string")], complex=True),
+        Attribute(EXTRAPOLATION, reason)]
+
+
+def write_corner(reference: Library, library: str, corner, cells: list, path, comment: str,
+                 extrapolation: str | None = None) -> Library:
+    written = reference.subset([tables.cell for tables in cells])
     set_corner(written, library_name(library, corner), corner)
-    for job in jobs:
-        fill_cell(written.cell(job.bench.cell), job)
+    for tables in cells:
+        fill_cell(written.cell(tables.cell), tables)
     fit_templates(written)
+    if extrapolation:
+        flag_extrapolation(written, extrapolation)
+        comment += f"\nModel extrapolation: {extrapolation}."
     write_file(written.group, path, comment)
     return written
-

@@ -80,3 +80,60 @@ def test_anchor_the_kit_cannot_run_is_refused(kit, tmp_path, old, new, words):
     with pytest.raises(ConfigError) as raised:
         check_corners(load_config(path), kit)
     assert str(raised.value).startswith(f"{path}{words}"), raised.value
+
+
+# --- Held-out corners ----------------------------------------------------------
+
+HELD_OUT = '''
+[[corner]]
+name     = "tt_000C_1v65"
+process  = "tt"
+vdd      = 1.65
+temp     = 0
+held_out = true
+'''
+
+
+def held_out(tmp_path, corner=HELD_OUT):
+    path = tmp_path / "held_out.toml"
+    path.write_text(CASE.read_text() + corner)
+    return path
+
+
+def test_held_out_corner_runs_its_anchor_cells_and_writes_only_them(tmp_path):
+    config = load_config(held_out(tmp_path))
+    assert config.held_out == {"tt_000C_1v65"}
+    runs = dict((corner.name, cells) for corner, cells in config.characterised())
+    assert runs["tt_000C_1v65"] == ("inv_1",)
+    assert config.written_cells(config.corners[1]) == ("inv_1",)
+    assert config.written_cells(config.corners[0]) == ("inv_1", "mux2i_1")
+
+
+def test_written_corner_between_anchors_runs_only_cells_without_anchors(tmp_path):
+    config = load_config(held_out(tmp_path, HELD_OUT.replace("held_out = true\n", "")))
+    runs = dict((corner.name, cells) for corner, cells in config.characterised())
+    assert runs["tt_000C_1v65"] == ("mux2i_1",) and config.held_out == frozenset()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("vdd      = 1.65\ntemp     = 0", "vdd      = 1.80\ntemp     = -40", ":24: held-out corner tt_000C_1v65 is the "
+                                                                           "anchor tt_n40C_1v80"),
+    ("vdd      = 1.65", "vdd      = 1.81", ":22: held-out corner tt_000C_1v65 at 1.81 V is outside the anchors' "
+                                           "span, 1 V to 1.8 V"),
+    ("vdd      = 1.65", "vdd      = 0.99", ":22: held-out corner tt_000C_1v65 at 0.99 V is outside"),
+    ("held_out = true", 'held_out = "yes"', ":24: corner tt_000C_1v65: held_out must be true or false"),
+    ("held_out = true", "held_out = true\nspare = 1", ":20: corner tt_000C_1v65 needs exactly"),
+])
+def test_bad_held_out_corner_names_its_line(tmp_path, old, new, words):
+    path = held_out(tmp_path, HELD_OUT.replace(old, new))
+    with pytest.raises(ConfigError) as raised:
+        load_config(path)
+    assert str(raised.value).startswith(f"{path}{words}"), raised.value
+
+
+def test_held_out_corner_without_anchors_fails(tmp_path):
+    text = CASE.read_text()
+    path = tmp_path / "bare.toml"
+    path.write_text(text[:text.index("[anchors]")] + text[text.index("[[corner]]"):] + HELD_OUT)
+    with pytest.raises(ConfigError, match="no \\[anchors\\] to scale from"):
+        load_config(path)

@@ -2,7 +2,6 @@
 # test_write.py  Corner header, tables and capacitances as written
 # ---------------------------------------------------------------------------
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,7 +9,7 @@ import pytest
 from tavis.config import Corner
 from tavis.liberty import Group, dumps, load_library, parse_file
 from tavis.liberty.views import TABLE_KINDS
-from tavis.write import WriteError, fill_cell, library_name, set_corner, strip_power, write_corner
+from tavis.write import ArcTables, CellTables, WriteError, fill_cell, library_name, set_corner, strip_power, write_corner
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = Corner("tt_060C_1v05", "tt", 1.05, 60.0)
@@ -21,18 +20,17 @@ def library():
     return load_library(CASES / "small.lib")
 
 
-def job_for(cell, capacitance, tables=None, arcs=None):
-    """A characterised job as fill_cell reads it, with tables of the cell's own grid."""
+def job_for(cell, capacitance):
+    """Tables of the cell's own grid as fill_cell takes them, a different level for each table."""
     output = cell.outputs[0]
-    plans, filled = [], {}
+    arcs = []
     for index, timing in enumerate(output.timings):
         table = timing.table("cell_rise")
-        arc = SimpleNamespace(related_pin=timing.related_pin, timing_sense=timing.timing_sense)
-        plans.append(SimpleNamespace(arc=arc, slews=np.array(table.index_1), loads=np.array(table.index_2)))
-        for number, kind in enumerate(TABLE_KINDS):
-            filled[(index, kind)] = np.full((table.index_1.size, table.index_2.size), 0.1 * (number + 1)) + index
-    return SimpleNamespace(bench=SimpleNamespace(output=output.name, cell=cell.name), arcs=arcs or plans,
-                           tables=tables or filled, capacitance=capacitance)
+        filled = {kind: np.full((table.index_1.size, table.index_2.size), 0.1 * (number + 1)) + index
+                  for number, kind in enumerate(TABLE_KINDS)}
+        arcs.append(ArcTables(timing.related_pin, timing.timing_sense, np.array(table.index_1),
+                              np.array(table.index_2), filled))
+    return CellTables(cell.name, output.name, arcs, capacitance)
 
 
 # --- Header ------------------------------------------------------------------
@@ -110,7 +108,7 @@ def test_timing_count_mismatch_fails(library):
 def test_timing_group_of_another_arc_fails(library, field, value):
     cell = library.cell("case_inv")
     job = job_for(cell, {"A": {"rise": 0.002, "fall": 0.002}})
-    setattr(job.arcs[0].arc, field, value)
+    setattr(job.arcs[0], field, value)
     with pytest.raises(WriteError, match="timing group 0 is A negative_unate"):
         fill_cell(cell, job)
 
@@ -176,7 +174,7 @@ def test_refined_table_gets_a_template_of_its_own_sizes(tmp_path):
     job = job_for(cell, {"A": {"rise": 0.002, "fall": 0.002}})
     job.arcs[0].slews = np.array([0.01, 0.8, 1.5])
     for kind in TABLE_KINDS:
-        job.tables[(0, kind)] = np.vstack((job.tables[(0, kind)][:1], job.tables[(0, kind)]))
+        job.arcs[0].tables[kind] = np.vstack((job.arcs[0].tables[kind][:1], job.arcs[0].tables[kind]))
     written = write_corner(library, "case", CORNER, [job], tmp_path / "out.lib", "case")
 
     again = load_library(tmp_path / "out.lib")

@@ -72,8 +72,7 @@ class Bench:
         return points
 
     def input_threshold_time(self, slew: float, edge: str) -> float:
-        fraction = self.thresholds.input_rise if edge == "rise" else 1.0 - self.thresholds.input_fall
-        return self.waveform.time(slew, fraction) * self.time_unit
+        return self.waveform.time(slew, self.thresholds.input_fraction(edge)) * self.time_unit
 
     def alters(self, pin: str, slew: float, edge: str, state: dict) -> str:
         lines = []

@@ -26,6 +26,10 @@ class Thresholds:
     slew_upper_fall: float
     derate: float
 
+    def input_fraction(self, edge: str) -> float:
+        """Share of the input edge's own swing at its threshold."""
+        return self.input_rise if edge == "rise" else 1.0 - self.input_fall
+
     @classmethod
     def from_header(cls, header) -> "Thresholds":
         fraction = {}

@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# corner.py  Cell tables at any corner from the anchor records
+# ---------------------------------------------------------------------------
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty.views import TABLE_KINDS
+from ..write import ArcTables, CellTables
+from .model import ScaleError, scale_logarithm
+
+# Output edge of each table; a delay table is scaled as a crossing time
+EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
+DELAYS = {"cell_rise", "cell_fall"}
+
+
+@dataclass(frozen=True)
+class Anchors:
+    """Anchor records by (supply, temperature), every supply at every temperature."""
+    vdds: tuple
+    temps: tuple
+    records: dict
+
+    def span(self) -> tuple[float, float]:
+        return self.vdds[0], self.vdds[-1]
+
+    def record(self, vdd: float, temp: float) -> dict | None:
+        return self.records.get((vdd, temp))
+
+
+def read_anchors(config) -> Anchors:
+    """Records of every anchor of a flow, each holding every anchor cell; a missing one fails by name."""
+    if not config.anchors:
+        raise ScaleError(f"{config.path}: no [anchors], so nothing can be scaled")
+    records = {}
+    for anchor in config.anchors:
+        path = Path(config.output) / "char" / f"{anchor.name}.json"
+        if not path.is_file():
+            raise ScaleError(f"anchor {anchor.name} has no record: {path} is missing (run tavis build {config.path})")
+        try:
+            record = json.loads(path.read_text())
+            corner = record["corner"]
+            cells = record["cells"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ScaleError(f"anchor {anchor.name}: {path} is not a corner record ({error})") from None
+        if (corner.get("process"), corner.get("vdd"), corner.get("temp")) != (anchor.process, anchor.vdd, anchor.temp):
+            raise ScaleError(f"anchor {anchor.name}: {path} holds {corner.get('process')} at {corner.get('vdd')} V, "
+                             f"{corner.get('temp')} C")
+        records[(anchor.vdd, anchor.temp)] = cells
+    vdds = tuple(sorted({anchor.vdd for anchor in config.anchors}))
+    temps = tuple(sorted({anchor.temp for anchor in config.anchors}))
+    return Anchors(vdds, temps, records)
+
+
+def threshold_times(waveform, thresholds, slews: np.ndarray, edges: set) -> np.ndarray:
+    """Time from the start of the input edge to the input threshold, for each slew."""
+    found = {edge: np.array([waveform.time(slew, thresholds.input_fraction(edge)) for slew in slews])
+             for edge in edges}
+    if not found:
+        raise ScaleError("no input edge is recorded for this table")
+    first = next(iter(found.values()))
+    for times in found.values():
+        if not np.allclose(times, first, rtol=1e-12, atol=0.0):
+            raise ScaleError("the rising and falling input edges reach their thresholds at different times, so a "
+                             "table of both has no single crossing time")
+    return first
+
+
+def carried_grid(anchors: Anchors, carried: set, vdd: float, temp: float, extension: bool):
+    """Supplies and temperatures of the full grid inside the anchors that carry a row, else None.
+
+    A row every anchor carries may be scaled to any temperature. An
+    extension row is scaled only where its anchors bracket the request.
+    """
+    temps = [t for t in anchors.temps if any((v, t) in carried for v in anchors.vdds)]
+    vdds = [v for v in anchors.vdds if all((v, t) in carried for t in temps)]
+    if len(vdds) < 2 or not vdds[0] <= vdd <= vdds[-1] or not temps:
+        return None
+    if extension and not temps[0] <= temp <= temps[-1]:
+        return None
+    return vdds, temps
+
+
+def places(vdds, temps) -> list:
+    """Anchor places in the order of the values' first two axes, supply then temperature."""
+    return [(vdd, temp) for vdd in vdds for temp in temps]
+
+
+def gathered(vdds, temps, value_at) -> np.ndarray:
+    """values[supply, temperature, ...] from one value per anchor place."""
+    values = np.array([value_at(place) for place in places(vdds, temps)], dtype=float)
+    return values.reshape(len(vdds), len(temps), *values.shape[1:])
+
+
+def scale_cell(anchors: Anchors, cell: str, vdd: float, temp: float, waveform, thresholds) -> CellTables:
+    """One cell's tables and capacitances at (vdd, temp)."""
+    entries = {}
+    for place in places(anchors.vdds, anchors.temps):
+        record = anchors.record(*place)
+        if record is None or cell not in record:
+            raise ScaleError(f"{cell} has no record at the anchor {place[0]:g} V, {place[1]:g} C")
+        entries[place] = record[cell]
+    first = entries[(anchors.vdds[0], anchors.temps[0])]
+    for place, entry in entries.items():
+        described = [(arc["related_pin"], arc["timing_sense"]) for arc in entry["arcs"]]
+        if entry["output"] != first["output"] or described != [(arc["related_pin"], arc["timing_sense"])
+                                                                for arc in first["arcs"]]:
+            raise ScaleError(f"{cell}: the anchor at {place[0]:g} V, {place[1]:g} C has other arcs than at "
+                             f"{anchors.vdds[0]:g} V, {anchors.temps[0]:g} C")
+
+    arcs = [scale_arc(anchors, cell, index, entries, vdd, temp, waveform, thresholds)
+            for index in range(len(first["arcs"]))]
+    capacitance = {}
+    for pin in first["capacitance"]:
+        capacitance[pin] = {}
+        for edge in ("rise", "fall"):
+            values = gathered(anchors.vdds, anchors.temps,
+                              lambda place: entries[place]["capacitance"][pin][edge])
+            capacitance[pin][edge] = float(scale_logarithm(anchors.vdds, anchors.temps, values, vdd, temp,
+                                                           f"{cell} {pin} {edge} capacitance"))
+    return CellTables(cell, first["output"], arcs, capacitance)
+
+
+def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float, temp: float,
+              waveform, thresholds) -> ArcTables:
+    arcs = {place: entry["arcs"][index] for place, entry in entries.items()}
+    first = next(iter(arcs.values()))
+    name = f"{cell} {first['related_pin']} {first['timing_sense']}"
+    loads = np.array(first["index_2"], dtype=float)
+    for place, arc in arcs.items():
+        if not np.array_equal(np.array(arc["index_2"], dtype=float), loads):
+            raise ScaleError(f"{name}: the load index at {place[0]:g} V, {place[1]:g} C differs from the others")
+
+    # rows by the anchors that carry them
+    carriers = {}
+    for place, arc in arcs.items():
+        for slew in arc["index_1"]:
+            carriers.setdefault(float(slew), set()).add(place)
+    everywhere = set(arcs)
+    rows = []
+    for slew in sorted(carriers):
+        grid = carried_grid(anchors, carriers[slew], vdd, temp, carriers[slew] != everywhere)
+        if grid is not None:
+            rows.append((slew, grid))
+    if not rows:
+        raise ScaleError(f"{name}: no slew row is carried by anchors around {vdd:g} V, {temp:g} C")
+
+    slews = np.array([slew for slew, _ in rows])
+    tables = {kind: np.empty((slews.size, loads.size)) for kind in TABLE_KINDS}
+    edges = {edge: {case["input_edge"] for arc in arcs.values() for case in arc["swept"][edge]}
+             for edge in ("rise", "fall")}
+    for row, (slew, (vdds, temps)) in enumerate(rows):
+        for kind in TABLE_KINDS:
+            values = gathered(vdds, temps, lambda place: row_of(arcs[place], kind, slew))
+            offset = 0.0
+            if kind in DELAYS:
+                offset = threshold_times(waveform, thresholds, np.array([slew]), edges[EDGE_OF[kind]])[0]
+            scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp, f"{name} {kind} at slew {slew:g}")
+            tables[kind][row] = scaled - offset
+    return ArcTables(first["related_pin"], first["timing_sense"], slews, loads, tables)
+
+
+def row_of(arc: dict, kind: str, slew: float) -> np.ndarray:
+    row = [float(value) for value in arc["index_1"]].index(slew)
+    return np.array(arc["tables"][kind][row], dtype=float)
+

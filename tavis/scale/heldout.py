@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# heldout.py  Scaled tables against direct runs at held-out corners
+# ---------------------------------------------------------------------------
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..characterise.thresholds import time_unit
+from ..liberty.views import TABLE_KINDS
+from ..write import CellTables
+from .corner import read_anchors
+from .library import read_record, scaled_tables
+from .model import ScaleError
+
+# bound of the specification: 5 % of the direct value or 2 ps, whichever is larger
+BOUND_SHARE = 0.05
+BOUND_SECONDS = 2e-12
+
+FIELDS = ("corner", "cell", "related_pin", "timing_sense", "table", "slew", "load", "direct", "scaled", "error",
+          "allowed")
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    cell: str
+    related_pin: str
+    timing_sense: str
+    table: str
+    slew: float
+    load: float
+    direct: float
+    scaled: float
+    allowed: float
+
+    @property
+    def error(self) -> float:
+        return self.scaled - self.direct
+
+    @property
+    def share(self) -> float:
+        """Error as a share of what the bound allows at this point; above 1 is a miss."""
+        return abs(self.error) / self.allowed
+
+    def row(self) -> dict:
+        return {name: getattr(self, name) for name in FIELDS}
+
+
+def allowed(direct: float, unit: float) -> float:
+    return max(BOUND_SHARE * abs(direct), BOUND_SECONDS / unit)
+
+
+def compare_cell(corner: str, direct: CellTables, scaled: CellTables, unit: float) -> list[Point]:
+    """Every point of every table; the two must share arcs and grid."""
+    if len(direct.arcs) != len(scaled.arcs):
+        raise ScaleError(f"{corner} {direct.cell}: {len(direct.arcs)} arcs run directly, {len(scaled.arcs)} scaled")
+    points = []
+    for own, other in zip(direct.arcs, scaled.arcs):
+        name = f"{corner} {direct.cell} {own.related_pin} {own.timing_sense}"
+        if (own.related_pin, own.timing_sense) != (other.related_pin, other.timing_sense):
+            raise ScaleError(f"{name}: the scaled arc is {other.related_pin} {other.timing_sense}")
+        if not (np.array_equal(own.slews, other.slews) and np.array_equal(own.loads, other.loads)):
+            raise ScaleError(f"{name}: the scaled grid differs from the direct one")
+        for kind in TABLE_KINDS:
+            table, found = np.asarray(own.tables[kind]), np.asarray(other.tables[kind])
+            if table.shape != (own.slews.size, own.loads.size) or found.shape != table.shape:
+                raise ScaleError(f"{name} {kind}: tables of {table.shape} and {found.shape} on a "
+                                 f"{own.slews.size} by {own.loads.size} grid")
+            for i, slew in enumerate(own.slews):
+                for j, load in enumerate(own.loads):
+                    value = float(table[i, j])
+                    if not np.isfinite(value) or not np.isfinite(found[i, j]):
+                        raise ScaleError(f"{name} {kind} at {slew:g}, {load:g}: no number")
+                    points.append(Point(corner, direct.cell, own.related_pin, own.timing_sense, kind, float(slew),
+                                        float(load), value, float(found[i, j]), allowed(value, unit)))
+    return points
+
+
+def held_out_points(config, setting) -> list[Point]:
+    """Scaled against direct at every held-out corner of a flow."""
+    if not config.held_out:
+        raise ScaleError(f"{config.path} has no held-out corner")
+    anchors = read_anchors(config)
+    unit = time_unit(setting.header.time_unit)
+    points = []
+    for corner in config.corners:
+        if corner.name not in config.held_out:
+            continue
+        own = read_record(config, corner)["cells"]
+        for short in config.written_cells(corner):
+            cell = setting.kit.cell(short)
+            if cell not in own:
+                raise ScaleError(f"held-out corner {corner.name}: {cell} has no direct run in its record")
+            direct = CellTables.from_record(cell, own[cell])
+            points += compare_cell(corner.name, direct, scaled_tables(anchors, cell, corner, setting), unit)
+    return points
+
+
+def write_points(path: Path, points: list[Point]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=FIELDS)
+        writer.writeheader()
+        for point in points:
+            writer.writerow(point.row())
+
+
+def worst(points: list[Point]) -> Point:
+    """The point nearest its bound, or furthest past it."""
+    if not points:
+        raise ScaleError("no points to judge")
+    return max(points, key=lambda point: point.share)

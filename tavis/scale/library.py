@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# library.py  Written corners from anchor and direct records
+# ---------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+from ..characterise.thresholds import Thresholds
+from ..config import Corner
+from ..write import CellTables, write_corner
+from .corner import Anchors, read_anchors, scale_cell
+from .model import ScaleError
+
+
+def read_record(config, corner: Corner) -> dict:
+    path = Path(config.output) / "char" / f"{corner.name}.json"
+    if not path.is_file():
+        raise ScaleError(f"corner {corner.name} has no record: {path} is missing (run tavis build {config.path})")
+    return json.loads(path.read_text())
+
+
+def extrapolation(anchors: Anchors, temp: float) -> str | None:
+    low, high = anchors.temps[0], anchors.temps[-1]
+    if temp < low:
+        return f"{temp:g} C is below the anchors' lowest temperature, {low:g} C"
+    if temp > high:
+        return f"{temp:g} C is above the anchors' highest temperature, {high:g} C"
+    return None
+
+
+def scaled_tables(anchors: Anchors, cell: str, corner: Corner, setting) -> CellTables:
+    """A cell at a corner: an anchor's own tables there, else scaled from every anchor."""
+    low, high = anchors.span()
+    if not low <= corner.vdd <= high:
+        raise ScaleError(f"{corner.name}: supply {corner.vdd:g} V is outside the anchors' span, {low:g} V to "
+                         f"{high:g} V")
+    record = anchors.record(corner.vdd, corner.temp)
+    if record is not None:
+        if cell not in record:
+            raise ScaleError(f"{cell} has no record at the anchor {corner.vdd:g} V, {corner.temp:g} C")
+        return CellTables.from_record(cell, record[cell])
+    header = setting.header
+    return scale_cell(anchors, cell, corner.vdd, corner.temp, header.normalized_driver_waveform,
+                      Thresholds.from_header(header))
+
+
+def scaled_corner(config, setting, anchors: Anchors, corner: Corner, cells: list, path: Path) -> str | None:
+    """Write the anchor cells at one requested corner; the extrapolation note, if any, is returned."""
+    tables = [scaled_tables(anchors, setting.kit.cell(short), corner, setting) for short in cells]
+    flag = extrapolation(anchors, corner.temp)
+    comment = (f"Written by TAVIS (tavis scale {config.path}) from its own anchor runs of the kit's {config.kit}\n"
+               f"{corner.process} models at {', '.join(f'{v:g}' for v in anchors.vdds)} V and "
+               f"{', '.join(f'{t:g}' for t in anchors.temps)} C, scaled to {corner.vdd:g} V, {corner.temp:g} C.\n"
+               f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_corner(setting.reference, config.library, corner, tables, path, comment, flag)
+    return flag
+
+
+def write_corners(config, setting) -> dict:
+    """Every configured corner: anchor cells scaled, the others from their own direct runs."""
+    anchors = read_anchors(config) if config.anchors else None
+    written = {}
+    for corner in config.corners:
+        cells = config.written_cells(corner)
+        direct = [short for short in cells if not config.scaled(short)]
+        own = read_record(config, corner)["cells"] if direct else {}
+        tables = []
+        for short in cells:
+            cell = setting.kit.cell(short)
+            if config.scaled(short):
+                tables.append(scaled_tables(anchors, cell, corner, setting))
+            elif cell in own:
+                tables.append(CellTables.from_record(cell, own[cell]))
+            else:
+                raise ScaleError(f"{corner.name}: {cell} has no direct run in its record")
+
+        scaled = [short for short in cells if config.scaled(short)]
+        lines = [f"Written by TAVIS (tavis build {config.path}) from its own ngspice runs of the kit's {config.kit} "
+                 f"{corner.process} models"]
+        if direct:
+            lines.append(f"at {corner.vdd:g} V, {corner.temp:g} C for {', '.join(direct)}")
+        if scaled:
+            lines.append(f"at the anchors, scaled to {corner.vdd:g} V, {corner.temp:g} C, for {', '.join(scaled)}")
+        comment = ("\n".join(lines) + f",\non {setting.netlists.describe()}.\n"
+                   f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
+        flag = extrapolation(anchors, corner.temp) if scaled else None
+        if flag:
+            print(f"tavis: warning: {corner.name} is model extrapolation: {flag}", file=sys.stderr)
+        path = Path(config.output) / "lib" / f"{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_corner(setting.reference, config.library, corner, tables, path, comment, flag)
+        written[corner.name] = path
+    return written

@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# test_scale.py  Scaling anchor tables in supply and temperature
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tavis.characterise.thresholds import Thresholds
+from tavis.liberty import load_library
+from tavis.liberty.header import read_header
+from tavis.scale.corner import Anchors, scale_cell
+from tavis.scale.library import extrapolation
+from tavis.scale.model import KELVIN, ScaleError, interpolate, lagrange_weights, scale_logarithm
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+VDDS = (1.00, 1.10, 1.25, 1.45, 1.62, 1.80)
+TEMPS = (-40.0, 25.0, 75.0, 125.0)
+SLEWS = [0.1, 0.5, 1.5]
+LOADS = [0.0005, 0.01, 0.18]
+
+
+def log_quantity(vdd, temp, slew, load, base=0.0):
+    """Linear in supply and cubic in 1/T, which the model reproduces exactly; every table corner differs."""
+    inverse = 1000.0 / (temp + KELVIN)
+    return (base - 3.0 + 2.6 * slew + 9.0 * load - 1.9 * vdd + 0.8 * inverse - 0.35 * inverse ** 2
+            + 0.05 * inverse ** 3 + 0.2 * slew * vdd)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(load_library(CASES / "small.lib"))
+
+
+def input_time(header, slew):
+    return header.normalized_driver_waveform.time(slew, 0.5)
+
+
+def entry_at(header, vdd, temp, slews=SLEWS):
+    """One anchor record of case_inv: crossing times less the input's own time give the delays."""
+    tables = {}
+    for number, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        values = np.array([[np.exp(log_quantity(vdd, temp, slew, load, 0.1 * number)) for load in LOADS]
+                           for slew in slews])
+        if kind.startswith("cell"):
+            values -= np.array([[input_time(header, slew)] for slew in slews])
+        tables[kind] = values.tolist()
+    capacitance = {"A": {"rise": float(np.exp(log_quantity(vdd, temp, 0, 0, -3.0))),
+                         "fall": float(np.exp(log_quantity(vdd, temp, 0, 0, -3.2)))}}
+    arc = {"related_pin": "A", "timing_sense": "negative_unate", "index_1": list(slews), "index_2": LOADS,
+           "swept": {"rise": [{"input_edge": "fall"}], "fall": [{"input_edge": "rise"}]}, "tables": tables}
+    return {"output": "Y", "arcs": [arc], "capacitance": capacitance}
+
+
+def anchors_of(header, slews_at=lambda vdd, temp: SLEWS):
+    records = {(vdd, temp): {"case_inv": entry_at(header, vdd, temp, slews_at(vdd, temp))}
+               for vdd in VDDS for temp in TEMPS}
+    return Anchors(VDDS, TEMPS, records)
+
+
+def expected(header, vdd, temp, kind, slew, load):
+    number = ("cell_rise", "cell_fall", "rise_transition", "fall_transition").index(kind)
+    value = np.exp(log_quantity(vdd, temp, slew, load, 0.1 * number))
+    return value - input_time(header, slew) if kind.startswith("cell") else value
+
+
+# --- Model -------------------------------------------------------------------
+
+def test_lagrange_weights_sum_to_one_and_pick_a_node():
+    nodes = 1.0 / (np.array(TEMPS) + KELVIN)
+    assert lagrange_weights(nodes, 1.0 / (60 + KELVIN)).sum() == pytest.approx(1.0, abs=1e-12)
+    assert lagrange_weights(nodes, nodes[2]).tolist() == [0.0, 0.0, 1.0, 0.0]
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.00, -40.0), (1.45, 75.0), (1.80, 125.0), (1.10, 25.0)])
+def test_every_anchor_is_reproduced(vdd, temp):
+    rng = np.random.default_rng(7)
+    values = rng.uniform(-2, 2, size=(len(VDDS), len(TEMPS), 3))
+    found = interpolate(VDDS, TEMPS, values, vdd, temp)
+    assert found.tolist() == values[VDDS.index(vdd), TEMPS.index(temp)].tolist()
+
+
+# off the grid in both axes, in the first and in the last interval of each
+@pytest.mark.parametrize("vdd, temp", [(1.05, 60.0), (1.18, -15.0), (1.35, 100.0), (1.65, 0.0), (1.71, 110.0),
+                                       (1.79, -39.0)])
+def test_linear_in_supply_and_cubic_in_inverse_temperature_is_exact(vdd, temp):
+    values = np.array([[[log_quantity(v, t, 0.3, 0.01)] for t in TEMPS] for v in VDDS])
+    found = interpolate(VDDS, TEMPS, values, vdd, temp)
+    assert found[0] == pytest.approx(log_quantity(vdd, temp, 0.3, 0.01), abs=1e-12)
+
+
+def test_supply_axis_is_a_monotone_cubic():
+    # a knee between two anchors must not overshoot either neighbour
+    column = np.array([5.0, 4.9, 1.0, 0.9, 0.85, 0.8])
+    values = np.repeat(column[:, None, None], len(TEMPS), axis=1)
+    for vdd in np.linspace(1.0, 1.8, 81):
+        found = interpolate(VDDS, TEMPS, values, vdd, 25.0)[0]
+        upper = np.searchsorted(VDDS, vdd)
+        lower = max(upper - 1, 0)
+        low, high = sorted((column[lower], column[min(upper, 5)]))
+        assert low - 1e-12 <= found <= high + 1e-12
+
+
+def test_unequal_neighbours_in_both_orders_give_mirrored_values():
+    rising = np.array([[[1.0]], [[3.0]], [[4.0]]]).repeat(2, axis=1)
+    falling = rising[::-1]
+    supplies, temps = (1.0, 1.4, 1.8), (0.0, 100.0)
+    left = interpolate(supplies, temps, rising, 1.1, 0.0)
+    right = interpolate(supplies, temps, falling, 1.7, 0.0)
+    assert left == pytest.approx(right, abs=1e-12)
+    assert left != pytest.approx(interpolate(supplies, temps, rising, 1.7, 0.0))
+
+
+def test_outside_the_supply_span_gives_no_number():
+    values = np.ones((len(VDDS), len(TEMPS), 1))
+    assert np.isnan(interpolate(VDDS, TEMPS, values, 0.99, 25.0)).all()
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-3, np.nan])
+def test_non_positive_quantity_fails_by_place(bad):
+    values = np.ones((len(VDDS), len(TEMPS)))
+    values[2, 3] = bad
+    with pytest.raises(ScaleError, match="at 1.25 V, 125 C is not positive"):
+        scale_logarithm(VDDS, TEMPS, values, 1.3, 30.0, "case")
+
+
+def test_values_of_another_shape_fail():
+    with pytest.raises(ScaleError, match="for 6 supplies and 4 temperatures"):
+        interpolate(VDDS, TEMPS, np.ones((4, 6)), 1.3, 30.0)
+
+
+# --- Cell tables ---------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, temp", [(1.05, 60.0), (1.71, 110.0), (1.65, 0.0)])
+def test_cell_tables_off_the_grid(header, vdd, temp):
+    anchors = anchors_of(header)
+    tables = scale_cell(anchors, "case_inv", vdd, temp, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    arc = tables.arcs[0]
+    assert arc.slews.tolist() == SLEWS and arc.loads.tolist() == LOADS
+    for kind, table in arc.tables.items():
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                assert table[i, j] == pytest.approx(expected(header, vdd, temp, kind, slew, load), rel=1e-9, abs=1e-12)
+    rise = np.exp(log_quantity(vdd, temp, 0, 0, -3.0))
+    fall = np.exp(log_quantity(vdd, temp, 0, 0, -3.2))
+    assert tables.capacitance["A"]["rise"] == pytest.approx(rise, rel=1e-9)
+    assert tables.capacitance["A"]["fall"] == pytest.approx(fall, rel=1e-9)
+
+
+def test_delay_negative_at_some_anchors_is_scaled_through_its_crossing_time(header):
+    anchors = anchors_of(header)
+    delays = [anchors.records[place]["case_inv"]["arcs"][0]["tables"]["cell_fall"][2][0] for place in anchors.records]
+    assert min(delays) < 0 < max(delays)
+    tables = scale_cell(anchors, "case_inv", 1.35, 100.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    assert tables.arcs[0].tables["cell_fall"][2, 0] == pytest.approx(
+        expected(header, 1.35, 100.0, "cell_fall", 1.5, 0.0005), rel=1e-9)
+
+
+def test_missing_anchor_fails_by_name(header):
+    anchors = anchors_of(header)
+    del anchors.records[(1.25, 75.0)]["case_inv"]
+    with pytest.raises(ScaleError, match="case_inv has no record at the anchor 1.25 V, 75 C"):
+        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+
+
+def test_anchor_of_other_arcs_fails(header):
+    anchors = anchors_of(header)
+    anchors.records[(1.62, -40.0)]["case_inv"]["arcs"][0]["timing_sense"] = "positive_unate"
+    with pytest.raises(ScaleError, match="1.62 V, -40 C has other arcs"):
+        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+
+
+# --- Extension rows ------------------------------------------------------------
+
+def extended(vdd, temp):
+    """A fourth slew row carried by the anchors at 1.25 V and below only."""
+    return SLEWS + [4.0] if vdd <= 1.25 else SLEWS
+
+
+def test_extension_row_is_scaled_from_the_anchors_that_carry_it(header):
+    anchors = anchors_of(header, extended)
+    tables = scale_cell(anchors, "case_inv", 1.05, 60.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    arc = tables.arcs[0]
+    assert arc.slews.tolist() == SLEWS + [4.0]
+    assert arc.tables["rise_transition"][3, 1] == pytest.approx(
+        expected(header, 1.05, 60.0, "rise_transition", 4.0, 0.01), rel=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [1.26, 1.45, 1.8])
+def test_extension_row_is_dropped_where_its_anchors_do_not_bracket(header, vdd):
+    anchors = anchors_of(header, extended)
+    tables = scale_cell(anchors, "case_inv", vdd, 60.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    assert tables.arcs[0].slews.tolist() == SLEWS
+
+
+def test_extension_row_outside_its_temperatures_is_dropped(header):
+    anchors = anchors_of(header, lambda vdd, temp: SLEWS + [4.0] if temp <= 75 else SLEWS)
+    inside = scale_cell(anchors, "case_inv", 1.3, 60.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    beyond = scale_cell(anchors, "case_inv", 1.3, 100.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    assert inside.arcs[0].slews.tolist() == SLEWS + [4.0] and beyond.arcs[0].slews.tolist() == SLEWS
+
+
+# --- Extrapolation -------------------------------------------------------------
+
+@pytest.mark.parametrize("temp, flagged", [(-40.0, None), (125.0, None), (-40.1, "below"), (125.1, "above")])
+def test_extrapolation_just_past_each_end(temp, flagged):
+    anchors = Anchors(VDDS, TEMPS, {})
+    note = extrapolation(anchors, temp)
+    assert (note is None) if flagged is None else (flagged in note)

@@ -22,6 +22,8 @@ define flow
 	signoff extract signoff/$(2).toml -j $(WORKERS) --to build/extracted --out build/extract/$(2)
 	$(BIN)/tavis build config/$(1).toml --workers $(WORKERS)
 	$(BIN)/tavis include-check config/$(1).toml --workers $(WORKERS)
+	$(BIN)/tavis heldout config/$(1).toml
+	$(BIN)/tavis scale config/$(1).toml --vdd 1.30 --temp 50 --budget 10
 	$(BIN)/tavis budget config/$(1).toml
 	$(BIN)/tavis map config/$(1).toml
 	$(BIN)/tavis pending signoff/pending

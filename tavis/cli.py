@@ -72,6 +72,29 @@ def command_scale(arguments) -> int:
     return 0
 
 
+def command_heldout(arguments) -> int:
+    from .characterise.plan import prepare
+    from .config import load_config
+    from .scale.heldout import held_out_points, misses, summary, write_points
+
+    config = load_config(arguments.config)
+    setting = prepare(config)
+    points = held_out_points(config, setting)
+    folder = Path(config.output) / "heldout"
+    for name in sorted(config.held_out):
+        write_points(folder / f"{name}.csv", [point for point in points if point.corner == name])
+    print("\n".join(summary(points)))
+    missed = misses(points)
+    if missed:
+        for point in missed[:arguments.show]:
+            print(f"tavis heldout: miss at {point.corner} {point.cell} {point.related_pin} {point.table} "
+                  f"({point.slew:g}, {point.load:g}): scaled {point.scaled:.6g}, direct {point.direct:.6g}, "
+                  f"allowed {point.allowed:.3g}", file=sys.stderr)
+        print(f"tavis heldout: {len(missed)} of {len(points)} points beyond 5 % or 2 ps", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_pending(arguments) -> int:
     from .pending import check_pending
 
@@ -388,6 +411,9 @@ def main(argv=None) -> int:
     scale.add_argument("--name", help="its name (default: the kit's way, such as tt_060C_1v05)")
     scale.add_argument("--out", type=Path, help="its Liberty file (default: OUTPUT/scaled/NAME.lib)")
     scale.add_argument("--budget", type=float, help="fail when the whole command takes longer, in s")
+    heldout = command("heldout", command_heldout, "scaled tables against direct runs at every held-out corner; "
+                      "fail beyond 5 % or 2 ps")
+    heldout.add_argument("--show", type=positive, default=20, help="misses printed")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

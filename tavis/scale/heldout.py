@@ -112,3 +112,21 @@ def worst(points: list[Point]) -> Point:
     if not points:
         raise ScaleError("no points to judge")
     return max(points, key=lambda point: point.share)
+
+
+def misses(points: list[Point]) -> list[Point]:
+    """Points beyond the bound, furthest first."""
+    return sorted((point for point in points if point.share > 1.0), key=lambda point: -point.share)
+
+
+def summary(points: list[Point]) -> list[str]:
+    """One line a held-out corner: its points and its worst."""
+    lines = []
+    for corner in sorted({point.corner for point in points}):
+        own = [point for point in points if point.corner == corner]
+        top = worst(own)
+        percent = 100 * top.error / abs(top.direct) if top.direct else float("inf")
+        lines.append(f"{corner}: {len(own)} points, worst {top.cell} {top.related_pin} {top.table} at "
+                     f"({top.slew:g}, {top.load:g}): scaled {top.scaled:.6g}, direct {top.direct:.6g} "
+                     f"({percent:+.2f} %), {100 * top.share:.0f} % of the bound")
+    return lines

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# test_heldout.py  Held-out comparison and its bound
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tavis.liberty.views import TABLE_KINDS
+from tavis.scale.heldout import allowed, compare_cell, misses, summary, worst
+from tavis.scale.model import ScaleError
+from tavis.write import ArcTables, CellTables
+
+NS = 1e-9
+SLEWS = np.array([0.01, 0.5])
+LOADS = np.array([0.001, 0.01, 0.1])
+
+
+def cell_of(values: dict) -> CellTables:
+    tables = {kind: np.array(values.get(kind, [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6]]), dtype=float)
+              for kind in TABLE_KINDS}
+    return CellTables("case_inv", "Y", [ArcTables("A", "negative_unate", SLEWS, LOADS, tables)], {})
+
+
+@pytest.mark.parametrize("direct, expected", [(1.0, 0.05), (-1.0, 0.05), (0.04, 0.002), (0.0, 0.002)])
+def test_bound_is_five_percent_or_two_picoseconds(direct, expected):
+    assert allowed(direct, NS) == pytest.approx(expected, rel=1e-12)
+
+
+# 0.4 ns direct allows 20 ps; 2 ps at 0.01 ns
+@pytest.mark.parametrize("scaled, missed", [(0.4199, False), (0.4201, True), (0.3801, False), (0.3799, True)])
+def test_point_just_past_the_share_bound(scaled, missed):
+    points = compare_cell("c", cell_of({}), cell_of({"cell_fall": [[0.1, 0.2, 0.3], [scaled, 0.5, 0.6]]}), NS)
+    assert bool(misses(points)) == missed
+
+
+@pytest.mark.parametrize("scaled, missed", [(0.0119, False), (0.0121, True), (0.0081, False), (0.0079, True)])
+def test_point_just_past_the_picosecond_bound(scaled, missed):
+    direct = {"rise_transition": [[0.01, 0.2, 0.3], [0.4, 0.5, 0.6]]}
+    scaled_tables = {"rise_transition": [[scaled, 0.2, 0.3], [0.4, 0.5, 0.6]]}
+    points = compare_cell("c", cell_of(direct), cell_of(scaled_tables), NS)
+    assert bool(misses(points)) == missed
+
+
+def test_worst_is_the_nearest_to_its_bound_in_both_orders():
+    direct = cell_of({})
+    scaled = cell_of({"cell_rise": [[0.103, 0.2, 0.3], [0.4, 0.5, 0.6]],       # 3 % of 5 %
+                      "fall_transition": [[0.1, 0.2, 0.3], [0.4, 0.52, 0.6]]})  # 4 % of 5 %
+    points = compare_cell("c", direct, scaled, NS)
+    assert (worst(points).table, worst(points).load) == ("fall_transition", 0.01)
+    assert worst(points[::-1]) == worst(points)
+    assert worst(points).share == pytest.approx(0.8, rel=1e-9)
+
+
+def test_every_point_of_every_table_is_compared():
+    assert len(compare_cell("c", cell_of({}), cell_of({}), NS)) == 4 * 2 * 3
+
+
+def test_summary_names_the_worst_point():
+    scaled = cell_of({"cell_fall": [[0.1, 0.2, 0.3], [0.41, 0.5, 0.6]]})
+    line, = summary(compare_cell("tt_000C_1v65", cell_of({}), scaled, NS))
+    assert line.startswith("tt_000C_1v65: 24 points, worst case_inv A cell_fall at (0.5, 0.001): scaled 0.41, "
+                           "direct 0.4 (+2.50 %), 50 % of the bound")
+
+
+def test_other_grid_fails():
+    scaled = cell_of({})
+    scaled.arcs[0].loads = LOADS * 2
+    with pytest.raises(ScaleError, match="scaled grid differs"):
+        compare_cell("c", cell_of({}), scaled, NS)
+
+
+def test_other_arc_fails():
+    scaled = cell_of({})
+    scaled.arcs[0].timing_sense = "positive_unate"
+    with pytest.raises(ScaleError, match="scaled arc is A positive_unate"):
+        compare_cell("c", cell_of({}), scaled, NS)
+
+
+def test_missing_value_fails():
+    with pytest.raises(ScaleError, match="no number"):
+        compare_cell("c", cell_of({}), cell_of({"cell_rise": [[np.nan, 0.2, 0.3], [0.4, 0.5, 0.6]]}), NS)
+
+
+def test_table_of_another_shape_fails():
+    with pytest.raises(ScaleError, match="tables of"):
+        compare_cell("c", cell_of({}), cell_of({"cell_rise": [[0.1, 0.2, 0.3]]}), NS)
+
+
+def test_no_points_has_no_worst():
+    with pytest.raises(ScaleError, match="no points"):
+        worst([])

@@ -1,0 +1,160 @@
+# ---------------------------------------------------------------------------
+# test_scale_command.py  tavis scale and tavis heldout on written records
+# ---------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tavis.characterise import plan
+from tavis.cli import main
+from tavis.liberty import load_library
+from tavis.scale.model import KELVIN
+from tavis.sta import read_liberty
+
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
+VDDS = (1.0, 1.8)
+TEMPS = (-40, 25, 125)
+SLEWS = [0.01, 1.5]
+LOADS = [0.0005, 0.05]
+
+CONFIG = f'''kit       = "sky130A"
+library   = "sky130_fd_sc_hd"
+reference = "tt_025C_1v80"
+output    = "out"
+cells     = ["inv_1"]
+netlist   = "extracted"
+extracted = "{EXTRACTED}"
+
+[anchors]
+cells   = ["inv_1"]
+process = "tt"
+vdd     = [1.00, 1.80]
+temp    = [-40, 25, 125]
+
+[[corner]]
+name    = "tt_025C_1v80"
+process = "tt"
+vdd     = 1.80
+temp    = 25
+
+[[corner]]
+name     = "tt_000C_1v65"
+process  = "tt"
+vdd      = 1.65
+temp     = 0
+held_out = true
+'''
+
+
+def level(vdd, temp):
+    """Slower at low supply and, here, at high temperature; linear in V and in 1/T, so exact."""
+    return np.exp(1.5 * (1.8 - vdd) - 400.0 / (temp + KELVIN))
+
+
+def record(vdd, temp, scale=1.0):
+    base = level(vdd, temp) * scale
+    tables = {kind: [[base * (1 + 0.1 * number + slew + 10 * load) for load in LOADS] for slew in SLEWS]
+              for number, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+    arc = {"related_pin": "A", "timing_sense": "negative_unate", "index_1": SLEWS, "index_2": LOADS,
+           "swept": {"rise": [{"input_edge": "fall"}], "fall": [{"input_edge": "rise"}]}, "tables": tables}
+    cell = {"output": "Y", "arcs": [arc], "capacitance": {"A": {"rise": 0.002 * base, "fall": 0.0019 * base}}}
+    name = ("n40" if temp < 0 else f"{temp:03d}") + f"C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+    return f"tt_{name}", {"corner": {"name": f"tt_{name}", "process": "tt", "vdd": vdd, "temp": float(temp)},
+                          "ngspice": "case", "cells": {"sky130_fd_sc_hd__inv_1": cell}}
+
+
+@pytest.fixture
+def flow(tmp_path, monkeypatch, kit, reference):
+    # the shipped corner is read once for the session; writing copies it
+    monkeypatch.setattr(plan, "load_library", lambda path: reference)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "case.toml").write_text(CONFIG)
+    char = tmp_path / "out" / "char"
+    char.mkdir(parents=True)
+    for vdd in VDDS:
+        for temp in TEMPS:
+            name, content = record(vdd, temp)
+            (char / f"{name}.json").write_text(json.dumps(content))
+    return tmp_path
+
+
+def direct_run(flow, scale):
+    """The held-out corner's own record: the scaled tables off by a chosen factor."""
+    assert main(["scale", "case.toml"]) == 0
+    written = load_library(flow / "out" / "lib" / "tt_000C_1v65.lib").cell("sky130_fd_sc_hd__inv_1")
+    _, content = record(1.65, 0)
+    arc = content["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"][0]
+    for kind in arc["tables"]:
+        arc["tables"][kind] = (scale * np.array(written.pin("Y").timings[0].table(kind).values)).tolist()
+    content["corner"]["name"] = "tt_000C_1v65"
+    (flow / "out" / "char" / "tt_000C_1v65.json").write_text(json.dumps(content))
+
+
+# -40 C and 125.1 C here; -40.1 C and 125 C in test_scale.py
+@pytest.mark.parametrize("temp, flagged", [(125.1, True), (-40.0, False)])
+def test_request_past_the_anchor_temperatures_is_written_and_flagged(flow, capsys, temp, flagged):
+    out = flow / "corner.lib"
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", str(temp), "--name", "case", "--out", str(out)]) == 0
+    text = out.read_text()
+    warned = "model extrapolation" in capsys.readouterr().err
+    assert warned == flagged
+    assert ("tavis_model_extrapolation" in text) == flagged
+    assert ("Model extrapolation:" in text) == flagged
+    library = load_library(out)
+    assert library.group.get("nom_temperature") == temp
+    table = library.cell("sky130_fd_sc_hd__inv_1").pin("Y").timings[0].table("rise_transition")
+    assert table.values[0][0] == pytest.approx(level(1.3, temp) * 1.215, rel=1e-6)
+
+
+def test_flagged_library_reads_in_opensta_with_no_warning(flow):
+    out = flow / "corner.lib"
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "130", "--out", str(out)]) == 0
+    assert read_liberty(out) == ["sky130_fd_sc_hd__inv_1"]
+
+
+@pytest.mark.parametrize("vdd, words", [(0.99, "0.99 V is outside the anchors' span, 1 V to 1.8 V"),
+                                        (1.81, "1.81 V is outside the anchors' span, 1 V to 1.8 V")])
+def test_supply_outside_the_anchors_is_refused(flow, capsys, vdd, words):
+    assert main(["scale", "case.toml", "--vdd", str(vdd), "--temp", "25"]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_missing_anchor_record_fails_by_name(flow, capsys):
+    (flow / "out" / "char" / "tt_125C_1v00.json").unlink()
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "25"]) == 1
+    assert "anchor tt_125C_1v00 has no record" in capsys.readouterr().err
+
+
+def test_garbled_anchor_record_fails_by_name(flow, capsys):
+    (flow / "out" / "char" / "tt_025C_1v80.json").write_text("{not json")
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "25"]) == 1
+    assert "anchor tt_025C_1v80:" in capsys.readouterr().err
+
+
+def test_configured_corners_are_rewritten(flow):
+    assert main(["scale", "case.toml"]) == 0
+    anchor = load_library(flow / "out" / "lib" / "tt_025C_1v80.lib")
+    scaled = load_library(flow / "out" / "lib" / "tt_000C_1v65.lib")
+    values = anchor.cell("sky130_fd_sc_hd__inv_1").pin("Y").timings[0].table("cell_fall").values
+    assert values[1][1] == pytest.approx(level(1.8, 25) * (1.1 + 1.5 + 0.5), rel=1e-6)
+    values = scaled.cell("sky130_fd_sc_hd__inv_1").pin("Y").timings[0].table("fall_transition").values
+    assert values[1][1] == pytest.approx(level(1.65, 0) * (1.3 + 1.5 + 0.5), rel=1e-6)
+    assert scaled.cell("sky130_fd_sc_hd__inv_1").pin("A").rise_capacitance == pytest.approx(
+        0.002 * level(1.65, 0), rel=1e-6)
+
+
+# The scaled tables are 5.1 % slow and 4.9 % fast against the direct runs;
+# the bound is 5 % at these values, all far above 2 ps.
+@pytest.mark.parametrize("scale, status", [(1 / 1.051, 1), (1 / 0.951, 0)])
+def test_heldout_gate_just_inside_and_past_the_bound(flow, capsys, scale, status):
+    direct_run(flow, scale)
+    assert main(["heldout", "case.toml"]) == status
+    rows = (flow / "out" / "heldout" / "tt_000C_1v65.csv").read_text().splitlines()
+    assert len(rows) == 1 + 4 * len(SLEWS) * len(LOADS)
+
+
+def test_heldout_without_its_direct_run_fails(flow, capsys):
+    assert main(["heldout", "case.toml"]) == 1
+    assert "corner tt_000C_1v65 has no record" in capsys.readouterr().err

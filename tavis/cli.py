@@ -95,6 +95,32 @@ def command_heldout(arguments) -> int:
     return 0
 
 
+def command_study(arguments) -> int:
+    from .characterise.plan import prepare
+    from .characterise.thresholds import Thresholds, time_unit
+    from .config import load_config
+    from .scale.corner import read_anchors
+    from .scale.study import FROZEN_SHARE, breakdown, trial_table, trials
+
+    config = load_config(arguments.config)
+    dense_config = load_config(arguments.dense)
+    setting = prepare(config)
+    header = setting.header
+    cells = [setting.kit.cell(short) for short in config.anchor_cells if short in dense_config.anchor_cells]
+    if not cells:
+        raise TavisError(f"{arguments.config} and {arguments.dense} share no anchor cell")
+    found = trials(read_anchors(config), read_anchors(dense_config), cells, header.normalized_driver_waveform,
+                   Thresholds.from_header(header), time_unit(header.time_unit))
+    print("\n".join(trial_table(found)))
+    print()
+    print("\n".join(breakdown(found[0].points)))
+    share = found[0].worst().share
+    verdict = "within" if share <= FROZEN_SHARE else "beyond"
+    print(f"\nall anchors: worst {100 * share:.0f} % of the bound, {verdict} the {100 * FROZEN_SHARE:.0f} % "
+          f"needed to freeze the anchor set")
+    return 0 if share <= FROZEN_SHARE else 1
+
+
 def command_pending(arguments) -> int:
     from .pending import check_pending
 
@@ -414,6 +440,9 @@ def main(argv=None) -> int:
     heldout = command("heldout", command_heldout, "scaled tables against direct runs at every held-out corner; "
                       "fail beyond 5 % or 2 ps")
     heldout.add_argument("--show", type=positive, default=20, help="misses printed")
+    study = command("study", command_study, "the anchors of CONFIG against the dense direct grid of DENSE, "
+                    "all of them and each inner one left out")
+    study.add_argument("dense", type=Path)
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

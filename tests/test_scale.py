@@ -12,6 +12,7 @@ from tavis.liberty.header import read_header
 from tavis.scale.corner import Anchors, scale_cell
 from tavis.scale.library import extrapolation
 from tavis.scale.model import KELVIN, ScaleError, interpolate, lagrange_weights, scale_logarithm
+from tavis.scale.study import FROZEN_SHARE, trials, without
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 VDDS = (1.00, 1.10, 1.25, 1.45, 1.62, 1.80)
@@ -213,3 +214,46 @@ def test_extrapolation_just_past_each_end(temp, flagged):
     anchors = Anchors(VDDS, TEMPS, {})
     note = extrapolation(anchors, temp)
     assert (note is None) if flagged is None else (flagged in note)
+
+
+# --- Anchor study --------------------------------------------------------------
+
+def dense_of(header, places):
+    return Anchors(tuple(sorted({vdd for vdd, _ in places})), tuple(sorted({temp for _, temp in places})),
+                   {place: {"case_inv": entry_at(header, *place)} for place in places})
+
+
+def study(header, dense):
+    return trials(anchors_of(header), dense, ["case_inv"], header.normalized_driver_waveform,
+                  Thresholds.from_header(header), 1e-9)
+
+
+def test_study_leaves_out_each_inner_anchor_and_skips_anchor_places(header):
+    found = study(header, dense_of(header, [(1.05, 60.0), (1.3, 0.0), (1.8, -40.0)]))
+    assert [trial.name for trial in found] == ["all anchors", "without 1.10 V", "without 1.25 V", "without 1.45 V",
+                                               "without 1.62 V", "without 25 C", "without 75 C"]
+    # two off-anchor places of 4 tables of 3 by 3
+    assert len(found[0].points) == 2 * 4 * 9
+    assert found[0].worst().share < 1e-6
+
+
+def test_study_finds_a_point_off_the_model(header):
+    dense = dense_of(header, [(1.05, 60.0), (1.3, 0.0)])
+    table = dense.records[(1.3, 0.0)]["case_inv"]["arcs"][0]["tables"]["rise_transition"]
+    table[1][2] *= 1.03
+    top = study(header, dense)[0].worst()
+    assert (top.corner, top.table, top.slew, top.load) == ("1.30 V 0 C", "rise_transition", 0.5, 0.18)
+    assert top.share == pytest.approx(0.03 / 1.03 / 0.05, rel=1e-6)
+    assert top.share > FROZEN_SHARE
+
+
+def test_study_place_without_its_cell_fails(header):
+    dense = dense_of(header, [(1.05, 60.0)])
+    del dense.records[(1.05, 60.0)]["case_inv"]
+    with pytest.raises(ScaleError, match="case_inv has no dense run at 1.05 V 60 C"):
+        study(header, dense)
+
+
+def test_leaving_out_no_anchor_fails(header):
+    with pytest.raises(ScaleError, match="no anchor to leave out"):
+        without(anchors_of(header), vdd=1.3)

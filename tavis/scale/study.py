@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# study.py  Anchor set against a dense grid of direct runs
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from ..write import CellTables
+from .corner import Anchors, scale_cell
+from .heldout import Point, compare_cell, worst
+from .model import ScaleError
+
+# An anchor set is frozen only when the dense grid stays within half the bound
+FROZEN_SHARE = 0.5
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One anchor set, all anchors or all but one, against every dense point it does not hold."""
+    name: str
+    points: list
+
+    def worst(self) -> Point:
+        return worst(self.points)
+
+
+def without(anchors: Anchors, vdd: float | None = None, temp: float | None = None) -> Anchors:
+    vdds = tuple(v for v in anchors.vdds if v != vdd)
+    temps = tuple(t for t in anchors.temps if t != temp)
+    if len(vdds) == len(anchors.vdds) and len(temps) == len(anchors.temps):
+        raise ScaleError(f"{vdd} V, {temp} C is no anchor to leave out")
+    return Anchors(vdds, temps, anchors.records)
+
+
+def dense_points(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> list[Point]:
+    """Every table point at every dense place that is not itself an anchor of the set."""
+    low, high = anchors.span()
+    points = []
+    for (vdd, temp), record in sorted(dense.records.items()):
+        if (vdd in anchors.vdds and temp in anchors.temps) or not low <= vdd <= high:
+            continue
+        name = f"{vdd:.2f} V {temp:g} C"
+        for cell in cells:
+            if cell not in record:
+                raise ScaleError(f"{cell} has no dense run at {name}")
+            direct = CellTables.from_record(cell, record[cell])
+            scaled = scale_cell(anchors, cell, vdd, temp, waveform, thresholds)
+            points += compare_cell(name, direct, scaled, unit)
+    if not points:
+        raise ScaleError("no dense place lies off the anchors inside their supply span")
+    return points
+
+
+def trials(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> list[Trial]:
+    """All anchors, then each inner supply and each inner temperature left out in turn."""
+    found = [Trial("all anchors", dense_points(anchors, dense, cells, waveform, thresholds, unit))]
+    for vdd in anchors.vdds[1:-1]:
+        subset = without(anchors, vdd=vdd)
+        found.append(Trial(f"without {vdd:.2f} V", dense_points(subset, dense, cells, waveform, thresholds, unit)))
+    for temp in anchors.temps[1:-1]:
+        subset = without(anchors, temp=temp)
+        found.append(Trial(f"without {temp:g} C", dense_points(subset, dense, cells, waveform, thresholds, unit)))
+    return found
+
+
+def trial_table(found: list[Trial]) -> list[str]:
+    lines = ["| anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |",
+             "|---|---:|---|---:|---:|---:|---:|"]
+    for trial in found:
+        top = trial.worst()
+        where = f"{top.corner}, {top.cell.split('__')[-1]} {top.related_pin} {top.table} ({top.slew:g}, {top.load:g})"
+        lines.append(f"| {trial.name} | {len(trial.points)} | {where} | {top.direct:.5g} | {top.scaled:.5g} | "
+                     f"{100 * top.error / abs(top.direct):+.2f} % | {100 * top.share:.0f} % |")
+    return lines
+
+
+def breakdown(points: list[Point]) -> list[str]:
+    """Worst share of the bound by cell and table kind."""
+    lines = ["| cell | table | worst error | share of the bound | at |", "|---|---|---:|---:|---|"]
+    groups = {}
+    for point in points:
+        groups.setdefault((point.cell.split("__")[-1], point.table), []).append(point)
+    for (cell, table), own in sorted(groups.items()):
+        top = worst(own)
+        lines.append(f"| {cell} | {table} | {100 * top.error / abs(top.direct):+.2f} % | {100 * top.share:.0f} % | "
+                     f"{top.corner}, {top.related_pin} ({top.slew:g}, {top.load:g}) |")
+    return lines

@@ -78,11 +78,10 @@ def compare_cell(corner: str, direct: CellTables, scaled: CellTables, unit: floa
     return points
 
 
-def held_out_points(config, setting) -> list[Point]:
-    """Scaled against direct at every held-out corner of a flow."""
+def compare_held_out(config, setting, estimate) -> list[Point]:
+    """Tables from estimate(cell, corner) against direct runs at every held-out corner of a flow."""
     if not config.held_out:
         raise ScaleError(f"{config.path} has no held-out corner")
-    anchors = read_anchors(config)
     unit = time_unit(setting.header.time_unit)
     points = []
     for corner in config.corners:
@@ -94,8 +93,14 @@ def held_out_points(config, setting) -> list[Point]:
             if cell not in own:
                 raise ScaleError(f"held-out corner {corner.name}: {cell} has no direct run in its record")
             direct = CellTables.from_record(cell, own[cell])
-            points += compare_cell(corner.name, direct, scaled_tables(anchors, cell, corner, setting), unit)
+            points += compare_cell(corner.name, direct, estimate(cell, corner), unit)
     return points
+
+
+def held_out_points(config, setting) -> list[Point]:
+    """Scaled against direct at every held-out corner of a flow."""
+    anchors = read_anchors(config)
+    return compare_held_out(config, setting, lambda cell, corner: scaled_tables(anchors, cell, corner, setting))
 
 
 def write_points(path: Path, points: list[Point]) -> None:

@@ -75,7 +75,10 @@ def command_scale(arguments) -> int:
 def command_heldout(arguments) -> int:
     from .characterise.plan import prepare
     from .config import load_config
+    from .scale.baseline import baseline_points, fit_k_factors, k_factor_attributes, nominal_anchor
+    from .scale.corner import read_anchors
     from .scale.heldout import held_out_points, misses, summary, write_points
+    from .scale.model import ScaleError
 
     config = load_config(arguments.config)
     setting = prepare(config)
@@ -84,6 +87,21 @@ def command_heldout(arguments) -> int:
     for name in sorted(config.held_out):
         write_points(folder / f"{name}.csv", [point for point in points if point.corner == name])
     print("\n".join(summary(points)))
+
+    # baseline, reported beside and never gating
+    anchors = read_anchors(config)
+    factors = fit_k_factors(anchors, [setting.kit.cell(short) for short in config.anchor_cells],
+                            (nominal_anchor(config).vdd, nominal_anchor(config).temp))
+    print("k-factor baseline: " + ", ".join(f"{name} {value:.4g}" for name, value in k_factor_attributes(factors).items()))
+    try:
+        baseline = baseline_points(config, setting, factors)
+    except ScaleError as error:
+        print(f"k-factor baseline: no tables ({error})")
+    else:
+        print("\n".join(f"k-factor baseline at {line}" for line in summary(baseline)))
+        for name in sorted(config.held_out):
+            write_points(folder / f"{name}.k_factor.csv", [point for point in baseline if point.corner == name])
+
     missed = misses(points)
     if missed:
         for point in missed[:arguments.show]:

@@ -74,15 +74,21 @@ def kind_means(entries: dict, nominals: dict, place: tuple) -> dict:
 
 
 def fit_pair(kind: str, volt_steps: np.ndarray, temp_steps: np.ndarray, ratios: np.ndarray) -> KFactor:
-    """Least squares of the derating product; the linear fit of its first-order terms starts it."""
+    """Least squares of the derating product's relative error; the linear fit of its first-order terms starts it.
+
+    The error is taken relative to each ratio because the ratios run from
+    about 0.5 to 70 over the anchors, and an absolute fit would serve the
+    slowest anchor alone.
+    """
     def residuals(factors):
-        return (1.0 + factors[0] * volt_steps) * (1.0 + factors[1] * temp_steps) - ratios
+        return ((1.0 + factors[0] * volt_steps) * (1.0 + factors[1] * temp_steps) - ratios) / ratios
 
     def jacobian(factors):
         return np.column_stack([volt_steps * (1.0 + factors[1] * temp_steps),
-                                temp_steps * (1.0 + factors[0] * volt_steps)])
+                                temp_steps * (1.0 + factors[0] * volt_steps)]) / ratios[:, None]
 
-    start = np.linalg.lstsq(np.column_stack([volt_steps, temp_steps]), ratios - 1.0, rcond=None)[0]
+    start = np.linalg.lstsq(np.column_stack([volt_steps, temp_steps]) / ratios[:, None], (ratios - 1.0) / ratios,
+                            rcond=None)[0]
     result = least_squares(residuals, start, jac=jacobian, method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise ScaleError(f"{kind}: the k-factor fit did not converge ({result.message})")

@@ -66,18 +66,16 @@ The following tools must be on the machine. None is installed by pip.
 | OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; OpenSTA reads the subset in `tavis subset`, and Yosys maps a design in `tavis map` and `tavis subset` |
 | sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell layouts and schematic netlists, shipped Liberty |
 
-The code runs on Python 3.11 and imports numpy, lark and liberty-parser (the second reader of the round
-trip). The tests add pytest. The
-specification also names scipy, pandas and matplotlib. No part built so far imports them, so they are
-not installed; each will be added to `pyproject.toml` with the first part that uses it (the scaler,
-the reports and the plots). Every package the specification names is served by PyPI, so none is
-replaced.
+The code runs on Python 3.11 and imports numpy, lark, liberty-parser (the second reader of the round
+trip), scipy (the scaler's monotone cubic and the k-factor fit) and matplotlib (the error histograms). The
+tests add pytest. The specification also names pandas, which no part built so far imports, so it is not
+installed. Every package the specification names is served by PyPI, so none is replaced.
 
 ## 3. Layout
 
 | path | contents |
 |---|---|
-| `tavis/` | Python package: `liberty/`, `logic/`, `spice/`, `characterise/`, `cli.py` |
+| `tavis/` | Python package: `liberty/`, `logic/`, `spice/`, `characterise/`, `scale/`, `cli.py` |
 | `decks/` | ngspice deck templates |
 | `synth/` | Yosys script for `tavis map` and `tavis subset` |
 | `sta/` | OpenSTA script for `tavis subset` |
@@ -109,6 +107,9 @@ Other commands of `tavis` serve the method and its reports, as listed in the fol
 
 | command | what it does |
 |---|---|
+| `tavis scale CONFIG` | writes every configured corner again from the recorded anchor and direct tables; with `--vdd` and `--temp`, one corner of the anchor cells at any supply and temperature (`--out`, `--name`, and `--budget` to fail past a time) |
+| `tavis heldout CONFIG` | compares every table point of the scaled held-out corners with their direct runs, fails beyond 5 % or 2 ps, and prints the k-factor baseline beside it; every point is written to `build/<flow>/heldout/` |
+| `tavis study CONFIG DENSE` | the anchors of CONFIG against the dense grid of direct runs recorded by DENSE (`config/dense.toml`), with all anchors and with each inner supply and temperature left out |
 | `tavis refine CONFIG` | runs the centre of every grid cell at the configured corners and writes the index points that linear interpolation needs (`--output`, default `config/refinement.toml`) |
 | `tavis anchors CONFIG` | prints the middle-point delay and slew of every arc at every characterised corner |
 | `tavis accuracy CONFIG` | a sample against a fine-step reference at the written corners, one anchor of every other supply and 1.00 V, -40 C |

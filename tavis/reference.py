@@ -1,16 +1,16 @@
 # ---------------------------------------------------------------------------
 # reference.py  Kit median error by cell and table
 # ---------------------------------------------------------------------------
-import csv
 import json
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .csvfile import filled_rows, finite
 from .errors import TavisError
 
-COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
+COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps", "timing_type", "index")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -25,44 +25,25 @@ class Entry:
     table: str
     own: float
     kit: float
+    timing_type: str
+    index: str
 
     @property
     def error(self) -> float:
         return abs(self.own - self.kit) / abs(self.kit)
 
 
-def _number(path: Path, line: int, column: str, text: str) -> float:
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ReferenceError(f"{path}:{line}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReferenceError(f"{path}:{line}: {column} {text!r} is not finite")
-    return value
-
-
 def read_entries(path: str | Path) -> list[Entry]:
     """Entries of signoff's models/reference.CORNER.csv, each against the kit's table."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReferenceError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-        if missing:
-            raise ReferenceError(f"{path}: no column {', '.join(missing)}")
-        entries = []
-        for row in reader:
-            line = reader.line_num
-            if None in row or any(row[column] in (None, "") for column in COLUMNS):
-                raise ReferenceError(f"{path}:{line}: row does not fill the columns")
-            if row["table"] not in TABLES:
-                raise ReferenceError(f"{path}:{line}: table {row['table']!r} is none of {', '.join(TABLES)}")
-            kit = _number(path, line, "kit_ps", row["kit_ps"])
-            if kit == 0:
-                raise ReferenceError(f"{path}:{line}: kit value 0 ps gives no relative error")
-            entries.append(Entry(row["cell"], row["arc"], row["table"],
-                                 _number(path, line, "own_ps", row["own_ps"]), kit))
+    entries = []
+    for where, row in filled_rows(path, COLUMNS, ReferenceError):
+        if row["table"] not in TABLES:
+            raise ReferenceError(f"{where}: table {row['table']!r} is none of {', '.join(TABLES)}")
+        own = finite(where, "own_ps", row["own_ps"], ReferenceError)
+        kit = finite(where, "kit_ps", row["kit_ps"], ReferenceError)
+        if kit == 0:
+            raise ReferenceError(f"{where}: kit value 0 ps gives no relative error")
+        entries.append(Entry(row["cell"], row["arc"], row["table"], own, kit, row["timing_type"], row["index"]))
     if not entries:
         raise ReferenceError(f"{path} holds no entry")
     return entries

@@ -350,6 +350,35 @@ def command_kit_figures(arguments) -> int:
     return 0
 
 
+def command_histograms(arguments) -> int:
+    from .characterise.plan import prepare
+    from .config import load_config
+    from .scale.heldout import held_out_points
+    from .scale.histogram import (HELD_OUT_EDGES, KIT_EDGES, held_out_samples, kit_samples, markdown_table,
+                                  reference_files, write_set)
+
+    config = load_config(arguments.config)
+    references = reference_files(arguments.signoff)
+    sets = {}
+    if config.held_out:
+        points = held_out_points(config, prepare(config))
+        for corner in sorted(config.held_out):
+            samples = held_out_samples([point for point in points if point.corner == corner])
+            sets[f"heldout.{corner}"] = (samples, HELD_OUT_EDGES)
+    else:
+        print(f"{config.path}: no held-out corner")
+    for corner, path in references.items():
+        sets[f"kit.{corner}"] = (kit_samples(path, Path(config.output) / "lib" / f"{corner}.lib"), KIT_EDGES)
+
+    folder = Path(config.output) / "histograms"
+    blocks = []
+    for name, (samples, edges) in sets.items():
+        rows = write_set(folder, name, samples, edges)
+        blocks.append("\n".join([f"{name}: {folder / name}.png", "", *markdown_table(rows)]))
+    print("\n\n".join(blocks))
+    return 0
+
+
 def command_header(arguments) -> int:
     from .kit import open_kit
     from .liberty.header import read_header
@@ -400,6 +429,11 @@ def main(argv=None) -> int:
     mapping = command("map", command_map, "map a small design onto every written library with Yosys")
     mapping.add_argument("--design", type=Path, default=Path("tests/cases/synth/select4.v"))
     mapping.add_argument("--top", default="select4")
+
+    histograms = command("histograms", command_histograms, "error histograms per arc class at the held-out "
+                         "corners and against the kit")
+    histograms.add_argument("--signoff", type=Path, required=True, metavar="build/signoff/NAME",
+                            help="signoff folder holding models/reference.CORNER.csv")
 
     pending = commands.add_parser("pending", help="print the open rows; fail on an accuracy gate")
     pending.add_argument("file", type=Path)

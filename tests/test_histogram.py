@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from command import one_line_error, tavis
 from tavis.reference import ReferenceError
 from tavis.scale.histogram import (HELD_OUT_EDGES, KIT_EDGES, ArcClass, HistogramError, arc_class, bin_counts,
                                    held_out_samples, kit_samples, markdown_table, percentiles, read_points,
@@ -277,3 +278,52 @@ def test_markdown_table():
     assert lines[0].startswith("| class | points | median abs (%) |")
     assert lines[3] == "| negative_unate rise delay | 5 | 3.00 | 7.60 | 9.76 | 10.00 | +2.00 |"
     assert len(lines) == 5
+
+
+# --- Command -----------------------------------------------------------------
+
+CONFIG = '''kit       = "sky130A"
+library   = "sky130_fd_sc_hd"
+reference = "tt_025C_1v80"
+output    = "out"
+cells     = ["inv_1"]
+
+[[corner]]
+name    = "case_tt"
+process = "tt"
+vdd     = 1.80
+temp    = 25
+'''
+
+
+def test_command_writes_the_kit_sets(tmp_path):
+    write(tmp_path / "case.toml", CONFIG)
+    (tmp_path / "out" / "lib").mkdir(parents=True)
+    shutil.copy(SMALL, tmp_path / "out" / "lib" / "case_tt.lib")
+    (tmp_path / "signoff" / "models").mkdir(parents=True)
+    shutil.copy(KIT, tmp_path / "signoff" / "models" / "reference.case_tt.csv")
+
+    result = tavis("histograms", "case.toml", "--signoff", "signoff", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "case.toml: no held-out corner"
+    assert lines[1] == "kit.case_tt: out/histograms/kit.case_tt.png"
+    assert "| negative_unate fall slew | 1 | 37.00 | 37.00 | 37.00 | 37.00 | +37.00 |" in lines
+    for suffix in ("samples.csv", "percentiles.csv", "png"):
+        assert (tmp_path / "out" / "histograms" / f"kit.case_tt.{suffix}").is_file()
+
+
+def test_command_without_a_reference_fails(tmp_path):
+    write(tmp_path / "case.toml", CONFIG)
+    (tmp_path / "signoff" / "models").mkdir(parents=True)
+    result = tavis("histograms", "case.toml", "--signoff", "signoff", cwd=tmp_path)
+    one_line_error(result, "tavis histograms:", "signoff: no models/reference.CORNER.csv")
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_without_the_written_library_fails(tmp_path):
+    write(tmp_path / "case.toml", CONFIG)
+    (tmp_path / "signoff" / "models").mkdir(parents=True)
+    shutil.copy(KIT, tmp_path / "signoff" / "models" / "reference.case_tt.csv")
+    result = tavis("histograms", "case.toml", "--signoff", "signoff", cwd=tmp_path)
+    one_line_error(result, "tavis histograms:", "out/lib/case_tt.lib is missing")

@@ -115,6 +115,7 @@ Other commands of `tavis` serve the method and its reports, as listed in the fol
 | `tavis difference OLD NEW` | the largest change of each table kind and capacitance between two libraries of the same cells |
 | `tavis kit-figures REPORT` | the kit median figures of a signoff `report.json` |
 | `tavis kit-median NAME=CSV ...` | the median error against the kit by cell and table, from signoff's reference CSV |
+| `tavis histograms CONFIG --signoff build/signoff/NAME` | error percentiles and histograms per arc class (timing sense, output edge, delay or slew) at the held-out corners, scaled against direct runs, and against the kit from signoff's reference CSVs; written to `OUTPUT/histograms/` |
 
 ## 5. Reports
 

@@ -28,7 +28,8 @@ define flow
 	$(BIN)/tavis map config/$(1).toml
 	$(BIN)/tavis pending signoff/pending
 	signoff run signoff/$(2).toml; status=$$?; \
-	$(BIN)/tavis kit-figures build/signoff/$(2)/report.json; exit $$status
+	$(BIN)/tavis kit-figures build/signoff/$(2)/report.json && \
+	$(BIN)/tavis histograms config/$(1).toml --signoff build/signoff/$(2) || status=1; exit $$status
 endef
 
 # --- Shipped corners ---------------------------------------------------------

@@ -77,7 +77,7 @@ def command_heldout(arguments) -> int:
     from .config import load_config
     from .scale.baseline import baseline_points, fit_k_factors, k_factor_attributes, nominal_anchor
     from .scale.corner import read_anchors
-    from .scale.heldout import held_out_points, misses, summary, write_points
+    from .scale.heldout import held_out_points, left_out, misses, summary, write_points
     from .scale.model import ScaleError
 
     config = load_config(arguments.config)
@@ -86,13 +86,18 @@ def command_heldout(arguments) -> int:
     folder = Path(config.output) / "heldout"
     for name in sorted(config.held_out):
         write_points(folder / f"{name}.csv", [point for point in points if point.corner == name])
-    print("\n".join(summary(points)))
+    points, lines = left_out(config, points)
+    if not points:
+        raise TavisError(f"{arguments.config}: every cell of every held-out corner is left out, so nothing written "
+                         f"is compared")
+    print("\n".join(summary(points) + lines))
 
     # baseline, reported beside and never gating
     anchors = read_anchors(config)
     factors = fit_k_factors(anchors, [setting.kit.cell(short) for short in config.anchor_cells],
                             (nominal_anchor(config).vdd, nominal_anchor(config).temp))
-    print("k-factor baseline: " + ", ".join(f"{name} {value:.4g}" for name, value in k_factor_attributes(factors).items()))
+    attributes = k_factor_attributes(factors)
+    print("k-factor baseline: " + ", ".join(f"{name} {value:.4g}" for name, value in attributes.items()))
     try:
         baseline = baseline_points(config, setting, factors)
     except ScaleError as error:

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import TavisError
@@ -13,7 +13,7 @@ from .spice.netlist import KINDS, NetlistError, Netlists
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
-CORNER_OPTIONAL = {"held_out"}
+CORNER_OPTIONAL = {"held_out", "left_out"}
 ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
@@ -64,6 +64,7 @@ class Config:
     anchor_cells: tuple = ()
     refinement: Path | None = None
     held_out: frozenset = frozenset()
+    left_out: dict = field(default_factory=dict)
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
@@ -72,11 +73,16 @@ class Config:
         """A cell with anchors is written by the scaler at every corner."""
         return short in self.anchor_cells
 
-    def written_cells(self, corner: Corner) -> tuple:
-        """Cells of a written corner: a held-out corner holds only scaled cells."""
+    def corner_cells(self, corner: Corner) -> tuple:
+        """Cells a corner can hold: a held-out corner holds only scaled cells."""
         if corner.name in self.held_out:
             return tuple(short for short in self.cells if self.scaled(short))
         return self.cells
+
+    def written_cells(self, corner: Corner) -> tuple:
+        """Cells written at a corner: those it can hold, less the ones whose model misses there."""
+        missed = self.left_out.get(corner.name, ())
+        return tuple(short for short in self.corner_cells(corner) if short not in missed)
 
     def characterised(self) -> list[tuple[Corner, tuple]]:
         """Every corner run directly with its cells, in the order written corners, then anchors.
@@ -178,7 +184,7 @@ def load_config(path: str | Path) -> Config:
     # corners
     if not isinstance(data["corner"], list) or not data["corner"]:
         raise ConfigError(f"{path}: no [[corner]] tables")
-    corners, held_out = [], []
+    corners, held_out, left_out = [], [], {}
     for index, entry in enumerate(data["corner"]):
         name = entry.get("name", "?")
         if not CORNER_KEYS <= set(entry) <= CORNER_KEYS | CORNER_OPTIONAL:
@@ -189,6 +195,12 @@ def load_config(path: str | Path) -> Config:
                               f"true or false, not {entry['held_out']!r}")
         if entry.get("held_out"):
             held_out.append((index, entry["name"]))
+        missed = entry.get("left_out", [])
+        if not isinstance(missed, list) or not all(isinstance(short, str) and short for short in missed):
+            raise ConfigError(f"{_corner_where(path, text, index, 'left_out')}: corner {name}: left_out must be a "
+                              f"list of cells, not {missed!r}")
+        if missed:
+            left_out[entry["name"]] = (index, tuple(missed))
         for key in ("name", "process"):
             if not isinstance(entry[key], str) or not entry[key]:
                 raise ConfigError(f"{_corner_where(path, text, index, key)}: corner {name}: {key} must be a "
@@ -216,13 +228,19 @@ def load_config(path: str | Path) -> Config:
 
     anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
     _check_held_out(path, text, corners, held_out, anchors)
+    for name, (index, missed) in left_out.items():
+        for short in missed:
+            if short not in cells:
+                raise ConfigError(f"{_corner_where(path, text, index, 'left_out')}: corner {name}: left_out {short} "
+                                  f"is not a cell of cells")
     refinement = data.get("refinement")
     if refinement is not None and (not isinstance(refinement, str) or not refinement):
         raise ConfigError(f"{_where(path, text, str(refinement))}: refinement must be a file name, not "
                           f"{refinement!r}")
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
                   tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
-                  Path(refinement) if refinement else None, frozenset(name for _, name in held_out))
+                  Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
+                  {name: missed for name, (_, missed) in left_out.items()})
 
 
 def _check_held_out(path: Path, text: str, corners: list, held_out: list, anchors: tuple) -> None:

@@ -88,7 +88,7 @@ def compare_held_out(config, setting, estimate) -> list[Point]:
         if corner.name not in config.held_out:
             continue
         own = read_record(config, corner)["cells"]
-        for short in config.written_cells(corner):
+        for short in config.corner_cells(corner):
             cell = setting.kit.cell(short)
             if cell not in own:
                 raise ScaleError(f"held-out corner {corner.name}: {cell} has no direct run in its record")
@@ -135,3 +135,22 @@ def summary(points: list[Point]) -> list[str]:
                      f"({top.slew:g}, {top.load:g}): scaled {top.scaled:.6g}, direct {top.direct:.6g} "
                      f"({percent:+.2f} %), {100 * top.share:.0f} % of the bound")
     return lines
+
+
+def left_out(config, points: list[Point]) -> tuple[list[Point], list[str]]:
+    """Points of the written cells, and one line for each cell left out at a held-out corner."""
+    written, lines = [], []
+    cell_of = {}
+    for point in points:
+        short = point.cell.split("__")[-1]
+        if short in config.left_out.get(point.corner, ()):
+            cell_of.setdefault((point.corner, short), []).append(point)
+        else:
+            written.append(point)
+    for (corner, short), own in sorted(cell_of.items()):
+        top = worst(own)
+        state = "beyond" if top.share > 1.0 else "within"
+        lines.append(f"left out: {short} at {corner}, worst {top.related_pin} {top.table} at ({top.slew:g}, "
+                     f"{top.load:g}) {100 * top.error / abs(top.direct):+.2f} %, {100 * top.share:.0f} % of the "
+                     f"bound ({state} it)")
+    return written, lines

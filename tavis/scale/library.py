@@ -63,6 +63,12 @@ def write_corners(config, setting) -> dict:
     written = {}
     for corner in config.corners:
         cells = config.written_cells(corner)
+        path = Path(config.output) / "lib" / f"{corner.name}.lib"
+        if not cells:
+            # every cell's model misses here; a file left from an earlier build must not pass for this one
+            path.unlink(missing_ok=True)
+            print(f"tavis: {corner.name} is left out: no cell of it is written", file=sys.stderr)
+            continue
         direct = [short for short in cells if not config.scaled(short)]
         own = read_record(config, corner)["cells"] if direct else {}
         tables = []
@@ -87,7 +93,6 @@ def write_corners(config, setting) -> dict:
         flag = extrapolation(anchors, corner.temp) if scaled else None
         if flag:
             print(f"tavis: warning: {corner.name} is model extrapolation: {flag}", file=sys.stderr)
-        path = Path(config.output) / "lib" / f"{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         write_corner(setting.reference, config.library, corner, tables, path, comment, flag)
         written[corner.name] = path

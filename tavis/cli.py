@@ -123,7 +123,7 @@ def command_study(arguments) -> int:
     from .characterise.thresholds import Thresholds, time_unit
     from .config import load_config
     from .scale.corner import read_anchors
-    from .scale.study import FROZEN_SHARE, breakdown, trial_table, trials
+    from .scale.study import FROZEN_SHARE, breakdown, chosen, pooled, trial_table, trials
 
     config = load_config(arguments.config)
     dense_config = load_config(arguments.dense)
@@ -132,8 +132,15 @@ def command_study(arguments) -> int:
     cells = [setting.kit.cell(short) for short in config.anchor_cells if short in dense_config.anchor_cells]
     if not cells:
         raise TavisError(f"{arguments.config} and {arguments.dense} share no anchor cell")
-    found = trials(read_anchors(config), read_anchors(dense_config), cells, header.normalized_driver_waveform,
-                   Thresholds.from_header(header), time_unit(header.time_unit))
+    anchors, dense = read_anchors(config), read_anchors(dense_config)
+    if (arguments.vdd is None) != (arguments.temp is None):
+        raise TavisError("--vdd and --temp go together")
+    if arguments.vdd is not None:
+        # a candidate set from both sets' direct runs, against every other run
+        dense = pooled(anchors, dense)
+        anchors = chosen(dense, arguments.vdd, arguments.temp)
+    found = trials(anchors, dense, cells, header.normalized_driver_waveform, Thresholds.from_header(header),
+                   time_unit(header.time_unit))
     print("\n".join(trial_table(found)))
     print()
     print("\n".join(breakdown(found[0].points)))
@@ -495,6 +502,8 @@ def main(argv=None) -> int:
     study = command("study", command_study, "the anchors of CONFIG against the dense direct grid of DENSE, "
                     "all of them and each inner one left out")
     study.add_argument("dense", type=Path)
+    study.add_argument("--vdd", type=float, nargs="+", help="a candidate anchor set's supplies, from either set's runs")
+    study.add_argument("--temp", type=float, nargs="+", help="its temperatures")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

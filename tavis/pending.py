@@ -19,7 +19,7 @@ SIGNOFF_GATES = {
 # The project's own gates, with the module that checks each once it is
 # built. A row under project:unbuilt may name one until then.
 PROJECT_GATES = {
-    "held-out":    (r"held[-_ ]?out", None),
+    "held-out":    (r"held[-_ ]?out", "tavis.scale.heldout"),
     "timed paths": (r"(?:timed[-_ ]?)?paths?", None),
 }
 

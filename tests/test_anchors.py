@@ -137,3 +137,21 @@ def test_held_out_corner_without_anchors_fails(tmp_path):
     path.write_text(text[:text.index("[anchors]")] + text[text.index("[[corner]]"):] + HELD_OUT)
     with pytest.raises(ConfigError, match="no \\[anchors\\] to scale from"):
         load_config(path)
+
+
+# --- Left-out cells ------------------------------------------------------------
+
+def test_left_out_cell_is_run_but_not_written(tmp_path):
+    config = load_config(held_out(tmp_path, HELD_OUT + 'left_out = ["inv_1"]\n'))
+    corner = config.corners[1]
+    assert config.corner_cells(corner) == ("inv_1",) and config.written_cells(corner) == ()
+    assert dict((c.name, cells) for c, cells in config.characterised())["tt_000C_1v65"] == ("inv_1",)
+
+
+@pytest.mark.parametrize("value, words", [('"inv_1"', "left_out must be a list of cells"),
+                                          ('["nor3_2"]', "left_out nor3_2 is not a cell of cells")])
+def test_bad_left_out_names_its_line(tmp_path, value, words):
+    path = held_out(tmp_path, HELD_OUT + f"left_out = {value}\n")
+    with pytest.raises(ConfigError) as raised:
+        load_config(path)
+    assert str(raised.value).startswith(f"{path}:25: corner tt_000C_1v65: {words}"), raised.value

@@ -41,6 +41,7 @@ def test_committed_list_holds_no_gate():
     "project:open:path-select4  12% off",
     "project:unbuilt:arcs-between-points  a signoff gate is never unbuilt",
     "project:unbuilt:reference  a signoff gate is never unbuilt",
+    "project:unbuilt:heldout-validation  the held-out check is built, so no longer unbuilt",
 ])
 def test_planted_gate_row_fails(tmp_path, row):
     with pytest.raises(PendingError, match="accuracy gates"):
@@ -49,7 +50,6 @@ def test_planted_gate_row_fails(tmp_path, row):
 
 @pytest.mark.parametrize("row", [
     "ci:liberty:tt_000C_1v65/present  the scaler is not built yet",
-    "project:unbuilt:heldout-validation  the held-out check is not built yet",
     "project:unbuilt:timed-paths  no path is timed yet",
     "project:open:searches  a word that holds arcs is not the gate",
     "project:open:preference  a word that holds reference is not the gate",

@@ -12,7 +12,7 @@ from tavis.liberty.header import read_header
 from tavis.scale.corner import Anchors, scale_cell
 from tavis.scale.library import extrapolation
 from tavis.scale.model import KELVIN, ScaleError, interpolate, lagrange_weights, scale_logarithm
-from tavis.scale.study import FROZEN_SHARE, trials, without
+from tavis.scale.study import FROZEN_SHARE, chosen, pooled, trials, without
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 VDDS = (1.00, 1.10, 1.25, 1.45, 1.62, 1.80)
@@ -257,3 +257,18 @@ def test_study_place_without_its_cell_fails(header):
 def test_leaving_out_no_anchor_fails(header):
     with pytest.raises(ScaleError, match="no anchor to leave out"):
         without(anchors_of(header), vdd=1.3)
+
+
+def test_candidate_anchor_set_is_drawn_from_both_sets(header):
+    pool = pooled(anchors_of(header), dense_of(header, [(1.05, 60.0), (1.05, -40.0), (1.05, 125.0)]))
+    candidate = chosen(pool, [1.0, 1.05, 1.8], [-40.0, 125.0])
+    assert candidate.vdds == (1.0, 1.05, 1.8) and candidate.record(1.05, -40.0) is not None
+    found = trials(candidate, pool, ["case_inv"], header.normalized_driver_waveform, Thresholds.from_header(header),
+                   1e-9)
+    assert [trial.name for trial in found] == ["all anchors", "without 1.05 V"]
+
+
+def test_candidate_place_without_a_run_fails(header):
+    pool = pooled(anchors_of(header), dense_of(header, [(1.05, 60.0)]))
+    with pytest.raises(ScaleError, match="no direct run at 1.05 V, -40 C"):
+        chosen(pool, [1.0, 1.05], [-40.0, 125.0])

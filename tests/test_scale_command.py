@@ -158,3 +158,17 @@ def test_heldout_gate_just_inside_and_past_the_bound(flow, capsys, scale, status
 def test_heldout_without_its_direct_run_fails(flow, capsys):
     assert main(["heldout", "case.toml"]) == 1
     assert "corner tt_000C_1v65 has no record" in capsys.readouterr().err
+
+
+def test_left_out_cell_is_listed_and_its_corner_not_written(flow, capsys):
+    direct_run(flow, 1 / 1.051)
+    assert (flow / "out" / "lib" / "tt_000C_1v65.lib").exists()
+    (flow / "case.toml").write_text(CONFIG + 'left_out = ["inv_1"]\n')
+    assert main(["scale", "case.toml"]) == 0
+    assert not (flow / "out" / "lib" / "tt_000C_1v65.lib").exists()
+    captured = capsys.readouterr()
+    assert "tt_000C_1v65 is left out" in captured.err
+
+    # nothing written is compared, so the gate cannot pass
+    assert main(["heldout", "case.toml"]) == 1
+    assert "every cell of every held-out corner is left out" in capsys.readouterr().err

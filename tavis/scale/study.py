@@ -30,6 +30,24 @@ def without(anchors: Anchors, vdd: float | None = None, temp: float | None = Non
     return Anchors(vdds, temps, anchors.records)
 
 
+def pooled(anchors: Anchors, dense: Anchors) -> Anchors:
+    """Every place of both sets; a place in both keeps the cells of each."""
+    records = {}
+    for place, cells in list(anchors.records.items()) + list(dense.records.items()):
+        records.setdefault(place, {}).update(cells)
+    return Anchors(tuple(sorted({v for v, _ in records})), tuple(sorted({t for _, t in records})), records)
+
+
+def chosen(pool: Anchors, vdds, temps) -> Anchors:
+    """A candidate anchor set of every supply at every temperature, each place taken from the pool."""
+    for vdd in vdds:
+        for temp in temps:
+            if pool.record(vdd, temp) is None:
+                raise ScaleError(f"no direct run at {vdd:g} V, {temp:g} C for a candidate anchor")
+    records = {(vdd, temp): pool.record(vdd, temp) for vdd in vdds for temp in temps}
+    return Anchors(tuple(sorted(vdds)), tuple(sorted(temps)), records)
+
+
 def dense_points(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> list[Point]:
     """Every table point at every dense place that is not itself an anchor of the set."""
     low, high = anchors.span()

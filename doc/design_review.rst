@@ -25,21 +25,32 @@ are listed in the following table. A finding whose part is not built yet names t
      - the output crossing time from the start of the input edge is measured and kept, and the input's
        threshold time is subtracted only when a table is written
      - ``tests/test_engine.py::test_negative_delay_from_positive_crossing``; the CI build writes
-       -62.85 ps at that point of inv_1 at 1.80 V; the fit itself: ``project:unbuilt:scaling``
+       -62.85 ps at that point of inv_1 at 1.80 V; the scaler interpolates the crossing time:
+       ``tests/test_scale.py::test_delay_negative_at_some_anchors_is_scaled_through_its_crossing_time``,
+       and ``tests/test_scale.py::test_non_positive_quantity_fails_by_place`` refuses a quantity at or below
+       zero
    * - R2
      - least-squares cubic-by-quadratic fit misses nor3_2 at 1.65 V / 0 C by 10.7 % and the anchors by up
        to 4.8 %; three anchor temperatures miss by 7.5 % at 1.00 V / 85 C
      - high
      - PCHIP in V, exact cubic in 1/T through four anchor temperatures, anchor at 1.62 V, leave-one-out
        study before the anchors are frozen
-     - ``project:unbuilt:scaling``, ``project:unbuilt:anchors``
+     - the model: ``tests/test_scale.py`` (every anchor reproduced, exact off the grid in both axes and
+       in the last interval for a function linear in V and cubic in 1/T, monotone in V); the held-out
+       check ``tavis heldout`` in both flows; the study ``tavis study config/ci.toml config/dense.toml``
+       puts the 24 anchors at 294 % of the bound at worst, so the set is not frozen:
+       ``project:open:anchor-set-unfrozen`` and the anchor study report
    * - R3
      - one extended slew grid at every anchor makes the 1.80 V anchors run 800 ns ramps
      - high
      - shipped index points at every corner, extension rows only where a corner's own slews need them
      - tables hold the shipped index points and the points of ``config/refinement.toml`` at every anchor
        (``tests/test_refine.py``, ``tests/test_anchors.py``); extension rows were built and taken out
-       again after their between points missed: ``project:unbuilt:extension-rows``
+       again after their between points missed: ``project:unbuilt:extension-rows``; the scaler takes a
+       row only from the anchors that carry it and bracket the request:
+       ``tests/test_scale.py::test_extension_row_is_scaled_from_the_anchors_that_carry_it``,
+       ``test_extension_row_is_dropped_where_its_anchors_do_not_bracket`` and
+       ``test_extension_row_outside_its_temperatures_is_dropped``
    * - R4
      - the CI and release budgets were not summed from point counts
      - high
@@ -107,13 +118,13 @@ where one serves, and each held for the plan.
        (-20 C) and 128 ns (-40 C)
      - high
      - extension rows from the requested corner's predicted slews, characterised at all four temperatures
-       of the supplies used, extrapolated and flagged outside -40 C to 125 C (method, section 10.1)
+       of the supplies used, extrapolated and flagged outside -40 C to 125 C (method, section 11.1)
      - ``project:unbuilt:extension-rows``
    * - S2
      - with extension rows only in the near-threshold table, a cell 12 times slower at every shared point
        shows a ratio of 23 and is dropped at a limit of 15 (worked by arithmetic, not simulated)
      - medium
-     - both means over exactly the points present in both tables (method, section 10.2), with a selection
+     - both means over exactly the points present in both tables (method, section 11.2), with a selection
        test on an extended table
      - ``project:unbuilt:reduced-library``
    * - S3
@@ -121,7 +132,7 @@ where one serves, and each held for the plan.
        cores before any check
      - high
      - CI characterises only the anchors its own corners use, sized from measured costs (method,
-       section 10.3); this release's CI runs the two mode corners directly and its time is measured
+       section 11.3); this release's CI runs the two mode corners directly and its time is measured
      - ``tavis budget config/ci.toml``; anchors: ``project:unbuilt:anchors``
 
 3. Review of the method as built

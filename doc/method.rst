@@ -19,15 +19,22 @@ assembles the tables and writes one library per configured corner under ``build/
 2. Cells and corners
 ====================
 
-The written corners are listed in the following table. Both are direct characterisations. Scaled
-corners are listed in ``signoff/pending`` until the scaler exists.
+The written corners of the release flow are listed in the following table. A cell with anchors is
+written by the scaler at every corner (section 8), and at an anchor the scaler returns that anchor's own
+tables. CI writes the two mode corners and tt_000C_1v65, and carries buf_8 and mux2i_1 at the mode corners
+only, from their own direct runs.
 
-======================  ==========  ========  =====================================
+======================  ==========  ========  ===========================================================
 corner                  supply (V)  temp (C)  role
-======================  ==========  ========  =====================================
-tt_025C_1v80            1.80        25        nominal mode, compared with the kit
-tt_025C_1v00            1.00        25        near-threshold (NTV) mode
-======================  ==========  ========  =====================================
+======================  ==========  ========  ===========================================================
+tt_025C_1v80            1.80        25        nominal mode, an anchor, compared with the kit
+tt_100C_1v80            1.80        100       kit corner between anchor temperatures, compared with the kit
+tt_025C_1v00            1.00        25        near-threshold (NTV) mode, an anchor
+tt_060C_1v05            1.05        60        held-out; mux2i_1 left out
+tt_n15C_1v18            1.18        -15       held-out; left out whole, no file written
+tt_100C_1v35            1.35        100       held-out
+tt_000C_1v65            1.65        0         held-out, also in CI
+======================  ==========  ========  ===========================================================
 
 The release flow characterises all six first-release cells (sky130_fd_sc_hd__a222oi_1, __or4_1,
 __nor3_2, __mux2i_1, __xor2_4 and __buf_8) with __inv_1 and __nand2_1. The CI sample carries nor3_2,
@@ -265,7 +272,43 @@ pins, functions, timing groups and index grids, with new table values and capaci
 leakage groups are removed in this release. A comment at the top of the file names the command and the
 ngspice version that wrote it. Table entries keep seven significant digits.
 
-8. Runner and cache
+8. Scaling
+==========
+
+The scaler writes any corner from the recorded anchor tables (``tavis scale CONFIG``). For each table
+point it interpolates the logarithm of a positive quantity: for a delay the output's crossing time from
+the start of the input edge, which is the table delay plus the input's own time to its threshold on the
+library's driver waveform, and for a slew the slew itself. The logarithm is interpolated by a monotone
+cubic (PCHIP) in supply through the anchors of each anchor temperature, then by the cubic in 1/T through
+the four anchor temperatures. Pin capacitance is interpolated the same way. The delay at slow input slews
+changes sign between supplies (inv_1 cell_fall at 1.5 ns and 0.5 fF), while its crossing time does not,
+so no table value is fitted directly. The model passes through every anchor, and a request at an anchor
+returns that anchor's own record.
+
+A slew row that only some anchors carry is scaled from the full grid of the anchors that carry it, and
+only where that grid brackets the request in supply and temperature; elsewhere the row is left out of
+the written table. A supply outside the anchors' span is refused with the span in the error. A
+temperature outside the anchors' -40 C to 125 C is written and flagged as model extrapolation, by a
+comment in the header, a ``tavis_model_extrapolation`` library attribute with its ``define``, and a
+warning. A held-out corner is marked ``held_out = true`` in the flow configuration. Its cells with
+anchors are run directly on the same grid for comparison only, and the configuration is refused when the
+corner equals an anchor or lies outside the anchors' supply span.
+
+The held-out check (``tavis heldout CONFIG``) compares every point of every table of every written cell
+at each held-out corner with the direct run, and fails if any point is off by more than 5 % of the direct
+value or 2 ps, whichever is larger. A cell whose tables miss at a corner is listed under ``left_out`` for
+that corner in the flow configuration. It is then not written there, the check prints its worst error,
+and ``signoff/pending`` names it. The check also prints the Liberty k-factor baseline: one ``k_volt`` and
+``k_temp`` per table kind, fitted on the anchors' ratios of means to the nominal anchor by least squares
+of the relative error, with the nominal tables derated to each held-out corner.
+
+Before an anchor set is frozen, ``tavis study CONFIG DENSE`` compares the model with direct runs on a dense
+grid (``config/dense.toml``: inv_1, nand2_1 and nor3_2 at every 50 mV from 1.00 V to 1.80 V at -40, 0,
+50, 100 and 125 C), with all anchors and with each inner supply and temperature left out. The set is
+frozen only when the worst point is within half the bound. The 24 anchors do not meet this (the anchor
+study report), so the set is not frozen, and ``signoff/pending`` says so.
+
+9. Runner and cache
 ===================
 
 Decks run as separate ``ngspice -b`` processes, one per worker. Each deck is started through GNU time,
@@ -296,8 +339,8 @@ Every arc and capacitance deck runs ``rusage`` as its first and last control lin
 time is the model and netlist load, and the difference is the time of the transients. ``tavis budget``
 prints both per supply from these figures. A deck that prints other than two elapsed times fails.
 
-9. Liberty round trip
-=====================
+10. Liberty round trip
+======================
 
 The reader is an LALR grammar of Liberty's generic structure (groups with any arguments, simple and complex
 attributes, ``define``, bare expressions, comments and line continuations), so the ccsnoise groups need no
@@ -340,13 +383,13 @@ node". Yosys 0.69's ``abc -liberty`` runs the ``&nf`` mapper
 instead, which ends with status B without the inverter and with a failed assertion (status 6) without the
 NAND2 (``tests/test_subset.py``).
 
-10. Rules for parts not built yet
+11. Rules for parts not built yet
 =================================
 
 The following rules come from the design review and bind the parts that do not exist yet. Each part
 stands in ``signoff/pending`` until it is built.
 
-10.1 Extension rows
+11.1 Extension rows
 -------------------
 
 Extension rows beyond the last shipped input slew are chosen from the requested corner's own predicted
@@ -357,7 +400,7 @@ is a direct run of nor3_2 A to Y rise at 1.00 V, 1.5 ns input and 92.5 fF: its o
 25 C, 62.9 ns at -20 C and 128 ns at -40 C, so a -20 C table ending at the 25 C anchor's rows would leave the
 next gate's input slew far beyond the table.
 
-10.2 Reduced-library delay ratio
+11.2 Reduced-library delay ratio
 --------------------------------
 
 The near-threshold to nominal delay ratio is the mean near-threshold delay over the mean nominal delay,
@@ -365,7 +408,7 @@ both taken over exactly the (input slew, load) points present in both tables. Ex
 near-threshold table hold its longest delays and have no nominal counterpart, so including them would
 inflate the ratio and drop cells wrongly.
 
-10.3 CI sample of anchors
+11.3 CI sample of anchors
 -------------------------
 
 CI runs every anchor of its three anchor cells, because the scaler's held-out corner tt_000C_1v65 uses

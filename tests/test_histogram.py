@@ -149,15 +149,23 @@ def test_kit_classes_come_from_the_library():
                       "negative_unate rise slew", "negative_unate fall slew", "positive_unate rise delay"]
 
 
-def test_two_groups_on_one_arc_are_taken_in_order(tmp_path):
+def test_two_groups_on_one_arc_are_told_apart_by_value(tmp_path):
     samples = kit_samples(CASES / "select.csv", CASES / "select.lib")
     assert [sample.arc_class.sense for sample in samples] == ["negative_unate"] * 2 + ["positive_unate"] * 2
     assert errors_of(samples) == pytest.approx([20.0, 40.0, -20.0, -10.0], abs=1e-9)
 
+    # the same rows in the other order keep their senses
     lines = (CASES / "select.csv").read_text().splitlines(keepends=True)
     swapped = write(tmp_path / "swapped.csv", "".join([lines[0], lines[3], lines[4], lines[1], lines[2]]))
-    with pytest.raises(HistogramError, match="own 40 ps is not the library's 30 ps"):
-        kit_samples(swapped, CASES / "select.lib")
+    samples = kit_samples(swapped, CASES / "select.lib")
+    assert [sample.arc_class.sense for sample in samples] == ["positive_unate"] * 2 + ["negative_unate"] * 2
+    assert errors_of(samples) == pytest.approx([-20.0, -10.0, 20.0, 40.0], abs=1e-9)
+
+
+def test_row_of_neither_group_fails(tmp_path):
+    text = KIT_HEADER + "case_mux2i,S-Y,combinational,cell_rise,0 0,33,25\n"
+    with pytest.raises(HistogramError, match="own 33 ps is not the library's 30 ps"):
+        kit_samples(write(tmp_path / "reference.case.csv", text), CASES / "select.lib")
 
 
 @pytest.mark.parametrize("own, passes", [
@@ -198,7 +206,8 @@ def test_kit_row_the_library_lacks_fails(tmp_path, row, words):
 def test_repeated_kit_row_beyond_the_library_groups_fails(tmp_path):
     row = "case_inv,A-Y,combinational,cell_rise,0 0,20,16\n"
     path = write(tmp_path / "reference.case.csv", KIT_HEADER + row + row)
-    with pytest.raises(HistogramError, match="has 1 combinational timing groups of this arc, and this is row 2"):
+    with pytest.raises(HistogramError, match="has 1 combinational timing groups of this arc holding this value, "
+                                             "and this is row 2"):
         kit_samples(path, SMALL)
 
 

@@ -134,9 +134,8 @@ def kit_samples(path: str | Path, library_path: str | Path) -> list[Sample]:
     """Own against kit from signoff's reference CSV, each row's sense taken from the library it was made from.
 
     An arc with two timing groups, such as a select input, has two rows at
-    each index; the first belongs to the first group. Every own value is
-    matched against the library's table, so a row paired with the wrong
-    group or a CSV of another library fails.
+    each index, told apart by their own values. A row whose own value no
+    group holds, as from a CSV of another library, fails.
     """
     library_path = Path(library_path)
     if not library_path.is_file():
@@ -156,29 +155,45 @@ def kit_samples(path: str | Path, library_path: str | Path) -> list[Sample]:
             raise HistogramError(f"{where}: {library_path} has no cell {entry.cell}")
         timings = arcs.get((entry.cell, related, output, entry.timing_type), [])
         key = (entry.cell, entry.arc, entry.timing_type, entry.table, entry.index)
-        occurrence = seen.get(key, 0)
-        seen[key] = occurrence + 1
         if not timings:
             raise HistogramError(f"{where}: {library_path} has no {entry.timing_type} arc {entry.arc} in "
                                  f"{entry.cell}")
-        if occurrence >= len(timings):
-            raise HistogramError(f"{where}: {library_path} has {len(timings)} {entry.timing_type} timing groups "
-                                 f"of this arc, and this is row {occurrence + 1} of the index")
-        timing = timings[occurrence]
-
         try:
-            found = arc_class(timing.timing_sense, entry.table)
-            values = timing.table(entry.table).values
             i, j = (int(part) for part in entry.index.split())
             if i < 0 or j < 0:
-                raise IndexError
-            written = float(values[i][j]) * picoseconds
-        except (HistogramError, LibertyError) as error:
-            raise HistogramError(f"{where}: {error}") from None
-        except (ValueError, IndexError):
+                raise ValueError
+        except ValueError:
             raise HistogramError(f"{where}: index {entry.index!r} is no point of the library's table") from None
-        if not math.isclose(entry.own, written, rel_tol=OWN_TOLERANCE, abs_tol=1e-6):
-            raise HistogramError(f"{where}: own {entry.own:g} ps is not the library's {written:.7g} ps")
+
+        # Groups of one arc may have other grids once refined, so a row
+        # belongs to the groups holding its index and its own value; where
+        # several hold both, the n-th such row takes the n-th group.
+        holding, nearest = [], None
+        for timing in timings:
+            try:
+                values = timing.table(entry.table).values
+                written = float(values[i][j]) * picoseconds
+            except LibertyError as error:
+                raise HistogramError(f"{where}: {error}") from None
+            except IndexError:
+                continue
+            nearest = written if nearest is None else nearest
+            if math.isclose(entry.own, written, rel_tol=OWN_TOLERANCE, abs_tol=1e-6):
+                holding.append(timing)
+        if nearest is None:
+            raise HistogramError(f"{where}: index {entry.index!r} is no point of the library's table")
+        if not holding:
+            raise HistogramError(f"{where}: own {entry.own:g} ps is not the library's {nearest:.7g} ps")
+        occurrence = seen.get((key, entry.own), 0)
+        seen[(key, entry.own)] = occurrence + 1
+        if occurrence >= len(holding):
+            raise HistogramError(f"{where}: {library_path} has {len(holding)} {entry.timing_type} timing groups "
+                                 f"of this arc holding this value, and this is row {occurrence + 1} of the index")
+        timing = holding[occurrence]
+        try:
+            found = arc_class(timing.timing_sense, entry.table)
+        except HistogramError as error:
+            raise HistogramError(f"{where}: {error}") from None
 
         samples.append(Sample(found, entry.cell, related, entry.table, f"index {entry.index}",
                               100 * (entry.own - entry.kit) / abs(entry.kit)))

@@ -22,6 +22,7 @@ class Anchors:
     vdds: tuple
     temps: tuple
     records: dict
+    version: str = ""
 
     def span(self) -> tuple[float, float]:
         return self.vdds[0], self.vdds[-1]
@@ -34,7 +35,7 @@ def read_anchors(config) -> Anchors:
     """Records of every anchor of a flow, each holding every anchor cell; a missing one fails by name."""
     if not config.anchors:
         raise ScaleError(f"{config.path}: no [anchors], so nothing can be scaled")
-    records = {}
+    records, versions = {}, set()
     for anchor in config.anchors:
         path = Path(config.output) / "char" / f"{anchor.name}.json"
         if not path.is_file():
@@ -49,9 +50,12 @@ def read_anchors(config) -> Anchors:
             raise ScaleError(f"anchor {anchor.name}: {path} holds {corner.get('process')} at {corner.get('vdd')} V, "
                              f"{corner.get('temp')} C")
         records[(anchor.vdd, anchor.temp)] = cells
+        versions.add(str(record.get("ngspice")))
+    if len(versions) != 1:
+        raise ScaleError(f"the anchors of {config.path} were run by {', '.join(sorted(versions))}")
     vdds = tuple(sorted({anchor.vdd for anchor in config.anchors}))
     temps = tuple(sorted({anchor.temp for anchor in config.anchors}))
-    return Anchors(vdds, temps, records)
+    return Anchors(vdds, temps, records, versions.pop())
 
 
 def threshold_times(waveform, thresholds, slews: np.ndarray, edges: set) -> np.ndarray:

@@ -81,15 +81,18 @@ def write_corners(config, setting) -> dict:
             else:
                 raise ScaleError(f"{corner.name}: {cell} has no direct run in its record")
 
-        scaled = [short for short in cells if config.scaled(short)]
-        lines = [f"Written by TAVIS (tavis build {config.path}) from its own ngspice runs of the kit's {config.kit} "
-                 f"{corner.process} models"]
-        if direct:
-            lines.append(f"at {corner.vdd:g} V, {corner.temp:g} C for {', '.join(direct)}")
-        if scaled:
-            lines.append(f"at the anchors, scaled to {corner.vdd:g} V, {corner.temp:g} C, for {', '.join(scaled)}")
-        comment = ("\n".join(lines) + f",\non {setting.netlists.describe()}.\n"
-                   f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
+        at_anchor = anchors is not None and anchors.record(corner.vdd, corner.temp) is not None
+        scaled = [short for short in cells if config.scaled(short) and not at_anchor]
+        version = anchors.version if anchors is not None else read_record(config, corner).get("ngspice")
+        where = f"at {corner.vdd:g} V, {corner.temp:g} C"
+        if scaled and len(scaled) == len(cells):
+            where = f"at the anchors, scaled to {corner.vdd:g} V, {corner.temp:g} C"
+        elif scaled:
+            where += f" and, for {', '.join(scaled)}, at the anchors scaled to this corner"
+        comment = (f"Written by TAVIS (tavis build {config.path}) from its own {version} runs of the kit's\n"
+                   f"{config.kit} {corner.process} models {where}")
+        comment += (f", on {setting.netlists.describe()}.\n"
+                    f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
         flag = extrapolation(anchors, corner.temp) if scaled else None
         if flag:
             print(f"tavis: warning: {corner.name} is model extrapolation: {flag}", file=sys.stderr)

@@ -16,8 +16,8 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 
 | command | what it runs |
 |---|---|
-| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 24 anchors, writes the mode corners to `build/release/lib/*.lib`, runs `signoff run signoff/tavis.toml` |
-| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners and three of them at the 24 anchors, writes `build/ci/lib/*.lib`, runs `signoff run signoff/ci.toml` |
+| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 24 anchors and directly at the four held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, three of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 On clean clones of commit 90db55a with an empty HOME, run side by side, `make check` (as `.ci/run`, under
@@ -89,17 +89,19 @@ Open items stand in `signoff/pending`, one row each, and `make check` prints the
 
 ## 4. What is signed off today
 
-`signoff run signoff/ci.toml` reads both written corners with OpenSTA and Yosys, checks their logic,
-simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, and
-compares the tt_025C_1v80 tables with the kit's (median error). Its last line is `SIGNOFF OPEN`, not
-`SIGNOFF PASS`, because the held-out corner tt_000C_1v65 has no library until the scaler exists.
-The release flow characterises all eight cells of the first release (six cells and the two companions)
-at the 24 anchors, writes the two mode corners, and `signoff run signoff/tavis.toml` judges them in the
-same way. The CI flow runs nor3_2, inv_1 and nand2_1 at every anchor. The anchors are the scaler's input
-and are recorded, not written as libraries. Its open items
-are the scaled and held-out corners. The
-project's own held-out check and timed-path check are not built yet, and stand in `signoff/pending` as
-`project:unbuilt` rows with the other unbuilt parts. Nothing is signed off until the last line reads
+`signoff run signoff/ci.toml` reads the three written corners with OpenSTA and Yosys, checks their logic,
+simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, compares the
+tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply and temperature axes
+swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
+not `SIGNOFF PASS`, because buf_8 and mux2i_1 have no anchors in CI and so are not in the scaled
+tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
+and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
+median at both kit corners. Its open items are the held-out corner tt_n15C_1v18, left out whole, and
+mux2i_1 at tt_060C_1v05, whose scaled tables miss their direct runs (the scaling report). The anchor
+study puts the 24 anchors at 294 % of the bound on a dense grid, against the 50 % needed to freeze them,
+and that too stands in `signoff/pending`. The project's own held-out check (`tavis heldout`) fails the
+flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
+as a `project:unbuilt` row with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
 before the CI flow, and signoff does not run them.
 
@@ -135,4 +137,6 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |
 | `anchor_tables.md` | the release flow (`make build`), with `tavis anchors config/release.toml` and `tavis kit-median` on its reference CSV |
+| `anchor_study.md` | `tavis build config/dense.toml`, then `tavis study config/ci.toml config/dense.toml`, with and without `--vdd` and `--temp` |
+| `scaling.md` | the release flow with `tavis heldout config/release.toml` and `tavis histograms config/release.toml --signoff build/signoff/tavis` |
 | `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |

@@ -172,3 +172,12 @@ def test_left_out_cell_is_listed_and_its_corner_not_written(flow, capsys):
     # nothing written is compared, so the gate cannot pass
     assert main(["heldout", "case.toml"]) == 1
     assert "every cell of every held-out corner is left out" in capsys.readouterr().err
+
+
+def test_anchors_of_two_ngspice_versions_fail(flow, capsys):
+    path = flow / "out" / "char" / "tt_125C_1v80.json"
+    content = json.loads(path.read_text())
+    content["ngspice"] = "other"
+    path.write_text(json.dumps(content))
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "25"]) == 1
+    assert "were run by case, other" in capsys.readouterr().err

@@ -493,3 +493,76 @@ built code with the project's own passes and ngspice. The findings are listed in
      - stated in the method; tables do not depend on the cache, and every value stays within the
        characteriser's bound
      - the method, section 4
+
+8. Review of the scaler
+=======================
+
+The scaler, the written-corner rule, the held-out check with its left-out cells, the k-factor baseline and
+the anchor study were described to a fresh reviewer with the specification, after they were built. The
+reviewer worked cases on the recorded anchor, dense and held-out runs with the project's own code, in a
+copy outside the repository. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - the 24 anchors miss points of the dense grid that the model never saw by up to 294 % of the bound
+       (nand2_1 A rise_transition, 1.00 V, 0 C; inv_1 at 1.15 V, -40 C on the supply axis alone), while CI's
+       held-out corner passes at 28 %, and ``tavis scale --vdd 1.18 --temp -15`` writes every cell unflagged
+     - high
+     - none yet: denser anchor sets up to 50 anchors still miss by 104 % and the set that would meet the
+       bound exceeds the release budget, so the model must follow the bend of the slew tables; the study's
+       result is recorded and the set is not frozen
+     - the anchor study report; ``project:open:anchor-set-unfrozen``
+   * - D2
+     - a corner of process ff or ss is written from the tt anchors and labelled with its own process
+     - high
+     - a corner whose process differs from the anchors' is refused, in the configuration and in the scaler
+     - ``tests/test_anchors.py::test_corner_of_another_process_than_the_anchors_is_refused``
+   * - D3
+     - a held-out record of another temperature, or of another netlist kind, is compared without a word
+       (1.65 V, 5 C judged against the 0 C record passed at 77 %)
+     - medium
+     - every record carries its corner and what it was built from (netlist kind, a hash of the refinement
+       file), and a record of another corner or build is refused
+     - ``tests/test_scale_command.py::test_direct_record_of_another_corner_or_build_fails``
+   * - D4
+     - cells that pass at tt_n15C_1v18 (a222oi_1, nor3_2, or4_1, xor2_4) were left out with those that miss,
+       so a 30 % change to or4_1 there passed the check
+     - medium
+     - ``left_out`` names only cells that miss and ``write = false`` keeps a corner's file from being
+       written; every other cell is still judged, and a left-out cell that now passes fails the check
+     - ``tests/test_scale_command.py::test_left_out_cell_and_written_cell``,
+       ``test_unwritten_corner_is_still_compared``
+   * - D5
+     - the left-out rule had no tests, and a left-out cell the corner does not hold was accepted
+     - medium
+     - tests added; such a cell is refused
+     - ``tests/test_heldout.py::test_left_out_cells_are_listed_by_their_worst_in_both_orders``,
+       ``tests/test_anchors.py::test_left_out_cell_the_held_out_corner_does_not_hold_is_refused``
+   * - D6
+     - an extension row carried only at 1.00 V and 1.80 V was bridged at 1.45 V (+57 %)
+     - low
+     - the anchors carrying a row must be consecutive
+     - ``tests/test_scale.py::test_extension_row_across_a_gap_in_supply_is_dropped``
+   * - D7
+     - -273.15 C ended in a traceback; a configured corner above 125 C was refused as if run directly; the
+       k-factor baseline could stop the held-out check
+     - low
+     - absolute zero refused in one line; only corners run directly are held to -40 C to 125 C; the baseline
+       is computed inside its own error handling
+     - ``tests/test_scale_command.py::test_temperature_at_absolute_zero_is_refused``,
+       ``test_configured_corner_past_the_anchors_is_written_and_flagged``
+   * - D8
+     - documents and pending rows still described the scaler as unbuilt, and the CI budget was not measured
+       again
+     - low
+     - the method's scaling section, the review rows of R1 to R3 and the pending rows were brought up to
+       date; CI was timed again on the final commit
+     - the CI budget report

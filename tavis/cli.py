@@ -86,19 +86,20 @@ def command_heldout(arguments) -> int:
     folder = Path(config.output) / "heldout"
     for name in sorted(config.held_out):
         write_points(folder / f"{name}.csv", [point for point in points if point.corner == name])
-    points, lines = left_out(config, points)
+    points, lines, passing = left_out(config, points)
     if not points:
         raise TavisError(f"{arguments.config}: every cell of every held-out corner is left out, so nothing written "
                          f"is compared")
     print("\n".join(summary(points) + lines))
 
     # baseline, reported beside and never gating
-    anchors = read_anchors(config)
-    factors = fit_k_factors(anchors, [setting.kit.cell(short) for short in config.anchor_cells],
-                            (nominal_anchor(config).vdd, nominal_anchor(config).temp))
-    attributes = k_factor_attributes(factors)
-    print("k-factor baseline: " + ", ".join(f"{name} {value:.4g}" for name, value in attributes.items()))
     try:
+        anchors = read_anchors(config)
+        nominal = nominal_anchor(config)
+        factors = fit_k_factors(anchors, [setting.kit.cell(short) for short in config.anchor_cells],
+                                (nominal.vdd, nominal.temp))
+        attributes = k_factor_attributes(factors)
+        print("k-factor baseline: " + ", ".join(f"{name} {value:.4g}" for name, value in attributes.items()))
         baseline = baseline_points(config, setting, factors)
     except ScaleError as error:
         print(f"k-factor baseline: no tables ({error})")
@@ -107,6 +108,10 @@ def command_heldout(arguments) -> int:
         for name in sorted(config.held_out):
             write_points(folder / f"{name}.k_factor.csv", [point for point in baseline if point.corner == name])
 
+    if passing:
+        print(f"tavis heldout: left out but within the bound, so to be written again: {', '.join(passing)}",
+              file=sys.stderr)
+        return 1
     missed = misses(points)
     if missed:
         for point in missed[:arguments.show]:

@@ -13,12 +13,13 @@ from .spice.netlist import KINDS, NetlistError, Netlists
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
 OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
-CORNER_OPTIONAL = {"held_out", "left_out"}
+CORNER_OPTIONAL = {"held_out", "left_out", "write"}
 ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
 # outside that span is refused.
 TEMPERATURE_SPAN = (-40.0, 125.0)
+ABSOLUTE_ZERO = -273.15
 
 CORNER_TABLE = re.compile(r"[ \t]*\[\[[ \t]*corner[ \t]*\]\]")
 
@@ -65,6 +66,7 @@ class Config:
     refinement: Path | None = None
     held_out: frozenset = frozenset()
     left_out: dict = field(default_factory=dict)
+    unwritten: frozenset = frozenset()
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
@@ -80,7 +82,13 @@ class Config:
         return self.cells
 
     def written_cells(self, corner: Corner) -> tuple:
-        """Cells written at a corner: those it can hold, less the ones whose model misses there."""
+        """Cells written at a corner: those it can hold, less the ones whose model misses there.
+
+        A corner with write = false writes none, though its cells are still
+        compared where it is held out.
+        """
+        if corner.name in self.unwritten:
+            return ()
         missed = self.left_out.get(corner.name, ())
         return tuple(short for short in self.corner_cells(corner) if short not in missed)
 
@@ -184,7 +192,7 @@ def load_config(path: str | Path) -> Config:
     # corners
     if not isinstance(data["corner"], list) or not data["corner"]:
         raise ConfigError(f"{path}: no [[corner]] tables")
-    corners, held_out, left_out = [], [], {}
+    corners, held_out, left_out, unwritten = [], [], {}, []
     for index, entry in enumerate(data["corner"]):
         name = entry.get("name", "?")
         if not CORNER_KEYS <= set(entry) <= CORNER_KEYS | CORNER_OPTIONAL:
@@ -201,6 +209,11 @@ def load_config(path: str | Path) -> Config:
                               f"list of cells, not {missed!r}")
         if missed:
             left_out[entry["name"]] = (index, tuple(missed))
+        if not isinstance(entry.get("write", True), bool):
+            raise ConfigError(f"{_corner_where(path, text, index, 'write')}: corner {name}: write must be true or "
+                              f"false, not {entry['write']!r}")
+        if entry.get("write") is False:
+            unwritten.append(entry["name"])
         for key in ("name", "process"):
             if not isinstance(entry[key], str) or not entry[key]:
                 raise ConfigError(f"{_corner_where(path, text, index, key)}: corner {name}: {key} must be a "
@@ -229,10 +242,11 @@ def load_config(path: str | Path) -> Config:
     anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
     _check_held_out(path, text, corners, held_out, anchors)
     for name, (index, missed) in left_out.items():
+        held = [short for short in cells if short in anchor_cells] if name in {n for _, n in held_out} else cells
         for short in missed:
-            if short not in cells:
+            if short not in held:
                 raise ConfigError(f"{_corner_where(path, text, index, 'left_out')}: corner {name}: left_out {short} "
-                                  f"is not a cell of cells")
+                                  f"is not a cell of this corner")
     refinement = data.get("refinement")
     if refinement is not None and (not isinstance(refinement, str) or not refinement):
         raise ConfigError(f"{_where(path, text, str(refinement))}: refinement must be a file name, not "
@@ -240,7 +254,7 @@ def load_config(path: str | Path) -> Config:
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
                   tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
                   Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
-                  {name: missed for name, (_, missed) in left_out.items()})
+                  {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten))
 
 
 def _check_held_out(path: Path, text: str, corners: list, held_out: list, anchors: tuple) -> None:
@@ -315,6 +329,7 @@ def check_corners(config: Config, kit) -> None:
                         for key in ("vdd", "process", "temp")}) for index, corner in enumerate(config.corners)]
     placed += [(anchor, {key: f"{_anchor_where(config.path, text, key)}: anchor {anchor.name}"
                          for key in ("vdd", "process", "temp")}) for anchor in config.anchors]
+    run = {corner.name for corner, _ in config.characterised()}
     for corner, where in placed:
         if not corner.vdd > 0:
             raise ConfigError(f"{where['vdd']}: supply {corner.vdd:g} V is not above 0 V")
@@ -324,9 +339,19 @@ def check_corners(config: Config, kit) -> None:
         if corner.process not in sections:
             raise ConfigError(f"{where['process']}: process {corner.process!r} names no section of {kit.models} "
                               f"({', '.join(sections)})")
-        if not low <= corner.temp <= high:
+        if corner.temp <= ABSOLUTE_ZERO:
+            raise ConfigError(f"{where['temp']}: {corner.temp:g} C is not above absolute zero")
+        if corner.name in run and not low <= corner.temp <= high:
             raise ConfigError(f"{where['temp']}: {corner.temp:g} C is outside {low:g} C to {high:g} C, where the "
                               f"kit's device models are qualified, so it is not run directly")
+
+    # anchor cells are written at every corner from anchors of one process
+    if config.anchor_cells:
+        process = config.anchors[0].process
+        for index, corner in enumerate(config.corners):
+            if corner.process != process:
+                raise ConfigError(f"{_corner_where(config.path, text, index, 'process')}: corner {corner.name} is "
+                                  f"{corner.process}, but its anchor cells have anchors of {process} only")
 
 
 def check_cells(config: Config, kit, reference) -> None:

@@ -11,6 +11,7 @@ from .characterise.refine import read_refinement, refine_plans
 from .liberty.views import TABLE_KINDS
 from .logic.arcs import EDGES
 from .spice.runner import Runner
+from .scale.corner import built_from
 from .scale.library import write_corners
 
 
@@ -73,14 +74,14 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     output_dir = Path(config.output)
     for corner, _ in config.characterised():
         record_corner(output_dir / "char" / f"{corner.name}.json", corner,
-                      [job for job in jobs if job.bench.corner == corner], runner)
+                      [job for job in jobs if job.bench.corner == corner], runner, built_from(config))
 
     written = write_corners(config, setting)
     return {"libraries": written, "seconds": elapsed, "jobs": jobs, "runner": runner}
 
 
-def record_corner(path: Path, corner, jobs: list, runner) -> None:
-    """Tables, side-state picks and deck costs of one corner, for reports."""
+def record_corner(path: Path, corner, jobs: list, runner, build: dict) -> None:
+    """Tables, side-state picks and deck costs of one corner, with what it was built from."""
     cells = {}
     for job in jobs:
         arcs = []
@@ -104,4 +105,5 @@ def record_corner(path: Path, corner, jobs: list, runner) -> None:
                            "transient_seconds": result.transient_seconds}
         cells[job.bench.cell] = {"output": job.bench.output, "arcs": arcs, "capacitance": job.capacitance, "decks": decks}
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corner": corner.__dict__, "ngspice": runner.version, "cells": cells}, indent=1))
+    path.write_text(json.dumps({"corner": corner.__dict__, "ngspice": runner.version, "build": build, "cells": cells},
+                               indent=1))

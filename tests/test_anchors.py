@@ -149,9 +149,28 @@ def test_left_out_cell_is_run_but_not_written(tmp_path):
 
 
 @pytest.mark.parametrize("value, words", [('"inv_1"', "left_out must be a list of cells"),
-                                          ('["nor3_2"]', "left_out nor3_2 is not a cell of cells")])
+                                          ('["nor3_2"]', "left_out nor3_2 is not a cell of this corner")])
 def test_bad_left_out_names_its_line(tmp_path, value, words):
     path = held_out(tmp_path, HELD_OUT + f"left_out = {value}\n")
     with pytest.raises(ConfigError) as raised:
         load_config(path)
     assert str(raised.value).startswith(f"{path}:25: corner tt_000C_1v65: {words}"), raised.value
+
+
+def test_corner_of_another_process_than_the_anchors_is_refused(kit, tmp_path):
+    path = variant(tmp_path, 'name    = "tt_025C_1v80"\nprocess = "tt"', 'name    = "ff_025C_1v80"\nprocess = "ff"')
+    with pytest.raises(ConfigError, match="corner ff_025C_1v80 is ff, but its anchor cells have anchors of tt only"):
+        check_corners(load_config(path), kit)
+
+
+def test_left_out_cell_the_held_out_corner_does_not_hold_is_refused(tmp_path):
+    path = held_out(tmp_path, HELD_OUT + 'left_out = ["mux2i_1"]\n')
+    with pytest.raises(ConfigError, match="left_out mux2i_1 is not a cell of this corner"):
+        load_config(path)
+
+
+def test_unwritten_corner_writes_no_cell_but_keeps_its_runs(tmp_path):
+    config = load_config(held_out(tmp_path, HELD_OUT + "write    = false\n"))
+    corner = config.corners[1]
+    assert config.written_cells(corner) == () and config.corner_cells(corner) == ("inv_1",)
+    assert dict((c.name, cells) for c, cells in config.characterised())["tt_000C_1v65"] == ("inv_1",)

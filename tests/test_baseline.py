@@ -246,6 +246,7 @@ def write_record(config, name, vdd, temp):
     path = Path(config.output) / "char" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": {"name": name, "process": "tt", "vdd": vdd, "temp": temp},
+                                "ngspice": "case", "build": {"netlist": "extracted", "refinement": None},
                                 "cells": {"sky130_fd_sc_hd__inv_1": entry}}))
     return path
 

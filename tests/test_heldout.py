@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_heldout.py  Held-out comparison and its bound
 # ---------------------------------------------------------------------------
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from tavis.liberty.views import TABLE_KINDS
-from tavis.scale.heldout import allowed, compare_cell, misses, summary, worst
+from tavis.scale.heldout import allowed, compare_cell, left_out, misses, summary, worst
 from tavis.scale.model import ScaleError
 from tavis.write import ArcTables, CellTables
 
@@ -88,3 +90,22 @@ def test_table_of_another_shape_fails():
 def test_no_points_has_no_worst():
     with pytest.raises(ScaleError, match="no points"):
         worst([])
+
+
+def test_left_out_cells_are_listed_by_their_worst_in_both_orders():
+    config = SimpleNamespace(left_out={"c": ("case_inv",)})
+    direct = cell_of({})
+    missing = cell_of({"cell_rise": [[0.11, 0.2, 0.3], [0.4, 0.5, 0.6]]})      # 10 %
+    near = cell_of({"cell_rise": [[0.1, 0.2, 0.3], [0.4, 0.5, 0.618]]})         # 3 %
+    points = compare_cell("c", direct, missing, NS) + compare_cell("c", direct, near, NS)
+    for ordered in (points, points[::-1]):
+        judged, lines, passing = left_out(config, ordered)
+        assert judged == [] and passing == []
+        assert lines == ["left out: case_inv at c, worst A cell_rise at (0.01, 0.001) +10.00 %, 200 % of the bound "
+                         "(beyond it)"]
+
+
+def test_left_out_cell_within_the_bound_is_named():
+    config = SimpleNamespace(left_out={"c": ("case_inv",)})
+    judged, lines, passing = left_out(config, compare_cell("c", cell_of({}), cell_of({}), NS))
+    assert passing == ["case_inv at c"] and lines[0].endswith("(within it)")

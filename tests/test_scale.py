@@ -272,3 +272,11 @@ def test_candidate_place_without_a_run_fails(header):
     pool = pooled(anchors_of(header), dense_of(header, [(1.05, 60.0)]))
     with pytest.raises(ScaleError, match="no direct run at 1.05 V, -40 C"):
         chosen(pool, [1.0, 1.05], [-40.0, 125.0])
+
+
+def test_extension_row_across_a_gap_in_supply_is_dropped(header):
+    # carried at 1.00 V and 1.80 V only, with no anchor between carrying it
+    anchors = anchors_of(header, lambda vdd, temp: SLEWS + [4.0] if vdd in (1.0, 1.8) else SLEWS)
+    tables = scale_cell(anchors, "case_inv", 1.45, 50.0, header.normalized_driver_waveform,
+                        Thresholds.from_header(header))
+    assert tables.arcs[0].slews.tolist() == SLEWS

@@ -62,7 +62,8 @@ def record(vdd, temp, scale=1.0):
     cell = {"output": "Y", "arcs": [arc], "capacitance": {"A": {"rise": 0.002 * base, "fall": 0.0019 * base}}}
     name = ("n40" if temp < 0 else f"{temp:03d}") + f"C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
     return f"tt_{name}", {"corner": {"name": f"tt_{name}", "process": "tt", "vdd": vdd, "temp": float(temp)},
-                          "ngspice": "case", "cells": {"sky130_fd_sc_hd__inv_1": cell}}
+                          "ngspice": "case", "build": {"netlist": "extracted", "refinement": None},
+                          "cells": {"sky130_fd_sc_hd__inv_1": cell}}
 
 
 @pytest.fixture
@@ -80,14 +81,23 @@ def flow(tmp_path, monkeypatch, kit, reference):
     return tmp_path
 
 
-def direct_run(flow, scale):
+def direct_run(flow, scale, config=CONFIG):
     """The held-out corner's own record: the scaled tables off by a chosen factor."""
+    text = (flow / "case.toml").read_text()
+    (flow / "case.toml").write_text(config)
     assert main(["scale", "case.toml"]) == 0
-    written = load_library(flow / "out" / "lib" / "tt_000C_1v65.lib").cell("sky130_fd_sc_hd__inv_1")
+    (flow / "case.toml").write_text(text)
+    library = load_library(flow / "out" / "lib" / "tt_000C_1v65.lib")
     _, content = record(1.65, 0)
-    arc = content["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"][0]
-    for kind in arc["tables"]:
-        arc["tables"][kind] = (scale * np.array(written.pin("Y").timings[0].table(kind).values)).tolist()
+    for cell in library.cells.values():
+        entry = dict(content["cells"]["sky130_fd_sc_hd__inv_1"])
+        entry["arcs"] = []
+        for timing in cell.pin("Y").timings:
+            arc = dict(content["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"][0], related_pin=timing.related_pin)
+            arc["tables"] = {kind: (scale * np.array(timing.table(kind).values)).tolist() for kind in arc["tables"]}
+            entry["arcs"].append(arc)
+        entry["capacitance"] = {pin.name: entry["capacitance"]["A"] for pin in cell.inputs}
+        content["cells"][cell.name] = entry
     content["corner"]["name"] = "tt_000C_1v65"
     (flow / "out" / "char" / "tt_000C_1v65.json").write_text(json.dumps(content))
 
@@ -181,3 +191,84 @@ def test_anchors_of_two_ngspice_versions_fail(flow, capsys):
     path.write_text(json.dumps(content))
     assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "25"]) == 1
     assert "were run by case, other" in capsys.readouterr().err
+
+
+# --- Records of another corner or build ----------------------------------------
+
+@pytest.mark.parametrize("field, value, words", [
+    ("corner", {"name": "tt_000C_1v65", "process": "tt", "vdd": 1.65, "temp": 5.0}, "holds tt at 1.65 V, 5.0 C"),
+    ("build", {"netlist": "plain", "refinement": None}, "was built from"),
+])
+def test_direct_record_of_another_corner_or_build_fails(flow, capsys, field, value, words):
+    direct_run(flow, 1.0)
+    path = flow / "out" / "char" / "tt_000C_1v65.json"
+    content = json.loads(path.read_text())
+    content[field] = value
+    path.write_text(json.dumps(content))
+    assert main(["heldout", "case.toml"]) == 1
+    assert words in capsys.readouterr().err
+
+
+# --- Left-out cells and unwritten corners --------------------------------------
+
+TWO_CELLS = CONFIG.replace('cells     = ["inv_1"]', 'cells     = ["inv_1", "nand2_1"]').replace(
+    'cells   = ["inv_1"]', 'cells   = ["inv_1", "nand2_1"]')
+
+
+def two_cell_flow(flow, inv_scale, nand_scale, extra=""):
+    """Both cells at every anchor; the held-out run off the scaled tables by a factor a cell."""
+    (flow / "case.toml").write_text(TWO_CELLS + extra)
+    for path in (flow / "out" / "char").glob("*.json"):
+        content = json.loads(path.read_text())
+        inv = content["cells"]["sky130_fd_sc_hd__inv_1"]
+        content["cells"]["sky130_fd_sc_hd__nand2_1"] = nand_of(inv)
+        path.write_text(json.dumps(content))
+    direct_run(flow, 1.0, TWO_CELLS)
+    path = flow / "out" / "char" / "tt_000C_1v65.json"
+    content = json.loads(path.read_text())
+    for cell, scale in (("sky130_fd_sc_hd__inv_1", inv_scale), ("sky130_fd_sc_hd__nand2_1", nand_scale)):
+        for arc in content["cells"][cell]["arcs"]:
+            for kind in arc["tables"]:
+                arc["tables"][kind] = (np.array(arc["tables"][kind]) * scale).tolist()
+    path.write_text(json.dumps(content))
+
+
+def nand_of(inv):
+    """nand2_1's two arcs, each inv_1's tables."""
+    arcs = [dict(inv["arcs"][0], related_pin=pin) for pin in ("A", "B")]
+    return {"output": "Y", "arcs": arcs, "capacitance": {pin: inv["capacitance"]["A"] for pin in ("A", "B")}}
+
+
+@pytest.mark.parametrize("inv_scale, nand_scale, status, words", [
+    (1 / 1.06, 1.0, 0, "left out: inv_1 at tt_000C_1v65"),
+    (1 / 1.06, 1 / 1.06, 1, "beyond 5 % or 2 ps"),
+    (1.0, 1.0, 1, "left out but within the bound, so to be written again: inv_1 at tt_000C_1v65"),
+])
+def test_left_out_cell_and_written_cell(flow, capsys, inv_scale, nand_scale, status, words):
+    two_cell_flow(flow, inv_scale, nand_scale, 'left_out = ["inv_1"]\n')
+    assert main(["heldout", "case.toml"]) == status
+    captured = capsys.readouterr()
+    assert words in captured.out + captured.err
+
+
+def test_unwritten_corner_is_still_compared(flow, capsys):
+    two_cell_flow(flow, 1.0, 1 / 1.06, "write    = false\n")
+    assert main(["scale", "case.toml"]) == 0
+    assert not (flow / "out" / "lib" / "tt_000C_1v65.lib").exists()
+    assert main(["heldout", "case.toml"]) == 1
+    assert "beyond 5 % or 2 ps" in capsys.readouterr().err
+
+
+# --- Limits of a request -------------------------------------------------------
+
+def test_temperature_at_absolute_zero_is_refused(flow, capsys):
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "-273.15", "--name", "cold"]) == 1
+    assert "-273.15 C is not above absolute zero" in capsys.readouterr().err
+
+
+def test_configured_corner_past_the_anchors_is_written_and_flagged(flow, capsys):
+    (flow / "case.toml").write_text(CONFIG + '\n[[corner]]\nname    = "tt_126C_1v30"\nprocess = "tt"\n'
+                                             'vdd     = 1.30\ntemp    = 126\n')
+    assert main(["scale", "case.toml"]) == 0
+    assert "tt_126C_1v30 is model extrapolation" in capsys.readouterr().err
+    assert "tavis_model_extrapolation" in (flow / "out" / "lib" / "tt_126C_1v30.lib").read_text()

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # corner.py  Cell tables at any corner from the anchor records
 # ---------------------------------------------------------------------------
+import hashlib
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +24,7 @@ class Anchors:
     temps: tuple
     records: dict
     version: str = ""
+    process: str = ""
 
     def span(self) -> tuple[float, float]:
         return self.vdds[0], self.vdds[-1]
@@ -31,31 +33,49 @@ class Anchors:
         return self.records.get((vdd, temp))
 
 
+def built_from(config) -> dict:
+    """What a record's tables depend on beyond its corner: the netlists and the added index points."""
+    refinement = None
+    if config.refinement is not None:
+        refinement = hashlib.sha256(Path(config.refinement).read_bytes()).hexdigest()[:16]
+    return {"netlist": config.netlist, "refinement": refinement}
+
+
+def read_corner_record(config, corner, what: str) -> dict:
+    """A corner's record, refused when missing, garbled, of another corner or of another build."""
+    path = Path(config.output) / "char" / f"{corner.name}.json"
+    if not path.is_file():
+        raise ScaleError(f"{what} {corner.name} has no record: {path} is missing (run tavis build {config.path})")
+    try:
+        record = json.loads(path.read_text())
+        held = record["corner"]
+        record["cells"].items()
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise ScaleError(f"{what} {corner.name}: {path} is not a corner record ({error})") from None
+    if (held.get("process"), held.get("vdd"), held.get("temp")) != (corner.process, corner.vdd, corner.temp):
+        raise ScaleError(f"{what} {corner.name}: {path} holds {held.get('process')} at {held.get('vdd')} V, "
+                         f"{held.get('temp')} C")
+    if record.get("build") != built_from(config):
+        raise ScaleError(f"{what} {corner.name}: {path} was built from {record.get('build')}, this flow from "
+                         f"{built_from(config)} (run tavis build {config.path})")
+    return record
+
+
 def read_anchors(config) -> Anchors:
     """Records of every anchor of a flow, each holding every anchor cell; a missing one fails by name."""
     if not config.anchors:
         raise ScaleError(f"{config.path}: no [anchors], so nothing can be scaled")
     records, versions = {}, set()
     for anchor in config.anchors:
-        path = Path(config.output) / "char" / f"{anchor.name}.json"
-        if not path.is_file():
-            raise ScaleError(f"anchor {anchor.name} has no record: {path} is missing (run tavis build {config.path})")
-        try:
-            record = json.loads(path.read_text())
-            corner = record["corner"]
-            cells = record["cells"]
-        except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise ScaleError(f"anchor {anchor.name}: {path} is not a corner record ({error})") from None
-        if (corner.get("process"), corner.get("vdd"), corner.get("temp")) != (anchor.process, anchor.vdd, anchor.temp):
-            raise ScaleError(f"anchor {anchor.name}: {path} holds {corner.get('process')} at {corner.get('vdd')} V, "
-                             f"{corner.get('temp')} C")
+        record = read_corner_record(config, anchor, "anchor")
+        cells = record["cells"]
         records[(anchor.vdd, anchor.temp)] = cells
         versions.add(str(record.get("ngspice")))
     if len(versions) != 1:
         raise ScaleError(f"the anchors of {config.path} were run by {', '.join(sorted(versions))}")
     vdds = tuple(sorted({anchor.vdd for anchor in config.anchors}))
     temps = tuple(sorted({anchor.temp for anchor in config.anchors}))
-    return Anchors(vdds, temps, records, versions.pop())
+    return Anchors(vdds, temps, records, versions.pop(), config.anchors[0].process)
 
 
 def threshold_times(waveform, thresholds, slews: np.ndarray, edges: set) -> np.ndarray:
@@ -82,6 +102,12 @@ def carried_grid(anchors: Anchors, carried: set, vdd: float, temp: float, extens
     vdds = [v for v in anchors.vdds if all((v, t) in carried for t in temps)]
     if len(vdds) < 2 or not vdds[0] <= vdd <= vdds[-1] or not temps:
         return None
+
+    # no anchor may be skipped inside the run, or a gap would be bridged
+    for chosen, every in ((vdds, anchors.vdds), (temps, anchors.temps)):
+        start = every.index(chosen[0])
+        if list(every[start:start + len(chosen)]) != chosen:
+            return None
     if extension and not temps[0] <= temp <= temps[-1]:
         return None
     return vdds, temps

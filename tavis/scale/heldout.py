@@ -137,20 +137,23 @@ def summary(points: list[Point]) -> list[str]:
     return lines
 
 
-def left_out(config, points: list[Point]) -> tuple[list[Point], list[str]]:
-    """Points of the written cells, and one line for each cell left out at a held-out corner."""
-    written, lines = [], []
+def left_out(config, points: list[Point]) -> tuple[list[Point], list[str], list[str]]:
+    """Points the gate judges, one line for each cell left out at a held-out corner, and the left-out
+    cells that now pass, which must be taken off the list."""
+    judged, lines, passing = [], [], []
     cell_of = {}
     for point in points:
         short = point.cell.split("__")[-1]
         if short in config.left_out.get(point.corner, ()):
             cell_of.setdefault((point.corner, short), []).append(point)
         else:
-            written.append(point)
+            judged.append(point)
     for (corner, short), own in sorted(cell_of.items()):
         top = worst(own)
         state = "beyond" if top.share > 1.0 else "within"
         lines.append(f"left out: {short} at {corner}, worst {top.related_pin} {top.table} at ({top.slew:g}, "
                      f"{top.load:g}) {100 * top.error / abs(top.direct):+.2f} %, {100 * top.share:.0f} % of the "
                      f"bound ({state} it)")
-    return written, lines
+        if top.share <= 1.0:
+            passing.append(f"{short} at {corner}")
+    return judged, lines, passing

@@ -1,22 +1,18 @@
 # ---------------------------------------------------------------------------
 # library.py  Written corners from anchor and direct records
 # ---------------------------------------------------------------------------
-import json
 import sys
 from pathlib import Path
 
 from ..characterise.thresholds import Thresholds
-from ..config import Corner
+from ..config import ABSOLUTE_ZERO, Corner
 from ..write import CellTables, write_corner
-from .corner import Anchors, read_anchors, scale_cell
+from .corner import Anchors, read_anchors, read_corner_record, scale_cell
 from .model import ScaleError
 
 
 def read_record(config, corner: Corner) -> dict:
-    path = Path(config.output) / "char" / f"{corner.name}.json"
-    if not path.is_file():
-        raise ScaleError(f"corner {corner.name} has no record: {path} is missing (run tavis build {config.path})")
-    return json.loads(path.read_text())
+    return read_corner_record(config, corner, "corner")
 
 
 def extrapolation(anchors: Anchors, temp: float) -> str | None:
@@ -30,6 +26,10 @@ def extrapolation(anchors: Anchors, temp: float) -> str | None:
 
 def scaled_tables(anchors: Anchors, cell: str, corner: Corner, setting) -> CellTables:
     """A cell at a corner: an anchor's own tables there, else scaled from every anchor."""
+    if corner.process != anchors.process:
+        raise ScaleError(f"{corner.name}: process {corner.process}, but the anchors are {anchors.process}")
+    if not corner.temp > ABSOLUTE_ZERO:
+        raise ScaleError(f"{corner.name}: {corner.temp:g} C is not above absolute zero")
     low, high = anchors.span()
     if not low <= corner.vdd <= high:
         raise ScaleError(f"{corner.name}: supply {corner.vdd:g} V is outside the anchors' span, {low:g} V to "

@@ -31,7 +31,7 @@ tt_025C_1v80            1.80        25        nominal mode, an anchor, compared 
 tt_100C_1v80            1.80        100       kit corner between anchor temperatures, compared with the kit
 tt_025C_1v00            1.00        25        near-threshold (NTV) mode, an anchor
 tt_060C_1v05            1.05        60        held-out; mux2i_1 left out
-tt_n15C_1v18            1.18        -15       held-out; left out whole, no file written
+tt_n15C_1v18            1.18        -15       held-out; four cells left out, no file written
 tt_100C_1v35            1.35        100       held-out
 tt_000C_1v65            1.65        0         held-out, also in CI
 ======================  ==========  ========  ===========================================================
@@ -297,8 +297,13 @@ corner equals an anchor or lies outside the anchors' supply span.
 The held-out check (``tavis heldout CONFIG``) compares every point of every table of every written cell
 at each held-out corner with the direct run, and fails if any point is off by more than 5 % of the direct
 value or 2 ps, whichever is larger. A cell whose tables miss at a corner is listed under ``left_out`` for
-that corner in the flow configuration. It is then not written there, the check prints its worst error,
-and ``signoff/pending`` names it. The check also prints the Liberty k-factor baseline: one ``k_volt`` and
+that corner in the flow configuration. It is then not written there, the check prints its worst error
+instead of judging it, and ``signoff/pending`` names it. A left-out cell that comes within the bound fails
+the check, so the list cannot go stale. ``write = false`` keeps a corner's file from being written while
+its other cells are still judged, for a corner that cannot be mapped once inv_1 or nand2_1 is left out.
+Records carry their corner and what they were built from (netlist kind and a hash of the refinement
+file), and the scaler refuses a record of another corner or build, anchors run by two ngspice versions,
+and a corner of another process than the anchors'. The check also prints the Liberty k-factor baseline: one ``k_volt`` and
 ``k_temp`` per table kind, fitted on the anchors' ratios of means to the nominal anchor by least squares
 of the relative error, with the nominal tables derated to each held-out corner.
 

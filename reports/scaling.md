@@ -2,10 +2,11 @@
 
 The release flow's anchors (all eight cells at 1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V and at -40, 25,
 75 and 125 C) and its direct runs at the four held-out corners were characterised by
-`tavis build config/release.toml --workers 6` at commit efa9d41. The corners were written by
-`tavis scale config/release.toml` and judged by `tavis heldout config/release.toml`, both at commit
-6454c86, and by `signoff run signoff/tavis.toml` at the same commit. The CI flow's figure comes from
-`tavis heldout config/ci.toml` on its own anchors of inv_1, nand2_1 and nor3_2.
+`tavis build config/release.toml --workers 6` at commit efa9d41, and recorded again from the cache with
+the records' build fields at commit 9746f8c. The corners were judged by `tavis heldout
+config/release.toml` and `signoff run signoff/tavis.toml` at commit d5d9a23, which wrote the same tables.
+The CI flow's figure comes from `tavis heldout config/ci.toml` on its own anchors of inv_1, nand2_1 and
+nor3_2 at the same commit.
 
 ## 1. Held-out corners
 
@@ -19,16 +20,18 @@ following table, beside the worst point of Liberty's linear k-factors fitted on 
 | tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 0.5 fF), -3.89 % | 78 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.4 % | 2429 % |
 | tt_060C_1v05 | 5160 | buf_8 A fall_transition (1.202 ns, 0.5 fF), -4.53 % | 91 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +149.6 % | 2992 % |
 | tt_060C_1v05, mux2i_1 | 840 | A1 rise_transition (0.651 ns, 0.5 fF), -5.92 % | 118 %, left out | | |
-| tt_n15C_1v18 | 6000 | mux2i_1 A1 rise_transition (0.282 ns, 0.5 fF), +11.12 % | 222 %, left out whole | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +184.7 % | 3694 % |
+| tt_n15C_1v18 | 3796 | nor3_2 C rise_transition (1.075 ns, 2.85 fF), -4.00 % | 80 %, not written | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +184.7 % | 3694 % |
+| tt_n15C_1v18, four cells | 2204 | mux2i_1 A1 rise_transition (0.282 ns, 0.5 fF), +11.12 % | 222 %, left out | | |
 | tt_000C_1v65 (CI) | 1876 | nand2_1 B cell_fall (1.5 ns, 0.5 fF), +1.39 % | 28 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -155.8 % | 3116 % |
 
-At tt_n15C_1v18 buf_8 (145 %), nand2_1 (109 %) and inv_1 (105 %) miss as well, and a library without
-inv_1 and nand2_1 cannot be mapped, so the corner is not written. The k-factors (k_volt_cell_rise
+At tt_n15C_1v18 buf_8 (145 %), nand2_1 (109 %) and inv_1 (105 %) miss as well as mux2i_1. The other four
+cells are still judged there, but a library without inv_1 and nand2_1 cannot be mapped, so the corner is
+not written (`write = false`). The k-factors (k_volt_cell_rise
 -3.37 /V, k_temp_cell_rise -0.00283 /K, k_volt_rise_transition -3.20 /V and so on) scale a whole table by
 one factor, so they cannot follow a delay whose sign changes with the input slew, and miss by 24 to 37
 times the bound. The percentiles of the scaler's error per arc class over all four held-out corners
 (24,000 points, left-out cells included) are listed in the following table, from
-`tavis histograms config/release.toml --signoff build/signoff/tavis` at commit 511b559, which also wrote
+`tavis histograms config/release.toml --signoff build/signoff/tavis` at commit d5d9a23, which also wrote
 the histograms to `build/release/histograms/`.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |

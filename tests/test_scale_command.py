@@ -19,33 +19,8 @@ TEMPS = (-40, 25, 125)
 SLEWS = [0.01, 1.5]
 LOADS = [0.0005, 0.05]
 
-CONFIG = f'''kit       = "sky130A"
-library   = "sky130_fd_sc_hd"
-reference = "tt_025C_1v80"
-output    = "out"
-cells     = ["inv_1"]
-netlist   = "extracted"
-extracted = "{EXTRACTED}"
-
-[anchors]
-cells   = ["inv_1"]
-process = "tt"
-vdd     = [1.00, 1.80]
-temp    = [-40, 25, 125]
-
-[[corner]]
-name    = "tt_025C_1v80"
-process = "tt"
-vdd     = 1.80
-temp    = 25
-
-[[corner]]
-name     = "tt_000C_1v65"
-process  = "tt"
-vdd      = 1.65
-temp     = 0
-held_out = true
-'''
+# the extracted netlists' folder is filled in, as the case cannot know where the tests lie
+CONFIG = (Path(__file__).parent / "cases" / "config" / "scaled.toml").read_text().replace("EXTRACTED", str(EXTRACTED))
 
 
 def level(vdd, temp):

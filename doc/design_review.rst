@@ -566,3 +566,9 @@ copy outside the repository. The findings are listed in the following table.
      - the method's scaling section, the review rows of R1 to R3 and the pending rows were brought up to
        date; CI was timed again on the final commit
      - the CI budget report
+   * - D9
+     - found by the CI run after the review: the scaled tt_000C_1v65 of inv_1, nand2_1 and nor3_2 has no
+       buffer, and ABC's mapper stops with status B, so ``tavis map`` fails
+     - high
+     - buf_8 joins CI's anchor cells, so every written CI corner carries a buffer
+     - ``tavis map config/ci.toml`` in ``make check``; the CI budget report

@@ -21,8 +21,8 @@ assembles the tables and writes one library per configured corner under ``build/
 
 The written corners of the release flow are listed in the following table. A cell with anchors is
 written by the scaler at every corner (section 8), and at an anchor the scaler returns that anchor's own
-tables. CI writes the two mode corners and tt_000C_1v65, and carries buf_8 and mux2i_1 at the mode corners
-only, from their own direct runs.
+tables. CI writes the two mode corners and tt_000C_1v65, and carries mux2i_1 at the mode corners only,
+from its own direct runs.
 
 ======================  ==========  ========  ===========================================================
 corner                  supply (V)  temp (C)  role
@@ -45,8 +45,8 @@ Both flows also characterise their anchor cells at the 24 anchors, every supply 
 anchors are named as the kit names its corners (``tt_n40C_1v00``), an anchor at a written corner is that
 corner, and each anchor's tables, side-state picks and deck costs are recorded in
 ``build/<flow>/char/<corner>.json``. No library is written at an anchor that is not a configured corner.
-The release flow runs all eight cells at the anchors, and CI runs nor3_2, inv_1 and nand2_1, with buf_8
-and mux2i_1 at the two mode corners only. ``tavis anchors CONFIG`` prints the middle table point of every
+The release flow runs all eight cells at the anchors, and CI runs nor3_2, inv_1, nand2_1 and buf_8, with
+mux2i_1 at the two mode corners only. ``tavis anchors CONFIG`` prints the middle table point of every
 arc at every characterised corner.
 
 The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
@@ -416,6 +416,7 @@ inflate the ratio and drop cells wrongly.
 11.3 CI sample of anchors
 -------------------------
 
-CI runs every anchor of its three anchor cells, because the scaler's held-out corner tt_000C_1v65 uses
-all of them. The sample is sized from measured per-deck costs including signoff and the fault runs,
+CI runs every anchor of its four anchor cells, because the scaler's held-out corner tt_000C_1v65 uses
+all of them. buf_8 is among them because ABC's mapper stops with status B on a library without a buffer,
+so a scaled tt_000C_1v65 of inv_1, nand2_1 and nor3_2 alone could not be mapped. The sample is sized from measured per-deck costs including signoff and the fault runs,
 within the 45 min two-core budget, and ``reports/ci_budget.md`` gives the run that measured it.

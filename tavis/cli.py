@@ -268,6 +268,9 @@ def command_map(arguments) -> int:
     config = load_config(arguments.config)
     failed = False
     for corner in config.corners:
+        if not config.written_cells(corner):
+            print(f"{corner.name}: not written, so not mapped")
+            continue
         liberty = Path(config.output) / "lib" / f"{corner.name}.lib"
         report = Path(config.output) / "map" / f"{corner.name}.stat"
         try:

@@ -247,3 +247,11 @@ def test_configured_corner_past_the_anchors_is_written_and_flagged(flow, capsys)
     assert main(["scale", "case.toml"]) == 0
     assert "tt_126C_1v30 is model extrapolation" in capsys.readouterr().err
     assert "tavis_model_extrapolation" in (flow / "out" / "lib" / "tt_126C_1v30.lib").read_text()
+
+
+def test_unwritten_corner_is_not_mapped(flow, capsys):
+    (flow / "case.toml").write_text(CONFIG + "write    = false\n")
+    assert main(["map", "case.toml"]) == 1
+    captured = capsys.readouterr()
+    assert "tt_000C_1v65: not written, so not mapped" in captured.out
+    assert "tt_025C_1v80.lib is missing" in captured.err and "tt_000C_1v65.lib" not in captured.err

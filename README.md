@@ -17,7 +17,7 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | command | what it runs |
 |---|---|
 | `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 24 anchors and directly at the four held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
-| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, three of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, four of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 On clean clones of commit 90db55a with an empty HOME, run side by side, `make check` (as `.ci/run`, under
@@ -93,8 +93,7 @@ Open items stand in `signoff/pending`, one row each, and `make check` prints the
 simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, compares the
 tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply and temperature axes
 swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
-not `SIGNOFF PASS`, because buf_8 and mux2i_1 have no anchors in CI and so are not in the scaled
-tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
+not `SIGNOFF PASS`, because mux2i_1 has no anchors in CI and so is not in the scaled tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
 median at both kit corners. Its open items are the held-out corner tt_n15C_1v18, left out whole, and
 mux2i_1 at tt_060C_1v05, whose scaled tables miss their direct runs (the scaling report). The anchor

@@ -1,5 +1,39 @@
 # CI budget on two cores
 
+## Run of 55b9f31: four cells at the 24 anchors and the scaled held-out corner
+
+From commit 55b9f31 the CI flow characterises nor3_2, inv_1, nand2_1 and buf_8 at all 24 anchors and
+directly at tt_000C_1v65 (for comparison only), with mux2i_1 at the two mode corners, and then writes
+tt_000C_1v65 by scaling, checks it against its direct run, times one scaled corner, and lets signoff plant
+the scaler's axes-swapped fault. `.ci/run` on a clean clone of that commit, with an empty HOME and under
+`taskset -c 0,1`, exited 0 in 27 min 60 s, while other work ran on the remaining cores. The limit is
+45 min on two cores (specification: 60 min). Its parts are listed in the following table.
+
+| part | time |
+|---|---|
+| pytest, 970 tests and two expected failures | 9 min 39 s |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 11 min 27 s (686.8 s) |
+| `tavis scale config/ci.toml --vdd 1.30 --temp 50 --budget 10` | 6.2 s for the four anchor cells |
+| signoff's fault run (the scaler's axes swapped, caught by arcs) | 22 s |
+| round trip, subset, Python environment, extraction, `tavis include-check`, `tavis heldout`, `tavis budget`, `tavis map`, `tavis pending`, the rest of `signoff run signoff/ci.toml` and `tavis histograms` | the rest, about 6 min together, not timed apart |
+
+`tavis budget config/ci.toml` in that run printed the following costs per supply.
+
+| supply (V) | decks | transients | deck seconds | model load (s) | transients (s) | per transient (s) | peak memory (MB) |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.80 | 85 | 5235 | 240.1 | 19.4 | 219.7 | 0.0420 | 39 |
+| 1.65 | 24 | 1167 | 52.7 | 5.6 | 46.8 | 0.0401 | 39 |
+| 1.62 | 80 | 4573 | 196.9 | 18.7 | 177.2 | 0.0387 | 39 |
+| 1.45 | 85 | 4596 | 193.0 | 19.2 | 172.8 | 0.0376 | 39 |
+| 1.25 | 91 | 4686 | 199.8 | 20.5 | 178.1 | 0.0380 | 39 |
+| 1.10 | 96 | 4684 | 201.9 | 21.3 | 179.4 | 0.0383 | 39 |
+| 1.00 | 110 | 5314 | 217.8 | 25.0 | 191.5 | 0.0360 | 39 |
+
+The held-out check found its worst point at 32 % of the bound (buf_8 A rise_transition at 5 ns and
+0.5 fF, +1.61 %), and the k-factor baseline's at 3143 %. signoff ended `SIGNOFF OPEN` with arcs 259 of
+259, logic 14 of 14, the fault caught, and the reference check passed at a kit median of 5.66 %
+(extracted bound 10 %); its only open item is mux2i_1 at tt_000C_1v65, which has no anchors in CI.
+
 ## Run of 90db55a: three cells at the 24 anchors
 
 From commit 90db55a the CI flow characterises nor3_2, inv_1 and nand2_1 at all 24 anchors (1.00, 1.10,

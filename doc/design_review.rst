@@ -518,8 +518,11 @@ copy outside the repository. The findings are listed in the following table.
      - high
      - none yet: denser anchor sets up to 50 anchors still miss by 104 % and the set that would meet the
        bound exceeds the release budget, so the model must follow the bend of the slew tables; the study's
-       result is recorded and the set is not frozen
-     - the anchor study report; ``project:open:anchor-set-unfrozen``
+       result is recorded and the set is not frozen; a request at a configured corner leaves out that
+       corner's left-out cells, and one at a corner not written is refused
+     - the anchor study report; ``project:open:anchor-set-unfrozen``;
+       ``tests/test_scale_command.py::test_request_at_a_corner_not_written_is_refused``,
+       ``test_request_at_a_corner_keeps_its_left_out_cells_out``
    * - D2
      - a corner of process ff or ss is written from the tt anchors and labelled with its own process
      - high

@@ -58,12 +58,22 @@ def command_scale(arguments) -> int:
         process = config.anchors[0].process
         name = arguments.name or corner_name(process, arguments.vdd, arguments.temp)
         corner = Corner(name, process, arguments.vdd, arguments.temp)
+        shorts = config.anchor_cells
+
+        # a configured corner's left-out cells stay out of a one-off request at its place
+        for known in config.corners:
+            if (known.process, known.vdd, known.temp) == (process, arguments.vdd, arguments.temp):
+                written = config.written_cells(known)
+                shorts = tuple(short for short in shorts if short in written)
+                if not shorts:
+                    raise TavisError(f"{known.name} is configured not to be written: the model misses there "
+                                     f"({arguments.config})")
         path = arguments.out or Path(config.output) / "scaled" / f"{name}.lib"
-        flag = scaled_corner(config, setting, anchors, corner, config.anchor_cells, path)
+        flag = scaled_corner(config, setting, anchors, corner, shorts, path)
         if flag:
             print(f"tavis scale: warning: {name} is model extrapolation: {flag}", file=sys.stderr)
         print(f"{name}: {path}")
-        cells = len(config.anchor_cells)
+        cells = len(shorts)
     elapsed = time.monotonic() - started
     print(f"scaling: {cells} anchor cells in {elapsed:.1f} s, reference corner read included")
     if arguments.budget is not None and elapsed > arguments.budget:

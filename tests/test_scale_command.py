@@ -255,3 +255,20 @@ def test_unwritten_corner_is_not_mapped(flow, capsys):
     captured = capsys.readouterr()
     assert "tt_000C_1v65: not written, so not mapped" in captured.out
     assert "tt_025C_1v80.lib is missing" in captured.err and "tt_000C_1v65.lib" not in captured.err
+
+
+def test_request_at_a_corner_not_written_is_refused(flow, capsys):
+    (flow / "case.toml").write_text(CONFIG + "write    = false\n")
+    assert main(["scale", "case.toml", "--vdd", "1.65", "--temp", "0"]) == 1
+    assert "tt_000C_1v65 is configured not to be written" in capsys.readouterr().err
+
+
+def test_request_at_a_corner_keeps_its_left_out_cells_out(flow):
+    (flow / "case.toml").write_text(TWO_CELLS + 'left_out = ["inv_1"]\n')
+    for path in (flow / "out" / "char").glob("*.json"):
+        content = json.loads(path.read_text())
+        content["cells"]["sky130_fd_sc_hd__nand2_1"] = nand_of(content["cells"]["sky130_fd_sc_hd__inv_1"])
+        path.write_text(json.dumps(content))
+    out = flow / "corner.lib"
+    assert main(["scale", "case.toml", "--vdd", "1.65", "--temp", "0", "--out", str(out)]) == 0
+    assert list(load_library(out).cells) == ["sky130_fd_sc_hd__nand2_1"]

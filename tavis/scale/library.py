@@ -48,7 +48,8 @@ def scaled_corner(config, setting, anchors: Anchors, corner: Corner, cells: list
     """Write the anchor cells at one requested corner; the extrapolation note, if any, is returned."""
     tables = [scaled_tables(anchors, setting.kit.cell(short), corner, setting) for short in cells]
     flag = extrapolation(anchors, corner.temp)
-    comment = (f"Written by TAVIS (tavis scale {config.path}) from its own anchor runs of the kit's {config.kit}\n"
+    comment = (f"Written by TAVIS (tavis scale {config.path}) from its own {anchors.version} anchor runs of the kit's "
+               f"{config.kit}\n"
                f"{corner.process} models at {', '.join(f'{v:g}' for v in anchors.vdds)} V and "
                f"{', '.join(f'{t:g}' for t in anchors.temps)} C, scaled to {corner.vdd:g} V, {corner.temp:g} C.\n"
                f"Header read from {config.library}__{config.reference}. No internal power or leakage.")

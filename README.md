@@ -21,10 +21,10 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 On a clean clone of commit 55b9f31 with an empty HOME, `make check` (as `.ci/run`, under
-`taskset -c 0,1`) took 27 min 60 s on two cores. `make build WORKERS=6` (under `taskset -c 2-7`) took
-33 min 23 s on six cores on a clean clone of commit 90db55a, before the held-out corners were added; it
-has not been run whole on a clean clone since. The limits are 45 min for CI on two cores and 60 min for
-the release flow on eight.
+`taskset -c 0,1`) took 27 min 60 s on two cores. On a clean clone of commit 7514b34, `make build
+WORKERS=6` (under `taskset -c 2-7`) took 36 min 51 s on six cores, of which 28 min 49 s were the
+characterisation of eight cells at the 24 anchors and at the four held-out corners. The limits are
+45 min for CI on two cores and 60 min for the release flow on eight.
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).

@@ -5,6 +5,8 @@ The release flow's anchors (all eight cells at 1.00, 1.10, 1.25, 1.45, 1.62 and 
 `tavis build config/release.toml --workers 6` at commit efa9d41, and recorded again from the cache with
 the records' build fields at commit 9746f8c. The corners were judged by `tavis heldout
 config/release.toml` and `signoff run signoff/tavis.toml` at commit d5d9a23, which wrote the same tables.
+`make build WORKERS=6` on a clean clone of commit 7514b34 characterised everything afresh and printed the
+same held-out figures, kit medians and signoff verdict.
 The CI flow's figure comes from `tavis heldout config/ci.toml` on its own anchors of inv_1, nand2_1 and
 nor3_2 at the same commit.
 
@@ -70,7 +72,9 @@ makes any difference a large share of it.
 
 ## 3. Time
 
-`tavis scale config/release.toml` wrote the six corners of eight cells in 8.5 s, including reading the
-12.8 MB reference corner, while other characterisation ran on the machine. The budget for one corner of
+`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 4.9 s in the
+release flow on a clean clone of commit 7514b34, including reading the 12.8 MB reference corner, and
+`tavis scale config/release.toml` wrote the six configured corners in 8.5 s while other characterisation
+ran on the machine. The budget for one corner of
 eight cells is 10 s, and each flow runs `tavis scale CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails
 past it.

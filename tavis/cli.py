@@ -118,19 +118,17 @@ def command_heldout(arguments) -> int:
         for name in sorted(config.held_out):
             write_points(folder / f"{name}.k_factor.csv", [point for point in baseline if point.corner == name])
 
+    missed = misses(points)
+    for point in missed[:arguments.show]:
+        print(f"tavis heldout: miss at {point.corner} {point.cell} {point.related_pin} {point.table} "
+              f"({point.slew:g}, {point.load:g}): scaled {point.scaled:.6g}, direct {point.direct:.6g}, "
+              f"allowed {point.allowed:.3g}", file=sys.stderr)
+    if missed:
+        print(f"tavis heldout: {len(missed)} of {len(points)} points beyond 5 % or 2 ps", file=sys.stderr)
     if passing:
         print(f"tavis heldout: left out but within the bound, so to be written again: {', '.join(passing)}",
               file=sys.stderr)
-        return 1
-    missed = misses(points)
-    if missed:
-        for point in missed[:arguments.show]:
-            print(f"tavis heldout: miss at {point.corner} {point.cell} {point.related_pin} {point.table} "
-                  f"({point.slew:g}, {point.load:g}): scaled {point.scaled:.6g}, direct {point.direct:.6g}, "
-                  f"allowed {point.allowed:.3g}", file=sys.stderr)
-        print(f"tavis heldout: {len(missed)} of {len(points)} points beyond 5 % or 2 ps", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if missed or passing else 0
 
 
 def command_study(arguments) -> int:

@@ -272,3 +272,10 @@ def test_request_at_a_corner_keeps_its_left_out_cells_out(flow):
     out = flow / "corner.lib"
     assert main(["scale", "case.toml", "--vdd", "1.65", "--temp", "0", "--out", str(out)]) == 0
     assert list(load_library(out).cells) == ["sky130_fd_sc_hd__nand2_1"]
+
+
+def test_miss_and_stale_left_out_cell_are_both_printed(flow, capsys):
+    two_cell_flow(flow, 1.0, 1 / 1.06, 'left_out = ["inv_1"]\n')
+    assert main(["heldout", "case.toml"]) == 1
+    err = capsys.readouterr().err
+    assert "beyond 5 % or 2 ps" in err and "to be written again: inv_1 at tt_000C_1v65" in err

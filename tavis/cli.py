@@ -92,7 +92,8 @@ def command_heldout(arguments) -> int:
 
     config = load_config(arguments.config)
     setting = prepare(config)
-    points = held_out_points(config, setting)
+    anchors = read_anchors(config)
+    points = held_out_points(config, setting, anchors)
     folder = Path(config.output) / "heldout"
     for name in sorted(config.held_out):
         write_points(folder / f"{name}.csv", [point for point in points if point.corner == name])
@@ -104,7 +105,6 @@ def command_heldout(arguments) -> int:
 
     # baseline, reported beside and never gating
     try:
-        anchors = read_anchors(config)
         nominal = nominal_anchor(config)
         factors = fit_k_factors(anchors, [setting.kit.cell(short) for short in config.anchor_cells],
                                 (nominal.vdd, nominal.temp))

@@ -103,7 +103,8 @@ def record_corner(path: Path, corner, jobs: list, runner, build: dict) -> None:
                            "points": len(result.records), "seconds": result.seconds, "peak_kb": result.peak_kb,
                            "cached": result.cached, "load_seconds": result.load_seconds,
                            "transient_seconds": result.transient_seconds}
-        cells[job.bench.cell] = {"output": job.bench.output, "arcs": arcs, "capacitance": job.capacitance, "decks": decks}
+        cells[job.bench.cell] = {"output": job.bench.output, "arcs": arcs, "capacitance": job.capacitance,
+                                 "decks": decks}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": corner.__dict__, "ngspice": runner.version, "build": build, "cells": cells},
                                indent=1))

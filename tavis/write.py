@@ -44,13 +44,6 @@ class CellTables:
     capacitance: dict
 
     @classmethod
-    def from_job(cls, job) -> "CellTables":
-        arcs = [ArcTables(plan.arc.related_pin, plan.arc.timing_sense, plan.slews, plan.loads,
-                          {kind: job.tables[(index, kind)] for kind in TABLE_KINDS})
-                for index, plan in enumerate(job.arcs)]
-        return cls(job.bench.cell, job.bench.output, arcs, job.capacitance)
-
-    @classmethod
     def from_record(cls, cell: str, entry: dict) -> "CellTables":
         arcs = [ArcTables(arc["related_pin"], arc["timing_sense"], np.array(arc["index_1"], dtype=float),
                           np.array(arc["index_2"], dtype=float),

@@ -97,9 +97,9 @@ def compare_held_out(config, setting, estimate) -> list[Point]:
     return points
 
 
-def held_out_points(config, setting) -> list[Point]:
+def held_out_points(config, setting, anchors=None) -> list[Point]:
     """Scaled against direct at every held-out corner of a flow."""
-    anchors = read_anchors(config)
+    anchors = anchors or read_anchors(config)
     return compare_held_out(config, setting, lambda cell, corner: scaled_tables(anchors, cell, corner, setting))
 
 

@@ -278,12 +278,25 @@ ngspice version that wrote it. Table entries keep seven significant digits.
 The scaler writes any corner from the recorded anchor tables (``tavis scale CONFIG``). For each table
 point it interpolates the logarithm of a positive quantity: for a delay the output's crossing time from
 the start of the input edge, which is the table delay plus the input's own time to its threshold on the
-library's driver waveform, and for a slew the slew itself. The logarithm is interpolated by a monotone
-cubic (PCHIP) in supply through the anchors of each anchor temperature, then by the cubic in 1/T through
-the four anchor temperatures. Pin capacitance is interpolated the same way. The delay at slow input slews
-changes sign between supplies (inv_1 cell_fall at 1.5 ns and 0.5 fF), while its crossing time does not,
-so no table value is fitted directly. The model passes through every anchor, and a request at an anchor
-returns that anchor's own record.
+library's driver waveform. The logarithm is interpolated by a monotone cubic (PCHIP) in supply through
+the anchors of each anchor temperature, then by the cubic in 1/T through the four anchor temperatures.
+Pin capacitance is interpolated the same way. The delay at slow input slews changes sign between supplies
+(inv_1 cell_fall at 1.5 ns and 0.5 fF), while its crossing time does not, so no table value is fitted
+directly.
+
+A slew table is scaled along its input slews as well. At a fast input the output slew is the cell's own,
+which falls steeply with supply; at a slow input the output follows the input and changes little, and
+the input slew where one turns into the other moves with the own slew (inv_1 rise_transition at 0.5 fF,
+-40 C: own slew 1303 ps at 1.00 V, 307 ps at 1.10 V and 91 ps at 1.25 V, while the output at a 1.5 ns
+input is 216 ps at 1.25 V and 183 ps at 1.80 V). The own slew, the first row of each load column, is
+interpolated as above. Each anchor is then read at the requested input slew measured in own slews, that
+is at the input slew times its own slew over the requested one, by a monotone cubic in the logarithms of
+both slews through its rows. The logarithm of the output slew over the own slew is interpolated across
+the anchors as above and multiplied by the requested own slew. An anchor read beyond its last row
+continues with the shape of the next supply up at the same temperature, whose rows reach further in own
+slews, and one read below its first row with that of the next supply down; the first and last supplies
+continue along the straight line in the logarithms of their end interval. The model passes through every
+anchor, and a request at an anchor returns that anchor's own record.
 
 A slew row that only some anchors carry is scaled from the full grid of the anchors that carry it, and
 only where that grid brackets the request in supply and temperature; elsewhere the row is left out of

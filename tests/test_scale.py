@@ -11,7 +11,8 @@ from tavis.liberty import load_library
 from tavis.liberty.header import read_header
 from tavis.scale.corner import Anchors, scale_cell
 from tavis.scale.library import extrapolation
-from tavis.scale.model import KELVIN, ScaleError, interpolate, lagrange_weights, scale_logarithm
+from tavis.scale.model import (KELVIN, ScaleError, SlewTable, interpolate, lagrange_weights, log_ratio,
+                               scale_logarithm, scale_slews)
 from tavis.scale.study import FROZEN_SHARE, chosen, pooled, trials, without
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -28,6 +29,18 @@ def log_quantity(vdd, temp, slew, load, base=0.0):
             + 0.05 * inverse ** 3 + 0.2 * slew * vdd)
 
 
+def log_slew(vdd, temp, slew, load, base=0.0):
+    """A power of the input slew times a factor linear in supply and cubic in 1/T, which the slew model
+    reproduces exactly; every table corner differs."""
+    return log_quantity(vdd, temp, 0.0, load, base) + 0.45 * np.log(slew)
+
+
+def log_table(kind, vdd, temp, slew, load):
+    number = ("cell_rise", "cell_fall", "rise_transition", "fall_transition").index(kind)
+    form = log_quantity if kind.startswith("cell") else log_slew
+    return form(vdd, temp, slew, load, 0.1 * number)
+
+
 @pytest.fixture(scope="module")
 def header():
     return read_header(load_library(CASES / "small.lib"))
@@ -40,9 +53,8 @@ def input_time(header, slew):
 def entry_at(header, vdd, temp, slews=SLEWS):
     """One anchor record of case_inv: crossing times less the input's own time give the delays."""
     tables = {}
-    for number, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
-        values = np.array([[np.exp(log_quantity(vdd, temp, slew, load, 0.1 * number)) for load in LOADS]
-                           for slew in slews])
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        values = np.array([[np.exp(log_table(kind, vdd, temp, slew, load)) for load in LOADS] for slew in slews])
         if kind.startswith("cell"):
             values -= np.array([[input_time(header, slew)] for slew in slews])
         tables[kind] = values.tolist()
@@ -60,8 +72,7 @@ def anchors_of(header, slews_at=lambda vdd, temp: SLEWS):
 
 
 def expected(header, vdd, temp, kind, slew, load):
-    number = ("cell_rise", "cell_fall", "rise_transition", "fall_transition").index(kind)
-    value = np.exp(log_quantity(vdd, temp, slew, load, 0.1 * number))
+    value = np.exp(log_table(kind, vdd, temp, slew, load))
     return value - input_time(header, slew) if kind.startswith("cell") else value
 
 
@@ -128,6 +139,78 @@ def test_non_positive_quantity_fails_by_place(bad):
 def test_values_of_another_shape_fail():
     with pytest.raises(ScaleError, match="for 6 supplies and 4 temperatures"):
         interpolate(VDDS, TEMPS, np.ones((4, 6)), 1.3, 30.0)
+
+
+# --- Slew tables ---------------------------------------------------------------
+
+SHIPPED_SLEWS = np.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.075371, 1.5])
+
+
+def bent(vdd, temp, slew):
+    """An own slew steep in supply and temperature, turning to 0.15 of the input slew at slow inputs."""
+    own = 0.02 * np.exp(-4.5 * (vdd - 1.8) + 800.0 * (1.0 / (temp + KELVIN) - 1.0 / 298.15))
+    return (own ** 6 + (0.15 * (1.0 + 0.1 * (vdd - 1.4)) * slew) ** 6) ** (1.0 / 6.0)
+
+
+def test_bend_is_followed_where_rows_scaled_alone_miss():
+    tables = [[SlewTable(SHIPPED_SLEWS, bent(vdd, temp, SHIPPED_SLEWS)[:, None], "case") for temp in TEMPS]
+              for vdd in VDDS]
+    values = np.array([[bent(vdd, temp, SHIPPED_SLEWS) for temp in TEMPS] for vdd in VDDS])
+    model, alone = [], []
+    for vdd, temp in [(1.18, -15.0), (1.35, 100.0), (1.71, 110.0), (1.15, 0.0)]:
+        direct = bent(vdd, temp, SHIPPED_SLEWS)
+        model.append(np.abs(scale_slews(VDDS, TEMPS, tables, vdd, temp, SHIPPED_SLEWS, "case")[:, 0] / direct - 1))
+        alone.append(np.abs(scale_logarithm(VDDS, TEMPS, values, vdd, temp, "case") / direct - 1))
+    assert np.max(model) < 0.03 < 0.05 < np.max(alone)
+
+
+def line_of(*columns):
+    return [SlewTable([0.1, 1.0], np.array(column)[:, None], "case") for column in columns]
+
+
+def test_past_the_last_row_the_next_supply_up_gives_the_shape():
+    # flat anchor, then one whose slew goes as the input's to the power ln 5 / ln 10
+    line = line_of([1.0, 1.0], [0.5, 2.5])
+    power = np.log(5.0) / np.log(10.0)
+    assert log_ratio(line, 0, np.array([[3.0]]))[0, 0] == pytest.approx(power * np.log(3.0), rel=1e-12)
+    # inside its own rows the anchor is read alone
+    assert log_ratio(line, 0, np.array([[0.5]]))[0, 0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_below_the_first_row_the_next_supply_down_gives_the_shape():
+    line = line_of([2.0, 2.0 * 10.0 ** 0.3], [0.2, 0.2])
+    # the upper anchor read at a tenth of its first row takes the lower one's power of 0.3
+    assert log_ratio(line, 1, np.array([[0.05]]))[0, 0] == pytest.approx(0.3 * np.log(0.1), rel=1e-12)
+
+
+@pytest.mark.parametrize("k, ratio, expected", [(0, 0.05, 0.3 * np.log(0.5)), (1, 200.0, 0.5 * np.log(200.0))])
+def test_first_and_last_supplies_continue_their_end_line(k, ratio, expected):
+    line = line_of([1.0, 10.0 ** 0.3], [0.1, 0.1 * 10.0 ** 0.5])
+    assert log_ratio(line, k, np.array([[ratio]]))[0, 0] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.00, -40.0), (1.45, 75.0), (1.80, 125.0)])
+def test_every_anchor_slew_table_is_reproduced(vdd, temp):
+    rng = np.random.default_rng(11)
+    values = rng.uniform(0.01, 2.0, size=(len(VDDS), len(TEMPS), 3, 2))
+    tables = [[SlewTable(SLEWS, values[a, b], "case") for b in range(len(TEMPS))] for a in range(len(VDDS))]
+    found = scale_slews(VDDS, TEMPS, tables, vdd, temp, SLEWS, "case")
+    assert found == pytest.approx(values[VDDS.index(vdd), TEMPS.index(temp)], rel=1e-12)
+
+
+def test_anchors_starting_at_other_input_slews_fail():
+    tables = [[SlewTable(SLEWS if (a, b) != (2, 1) else [0.2, 0.5, 1.5], np.ones((3, 1)), "case")
+               for b in range(len(TEMPS))] for a in range(len(VDDS))]
+    with pytest.raises(ScaleError, match="start at input slews 0.1, 0.2"):
+        scale_slews(VDDS, TEMPS, tables, 1.3, 30.0, SLEWS, "case")
+
+
+@pytest.mark.parametrize("values, message", [([[1.0], [0.0], [2.0]], "0 is not a positive slew"),
+                                             ([[1.0], [np.nan], [2.0]], "nan is not a positive slew"),
+                                             ([[1.0], [2.0]], r"\(2, 1\) values on 3 input slews")])
+def test_garbled_slew_table_fails(values, message):
+    with pytest.raises(ScaleError, match=message):
+        SlewTable(SLEWS, values, "case")
 
 
 # --- Cell tables ---------------------------------------------------------------
@@ -240,10 +323,11 @@ def test_study_leaves_out_each_inner_anchor_and_skips_anchor_places(header):
 def test_study_finds_a_point_off_the_model(header):
     dense = dense_of(header, [(1.05, 60.0), (1.3, 0.0)])
     table = dense.records[(1.3, 0.0)]["case_inv"]["arcs"][0]["tables"]["rise_transition"]
+    model = table[1][2]
     table[1][2] *= 1.03
     top = study(header, dense)[0].worst()
     assert (top.corner, top.table, top.slew, top.load) == ("1.30 V 0 C", "rise_transition", 0.5, 0.18)
-    assert top.share == pytest.approx(0.03 / 1.03 / 0.05, rel=1e-6)
+    assert top.share == pytest.approx(0.03 * model / max(0.05 * 1.03 * model, 0.002), rel=1e-6)
     assert top.share > FROZEN_SHARE
 
 

@@ -10,11 +10,12 @@ import numpy as np
 
 from ..liberty.views import TABLE_KINDS
 from ..write import ArcTables, CellTables
-from .model import ScaleError, scale_logarithm
+from .model import ScaleError, scale_logarithm, scale_slews, slew_tables
 
 # Output edge of each table; a delay table is scaled as a crossing time
 EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 DELAYS = {"cell_rise", "cell_fall"}
+SLEWS = {"rise_transition", "fall_transition"}
 
 
 @dataclass(frozen=True)
@@ -182,13 +183,24 @@ def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float
     edges = {edge: {case["input_edge"] for arc in arcs.values() for case in arc["swept"][edge]}
              for edge in ("rise", "fall")}
     for row, (slew, (vdds, temps)) in enumerate(rows):
-        for kind in TABLE_KINDS:
+        for kind in DELAYS:
             values = gathered(vdds, temps, lambda place: row_of(arcs[place], kind, slew))
-            offset = 0.0
-            if kind in DELAYS:
-                offset = threshold_times(waveform, thresholds, np.array([slew]), edges[EDGE_OF[kind]])[0]
+            offset = threshold_times(waveform, thresholds, np.array([slew]), edges[EDGE_OF[kind]])[0]
             scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp, f"{name} {kind} at slew {slew:g}")
             tables[kind][row] = scaled - offset
+
+    # slews: rows of one grid together, each anchor's table along input slew
+    grids = {}
+    for row, (slew, grid) in enumerate(rows):
+        grids.setdefault((tuple(grid[0]), tuple(grid[1])), []).append(row)
+    for kind in SLEWS:
+        found = slew_tables({place: (arc["index_1"], arc["tables"][kind]) for place, arc in arcs.items()},
+                            f"{name} {kind}")
+        for (vdds, temps), chosen in grids.items():
+            listed = [found[place] for place in places(vdds, temps)]
+            tables[kind][chosen] = scale_slews(vdds, temps, [listed[a * len(temps):(a + 1) * len(temps)]
+                                                             for a in range(len(vdds))],
+                                               vdd, temp, slews[chosen], f"{name} {kind}")
     return ArcTables(first["related_pin"], first["timing_sense"], slews, loads, tables)
 
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # model.py  Interpolation through the anchors in supply and temperature
 # ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -55,3 +57,100 @@ def scale_logarithm(vdds, temps, values: np.ndarray, vdd: float, temp: float, wh
         raise ScaleError(f"{what}: {values[tuple(index)]:g} at {vdds[index[0]]:g} V, {temps[index[1]]:g} C is "
                          f"not positive, so its logarithm cannot be interpolated")
     return np.exp(interpolate(vdds, temps, np.log(values), vdd, temp))
+
+
+class SlewTable:
+    """Output slews of one anchor, values[input slew, load], with its monotone cubic in ln-ln."""
+
+    def __init__(self, slews, values, what: str, coefficients: np.ndarray | None = None):
+        self.slews = np.asarray(slews, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        if self.values.ndim != 2 or self.values.shape[0] != self.slews.size or self.slews.size < 2:
+            raise ScaleError(f"{what}: {self.values.shape} values on {self.slews.size} input slews")
+        bad = ~(self.values > 0) | ~np.isfinite(self.values)
+        if bad.any():
+            raise ScaleError(f"{what}: {self.values[bad][0]:g} is not a positive slew")
+        self.log_slews = np.log(self.slews)
+        self.log_values = np.log(self.values)
+        if coefficients is None:
+            coefficients = PchipInterpolator(self.log_slews, self.log_values, axis=0).c
+        self.coefficients = coefficients
+
+    def log_at(self, at: np.ndarray) -> np.ndarray:
+        """ln output slew at ln input slews at[n, load], each inside the table."""
+        interval = np.clip(np.searchsorted(self.log_slews, at, side="right") - 1, 0, self.slews.size - 2)
+        dx = at - self.log_slews[interval]
+        loads = np.arange(at.shape[1])[None, :]
+        c = self.coefficients[:, interval, loads]
+        return ((c[0] * dx + c[1]) * dx + c[2]) * dx + c[3]
+
+
+def slew_tables(tables: dict, what: str) -> dict:
+    """SlewTable of each key from (input slews, values); tables on equal input slews share one cubic."""
+    found, groups = {}, {}
+    for key, (slews, values) in tables.items():
+        groups.setdefault(tuple(float(slew) for slew in slews), []).append(key)
+    for slews, keys in groups.items():
+        shaped = [np.asarray(tables[key][1], dtype=float) for key in keys]
+        whole = None
+        if len(slews) >= 2 and all(values.ndim == 2 and values.shape[0] == len(slews) and np.all(values > 0)
+                                   and np.all(np.isfinite(values)) for values in shaped):
+            whole = PchipInterpolator(np.log(slews), np.log(np.concatenate(shaped, axis=1)), axis=0).c
+        start = 0
+        for key, values in zip(keys, shaped):
+            own = None
+            if whole is not None:
+                own = whole[:, :, start:start + values.shape[1]]
+                start += values.shape[1]
+            found[key] = SlewTable(slews, values, f"{what} at {key[0]:g} V, {key[1]:g} C", own)
+    return found
+
+
+def log_ratio(line: list, k: int, ratio: np.ndarray, way: int = 0) -> np.ndarray:
+    """ln(output slew / own slew) of the k-th anchor of a line along supply, at input slews ratio x own slew.
+
+    Inside its input slews the anchor's own table is read, by a monotone
+    cubic in ln-ln. Past either end the curve continues as that of the
+    neighbour whose own slew reaches further that way (the next supply down
+    below the first row, the next supply up beyond the last), and as the
+    end interval's ln-ln line at the first and last supplies. A neighbour
+    continues only the way it was entered (way -1 down, +1 up).
+    """
+    table = line[k]
+    own = table.values[0]
+    at = np.log(ratio * own)
+    low, high = table.log_slews[0], table.log_slews[-1]
+    found = table.log_at(np.clip(at, low, high))
+    for beyond, end, step in ((at < low, 0, -1), (at > high, -1, 1)):
+        if not beyond.any():
+            continue
+        if 0 <= k + step < len(line) and way in (0, step):
+            # the neighbour's shape, joined at this anchor's end
+            edge = table.slews[end] / own
+            shape = log_ratio(line, k + step, np.vstack([ratio, edge]), step)
+            joined = table.log_values[end] + shape[:-1] - shape[-1]
+        else:
+            inner = 1 if end == 0 else -2
+            slope = (table.log_values[end] - table.log_values[inner]) / (table.log_slews[end] - table.log_slews[inner])
+            joined = table.log_values[end] + slope * (at - table.log_slews[end])
+        found = np.where(beyond, joined, found)
+    return found - np.log(own)
+
+
+def scale_slews(vdds, temps, tables: list, vdd: float, temp: float, slews, what: str) -> np.ndarray:
+    """Output slews[input slew, load] at (vdd, temp) for the input slews asked, from tables[supply][temperature].
+
+    The own slew (the first row, a fast input) is interpolated as any
+    positive quantity. Each anchor is then read at the same input slew
+    measured in own slews, so that the bend where the output turns from its
+    own drive to following the input stays in place across the anchors.
+    """
+    firsts = {float(table.slews[0]) for line in tables for table in line}
+    if len(firsts) != 1:
+        raise ScaleError(f"{what}: the anchors start at input slews {', '.join(f'{s:g}' for s in sorted(firsts))}")
+    own = np.array([[line[b].values[0] for b in range(len(temps))] for line in tables])
+    here = scale_logarithm(vdds, temps, own, vdd, temp, f"{what} own slew")
+    ratio = np.asarray(slews, dtype=float)[:, None] / here[None, :]
+    lines = [[tables[a][b] for a in range(len(vdds))] for b in range(len(temps))]
+    ratios = np.array([[log_ratio(lines[b], a, ratio) for b in range(len(temps))] for a in range(len(vdds))])
+    return here * np.exp(interpolate(vdds, temps, ratios, vdd, temp))

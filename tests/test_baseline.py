@@ -266,10 +266,26 @@ def test_held_out_points_of_the_derated_nominal(tmp_path):
     assert found.share == pytest.approx(0.10 / 1.10 / 0.05, rel=1e-9)
 
 
-def test_reference_that_is_no_anchor_fails(tmp_path):
+def test_reference_that_is_no_corner_fails(tmp_path):
     config = dataclasses.replace(load_config(CASE), output=tmp_path, reference="tt_025C_1v65")
-    with pytest.raises(ScaleError, match="reference corner tt_025C_1v65 is not an anchor"):
+    with pytest.raises(ScaleError, match="reference corner tt_025C_1v65 is not a configured corner"):
         nominal_anchor(config)
+
+
+def test_reference_at_a_supply_without_anchors_fails(tmp_path):
+    config = load_config(CASE)
+    config = dataclasses.replace(config, reference="tt_075C_1v70")
+    with pytest.raises(ScaleError, match="no anchor lies at the reference corner's supply, 1.7 V"):
+        nominal_anchor(config)
+
+
+@pytest.mark.parametrize("temp, nearest", [(25.0, 25.0), (74.0, 25.0), (75.0, 25.0), (76.0, 125.0), (130.0, 125.0)])
+def test_nominal_is_the_anchor_nearest_the_reference_in_temperature(temp, nearest):
+    config = load_config(CASE)
+    corners = tuple(dataclasses.replace(corner, temp=temp) if corner.name == config.reference else corner
+                    for corner in config.corners)
+    anchor = nominal_anchor(dataclasses.replace(config, corners=corners))
+    assert (anchor.vdd, anchor.temp) == (1.80, nearest)
 
 
 def test_missing_nominal_record_fails(tmp_path):

@@ -143,12 +143,20 @@ def k_factor_tables(nominal_tables: CellTables, factors: dict, nominal: tuple, v
 
 
 def nominal_anchor(config):
-    """The anchor at the reference corner, whose library the k-factors derate."""
-    for anchor in config.anchors:
-        if anchor.name == config.reference:
-            return anchor
-    raise ScaleError(f"{config.path}: the reference corner {config.reference} is not an anchor, so there is no "
-                     f"nominal library to derate")
+    """The anchor nearest the reference corner, whose library the k-factors derate.
+
+    It lies at the reference's supply and the anchor temperature nearest the
+    reference's, the cooler of two equally near.
+    """
+    reference = next((corner for corner in config.corners if corner.name == config.reference), None)
+    if reference is None:
+        raise ScaleError(f"{config.path}: the reference corner {config.reference} is not a configured corner, so "
+                         f"there is no nominal library to derate")
+    level = [anchor for anchor in config.anchors if anchor.vdd == reference.vdd]
+    if not level:
+        raise ScaleError(f"{config.path}: no anchor lies at the reference corner's supply, {reference.vdd:g} V, so "
+                         f"there is no nominal library to derate")
+    return min(level, key=lambda anchor: (abs(anchor.temp - reference.temp), anchor.temp))
 
 
 def baseline_points(config, setting, factors: dict) -> list[Point]:

@@ -33,13 +33,15 @@ are listed in the following table. A finding whose part is not built yet names t
      - least-squares cubic-by-quadratic fit misses nor3_2 at 1.65 V / 0 C by 10.7 % and the anchors by up
        to 4.8 %; three anchor temperatures miss by 7.5 % at 1.00 V / 85 C
      - high
-     - PCHIP in V, exact cubic in 1/T through four anchor temperatures, anchor at 1.62 V, leave-one-out
-       study before the anchors are frozen
+     - PCHIP in V, exact polynomial in 1/T through four or more anchor temperatures, anchor at 1.62 V,
+       leave-one-out study before the anchors are frozen; slew tables read along input slew in own slews
+       (section 9)
      - the model: ``tests/test_scale.py`` (every anchor reproduced, exact off the grid in both axes and
        in the last interval for a function linear in V and cubic in 1/T, monotone in V); the held-out
-       check ``tavis heldout`` in both flows; the study ``tavis study config/ci.toml config/dense.toml``
-       puts the 24 anchors at 294 % of the bound at worst, so the set is not frozen:
-       ``project:open:anchor-set-unfrozen`` and the anchor study report
+       check ``tavis heldout`` in both flows; the study ``tavis study config/release.toml
+       config/dense.toml`` puts the release flow's 50 anchors (ten supplies at five temperatures, a quartic
+       in 1/T) at 35 % of the bound, so they are frozen; CI's 24 anchors are at 117 %
+       (``project:open:ci-anchor-set``); the anchor study report and review section 9
    * - R3
      - one extended slew grid at every anchor makes the 1.80 V anchors run 800 ns ramps
      - high
@@ -516,11 +518,10 @@ copy outside the repository. The findings are listed in the following table.
        (nand2_1 A rise_transition, 1.00 V, 0 C; inv_1 at 1.15 V, -40 C on the supply axis alone), while CI's
        held-out corner passes at 28 %, and ``tavis scale --vdd 1.18 --temp -15`` writes every cell unflagged
      - high
-     - none yet: denser anchor sets up to 50 anchors still miss by 104 % and the set that would meet the
-       bound exceeds the release budget, so the model must follow the bend of the slew tables; the study's
-       result is recorded and the set is not frozen; a request at a configured corner leaves out that
-       corner's left-out cells, and one at a corner not written is refused
-     - the anchor study report; ``project:open:anchor-set-unfrozen``;
+     - slew tables are read along input slew in own slews (section 9), and the release flow's anchors are
+       ten supplies at five temperatures, at 35 % of the bound on the dense grid; a request at a configured
+       corner leaves out that corner's left-out cells, and one at a corner not written is refused
+     - the anchor study report; ``project:open:ci-anchor-set``;
        ``tests/test_scale_command.py::test_request_at_a_corner_not_written_is_refused``,
        ``test_request_at_a_corner_keeps_its_left_out_cells_out``
    * - D2
@@ -575,3 +576,49 @@ copy outside the repository. The findings are listed in the following table.
      - high
      - buf_8 joins CI's anchor cells, so every written CI corner carries a buffer
      - ``tavis map config/ci.toml`` in ``make check``; the CI budget report
+
+9. Review of the slew model
+===========================
+
+The scaling of slew tables along input slew (the method, section 8) was described to a fresh reviewer with
+the specification, after it was built and before the release anchors were changed. The reviewer worked
+cases on the recorded CI, release and dense runs with the project's code, from scripts outside the
+repository, and ran no ngspice. Over the 900 slew tables of the dense grid that the 24 anchors never saw,
+2 tables were beyond the bound with the slew model against 29 with the earlier model, and 35 beyond half
+the bound against 84. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - inv_1 A rise_transition at 1.15 V, -40 C, 1.5 ns and 0.5 fF is 243.5 ps against 230.1 ps direct
+       (+5.85 %, 117 % of the bound); the request lies at 7.98 own slews, past the rows of the 1.00 V and
+       1.10 V anchors, which take the shape of the 1.25 V anchor, and the bend lies at 4.9, 6.1, 5.2, 3.4 and
+       2.5 own slews at 1.10, 1.15, 1.25, 1.45 and 1.80 V, so it does not stay at one number of own slews
+     - high
+     - the release anchors are ten supplies (1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70 and
+       1.80 V) at five temperatures (-40, 0, 50, 100 and 125 C), the set the anchor study found within half
+       the bound; CI keeps its 24 anchors, whose held-out corner passes
+     - the anchor study report; ``tavis study config/release.toml config/dense.toml``
+   * - S2
+     - nand2_1 A rise_transition at 1.10 V, 0 C, 0.65 ns and 0.5 fF is 194.8 ps against 185.3 ps direct
+       (+5.15 %): the logarithm of the output over the own slew bends in temperature too (0.0024, 0.0541,
+       0.0826 and 0.1963 at -40, 25, 75 and 125 C) and the cubic in 1/T gives 0.062 at 0 C against 0.013
+     - high
+     - a monotone cubic in 1/T for that term was tried: the ten-supply set went from 49 % to 35 % of the
+       bound on the dense grid, but on the 24 anchors the release held-out corners went both ways (buf_8 at
+       tt_n15C_1v18 from 96 % to 78 %, mux2i_1 at tt_100C_1v35 from 53 % to 65 %), so it was not taken; the
+       fifth anchor temperature brings the dense grid within half the bound
+     - the anchor study report
+   * - S3
+     - an anchor with an added faster first row (0.005 ns) makes the arc's slew tables refused, so the corner
+       cannot be written; no recorded anchor has one
+     - low
+     - none: anchors of one arc must start at one input slew, and the error names the slews
+     - ``tests/test_scale.py::test_anchors_starting_at_other_input_slews_fail``

@@ -27,11 +27,11 @@ from its own direct runs.
 ======================  ==========  ========  ===========================================================
 corner                  supply (V)  temp (C)  role
 ======================  ==========  ========  ===========================================================
-tt_025C_1v80            1.80        25        nominal mode, an anchor, compared with the kit
-tt_100C_1v80            1.80        100       kit corner between anchor temperatures, compared with the kit
-tt_025C_1v00            1.00        25        near-threshold (NTV) mode, an anchor
-tt_060C_1v05            1.05        60        held-out; mux2i_1 left out
-tt_n15C_1v18            1.18        -15       held-out; four cells left out, no file written
+tt_025C_1v80            1.80        25        nominal mode, compared with the kit
+tt_100C_1v80            1.80        100       kit corner, an anchor, compared with the kit
+tt_025C_1v00            1.00        25        near-threshold (NTV) mode
+tt_060C_1v05            1.05        60        held-out
+tt_n15C_1v18            1.18        -15       held-out; mux2i_1 left out
 tt_100C_1v35            1.35        100       held-out
 tt_000C_1v65            1.65        0         held-out, also in CI
 ======================  ==========  ========  ===========================================================
@@ -40,8 +40,10 @@ The release flow characterises all six first-release cells (sky130_fd_sc_hd__a22
 __nor3_2, __mux2i_1, __xor2_4 and __buf_8) with __inv_1 and __nand2_1. The CI sample carries nor3_2,
 mux2i_1, buf_8, inv_1 and nand2_1.
 
-Both flows also characterise their anchor cells at the 24 anchors, every supply of 1.00, 1.10, 1.25,
-1.45, 1.62 and 1.80 V at every temperature of -40, 25, 75 and 125 C, as the input of the scaler. The
+Both flows also characterise their anchor cells at every anchor supply at every anchor temperature, as
+the input of the scaler. The release flow has 50 anchors: the supplies 1.00, 1.05, 1.10, 1.15, 1.20,
+1.30, 1.40, 1.55, 1.70 and 1.80 V at -40, 0, 50, 100 and 125 C. CI has 24: 1.00, 1.10, 1.25, 1.45, 1.62
+and 1.80 V at -40, 25, 75 and 125 C, the release set before the anchor study (section 8). The
 anchors are named as the kit names its corners (``tt_n40C_1v00``), an anchor at a written corner is that
 corner, and each anchor's tables, side-state picks and deck costs are recorded in
 ``build/<flow>/char/<corner>.json``. No library is written at an anchor that is not a configured corner.
@@ -279,7 +281,8 @@ The scaler writes any corner from the recorded anchor tables (``tavis scale CONF
 point it interpolates the logarithm of a positive quantity: for a delay the output's crossing time from
 the start of the input edge, which is the table delay plus the input's own time to its threshold on the
 library's driver waveform. The logarithm is interpolated by a monotone cubic (PCHIP) in supply through
-the anchors of each anchor temperature, then by the cubic in 1/T through the four anchor temperatures.
+the anchors of each anchor temperature, then by the polynomial in 1/T through all anchor temperatures
+(a cubic for CI's four, a quartic for the release flow's five).
 Pin capacitance is interpolated the same way. The delay at slow input slews changes sign between supplies
 (inv_1 cell_fall at 1.5 ns and 0.5 fF), while its crossing time does not, so no table value is fitted
 directly.
@@ -316,15 +319,20 @@ the check, so the list cannot go stale. ``write = false`` keeps a corner's file 
 its other cells are still judged, for a corner that cannot be mapped once inv_1 or nand2_1 is left out.
 Records carry their corner and what they were built from (netlist kind and a hash of the refinement
 file), and the scaler refuses a record of another corner or build, anchors run by two ngspice versions,
-and a corner of another process than the anchors'. The check also prints the Liberty k-factor baseline: one ``k_volt`` and
-``k_temp`` per table kind, fitted on the anchors' ratios of means to the nominal anchor by least squares
-of the relative error, with the nominal tables derated to each held-out corner.
+and a corner of another process than the anchors'. The check also prints the Liberty k-factor baseline:
+one ``k_volt`` and ``k_temp`` per table kind, fitted on the anchors' ratios of means to the nominal anchor
+by least squares of the relative error, with the nominal tables derated to each held-out corner. The
+nominal anchor lies at the reference corner's supply and the anchor temperature nearest the reference's,
+the cooler of two equally near: 1.80 V and 0 C in the release flow, whose 25 C lies midway between its
+anchors at 0 C and 50 C.
 
 Before an anchor set is frozen, ``tavis study CONFIG DENSE`` compares the model with direct runs on a dense
 grid (``config/dense.toml``: inv_1, nand2_1 and nor3_2 at every 50 mV from 1.00 V to 1.80 V at -40, 0,
 50, 100 and 125 C), with all anchors and with each inner supply and temperature left out. The set is
-frozen only when the worst point is within half the bound. The 24 anchors do not meet this (the anchor
-study report), so the set is not frozen, and ``signoff/pending`` says so.
+frozen only when the worst point with all anchors is within half the bound. The first set, the 24
+anchors CI still runs, is at 117 %. The release flow's 50 anchors are at 35 % on the dense grid and at
+49 % with CI's 25 C and 75 C runs added as test points, so they are frozen (the anchor study report).
+With one inner anchor left out they reach up to 195 %, so no anchor of the set can be spared.
 
 9. Runner and cache
 ===================

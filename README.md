@@ -16,7 +16,7 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 
 | command | what it runs |
 |---|---|
-| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 24 anchors and directly at the four held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
+| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 50 anchors and directly at the four held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
 | `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, four of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
@@ -96,10 +96,10 @@ tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply 
 swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
 not `SIGNOFF PASS`, because mux2i_1 has no anchors in CI and so is not in the scaled tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
-median at both kit corners. Its open items are the held-out corner tt_n15C_1v18, left out whole, and
-mux2i_1 at tt_060C_1v05, whose scaled tables miss their direct runs (the scaling report). The anchor
-study puts the 24 anchors at 294 % of the bound on a dense grid, against the 50 % needed to freeze them,
-and that too stands in `signoff/pending`. The project's own held-out check (`tavis heldout`) fails the
+median at both kit corners. Its one open item is mux2i_1 at the held-out corner tt_n15C_1v18, whose
+scaled tables miss their direct runs and which is left out there (the scaling report). The anchor study
+puts the release flow's 50 anchors within half the bound on a dense grid, and CI's 24 anchors at 117 %
+of it (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
 flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
 as a `project:unbuilt` row with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
@@ -137,6 +137,6 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |
 | `anchor_tables.md` | the release flow (`make build`), with `tavis anchors config/release.toml` and `tavis kit-median` on its reference CSV |
-| `anchor_study.md` | `tavis build config/dense.toml`, then `tavis study config/ci.toml config/dense.toml`, with and without `--vdd` and `--temp` |
+| `anchor_study.md` | `tavis build config/dense.toml`, then `tavis study config/ci.toml config/dense.toml`, with and without `--vdd` and `--temp`, and `tavis study config/release.toml config/dense.toml` after `make build` |
 | `scaling.md` | the release flow with `tavis heldout config/release.toml` and `tavis histograms config/release.toml --signoff build/signoff/tavis` |
 | `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |

@@ -1,59 +1,97 @@
 # Anchor study
 
-The scaler interpolates each table point through the anchors (PCHIP in supply, cubic in 1/T through the
-four anchor temperatures). An anchor set is frozen only when the model stays within half the bound
-(2.5 % or 1 ps) of direct runs on a dense grid. The dense grid is `config/dense.toml`: inv_1, nand2_1 and
-nor3_2 characterised directly at every 50 mV from 1.00 V to 1.80 V at -40, 0, 50, 100 and 125 C, on the
-refined grid of the flows, 85 corners in all. It was run by `tavis build config/dense.toml --workers 2`
-at commit efa9d41 (1,377 s of characterisation on two workers). The anchors are those of the CI flow
-(`tavis build config/ci.toml` at the same commit).
+The scaler interpolates each table point through the anchors (PCHIP in supply, then the polynomial in 1/T
+through the anchor temperatures), and reads a slew table along input slew in own slews first (the
+method, section 8). An anchor set is frozen only when the model stays within half the bound (2.5 % or
+1 ps) of direct runs at every point of a dense grid that is not an anchor. The dense grid is
+`config/dense.toml`: inv_1, nand2_1 and nor3_2 characterised directly at every 50 mV from 1.00 V to
+1.80 V at -40, 0, 50, 100 and 125 C, on the refined grid of the flows, 85 corners in all. It was run by
+`tavis build config/dense.toml --workers 2` at commit efa9d41 (1,377 s of characterisation on two
+workers).
 
 ## 1. The 24 anchors
 
-`tavis study config/ci.toml config/dense.toml` at commit dff700a printed the following table. Each row
-is the model with all anchors or with one inner supply or temperature left out, against every dense
-point that is not one of its anchors.
+The first anchor set was 1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75 and 125 C, the set CI
+still runs. `tavis study config/ci.toml config/dense.toml` at commit fadd64b, on the CI flow's anchors
+built at commit efa9d41, printed the following table. Each row is the model with all anchors or with
+one inner supply or temperature left out, against every dense point that is not one of its anchors.
 
 | anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |
 |---|---:|---|---:|---:|---:|---:|
-| all anchors | 140700 | 1.00 V 0 C, nand2_1 A rise_transition (1.5, 0.0005) | 0.46336 | 0.39536 | -14.68 % | 294 % |
-| without 1.10 V | 144452 | 1.10 V -40 C, inv_1 A rise_transition (1.5, 0.0005) | 0.31344 | 0.4683 | +49.41 % | 988 % |
-| without 1.25 V | 144452 | 1.20 V -40 C, nand2_1 B rise_transition (1.07537, 0.0005) | 0.18745 | 0.26747 | +42.69 % | 854 % |
-| without 1.45 V | 144452 | 1.35 V -40 C, nand2_1 A rise_transition (0.282311, 0.0005) | 0.073528 | 0.086387 | +17.49 % | 350 % |
-| without 1.62 V | 140700 | 1.00 V 0 C, nand2_1 A rise_transition (1.5, 0.0005) | 0.46336 | 0.39536 | -14.68 % | 294 % |
-| without 25 C | 140700 | 1.05 V 0 C, inv_1 A rise_transition (1.5, 0.0005) | 0.27099 | 0.34125 | +25.93 % | 519 % |
-| without 75 C | 140700 | 1.15 V -40 C, inv_1 A rise_transition (1.07537, 0.0005) | 0.19969 | 0.22681 | +13.58 % | 272 % |
+| all anchors | 140700 | 1.15 V -40 C, inv_1 A rise_transition (1.5, 0.0005) | 0.23007 | 0.24354 | +5.85 % | 117 % |
+| without 1.10 V | 144452 | 1.10 V -40 C, nor3_2 C cell_rise (1.5, 0.0005) | 2.3177 | 3.0779 | +32.80 % | 656 % |
+| without 1.25 V | 144452 | 1.20 V -40 C, nand2_1 B rise_transition (1.5, 0.00131655) | 0.25938 | 0.3274 | +26.23 % | 525 % |
+| without 1.45 V | 144452 | 1.35 V -40 C, nor3_2 B rise_transition (1.5, 0.00119348) | 0.30546 | 0.33919 | +11.04 % | 221 % |
+| without 1.62 V | 140700 | 1.70 V 0 C, inv_1 A cell_fall (1.5, 0.0005) | 0.02562 | 0.030805 | +20.24 % | 259 % |
+| without 25 C | 140700 | 1.00 V 0 C, nor3_2 C cell_rise (1.5, 0.0005) | 2.5584 | 2.9759 | +16.32 % | 326 % |
+| without 75 C | 140700 | 1.00 V 100 C, nor3_2 C cell_rise (1.5, 0.0005) | 1.1106 | 1.0263 | -7.59 % | 152 % |
 
-With all anchors the worst point is 294 % of the bound, against the 50 % needed, so the set is not
-frozen. By table kind the delays stay within 32 % to 74 % of the bound and the falling slews within
-51 % to 54 %, while the rising slews reach 138 % (nor3_2) to 294 % (nand2_1). The rising slews' worst
-points lie at slow input slews (1.075 ns and 1.5 ns), the smallest load, 1.00 V or 1.05 V and 0 C.
-
-The cause is a bend in the slew tables. At a fast input the output slew is the cell's own, which falls
-steeply with supply and temperature; at a slow input the output follows the input and changes little.
-inv_1 rise_transition at 1.075 ns and 0.5 fF at -40 C is 307 ps at 1.10 V, 200 ps at 1.15 V, 169 ps at
-1.20 V and 166 ps at 1.25 V. The bend moves across supply and temperature with the input slew, so no
-smooth interpolation through anchors 150 mV apart follows it.
+Before the slew model, the same run (at commit dff700a) put the 24 anchors at 294 % of the bound, at
+nand2_1 A rise_transition, 1.00 V, 0 C, 1.5 ns and 0.5 fF. The rising slews at slow input slews were the
+worst: at a fast input the output slew is the cell's own, which falls steeply with supply and
+temperature, and at a slow input the output follows the input and changes little. inv_1
+rise_transition at 1.075 ns and 0.5 fF at -40 C is 307 ps at 1.10 V, 200 ps at 1.15 V, 169 ps at
+1.20 V and 166 ps at 1.25 V. Reading each anchor at the same input slew in own slews keeps most of that
+bend in place, which brought the worst point from 294 % to 117 %. What is left lies at cold, low
+supply, where the bend does not stay at one number of own slews (inv_1 rise at 0.5 fF and -40 C comes
+10 % above its own slew beyond its last row, 4.9 own slews, at 1.10 V, and at 6.1 own slews at 1.15 V,
+5.2 at 1.25 V, 3.5 at 1.45 V and 2.5 at 1.80 V, interpolated in the logarithms between the dense runs'
+rows), and near the bend in temperature (nand2_1 A rise_transition at 1.10 V, 0 C,
+0.65 ns: +5.15 %).
 
 ## 2. Denser sets
 
 `tavis study` with `--vdd` and `--temp` takes a candidate set from the direct runs of both
-configurations (the 24 anchors and the dense grid) and compares it with every other run. The runs at
-commit dff700a gave the following worst points for sets at -40, 0, 50, 100 and 125 C, except the last,
-which keeps 25 C and 75 C.
+configurations (the 24 anchors and the dense grid) and compares it with every other run. It was run at
+commit 5b76393 for the following sets.
 
 | supplies (V) | temperatures (C) | anchors | worst point | share of the bound |
 |---|---|---:|---|---:|
-| 1.00, 1.10, 1.25, 1.45, 1.60, 1.80 | -40, 0, 50, 100, 125 | 30 | 1.15 V -40 C, inv_1 rise_transition, +13.58 % | 272 % |
-| 1.00 to 1.80 by 0.10 | -40, 0, 50, 100, 125 | 45 | 1.05 V -40 C, inv_1 rise_transition, -8.20 % | 164 % |
-| 1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70, 1.80 | -40, 0, 50, 100, 125 | 50 | 1.00 V 25 C, inv_1 rise_transition, +5.20 % | 104 % |
-| 1.00, 1.10, 1.25, 1.45, 1.80 | -40, 0, 25, 75, 125 | 25 | 1.15 V -40 C, inv_1 rise_transition, +13.58 % | 272 % |
+| 1.00, 1.05, 1.10, 1.15, 1.25, 1.45, 1.60, 1.80 | -40, 0, 50, 100, 125 | 40 | 1.35 V -40 C, nor3_2 B rise_transition (1.5, 0.0005), +4.55 % | 91 % |
+| 1.00, 1.05, 1.10, 1.15, 1.30, 1.40, 1.55, 1.70, 1.80 | -40, 0, 50, 100, 125 | 45 | 1.20 V -40 C, inv_1 A rise_transition (1.5, 0.00245), +4.63 % | 93 % |
+| 1.00, 1.10, 1.15, 1.20, 1.25, 1.30, 1.40, 1.55, 1.70, 1.80 | -40, 0, 50, 100, 125 | 50 | 1.05 V -40 C, nand2_1 A cell_rise (1.5, 0.00347), +3.30 % | 66 % |
+| 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.40, 1.55, 1.70, 1.80 | -40, 0, 50, 125 | 44 | 1.05 V 100 C, nand2_1 A rise_transition (0.282, 0.0005), +2.60 % | 52 % |
+| 1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70, 1.80 | -40, 0, 50, 100, 125 | 50 | 1.10 V 25 C, nand2_1 A rise_transition (0.651, 0.0005), +2.47 % | 49 % |
 
-Even 50 anchors, 50 mV apart below 1.20 V, miss the half bound by a factor of two. From the measured
-release costs (`tavis budget config/release.toml`: about 340 deck seconds an anchor for the eight cells)
-50 anchors take about 38 min of characterisation on eight cores, and a set dense enough in both supply and
-temperature would exceed the release flow's 60 min. The anchors are therefore left as they are, the set
-stands unfrozen in `signoff/pending`, and the bend calls for a change of the model rather than more
-anchors. A trial that stretched each anchor's slew axis by the ratio of its fast-input slew to the
-request's, in a script that is not kept in the project and on the same data, brought the rising slews from 294 % to 192 % of the
-bound but the falling slews from 54 % to 115 %, so it was not taken.
+The last set is the only one tried within half the bound. Its rows with one inner anchor left out reach
+197 % (without 0 C: nand2_1 A rise_transition at 1.05 V, 0 C, 1.5 ns, -9.84 %), 144 % (without 1.30 V)
+and 132 % (without 1.70 V), so the set has no anchor to spare. The freeze is judged on the row with all
+anchors, which is the model's error at every dense point it does not hold; the rows without one anchor
+are the error of a sparser set. Before the slew model, the same 50 anchors gave 104 %.
+
+## 3. The release anchors
+
+The release flow's anchors are the last set of section 2, run for all eight cells by `make build` at
+commit b3d74fb. `tavis study config/release.toml config/dense.toml` on those records printed the
+following table. Every temperature of the dense grid is an anchor temperature of this set, so the row
+with all anchors judges the supply axis only (1.25, 1.35, 1.45, 1.50, 1.60, 1.65 and 1.75 V at the five temperatures); the temperature axis
+is judged by the 25 C and 75 C runs of the CI flow in the last row of section 2 (49 %) and by the
+held-out corners at -15 C and 60 C (the scaling report).
+
+| anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |
+|---|---:|---|---:|---:|---:|---:|
+| all anchors | 65660 | 1.25 V -40 C, nand2_1 B rise_transition (0.650743, 0.0005) | 0.13449 | 0.13681 | +1.73 % | 35 % |
+| without 1.05 V | 75040 | 1.05 V -40 C, nand2_1 A cell_rise (1.5, 0.00346659) | 2.2673 | 2.3421 | +3.30 % | 66 % |
+| without 1.10 V | 75040 | 1.10 V -40 C, inv_1 A rise_transition (1.5, 0.0005) | 0.31344 | 0.32265 | +2.94 % | 59 % |
+| without 1.15 V | 75040 | 1.15 V -40 C, inv_1 A rise_transition (1.5, 0.0005) | 0.23007 | 0.23755 | +3.25 % | 65 % |
+| without 1.20 V | 75040 | 1.20 V -40 C, inv_1 A rise_transition (1.5, 0.00245025) | 0.29625 | 0.30997 | +4.63 % | 93 % |
+| without 1.30 V | 75040 | 1.30 V -40 C, nor3_2 C rise_transition (1.5, 0.0005) | 0.35739 | 0.38304 | +7.18 % | 144 % |
+| without 1.40 V | 75040 | 1.40 V -40 C, nor3_2 A rise_transition (1.5, 0.00284879) | 0.31905 | 0.33294 | +4.35 % | 87 % |
+| without 1.55 V | 75040 | 1.60 V 50 C, inv_1 A cell_fall (1.5, 0.0005) | 0.06532 | 0.068145 | +4.33 % | 87 % |
+| without 1.70 V | 75040 | 1.70 V 0 C, inv_1 A cell_fall (1.5, 0.0005) | 0.02562 | 0.028264 | +10.32 % | 132 % |
+| without 0 C | 84420 | 1.05 V 0 C, nand2_1 A rise_transition (1.5, 0.0005) | 0.30345 | 0.27389 | -9.74 % | 195 % |
+| without 50 C | 84420 | 1.20 V 50 C, inv_1 A rise_transition (0.282311, 0.0005) | 0.073776 | 0.076091 | +3.14 % | 63 % |
+| without 100 C | 84420 | 1.05 V 100 C, nand2_1 A rise_transition (0.282311, 0.0005) | 0.098107 | 0.10065 | +2.60 % | 52 % |
+
+With all anchors the worst point is 35 % of the bound, within the 50 % needed, so the release set is
+frozen. The largest error by table kind is 17 % of the bound for delays and 35 % for slews. CI keeps the
+24 anchors, which fit its two cores; its held-out corner is within the bound, and `signoff/pending`
+names its study figure.
+
+A trial outside the project on the same data interpolated the logarithm of the output over the own slew
+by a monotone cubic in 1/T instead of the polynomial. It brought the 50-anchor set from 49 % to 35 %, but
+on the 24 anchors it moved the release held-out corners both ways (buf_8 at tt_n15C_1v18 from 96 % to
+78 %, mux2i_1 at tt_100C_1v35 from 53 % to 65 %), so it was not taken. A second trial divided each own
+slew by the drain current of the pull-up or pull-down device at the corner (from ngspice DC runs of
+single devices), which brought the 24 anchors from 117 % to 107 %; it needs a run at every request and
+was not taken either.

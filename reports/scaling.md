@@ -1,80 +1,91 @@
 # Scaled corners against direct runs and the kit
 
-The release flow's anchors (all eight cells at 1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V and at -40, 25,
-75 and 125 C) and its direct runs at the four held-out corners were characterised by
-`tavis build config/release.toml --workers 6` at commit efa9d41, and recorded again from the cache with
-the records' build fields at commit 9746f8c. The corners were judged by `tavis heldout
-config/release.toml` and `signoff run signoff/tavis.toml` at commit d5d9a23, which wrote the same tables.
-`make build WORKERS=6` on a clean clone of commit 7514b34 characterised everything afresh and printed the
-same held-out figures, kit medians and signoff verdict.
-The CI flow's figure comes from `tavis heldout config/ci.toml` on its own anchors of inv_1, nand2_1 and
-nor3_2 at the same commit.
+The release flow's anchors (all eight cells at 1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70 and
+1.80 V and at -40, 0, 50, 100 and 125 C, 50 anchors) and its direct runs at the four held-out corners were
+characterised by `tavis build config/release.toml --workers 6` at commit b3d74fb, in a tree that held
+the records of the 24-anchor flow, so 1,178 of 3,398 decks came from the cache (3,160 s of
+characterisation on six workers). The same run then ran `tavis heldout config/release.toml`,
+`tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis histograms`, whose figures are
+given here. The CI flow's figure comes from `tavis heldout config/ci.toml` on its 24 anchors of inv_1,
+nand2_1, buf_8 and nor3_2.
 
 ## 1. Held-out corners
 
 Every point of every table of every cell is compared with the direct run at the same point. The bound is
 5 % of the direct value or 2 ps, whichever is larger. The worst point of each corner is listed in the
-following table, beside the worst point of Liberty's linear k-factors fitted on the same anchors.
+following table, beside the worst point of Liberty's linear k-factors fitted on the same anchors
+(derating the anchor at 1.80 V and 0 C).
 
 | corner | points | scaler, worst point | scaler, share of the bound | k-factors, worst point | k-factors, share of the bound |
 |---|---:|---|---:|---|---:|
-| tt_000C_1v65 | 6000 | buf_8 A rise_transition (5 ns, 0.5 fF), +1.61 % | 32 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -160.0 % | 3201 % |
-| tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 0.5 fF), -3.89 % | 78 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.4 % | 2429 % |
-| tt_060C_1v05 | 5160 | buf_8 A fall_transition (1.202 ns, 0.5 fF), -4.53 % | 91 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +149.6 % | 2992 % |
-| tt_060C_1v05, mux2i_1 | 840 | A1 rise_transition (0.651 ns, 0.5 fF), -5.92 % | 118 %, left out | | |
-| tt_n15C_1v18 | 3796 | nor3_2 C rise_transition (1.075 ns, 2.85 fF), -4.00 % | 80 %, not written | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +184.7 % | 3694 % |
-| tt_n15C_1v18, four cells | 2204 | mux2i_1 A1 rise_transition (0.282 ns, 0.5 fF), +11.12 % | 222 %, left out | | |
-| tt_000C_1v65 (CI) | 1876 | nand2_1 B cell_fall (1.5 ns, 0.5 fF), +1.39 % | 28 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -155.8 % | 3116 % |
+| tt_000C_1v65 | 6000 | buf_8 A fall_transition (5 ns, 10.8 fF), -0.99 % | 20 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -159.9 % | 3199 % |
+| tt_060C_1v05 | 6000 | buf_8 A fall_transition (2.58 ns, 0.5 fF), -1.65 % | 33 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +165.8 % | 3315 % |
+| tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 1.1 fF), -1.04 % | 21 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.2 % | 2424 % |
+| tt_n15C_1v18 | 5160 | xor2_4 B fall_transition (1.5 ns, 0.5 fF), -1.51 % | 30 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
+| tt_n15C_1v18, mux2i_1 | 840 | A0 rise_transition (1.5 ns, 0.5 fF), +6.60 % | 132 %, left out | | |
 
-At tt_n15C_1v18 buf_8 (145 %), nand2_1 (109 %) and inv_1 (105 %) miss as well as mux2i_1. The other four
-cells are still judged there, but a library without inv_1 and nand2_1 cannot be mapped, so the corner is
-not written (`write = false`). The k-factors (k_volt_cell_rise
--3.37 /V, k_temp_cell_rise -0.00283 /K, k_volt_rise_transition -3.20 /V and so on) scale a whole table by
-one factor, so they cannot follow a delay whose sign changes with the input slew, and miss by 24 to 37
-times the bound. The percentiles of the scaler's error per arc class over all four held-out corners
-(24,000 points, left-out cells included) are listed in the following table, from
-`tavis histograms config/release.toml --signoff build/signoff/tavis` at commit d5d9a23, which also wrote
-the histograms to `build/release/histograms/`.
+mux2i_1 misses at tt_n15C_1v18 and is left out of that corner; `signoff/pending` holds its figures. The
+anchors around it sweep different side states of A1 (both at 0 C and 1.20 V, A1 = 1 alone at 0 C and
+1.15 V and at the direct run), and the slower of two states bends the slow-input end of the table at some
+anchors only. The k-factors (k_volt_cell_rise -4.00 /V, k_temp_cell_rise -0.00310 /K,
+k_volt_rise_transition -3.94 /V and so on) scale a whole table by one factor, so they cannot follow a
+delay whose sign changes with the input slew, and miss by 24 to 43 times the bound.
+
+Before this run, the same check on the 24 anchors (1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75
+and 125 C) gave the following worst shares of the bound, first with every table point interpolated on
+its own (commit d5d9a23) and then with the slew tables read along input slew (commit fadd64b).
+
+| corner | 24 anchors, points alone | 24 anchors, slew model | 50 anchors, slew model |
+|---|---:|---:|---:|
+| tt_000C_1v65 | 32 % | 38 % | 20 % |
+| tt_100C_1v35 | 78 % | 53 % | 21 % |
+| tt_060C_1v05 | 91 %, mux2i_1 118 % | 79 % | 33 % |
+| tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % |
+| tt_000C_1v65 (CI) | 28 % | | |
+
+The percentiles of the scaler's error per arc class at tt_n15C_1v18, the corner furthest from the bound,
+are listed in the following table (433 and 1,067 points a class, mux2i_1 included). At the other three
+corners no class has a point beyond 1.65 %. All four tables and histograms are in
+`build/release/histograms/`.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| positive_unate rise delay | 1732 | 0.16 | 0.48 | 0.79 | 0.98 | +0.15 |
-| positive_unate rise slew | 1732 | 0.16 | 0.57 | 1.14 | 2.02 | +0.15 |
-| positive_unate fall delay | 1732 | 0.15 | 0.43 | 0.76 | 0.99 | +0.14 |
-| positive_unate fall slew | 1732 | 0.13 | 0.55 | 3.38 | 7.26 | +0.11 |
-| negative_unate rise delay | 4268 | 0.18 | 0.46 | 0.82 | 1.26 | +0.15 |
-| negative_unate rise slew | 4268 | 0.17 | 0.82 | 4.51 | 11.12 | +0.13 |
-| negative_unate fall delay | 4268 | 0.10 | 0.29 | 0.54 | 1.39 | +0.09 |
-| negative_unate fall slew | 4268 | 0.14 | 0.71 | 2.27 | 4.48 | +0.10 |
+| positive_unate rise delay | 433 | 0.11 | 0.14 | 0.18 | 0.20 | -0.11 |
+| positive_unate rise slew | 433 | 0.13 | 0.17 | 0.26 | 0.61 | -0.13 |
+| positive_unate fall delay | 433 | 0.08 | 0.13 | 0.29 | 0.34 | -0.08 |
+| positive_unate fall slew | 433 | 0.07 | 0.23 | 1.20 | 1.51 | -0.06 |
+| negative_unate rise delay | 1067 | 0.12 | 0.15 | 0.29 | 0.59 | -0.11 |
+| negative_unate rise slew | 1067 | 0.13 | 0.60 | 2.55 | 6.60 | -0.13 |
+| negative_unate fall delay | 1067 | 0.04 | 0.06 | 0.07 | 0.13 | -0.04 |
+| negative_unate fall slew | 1067 | 0.07 | 0.18 | 0.39 | 0.80 | -0.04 |
 
 ## 2. Kit corners and signoff
 
-signoff judged tt_025C_1v80 (an anchor), tt_100C_1v80 (scaled between the 75 C and 125 C anchors), the
-near-threshold corner and the three written held-out corners. Its arcs check passed 1,297 of 1,297 items,
-and its median error against the kit's tables was 6.98 % at tt_025C_1v80 and 6.06 % at tt_100C_1v80
-(bound 10 % for extracted netlists). The percentiles against the kit at tt_100C_1v80 are listed in the
+signoff judged tt_025C_1v80 (scaled between the 0 C and 50 C anchors), tt_100C_1v80 (an anchor), the
+near-threshold corner tt_025C_1v00 (scaled) and the four held-out corners. Its arcs check passed 1,519
+of 1,519 items, its logic check 55 of 55, and its median error against the kit's tables was 6.98 % at
+tt_025C_1v80 and 6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists). The only open item is
+mux2i_1 at tt_n15C_1v18. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the
 following table, from the same `tavis histograms` run.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| positive_unate rise delay | 433 | 8.68 | 16.35 | 27.44 | 58.87 | +2.04 |
-| positive_unate rise slew | 433 | 15.44 | 21.20 | 22.47 | 22.55 | +5.28 |
-| positive_unate fall delay | 433 | 7.39 | 13.00 | 22.53 | 32.18 | +3.16 |
-| positive_unate fall slew | 433 | 6.42 | 14.07 | 15.80 | 15.93 | -2.59 |
-| negative_unate rise delay | 1067 | 6.88 | 21.36 | 44.46 | 79.70 | +5.72 |
-| negative_unate rise slew | 1067 | 5.42 | 22.71 | 50.32 | 65.38 | +3.85 |
-| negative_unate fall delay | 1067 | 3.91 | 12.01 | 38.15 | 2173.88 | -1.90 |
-| negative_unate fall slew | 1067 | 5.69 | 17.79 | 27.97 | 36.94 | +1.99 |
+| positive_unate rise delay | 433 | 9.44 | 17.17 | 34.68 | 190.18 | +2.66 |
+| positive_unate rise slew | 433 | 17.01 | 19.36 | 20.25 | 20.51 | +5.51 |
+| positive_unate fall delay | 433 | 7.96 | 13.18 | 22.65 | 29.91 | +4.16 |
+| positive_unate fall slew | 433 | 7.48 | 16.07 | 17.79 | 18.33 | -2.39 |
+| negative_unate rise delay | 1067 | 8.05 | 20.43 | 38.94 | 60.12 | +7.34 |
+| negative_unate rise slew | 1067 | 7.31 | 23.21 | 41.34 | 54.31 | +6.29 |
+| negative_unate fall delay | 1067 | 4.07 | 11.39 | 40.49 | 4686.67 | -1.54 |
+| negative_unate fall slew | 1067 | 6.33 | 20.24 | 32.40 | 43.65 | +2.79 |
 
 The largest negative_unate fall delay error is nor3_2 C cell_fall at the slowest input slew and the
-smallest load, where the kit holds -0.86 ps and the scaled corner -19.5 ps. A kit delay that near zero
-makes any difference a large share of it.
+smallest load, where the kit's delay lies near zero, so any difference is a large share of it. The
+rising slews differ from the kit most; the stress-distance row of `signoff/pending` gives one measured
+reason.
 
 ## 3. Time
 
-`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 4.9 s in the
-release flow on a clean clone of commit 7514b34, including reading the 12.8 MB reference corner, and
-`tavis scale config/release.toml` wrote the six configured corners in 8.5 s while other characterisation
-ran on the machine. The budget for one corner of
-eight cells is 10 s, and each flow runs `tavis scale CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails
-past it.
+`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 4.1 s in the
+same run, including reading the 12.8 MB reference corner. The budget for one corner of eight cells is
+10 s, and each flow runs `tavis scale CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails past it.

@@ -12,7 +12,7 @@ from tavis.liberty.header import read_header
 from tavis.scale.corner import Anchors, scale_cell
 from tavis.scale.library import extrapolation
 from tavis.scale.model import (KELVIN, ScaleError, SlewTable, interpolate, lagrange_weights, log_ratio,
-                               scale_logarithm, scale_slews)
+                               scale_logarithm, scale_slews, slew_tables)
 from tavis.scale.study import FROZEN_SHARE, chosen, pooled, trials, without
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -196,6 +196,19 @@ def test_every_anchor_slew_table_is_reproduced(vdd, temp):
     tables = [[SlewTable(SLEWS, values[a, b], "case") for b in range(len(TEMPS))] for a in range(len(VDDS))]
     found = scale_slews(VDDS, TEMPS, tables, vdd, temp, SLEWS, "case")
     assert found == pytest.approx(values[VDDS.index(vdd), TEMPS.index(temp)], rel=1e-12)
+
+
+def test_tables_sharing_input_slews_read_as_each_alone():
+    rng = np.random.default_rng(3)
+    tables = {(1.0, -40.0): (SLEWS, rng.uniform(0.1, 1.0, (3, 2))), (1.8, 25.0): (SLEWS, rng.uniform(0.1, 1.0, (3, 2))),
+              (1.4, 75.0): ([0.1, 0.5, 1.5, 4.0], rng.uniform(0.1, 1.0, (4, 2)))}
+    found = slew_tables(tables, "case")
+    at = np.log(np.array([[0.12, 0.3], [0.7, 1.4]]))
+    for place, (slews, values) in tables.items():
+        alone = SlewTable(slews, values, "case")
+        assert found[place].log_at(at) == pytest.approx(alone.log_at(at), rel=1e-12)
+    with pytest.raises(ScaleError, match="at 1.8 V, 25 C: -1 is not a positive slew"):
+        slew_tables({**tables, (1.8, 25.0): (SLEWS, -np.ones((3, 2)))}, "case")
 
 
 def test_anchors_starting_at_other_input_slews_fail():

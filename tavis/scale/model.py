@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # model.py  Interpolation through the anchors in supply and temperature
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
-
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 

@@ -7,7 +7,7 @@ the records of the 24-anchor flow, so 1,178 of 3,398 decks came from the cache (
 characterisation on six workers). The same run then ran `tavis heldout config/release.toml`,
 `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis histograms`, whose figures are
 given here. The CI flow's figure comes from `tavis heldout config/ci.toml` on its 24 anchors of inv_1,
-nand2_1, buf_8 and nor3_2.
+nand2_1, buf_8 and nor3_2, in `.ci/run` on a clean clone of commit ceec0f7.
 
 ## 1. Held-out corners
 
@@ -41,7 +41,7 @@ its own (commit d5d9a23) and then with the slew tables read along input slew (co
 | tt_100C_1v35 | 78 % | 53 % | 21 % |
 | tt_060C_1v05 | 91 %, mux2i_1 118 % | 79 % | 33 % |
 | tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % |
-| tt_000C_1v65 (CI) | 28 % | | |
+| tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | |
 
 The percentiles of the scaler's error per arc class at tt_n15C_1v18, the corner furthest from the bound,
 are listed in the following table (433 and 1,067 points a class, mux2i_1 included). At the other three

@@ -20,10 +20,11 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, four of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
-On a clean clone of commit 55b9f31 with an empty HOME, `make check` (as `.ci/run`, under
-`taskset -c 0,1`) took 27 min 60 s on two cores. On a clean clone of commit 7514b34, `make build
-WORKERS=6` (under `taskset -c 2-7`) took 36 min 51 s on six cores, of which 28 min 49 s were the
-characterisation of eight cells at the 24 anchors and at the four held-out corners. The limits are
+On a clean clone of commit ceec0f7 with an empty HOME, `make check` (as `.ci/run`, under
+`taskset -c 0,1`) took 34 min 42 s on two cores while a release build ran on the other six; the same
+flow took 27 min 60 s alone at commit 55b9f31. On a clean clone of commit 440132c, `make build
+WORKERS=8` with an empty HOME took 49 min 55 s on all eight cores, of which 41 min 6 s were the
+characterisation of eight cells at the 50 anchors and at the four held-out corners. The limits are
 45 min for CI on two cores and 60 min for the release flow on eight.
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per

@@ -6,7 +6,8 @@ characterised by `tavis build config/release.toml --workers 6` at commit b3d74fb
 the records of the 24-anchor flow, so 1,178 of 3,398 decks came from the cache (3,160 s of
 characterisation on six workers). The same run then ran `tavis heldout config/release.toml`,
 `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis histograms`, whose figures are
-given here. The CI flow's figure comes from `tavis heldout config/ci.toml` on its 24 anchors of inv_1,
+given here. `make build WORKERS=8` on a clean clone of commit 440132c characterised everything afresh
+(2,466 s on eight workers) and printed the same held-out figures, kit medians and signoff verdict. The CI flow's figure comes from `tavis heldout config/ci.toml` on its 24 anchors of inv_1,
 nand2_1, buf_8 and nor3_2, in `.ci/run` on a clean clone of commit ceec0f7.
 
 ## 1. Held-out corners
@@ -87,5 +88,5 @@ reason.
 ## 3. Time
 
 `tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 4.1 s in the
-same run, including reading the 12.8 MB reference corner. The budget for one corner of eight cells is
+same run and in 2.6 s in the clean-clone run, including reading the 12.8 MB reference corner. The budget for one corner of eight cells is
 10 s, and each flow runs `tavis scale CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails past it.

@@ -57,17 +57,22 @@ def scale_logarithm(vdds, temps, values: np.ndarray, vdd: float, temp: float, wh
     return np.exp(interpolate(vdds, temps, np.log(values), vdd, temp))
 
 
+def checked_slews(slews, values, what: str) -> tuple[np.ndarray, np.ndarray]:
+    """Input slews and output slews[input slew, load], refused unless every output slew is positive."""
+    slews, values = np.asarray(slews, dtype=float), np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[0] != slews.size or slews.size < 2:
+        raise ScaleError(f"{what}: {values.shape} values on {slews.size} input slews")
+    bad = ~(values > 0) | ~np.isfinite(values)
+    if bad.any():
+        raise ScaleError(f"{what}: {values[bad][0]:g} is not a positive slew")
+    return slews, values
+
+
 class SlewTable:
     """Output slews of one anchor, values[input slew, load], with its monotone cubic in ln-ln."""
 
     def __init__(self, slews, values, what: str, coefficients: np.ndarray | None = None):
-        self.slews = np.asarray(slews, dtype=float)
-        self.values = np.asarray(values, dtype=float)
-        if self.values.ndim != 2 or self.values.shape[0] != self.slews.size or self.slews.size < 2:
-            raise ScaleError(f"{what}: {self.values.shape} values on {self.slews.size} input slews")
-        bad = ~(self.values > 0) | ~np.isfinite(self.values)
-        if bad.any():
-            raise ScaleError(f"{what}: {self.values[bad][0]:g} is not a positive slew")
+        self.slews, self.values = checked_slews(slews, values, what)
         self.log_slews = np.log(self.slews)
         self.log_values = np.log(self.values)
         if coefficients is None:
@@ -89,18 +94,14 @@ def slew_tables(tables: dict, what: str) -> dict:
     for key, (slews, values) in tables.items():
         groups.setdefault(tuple(float(slew) for slew in slews), []).append(key)
     for slews, keys in groups.items():
-        shaped = [np.asarray(tables[key][1], dtype=float) for key in keys]
-        whole = None
-        if len(slews) >= 2 and all(values.ndim == 2 and values.shape[0] == len(slews) and np.all(values > 0)
-                                   and np.all(np.isfinite(values)) for values in shaped):
-            whole = PchipInterpolator(np.log(slews), np.log(np.concatenate(shaped, axis=1)), axis=0).c
+        named = {key: f"{what} at {key[0]:g} V, {key[1]:g} C" for key in keys}
+        shaped = [checked_slews(slews, tables[key][1], named[key])[1] for key in keys]
+        whole = PchipInterpolator(np.log(slews), np.log(np.concatenate(shaped, axis=1)), axis=0).c
         start = 0
         for key, values in zip(keys, shaped):
-            own = None
-            if whole is not None:
-                own = whole[:, :, start:start + values.shape[1]]
-                start += values.shape[1]
-            found[key] = SlewTable(slews, values, f"{what} at {key[0]:g} V, {key[1]:g} C", own)
+            own = whole[:, :, start:start + values.shape[1]]
+            start += values.shape[1]
+            found[key] = SlewTable(slews, values, named[key], own)
     return found
 
 

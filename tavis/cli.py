@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import TavisError
+from .spice.runner import Interrupted, stop_on_signals
 
 
 def workers_default() -> int:
@@ -493,12 +494,13 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # a command with workers runs ngspice, and a signal ends its decks with it
     def command(name, run, text, workers=False):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("config", type=Path)
         if workers:
             sub.add_argument("--workers", type=positive, default=workers_default())
-        sub.set_defaults(run=run)
+        sub.set_defaults(run=run, ngspice=workers)
         return sub
 
     build = command("build", command_build, "characterise the configured cells and write their corners", workers=True)
@@ -584,7 +586,16 @@ def main(argv=None) -> int:
 
     arguments = parser.parse_args(argv)
     try:
+        if getattr(arguments, "ngspice", False):
+            with stop_on_signals():
+                return arguments.run(arguments)
         return arguments.run(arguments)
+    except Interrupted as interruption:
+        during = f" ({interruption.during})" if interruption.during else ""
+        ended = interruption.stopped
+        decks = f"; {ended} running {'deck' if ended == 1 else 'decks'} ended and not stored" if ended else ""
+        print(f"tavis {arguments.command}: interrupted by {interruption.signal}{during}{decks}", file=sys.stderr)
+        return 128 + interruption.number
     except BrokenPipeError:
         # reader of the output went away, as with head
         sys.stderr.close()

@@ -5,7 +5,7 @@ import json
 import time
 from pathlib import Path
 
-from .characterise.engine import Job, characterise
+from .characterise.engine import Job, characterise, naming, round_label
 from .characterise.plan import bench_for, prepare
 from .characterise.refine import read_refinement, refine_plans
 from .liberty.views import TABLE_KINDS
@@ -15,26 +15,52 @@ from .scale.corner import built_from
 from .scale.library import write_corners
 
 
-# Pass names as the progress line prints them
-PASS_NAMES = {"corners": "table corners", "table": "table sweep", "centres": "grid-cell centres",
-              "capacitance": "capacitance"}
-
-
 class Progress:
-    """Running totals of a build, printed as each round of a pass ends.
+    """Running totals of a build, printed as each round of a pass ends and within long rounds.
 
-    The runner calls it with every clean batch of decks; the engine calls
-    round() once a round's points have been read, which is when the points
-    left for the next round are known.
+    The engine names each round before its decks are rendered and calls
+    round() once the round's points have been read, which is when the points
+    left for the next round are known. The runner tells it of the decks a
+    round has to run, of each deck that ends, and of each clean batch. Within
+    a round a line is printed every twentieth of its decks to run, by count,
+    but not at the last, where the round's own line follows.
     """
+
+    LINES_PER_ROUND = 20
 
     def __init__(self, stream, clock=time.monotonic):
         self.stream = stream
         self.clock = clock
-        self.started = clock()
+        self.started_at = clock()
         self.decks = 0
         self.transients = 0
         self.cached = 0
+
+        # round in hand
+        self.label = ""
+        self.planned = 0
+        self.done = 0
+        self.points_left = 0
+        self.every = 1
+
+    def print(self, text: str) -> None:
+        print(f"tavis build: {text}, {self.clock() - self.started_at:.0f} s", file=self.stream, flush=True)
+
+    def begin(self, label: str) -> None:
+        self.label = label
+
+    def started(self, decks: list) -> None:
+        self.planned = len(decks)
+        self.done = 0
+        self.points_left = sum(deck.points for deck in decks)
+        self.every = max(1, self.planned // self.LINES_PER_ROUND)
+
+    def finished(self, deck, result) -> None:
+        self.done += 1
+        self.points_left -= deck.points
+        if self.done % self.every == 0 and self.done < self.planned:
+            self.print(f"{self.label}: {self.done} of {self.planned} decks run, {self.points_left} points left "
+                       f"in the round")
 
     def __call__(self, decks: list, results: dict) -> None:
         self.decks += len(results)
@@ -42,10 +68,8 @@ class Progress:
         self.cached += sum(result.cached for result in results.values())
 
     def round(self, stage: str, number: int, points: int, left: int, where: str = "") -> None:
-        name = PASS_NAMES.get(stage, stage) + (f" of {where}" if where else "")
-        print(f"tavis build: {name}, round {number}: {points} points run, {left} left; "
-              f"{self.decks} decks, {self.transients} transients, {self.cached} from cache, "
-              f"{self.clock() - self.started:.0f} s", file=self.stream, flush=True)
+        self.print(f"{round_label(stage, number, where)}: {points} points run, {left} left; "
+                   f"{self.decks} decks, {self.transients} transients, {self.cached} from cache")
 
 
 def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
@@ -76,7 +100,8 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
         record_corner(output_dir / "char" / f"{corner.name}.json", corner,
                       [job for job in jobs if job.bench.corner == corner], runner, built_from(config))
 
-    written = write_corners(config, setting)
+    with naming("writing the corners"):
+        written = write_corners(config, setting)
     return {"libraries": written, "seconds": elapsed, "jobs": jobs, "runner": runner}
 
 

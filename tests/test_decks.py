@@ -132,3 +132,14 @@ def test_case_edge_past_the_last_row_extrapolates(case_bench):
     assert times == pytest.approx([0.01 + 9 / 7 * 0.01, 0.08 + 9 / 7 * 0.22, 0.22 + 9 / 7 * 0.58,
                                    0.37 + 9 / 7 * 0.93])
     assert case_bench.ramp(1.2) == pytest.approx((0.37 + 9 / 7 * 0.93) * 1e-9)
+
+
+def test_deck_text_is_that_of_the_recorded_renderer():
+    from cases.decks.digests import digests
+    recorded = {}
+    for line in (Path(__file__).parent / "cases" / "decks" / "mux2i_1.sha256").read_text().splitlines():
+        if not line.startswith("#"):
+            name, digest = line.split()
+            recorded[name] = digest
+    assert len(recorded) == 20
+    assert digests() == recorded

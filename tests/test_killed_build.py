@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_killed_build.py  A killed build leaves no ngspice behind
 # ---------------------------------------------------------------------------
+import json
 import os
 import re
 import shutil
@@ -13,8 +14,9 @@ import pytest
 from command import start
 from conftest import EXTRACTED
 
-CONFIG = Path(__file__).parent / "cases" / "flow" / "inv_1.toml"
+CONFIG = Path(__file__).parent / "cases" / "flow" / "mux2i_1.toml"
 LIBRARY = Path("out") / "lib" / "tt_025C_1v80.lib"
+RECORD = Path("out") / "char" / "tt_025C_1v80.json"
 TOTALS = re.compile(r"; (\d+) decks, \d+ transients, (\d+) from cache", re.MULTILINE)
 
 
@@ -62,32 +64,61 @@ def wait_for_table_deck(build, runs: Path) -> Path:
         time.sleep(0.02)
 
 
+def cache_names(build: Path) -> set[str]:
+    cache = build / "cache"
+    return {json.loads(path.read_text())["deck"] for path in cache.rglob("*.json")} if cache.exists() else set()
+
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    """An uninterrupted build of the case, for the reruns to match."""
+    folder = tmp_path_factory.mktemp("whole") / "case"
+    finished(start_build(folder))
+    return folder
+
+
+def table_seconds(folder: Path, deck: str) -> float:
+    record = json.loads((folder / RECORD).read_text())
+    return record["cells"]["sky130_fd_sc_hd__mux2i_1"]["decks"][deck]["seconds"]
+
+
 @pytest.mark.ngspice
-def test_interrupted_build_ends_at_once_with_its_ngspice(tmp_path):
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_interrupted_build_ends_at_once_with_its_ngspice(tmp_path, whole, number):
     folder = tmp_path / "interrupted"
     runs = folder / "build" / "runs"
     build = start_build(folder)
     try:
         output = wait_for_table_deck(build, runs)
-        build.send_signal(signal.SIGINT)
-        build.communicate(timeout=60)
+        sent_at = time.monotonic()
+        build.send_signal(number)
+        _, stderr = build.communicate(timeout=60)
         ended_at = time.monotonic()
-        assert build.returncode != 0
+        assert ended_at - sent_at < 1.0, f"{ended_at - sent_at:.2f} s from the signal to the end"
+        assert build.returncode == 128 + number
+        assert stderr.splitlines()[-1] == (f"tavis build: interrupted by {signal.Signals(number).name} "
+                                           f"(table sweep, round 1); 1 running deck ended and not stored")
         time.sleep(max(0.0, ended_at + 1.0 - time.monotonic()))
         survivors = processes_under(runs)
         assert not survivors, f"still running 1 s after the build ended: {survivors}"
-
-        # the running deck was stopped, not run to its last rusage
-        assert output.read_text().count("Total elapsed time") < 2, output
     finally:
         if build.poll() is None:
             build.kill()
             build.wait()
 
+    # the running deck was stopped, not run to its last rusage, and nothing of it kept
+    assert output.read_text().count("Total elapsed time") < 2, output
+    assert output.stem not in cache_names(folder / "build")
+
+    # the deck runs far longer than a signal takes to arrive, so it cannot end first
+    assert table_seconds(whole, output.stem) > 5.0
+
+    finished(start_build(folder))
+    assert (folder / LIBRARY).read_bytes() == (whole / LIBRARY).read_bytes()
+
 
 @pytest.mark.ngspice
-def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
-    whole = start_build(tmp_path / "whole")
+def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path, whole):
     folder = tmp_path / "killed"
     runs = folder / "build" / "runs"
     killed = start_build(folder)
@@ -106,9 +137,8 @@ def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
         assert not survivors, f"still running 1 s after the kill: {survivors}"
 
         _, stderr = finished(rerun)
-        finished(whole)
     finally:
-        for process in (whole, killed, rerun):
+        for process in (killed, rerun):
             if process is not None and process.poll() is None:
                 process.kill()
                 process.wait()
@@ -116,7 +146,7 @@ def test_killed_build_leaves_no_ngspice_and_rerun_matches(tmp_path):
     # the rerun took the decks done before the kill from the cache
     done, cached = map(int, TOTALS.findall(stderr)[-1])
     assert 0 < cached < done, stderr
-    assert (folder / LIBRARY).read_bytes() == (tmp_path / "whole" / LIBRARY).read_bytes()
+    assert (folder / LIBRARY).read_bytes() == (whole / LIBRARY).read_bytes()
 
     # the killed build's folder stays, the rerun's clean folders are gone
     assert sorted(runs.iterdir()) == left_behind

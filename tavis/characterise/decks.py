@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # decks.py  Arc and capacitance decks for one cell at one corner
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -25,6 +25,10 @@ HOLD_POINTS = 20
 HOLD_SPACING = 0.1
 
 
+def pwl_values(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{number(time)} {number(volts)}" for time, volts in points)
+
+
 @dataclass(frozen=True)
 class Bench:
     """What every deck of one cell at one corner shares."""
@@ -39,6 +43,9 @@ class Bench:
     thresholds: object
     time_unit: float
     load_unit: float
+
+    # PWL values of each input edge by (slew, edge), and of a held input by level, formatted once
+    edges: dict = field(default_factory=dict, compare=False, repr=False)
 
     def ports(self) -> str:
         nodes = []
@@ -74,15 +81,25 @@ class Bench:
     def input_threshold_time(self, slew: float, edge: str) -> float:
         return self.waveform.time(slew, self.thresholds.input_fraction(edge)) * self.time_unit
 
+    def edge_values(self, slew: float, edge: str) -> str:
+        key = (slew, edge)
+        if key not in self.edges:
+            self.edges[key] = pwl_values(self.edge_points(slew, edge))
+        return self.edges[key]
+
+    def held_values(self, high: bool) -> str:
+        if high not in self.edges:
+            level = self.corner.vdd if high else 0.0
+            self.edges[high] = pwl_values([(0.0, level), (1.0, level)])
+        return self.edges[high]
+
     def alters(self, pin: str, slew: float, edge: str, state: dict) -> str:
         lines = []
         for name in self.inputs:
             if name == pin:
-                points = self.edge_points(slew, edge)
+                values = self.edge_values(slew, edge)
             else:
-                level = self.corner.vdd if state[name] else 0.0
-                points = [(0.0, level), (1.0, level)]
-            values = " ".join(f"{number(time)} {number(volts)}" for time, volts in points)
+                values = self.held_values(bool(state[name]))
             lines.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
         return "\n".join(lines)
 
@@ -104,7 +121,7 @@ class Bench:
             "output": self.output.lower(),
             "points": "\n".join(points),
         }, "cell.sp")
-        return Deck(name, text, (*self.models.files, self.netlist))
+        return Deck(name, text, (*self.models.files, self.netlist), len(points))
 
     def arc_point(self, probe: Probe, pin: str) -> str:
         levels = output_levels(self.thresholds, probe.output_edge)

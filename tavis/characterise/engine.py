@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import numbers
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 from ..errors import TavisError
 from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, Case, pick_slowest
+from ..spice.runner import Interrupted
 from .decks import EDGE_SEGMENTS, HOLD_POINTS, OPTIONS, Bench
 from .plan import ArcPlan
 from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
@@ -35,8 +37,29 @@ def capacitance_step(ramp: float, slew: float) -> float:
     return max(slew / CAPACITANCE_STEPS_PER_SLEW, min(ramp, slew) / CAPACITANCE_STEPS_PER_EDGE)
 
 
+# Pass names as progress and interruption lines print them
+PASS_NAMES = {"corners": "table corners", "table": "table sweep", "centres": "grid-cell centres",
+              "capacitance": "capacitance"}
+
+
 class CharacterisationError(TavisError, RuntimeError):
     pass
+
+
+def round_label(stage: str, number: int, where: str = "") -> str:
+    return PASS_NAMES.get(stage, stage) + (f" of {where}" if where else "") + f", round {number}"
+
+
+@contextmanager
+def naming(label: str, progress=None):
+    """Tell progress which round runs, and name it in an interruption raised inside."""
+    if progress is not None:
+        progress.begin(label)
+    try:
+        yield
+    except Interrupted as interruption:
+        interruption.during = interruption.during or label
+        raise
 
 
 @dataclass
@@ -159,15 +182,16 @@ def run_probes(jobs: list[Job], wanted: dict, runner, stage: str, options: str =
     iteration = 0
     while active:
         iteration += 1
-        points = {}
-        for index, items in active.items():
-            job = jobs[index]
-            points[index] = [(probe.id, job.bench.arc_point(probe, job.arcs[case.arc].arc.related_pin),
-                              (case, point, probe), estimated_steps(probe.step, probe.stop))
-                             for case, point, probe in items]
-        prefix = f"{stage}{iteration}"
-        found = run_batch(jobs, points, runner, "transition arc",
-                          lambda job, number: f"{job.label}.{prefix}.{number}", options, (stage, iteration))
+        with naming(round_label(stage, iteration, where), progress):
+            points = {}
+            for index, items in active.items():
+                job = jobs[index]
+                points[index] = [(probe.id, job.bench.arc_point(probe, job.arcs[case.arc].arc.related_pin),
+                                  (case, point, probe), estimated_steps(probe.step, probe.stop))
+                                 for case, point, probe in items]
+            prefix = f"{stage}{iteration}"
+            found = run_batch(jobs, points, runner, "transition arc",
+                              lambda job, number: f"{job.label}.{prefix}.{number}", options, (stage, iteration))
 
         next_active: dict = {}
         for index, deck_name, (case, point, probe), record in found:
@@ -322,27 +346,29 @@ def capacitance_deck(job: Job, number: int) -> str:
 
 
 def capacitance_pass(jobs: list[Job], runner, progress=None) -> None:
-    wanted = {}
-    for index, job in enumerate(jobs):
-        points = []
-        for arc_index, plan in enumerate(job.arcs):
-            pin = plan.arc.related_pin
-            slew, load = float(plan.slews[0]), float(plan.loads[0])
-            for output_edge in EDGES:
-                for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
-                    edge = job.edges[(case, (0, 0))]
-                    ramp = job.bench.ramp(slew)
-                    stop = 3.0 * max(ramp, edge.far)
-                    step = capacitance_step(ramp, edge.slew)
-                    id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
-                    text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
-                    points.append((id, text, case, estimated_steps(step, stop)))
-        wanted[index] = points
+    with naming(round_label("capacitance", 1), progress):
+        wanted = {}
+        for index, job in enumerate(jobs):
+            points = []
+            for arc_index, plan in enumerate(job.arcs):
+                pin = plan.arc.related_pin
+                slew, load = float(plan.slews[0]), float(plan.loads[0])
+                for output_edge in EDGES:
+                    for state_index, case in enumerate(arc_cases(arc_index, plan, output_edge)):
+                        edge = job.edges[(case, (0, 0))]
+                        ramp = job.bench.ramp(slew)
+                        stop = 3.0 * max(ramp, edge.far)
+                        step = capacitance_step(ramp, edge.slew)
+                        id = f"c{arc_index}{output_edge[0]}{case.input_edge[0]}{state_index}"
+                        text = job.bench.capacitance_point(id, pin, slew, load, case.input_edge, case.state, step, stop)
+                        points.append((id, text, case, estimated_steps(step, stop)))
+            wanted[index] = points
 
-    charges: dict = {}
-    found = run_batch(jobs, wanted, runner, "input capacitance", capacitance_deck, round=("capacitance", 1))
+        found = run_batch(jobs, wanted, runner, "input capacitance", capacitance_deck, round=("capacitance", 1))
     if progress is not None:
         progress.round("capacitance", 1, len(found), 0)
+
+    charges: dict = {}
     for index, deck_name, case, record in found:
         job = jobs[index]
         vdd = job.bench.corner.vdd

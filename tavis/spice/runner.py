@@ -7,10 +7,12 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +31,36 @@ class DeckError(TavisError, RuntimeError):
         super().__init__(f"{path}: {reason}")
         self.path = path
         self.reason = reason
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM in the main thread.
+
+    Derived from BaseException, as KeyboardInterrupt is, so that no handler
+    of ordinary errors on the way up takes it for a failed step.
+    """
+
+    def __init__(self, number: int):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+        self.signal = signal.Signals(number).name
+        self.during = ""
+        self.stopped = 0
+
+
+def raise_interrupted(number, frame):
+    raise Interrupted(number)
+
+
+@contextmanager
+def stop_on_signals():
+    """SIGINT and SIGTERM raise Interrupted in the main thread while the block runs."""
+    previous = {number: signal.signal(number, raise_interrupted) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
 
 
 @dataclass
@@ -152,8 +184,13 @@ class Runner:
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
         self.digests: dict[Path, bytes] = {}
-        # called as progress(decks, results) once a batch has run clean
+        # told of each batch, each deck run and each clean batch's results
         self.progress = progress
+
+        # running ngspice process groups, and whether the build is stopping
+        self.guard = threading.Lock()
+        self.running: set[subprocess.Popen] = set()
+        self.stopping = False
 
     # --- Cache -------------------------------------------------------------
 
@@ -204,13 +241,25 @@ class Runner:
             # ngspice's peak comes from GNU time, which forks it from its own
             # small process. A child forked from this process would report
             # the Python parent's resident memory when it is the larger.
-            # GNU time is killed when this worker thread ends and ngspice when
-            # GNU time ends, so no ngspice outlives a killed build. The parent
-            # death signal is cleared on fork, hence setpriv at both levels.
+            # GNU time and ngspice form a process group of their own, which
+            # stop() ends whole. For a build killed outright, GNU time is
+            # killed when this worker thread ends and ngspice when GNU time
+            # ends. The parent death signal is cleared on fork, hence setpriv
+            # at both levels.
             guard = [self.setpriv, "--pdeathsig", "KILL"]
-            returncode = subprocess.call([*guard, self.timer, "-f", "%M", "-o", peak.name,
-                                          *guard, self.command, "-b", path.name],
-                                         cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+            with self.guard:
+                if self.stopping:
+                    raise DeckError(path, "not started: the build is stopping")
+                process = subprocess.Popen([*guard, self.timer, "-f", "%M", "-o", peak.name,
+                                            *guard, self.command, "-b", path.name],
+                                           cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL,
+                                           start_new_session=True)
+                self.running.add(process)
+            try:
+                returncode = process.wait()
+            finally:
+                with self.guard:
+                    self.running.discard(process)
         seconds = time.monotonic() - started
         output = (folder / f"{deck.name}.out").read_text(errors="replace")
         errors = (folder / f"{deck.name}.err").read_text(errors="replace")
@@ -231,6 +280,18 @@ class Runner:
         load, transients = read_times(path, deck.text, output)
         return DeckResult(deck.name, key, records, seconds, peak_kb, False, load, transients)
 
+    def stop(self) -> int:
+        """Start no more decks and end the running ones; the number ended."""
+        with self.guard:
+            self.stopping = True
+            running = list(self.running)
+        for process in running:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        return len(running)
+
     def run(self, decks: list[Deck]) -> dict[str, DeckResult]:
         names = [deck.name for deck in decks]
         if len(set(names)) != len(names):
@@ -238,6 +299,7 @@ class Runner:
         results: dict[str, DeckResult] = {}
         failures: list[DeckError] = []
         pending: queue.Queue = queue.Queue()
+        to_run = []
         for deck in decks:
             key = self.key(deck)
             hit = self.lookup(deck, key)
@@ -245,27 +307,35 @@ class Runner:
                 results[deck.name] = hit
             else:
                 pending.put((deck, key))
+                to_run.append(deck)
         lock = threading.Lock()
+        if self.progress is not None and to_run:
+            self.progress.started(to_run)
 
         # Each batch runs in a new folder, so a rerun never shares one with a
         # deck of a killed build.
         batch = None
-        if not pending.empty():
+        if to_run:
             self.run_dir.mkdir(parents=True, exist_ok=True)
             batch = Path(tempfile.mkdtemp(prefix="batch.", dir=self.run_dir))
 
         def work(index: int) -> None:
             folder = batch / f"worker{index}"
-            while True:
+            while not self.stopping:
                 try:
                     deck, key = pending.get_nowait()
                 except queue.Empty:
                     return
                 try:
                     result = self.execute(deck, key, folder)
-                    self.store(result)
                     with lock:
+                        # a deck that ends as the build stops is not kept
+                        if self.stopping:
+                            return
+                        self.store(result)
                         results[deck.name] = result
+                        if self.progress is not None:
+                            self.progress.finished(deck, result)
                 except DeckError as error:
                     with lock:
                         failures.append(error)
@@ -274,11 +344,22 @@ class Runner:
                     with lock:
                         failures.append(DeckError(folder / f"{deck.name}.sp", f"worker failed: {error!r}"))
 
-        threads = [threading.Thread(target=work, args=(index,)) for index in range(min(self.workers, pending.qsize()))]
-        for thread in threads:
-            thread.start()
-        for thread in threads:
-            thread.join()
+        threads = [threading.Thread(target=work, args=(index,), daemon=True)
+                   for index in range(min(self.workers, len(to_run)))]
+        try:
+            for thread in threads:
+                thread.start()
+            for thread in threads:
+                thread.join()
+        except BaseException as error:
+            # a signal or any fault here: end every deck before leaving
+            stopped = self.stop()
+            for thread in threads:
+                if thread.is_alive():
+                    thread.join()
+            if isinstance(error, Interrupted):
+                error.stopped = stopped
+            raise
         self.history.update(results)
         if failures:
             raise failures[0] if len(failures) == 1 else DeckError(

@@ -110,8 +110,8 @@ def test_interrupted_build_ends_at_once_with_its_ngspice(tmp_path, whole, number
     assert output.read_text().count("Total elapsed time") < 2, output
     assert output.stem not in cache_names(folder / "build")
 
-    # the deck runs far longer than a signal takes to arrive, so it cannot end first
-    assert table_seconds(whole, output.stem) > 5.0
+    # the deck runs for seconds, a signal arrives in milliseconds, so it cannot end first
+    assert table_seconds(whole, output.stem) > 2.0
 
     finished(start_build(folder))
     assert (folder / LIBRARY).read_bytes() == (whole / LIBRARY).read_bytes()

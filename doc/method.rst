@@ -342,10 +342,22 @@ which records the deck's peak resident memory. The peak of a child started direc
 process would include the parent's own resident memory (about 55 MB in the tests, against 11 MB for
 ngspice with a small deck), so the per-worker limit would be judged on the wrong figure. GNU time and
 ngspice are each started through util-linux ``setpriv --pdeathsig KILL``, so GNU time is killed when the
-worker thread that started it ends and ngspice when GNU time ends. A build killed by SIGKILL, or by any
-signal it does not catch, leaves no ngspice running. The peak reported through ``setpriv`` is ngspice's
-own: in three runs of a small deck it differed from the peak under GNU time alone by at most 200 kB of
-11.4 MB.
+worker thread that started it ends and ngspice when GNU time ends. A build killed by SIGKILL leaves no
+ngspice running. The peak reported through ``setpriv`` is ngspice's own: in three runs of a small deck it
+differed from the peak under GNU time alone by at most 200 kB of 11.4 MB.
+
+Each deck's GNU time and ngspice form a process group of their own. A command that runs decks (build,
+refine, accuracy and include-check) catches SIGINT and SIGTERM. On either signal the workers start no
+further deck, every running group is killed, nothing of the killed decks is stored, and the command prints
+one line naming the signal and the pass and round it interrupted, then exits with 128 plus the signal's
+number. The worker threads are joined before the command leaves, so the interpreter has none left to wait
+for at its exit. Python 3.13 waits for every non-daemon thread at exit, and there the workers of a build
+interrupted without this went on taking decks until the queue was empty.
+
+A build prints a progress line on stderr as each round of a pass ends, and within a round each time
+another twentieth of the round's decks to run has ended (decks from the cache are not counted there), so
+the release flow's table sweep, about 2,400 s in one round on six workers, prints a line every two minutes
+or so.
 
 Each batch of decks gets a new folder under ``build/runs/``, with one folder per worker inside it, so two
 builds in the same folder, or a rerun after a killed build, never write to the same files. A batch whose

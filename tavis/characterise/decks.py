@@ -44,8 +44,8 @@ class Bench:
     time_unit: float
     load_unit: float
 
-    # PWL values of each input edge by (slew, edge), and of a held input by level, formatted once
-    edges: dict = field(default_factory=dict, compare=False, repr=False)
+    # ramps, threshold times and PWL values, each worked out once
+    memo: dict = field(default_factory=dict, compare=False, repr=False)
 
     def ports(self) -> str:
         nodes = []
@@ -58,7 +58,10 @@ class Bench:
     # --- Input waveforms -------------------------------------------------------
 
     def ramp(self, slew: float) -> float:
-        return self.waveform.points(slew)[-1][0] * self.time_unit
+        key = ("ramp", slew)
+        if key not in self.memo:
+            self.memo[key] = self.waveform.points(slew)[-1][0] * self.time_unit
+        return self.memo[key]
 
     def edge_points(self, slew: float, edge: str) -> list[tuple[float, float]]:
         table = self.waveform.points(slew)
@@ -79,19 +82,23 @@ class Bench:
         return points
 
     def input_threshold_time(self, slew: float, edge: str) -> float:
-        return self.waveform.time(slew, self.thresholds.input_fraction(edge)) * self.time_unit
+        key = ("threshold", slew, edge)
+        if key not in self.memo:
+            self.memo[key] = self.waveform.time(slew, self.thresholds.input_fraction(edge)) * self.time_unit
+        return self.memo[key]
 
     def edge_values(self, slew: float, edge: str) -> str:
-        key = (slew, edge)
-        if key not in self.edges:
-            self.edges[key] = pwl_values(self.edge_points(slew, edge))
-        return self.edges[key]
+        key = ("edge", slew, edge)
+        if key not in self.memo:
+            self.memo[key] = pwl_values(self.edge_points(slew, edge))
+        return self.memo[key]
 
     def held_values(self, high: bool) -> str:
-        if high not in self.edges:
+        key = ("held", high)
+        if key not in self.memo:
             level = self.corner.vdd if high else 0.0
-            self.edges[high] = pwl_values([(0.0, level), (1.0, level)])
-        return self.edges[high]
+            self.memo[key] = pwl_values([(0.0, level), (1.0, level)])
+        return self.memo[key]
 
     def alters(self, pin: str, slew: float, edge: str, state: dict) -> str:
         lines = []

@@ -2,7 +2,7 @@
 # header.py  Library header record and driver waveform
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -32,7 +32,17 @@ class DriverWaveform:
     index_2: np.ndarray
     values: np.ndarray
 
+    # rows already interpolated, by slew; a build asks for each slew's row about a million times
+    rows: dict = field(default_factory=dict, compare=False, repr=False)
+
     def _row(self, slew):
+        if slew not in self.rows:
+            row = self._interpolated_row(slew)
+            row.flags.writeable = False
+            self.rows[slew] = row
+        return self.rows[slew]
+
+    def _interpolated_row(self, slew):
         # Linear in slew between the two rows around it, and beyond the table
         # from its nearest interval, as STA extrapolates any table. Shipped
         # grids reach past the waveform's own index (buf_8 runs to 5 ns).

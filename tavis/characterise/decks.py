@@ -130,23 +130,31 @@ class Bench:
         }, "cell.sp")
         return Deck(name, text, (*self.models.files, self.netlist), len(points))
 
+    def output_values(self, output_edge: str) -> dict:
+        """Placeholders of an arc point that depend on its output edge alone."""
+        key = ("output", output_edge)
+        if key not in self.memo:
+            levels = output_levels(self.thresholds, output_edge)
+            vdd = self.corner.vdd
+            far = levels.far * vdd
+            self.memo[key] = {
+                "output": self.output.lower(),
+                "short_test": f"< {number(far)}" if output_edge == "rise" else f"> {number(far)}",
+                "level_mid": number(levels.mid * vdd),
+                "level_near": number(levels.near * vdd),
+                "level_far": number(far),
+                "edge": output_edge,
+            }
+        return self.memo[key]
+
     def arc_point(self, probe: Probe, pin: str) -> str:
-        levels = output_levels(self.thresholds, probe.output_edge)
-        vdd = self.corner.vdd
-        far = levels.far * vdd
-        short_test = f"< {number(far)}" if probe.output_edge == "rise" else f"> {number(far)}"
         return render(load_template("arc_point.sp"), {
             "id": probe.id,
             "load": number(probe.load * self.load_unit),
             "alters": self.alters(pin, probe.slew, probe.input_edge, dict(probe.state)),
-            "output": self.output.lower(),
             "step": number(probe.step),
             "stop": number(probe.stop),
-            "short_test": short_test,
-            "level_mid": number(levels.mid * vdd),
-            "level_near": number(levels.near * vdd),
-            "level_far": number(far),
-            "edge": probe.output_edge,
+            **self.output_values(probe.output_edge),
         }, "arc_point.sp")
 
     def capacitance_point(self, id: str, pin: str, slew: float, load: float, edge: str, state: dict,

@@ -183,7 +183,7 @@ class Runner:
         self.cache_dir = self.build / "cache"
         self.run_dir = self.build / "runs"
         self.history: dict[str, DeckResult] = {}
-        self.digests: dict[Path, bytes] = {}
+        self.digests: dict = {}
         # told of each batch, each deck run and each clean batch's results
         self.progress = progress
 
@@ -195,11 +195,10 @@ class Runner:
     # --- Cache -------------------------------------------------------------
 
     def include_digest(self, path: Path) -> bytes:
-        """Digest of a file and of everything it includes, once per runner."""
-        path = Path(path).resolve()
+        """Digest of a file and of everything it includes, once per runner and path as given."""
         if path not in self.digests:
             digest = hashlib.sha256()
-            for member in included_files(path):
+            for member in included_files(Path(path).resolve()):
                 digest.update(str(member).encode() + b"\0" + member.read_bytes() + b"\0")
             self.digests[path] = digest.digest()
         return self.digests[path]

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # probe.py  One transient per output edge, with step and window
 # ---------------------------------------------------------------------------
+import functools
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -119,6 +120,12 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
     return retry
 
 
+@functools.lru_cache(maxsize=4096)
+def log_position(low: float, high: float, value: float) -> float:
+    """Where value lies between low and high on a logarithmic axis, 0 at low."""
+    return 0.0 if high == low else (np.log(value) - np.log(low)) / (np.log(high) - np.log(low))
+
+
 def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tuple[float, float]:
     """Far-crossing time and slew at (slew, load) from the four table corners.
 
@@ -129,12 +136,13 @@ def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tu
     """
     s0, s1 = slews[0], slews[-1]
     l0, l1 = loads[0], loads[-1]
-    u = 0.0 if s1 == s0 else (np.log(slew) - np.log(s0)) / (np.log(s1) - np.log(s0))
+    u = log_position(s0, s1, slew)
     v = 0.0 if l1 == l0 else (load - l0) / (l1 - l0)
 
-    def estimate(value) -> float:
-        low = (1 - v) * value(corners[(s0, l0)]) + v * value(corners[(s0, l1)])
-        high = (1 - v) * value(corners[(s1, l0)]) + v * value(corners[(s1, l1)])
+    def estimate(at_s0_l0, at_s0_l1, at_s1_l0, at_s1_l1) -> float:
+        low = (1 - v) * at_s0_l0 + v * at_s0_l1
+        high = (1 - v) * at_s1_l0 + v * at_s1_l1
         return float(np.exp((1 - u) * np.log(low) + u * np.log(high)))
 
-    return estimate(lambda edge: edge.far), estimate(lambda edge: edge.slew)
+    edges = corners[(s0, l0)], corners[(s0, l1)], corners[(s1, l0)], corners[(s1, l1)]
+    return estimate(*(edge.far for edge in edges)), estimate(*(edge.slew for edge in edges))

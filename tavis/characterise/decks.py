@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # decks.py  Arc and capacitance decks for one cell at one corner
 # ---------------------------------------------------------------------------
+import functools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -29,6 +30,31 @@ def pwl_values(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{number(time)} {number(volts)}" for time, volts in points)
 
 
+def input_edge(waveform, time_unit: float, vdd: float, slew: float, edge: str) -> list[tuple[float, float]]:
+    """(time, volts) of the driver waveform's edge at a slew, then held for two more ramps."""
+    table = waveform.points(slew)
+    times = np.array([time for time, _ in table])
+    fractions = np.array([fraction for _, fraction in table])
+    ramp = times[-1]
+    grid = np.union1d(times, np.linspace(times[0], ramp, EDGE_SEGMENTS + 1))
+    # table times and even divisions can differ in the last bits
+    grid = grid[np.concatenate(([True], np.diff(grid) > 1e-6 * ramp))]
+    shape = list(zip(grid, np.interp(grid, times, fractions)))
+    shape += [(ramp * (1 + HOLD_SPACING * k), fractions[-1]) for k in range(1, HOLD_POINTS + 1)]
+
+    points = []
+    for time, fraction in shape:
+        level = fraction if edge == "rise" else 1.0 - fraction
+        points.append((float(time) * time_unit, float(level) * vdd))
+    return points
+
+
+# every cell at a corner shares its input edges
+@functools.lru_cache(maxsize=4096)
+def input_edge_values(waveform, time_unit: float, vdd: float, slew: float, edge: str) -> str:
+    return pwl_values(input_edge(waveform, time_unit, vdd, slew, edge))
+
+
 @dataclass(frozen=True)
 class Bench:
     """What every deck of one cell at one corner shares."""
@@ -44,7 +70,7 @@ class Bench:
     time_unit: float
     load_unit: float
 
-    # ramps, threshold times and PWL values, each worked out once
+    # ramps, threshold times and held levels, each worked out once
     memo: dict = field(default_factory=dict, compare=False, repr=False)
 
     def ports(self) -> str:
@@ -64,22 +90,7 @@ class Bench:
         return self.memo[key]
 
     def edge_points(self, slew: float, edge: str) -> list[tuple[float, float]]:
-        table = self.waveform.points(slew)
-        times = np.array([time for time, _ in table])
-        fractions = np.array([fraction for _, fraction in table])
-        ramp = times[-1]
-        grid = np.union1d(times, np.linspace(times[0], ramp, EDGE_SEGMENTS + 1))
-        # table times and even divisions can differ in the last bits
-        grid = grid[np.concatenate(([True], np.diff(grid) > 1e-6 * ramp))]
-        shape = list(zip(grid, np.interp(grid, times, fractions)))
-        shape += [(ramp * (1 + HOLD_SPACING * k), fractions[-1]) for k in range(1, HOLD_POINTS + 1)]
-
-        vdd = self.corner.vdd
-        points = []
-        for time, fraction in shape:
-            level = fraction if edge == "rise" else 1.0 - fraction
-            points.append((float(time) * self.time_unit, float(level) * vdd))
-        return points
+        return input_edge(self.waveform, self.time_unit, self.corner.vdd, slew, edge)
 
     def input_threshold_time(self, slew: float, edge: str) -> float:
         key = ("threshold", slew, edge)
@@ -88,10 +99,7 @@ class Bench:
         return self.memo[key]
 
     def edge_values(self, slew: float, edge: str) -> str:
-        key = ("edge", slew, edge)
-        if key not in self.memo:
-            self.memo[key] = pwl_values(self.edge_points(slew, edge))
-        return self.memo[key]
+        return input_edge_values(self.waveform, self.time_unit, self.corner.vdd, slew, edge)
 
     def held_values(self, high: bool) -> str:
         key = ("held", high)

@@ -144,5 +144,5 @@ def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tu
         high = (1 - v) * at_s1_l0 + v * at_s1_l1
         return float(np.exp((1 - u) * np.log(low) + u * np.log(high)))
 
-    edges = corners[(s0, l0)], corners[(s0, l1)], corners[(s1, l0)], corners[(s1, l1)]
-    return estimate(*(edge.far for edge in edges)), estimate(*(edge.slew for edge in edges))
+    a, b, c, d = corners[(s0, l0)], corners[(s0, l1)], corners[(s1, l0)], corners[(s1, l1)]
+    return estimate(a.far, b.far, c.far, d.far), estimate(a.slew, b.slew, c.slew, d.slew)

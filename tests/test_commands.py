@@ -14,6 +14,7 @@ import pytest
 
 from conftest import EXTRACTED
 from test_cli import GOOD, write_config
+from test_histogram import CONFIG as PLAIN
 from test_scale_command import CONFIG, direct_run, flow, record, two_cell_flow  # noqa: F401 (flow is a fixture)
 from tavis.characterise import accuracy, equality
 from tavis.characterise.accuracy import Row
@@ -346,10 +347,11 @@ COSTS = {
 }
 
 
-def write_costs(folder: Path, peak_kb: int | None = None) -> None:
+def write_costs(folder: Path, peak_kb: int) -> None:
+    """The records of COSTS, with the peak of the largest deck replaced."""
     for name, (vdd, decks) in COSTS.items():
         decks = json.loads(json.dumps(decks))
-        if peak_kb is not None and name == "low":
+        if name == "low":
             decks["inv_1.low.t1"]["peak_kb"] = peak_kb
         path = folder / "out" / "char" / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -359,26 +361,27 @@ def write_costs(folder: Path, peak_kb: int | None = None) -> None:
 
 def test_budget(recorded, tmp_path):
     recording = recorded("budget")
-    config = tmp_path / "case.toml"
-    config.write_text(TWO_CORNERS)
+    (tmp_path / "case.toml").write_text(TWO_CORNERS)
     recording.run("budget", "case.toml")
-    write_costs(tmp_path)
-    recording.run("budget", "case.toml")
-    write_costs(tmp_path, peak_kb=1024 * 1024 + 1)
-    recording.run("budget", "case.toml")
+
+    # the largest deck as recorded, then just past a worker's memory
+    for peak_kb in (81920, 1024 * 1024 + 1):
+        write_costs(tmp_path, peak_kb)
+        recording.run("budget", "case.toml")
     recording.check()
 
 
 def test_anchors(flow, recorded):
-    recording = recorded("anchors")
-    recording.run("anchors", "case.toml")
-    direct_run(flow, 1.0)
-
     # two side states swept at one anchor
     path = flow / "out" / "char" / "tt_125C_1v80.json"
     content = json.loads(path.read_text())
     content["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"][0]["swept"]["rise"].append({"input_edge": "fall", "B": 1})
     path.write_text(json.dumps(content))
+
+    # without, then with the held-out corner's own run
+    recording = recorded("anchors")
+    recording.run("anchors", "case.toml")
+    direct_run(flow, 1.0)
     recording.run("anchors", "case.toml")
     recording.check()
 
@@ -386,7 +389,11 @@ def test_anchors(flow, recorded):
 # ---------------------------------------------------------------------------
 # Written libraries
 # ---------------------------------------------------------------------------
-MAPPED = ["inv_1", "nand2_1", "nor3_2", "mux2i_1", "buf_8"]
+# Libraries cut from the shipped corner: five cells, the same without a
+# buffer (which ABC refuses), and the two companions with the buffer
+MAPPED = {"tt_025C_1v80": ["inv_1", "nand2_1", "nor3_2", "mux2i_1", "buf_8"],
+          "tt_000C_1v65": ["inv_1", "nand2_1", "nor3_2", "mux2i_1"],
+          "tt_025C_1v00": ["inv_1", "nand2_1", "buf_8"]}
 
 
 def test_map(flow, recorded, reference):
@@ -397,7 +404,7 @@ def test_map(flow, recorded, reference):
     recording.run("map", "case.toml", "--design", DESIGN)
     folder = flow / "out" / "lib"
     folder.mkdir(parents=True)
-    for name, cells in (("tt_025C_1v80", MAPPED), ("tt_000C_1v65", MAPPED[:-1]), ("tt_025C_1v00", MAPPED[:2] + ["buf_8"])):
+    for name, cells in MAPPED.items():
         write_file(reference.subset([f"sky130_fd_sc_hd__{cell}" for cell in cells]).group, folder / f"{name}.lib")
     recording.run("map", "case.toml", "--design", DESIGN, files=["out/map/tt_025C_1v80.stat"])
     recording.run("map", "case.toml", "--design", CASES / "synth" / "pair.v", "--top", "pair")
@@ -494,21 +501,6 @@ def kit_rows(library, cell: str) -> str:
             own = float(timing.table(kind).values[i][j]) * 1000
             lines.append(f"{cell},A-Y,combinational,{kind},{i} {j},{own:.6g},{own * 1.04:.6g}")
     return "\n".join(lines) + "\n"
-
-
-# The configuration of test_histogram.py: no held-out corner
-PLAIN = '''kit       = "sky130A"
-library   = "sky130_fd_sc_hd"
-reference = "tt_025C_1v80"
-output    = "out"
-cells     = ["inv_1"]
-
-[[corner]]
-name    = "case_tt"
-process = "tt"
-vdd     = 1.80
-temp    = 25
-'''
 
 
 def test_histograms(flow, recorded):

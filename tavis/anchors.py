@@ -80,3 +80,14 @@ def sweep_table(corners: list[str], swept: dict, short) -> list[str]:
         lines.append(f"| {short(cell)} | {label} | {edge} | {', '.join(map(str, states))} | "
                      f"{len(listed)} of {len(corners)}: {', '.join(listed)} |")
     return lines
+
+
+def anchor_tables(config) -> tuple[list[str], list[str]]:
+    """The middle-point table and the swept-state table of every corner a flow runs directly."""
+    corners, found, swept = read_middles(config.records())
+    prefix = config.library + "__"
+
+    def short(cell: str) -> str:
+        return cell.removeprefix(prefix)
+
+    return middle_table(corners, found, short), sweep_table(corners, swept, short)

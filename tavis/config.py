@@ -113,6 +113,10 @@ class Config:
         return [(corner, tuple(short for short in self.cells if short in wanted))
                 for corner, wanted in runs.values() if wanted]
 
+    def records(self) -> list[Path]:
+        """The record of every corner run directly, in the order of characterised()."""
+        return [Path(self.output) / "char" / f"{corner.name}.json" for corner, _ in self.characterised()]
+
 
 def _line(text: str, value: str) -> int:
     """Line of the first quoted occurrence of a value, else 0."""

@@ -94,3 +94,11 @@ def compare_libraries(old_path, new_path) -> list[Change]:
     if not changes:
         raise DifferenceError(f"{old_path}: no table or capacitance to compare")
     return changes
+
+
+def change_table(changes: list[Change]) -> list[str]:
+    lines = ["| quantity | values | largest change (%) | where | old | new |", "|---|---:|---:|---|---:|---:|"]
+    for change in changes:
+        lines.append(f"| {change.quantity} | {change.values} | {100 * change.error:.3f} | {change.where} | "
+                     f"{change.old:.7g} | {change.new:.7g} |")
+    return lines

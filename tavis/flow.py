@@ -5,9 +5,9 @@ import json
 import time
 from pathlib import Path
 
-from .characterise.engine import Job, characterise, naming, round_label
-from .characterise.plan import bench_for, prepare
-from .characterise.refine import read_refinement, refine_plans
+from .characterise.engine import characterise, naming, round_label
+from .characterise.plan import prepare
+from .characterise.refine import plan_jobs, read_refinement
 from .liberty.views import TABLE_KINDS
 from .logic.arcs import EDGES
 from .spice.runner import Runner
@@ -70,18 +70,6 @@ class Progress:
     def round(self, stage: str, number: int, points: int, left: int, where: str = "") -> None:
         self.print(f"{round_label(stage, number, where)}: {points} points run, {left} left; "
                    f"{self.decks} decks, {self.transients} transients, {self.cached} from cache")
-
-
-def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
-    """A job for every cell of every (corner, cells) pair, on the shipped grid with the refinement's points."""
-    kit = setting.kit
-    jobs = []
-    for corner, cells in pairs:
-        for short in cells:
-            cell = setting.reference.cell(kit.cell(short))
-            bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, models)
-            jobs.append(Job(bench, refine_plans(short, plans, refinement, source)))
-    return jobs
 
 
 def build(config, workers: int, build_dir: Path = Path("build"), progress=None, models: str = "reduced") -> dict:

@@ -49,6 +49,19 @@ def read_entries(path: str | Path) -> list[Entry]:
     return entries
 
 
+def named_entries(items: list[str]) -> dict[str, list[Entry]]:
+    """Entries of each NAME=PATH set, by name in the order given."""
+    named = {}
+    for item in items:
+        name, equals, path = item.partition("=")
+        if not equals or not name or not path:
+            raise ReferenceError(f"{item!r} is not NAME=PATH")
+        if name in named:
+            raise ReferenceError(f"set {name} is given twice")
+        named[name] = read_entries(path)
+    return named
+
+
 def median(values: list[float]) -> float:
     if not values:
         raise ReferenceError("no entry to take a median of")

@@ -9,10 +9,12 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import sta
 from .errors import TavisError
+from .kit import open_kit
 from .liberty.compare import item_differences, items, their_differences, their_items, tree_differences
 from .liberty.parser import parse_file
-from .liberty.views import Library
+from .liberty.views import Library, load_library
 from .liberty.writer import write_file
 
 CHECKS    = ("tavis", "liberty-parser", "readers, original", "readers, re-read")
@@ -130,3 +132,66 @@ def round_trip_all(jobs: list[tuple[Path, Path]], workers: int):
         futures = {pool.submit(_guarded, source, output): index for index, (source, output) in enumerate(jobs)}
         for future in as_completed(futures):
             yield futures[future], future.result()
+
+
+def round_trip_jobs(files: list, output: Path, corners: list, every: bool, kit_name: str, library: str) -> list:
+    """(source, output) of each named file, then of the kit's named corners or all of them."""
+    jobs = [(Path(path), output / Path(path).name) for path in files]
+    if every or corners:
+        kit = open_kit(kit_name, library)
+        jobs += [(kit.liberty(corner), output / f"{corner}.lib") for corner in (kit.corners() if every else corners)]
+    if not jobs:
+        raise TavisError("name corners, --all or --file")
+    return jobs
+
+
+def round_trips(jobs: list, workers: int):
+    """(source, result, failure) of each job as it ends: a result, or the text of why it could not be read."""
+    for index, result in round_trip_all(jobs, workers):
+        if isinstance(result, str):
+            yield jobs[index][0], None, result
+        else:
+            yield jobs[index][0], result, None
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+TABLE = ("| file | MB | cells | pins | timing | tables | " + " | ".join(CHECKS) + " | s | peak MB |",
+         "|---|---:|---:|---:|---:|---:|" + "---:|" * len(CHECKS) + "---:|---:|")
+
+
+def table_row(source: Path, result: Result) -> str:
+    counts = " | ".join(str(len(result.differences[check])) for check in CHECKS)
+    return (f"| {source.name} | {result.megabytes:.1f} | {result.cells} | {result.pins} | {result.timings} |"
+            f" {result.tables} | {counts} | {result.seconds:.0f} | {result.peak_mb:.0f} |")
+
+
+def complaints(source: Path, result: Result, show: int) -> list[str]:
+    """The first differences of each check, a count of the rest, and a peak over the memory limit."""
+    lines = []
+    for check in CHECKS:
+        found = result.differences[check]
+        lines += [f"{source.name}: {check}: {line}" for line in found[:show]]
+        if len(found) > show:
+            lines.append(f"{source.name}: {check}: {len(found) - show} more")
+    if result.over_memory:
+        lines.append(f"{source.name}: peak {result.peak_mb:.0f} MB is not under {MEMORY_MB} MB")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Subset of a shipped corner
+# ---------------------------------------------------------------------------
+def write_subset(kit, corner: str, cells: list, output: Path) -> tuple[Path, list[str]]:
+    """The cells of a shipped corner written to OUTPUT/CORNER.lib, with the cells OpenSTA reads from it."""
+    names = [kit.cell(short) for short in cells]
+    library = load_library(kit.liberty(corner)).subset(names)
+    path = output / f"{corner}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_file(library.group, path, comment=f"Subset of the shipped {corner} corner, a test output"
+                                            " of the round trip, not a TAVIS model")
+    read = sta.read_liberty(path)
+    if sorted(read) != sorted(names):
+        raise RoundTripError(f"{path}: OpenSTA read cells {sorted(read)}, the subset holds {sorted(names)}")
+    return path, read

@@ -7,6 +7,7 @@ import re
 import signal
 import subprocess
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import TavisError
@@ -150,3 +151,36 @@ def map_design(liberty: Path, design: Path, top: str, report: Path, timeout: flo
         raise MapError(f"yosys could not map {design} with {liberty}: "
                        f"{lines[0] if lines else 'exit status ' + str(status)}")
     return read_statistics(report, liberty)
+
+
+# ---------------------------------------------------------------------------
+# Written corners of a flow
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Mapped:
+    """One corner's map: its cell counts, or the failure, or neither where the corner is not written."""
+    corner: str
+    written: bool
+    counts: dict | None = None
+    failure: MapError | None = None
+
+
+def used_cells(top: str, counts: dict, short=lambda name: name.split("__")[-1]) -> str:
+    used = ", ".join(f"{count} {short(name)}" for name, count in sorted(counts.items()))
+    return f"{top} mapped to {sum(counts.values())} cells ({used})"
+
+
+def map_corners(config, design: Path, top: str):
+    """Each written corner's library of a flow mapped in turn, as it ends; a failed map does not stop the rest."""
+    for corner in config.corners:
+        if not config.written_cells(corner):
+            yield Mapped(corner.name, False)
+            continue
+        liberty = Path(config.output) / "lib" / f"{corner.name}.lib"
+        report = Path(config.output) / "map" / f"{corner.name}.stat"
+        try:
+            counts = map_design(liberty, design, top, report)
+        except MapError as error:
+            yield Mapped(corner.name, True, failure=error)
+            continue
+        yield Mapped(corner.name, True, counts)

@@ -2,12 +2,15 @@
 # accuracy.py  Characteriser against a fine-step reference run
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
+from ..config import Corner
 from ..errors import TavisError
+from ..spice.runner import Runner
 from .engine import Job, corner_pass, delay_of, run_probes
-from .plan import ArcPlan, bench_for
+from .plan import ArcPlan, bench_for, prepare
 
 # Each accepted transient is rerun with a twentieth of its step and a hundredth
 # of ngspice's default relative tolerance.
@@ -126,3 +129,55 @@ def run_samples(kit, netlists, reference, header, corner, runner, samples=SAMPLE
         bench, plans = bench_for(kit, netlists, reference.cell(kit.cell(short)), header, corner)
         rows += sample(bench, sample_plans(plans, pins_and_grids), runner)
     return rows
+
+
+# --- Accuracy table ----------------------------------------------------------
+
+TABLE = ("| corner | point | slew (ns) | load (pF) | delay (ps) | reference (ps) | transition (ps) | reference (ps) |"
+         " error (%) |",
+         "|---|---|---:|---:|---:|---:|---:|---:|---:|")
+
+
+def table_row(corner, row: Row) -> str:
+    return (f"| {corner.name} | {row.probe} | {row.slew:g} | {row.load:g} | {row.delay * 1e12:.3f} | "
+            f"{row.delay_reference * 1e12:.3f} | {row.transition * 1e12:.3f} | "
+            f"{row.transition_reference * 1e12:.3f} | "
+            f"{100 * max(row.delay_error, row.transition_error):.3f} |")
+
+
+def sample_corners(config) -> list[tuple[Corner, dict]]:
+    """Every written corner, one anchor at each supply they leave out, and the cold corner, with their samples.
+
+    The anchor taken at a supply is the one nearest 25 C, the first listed
+    of two equally near.
+    """
+    supplies = {corner.vdd for corner in config.corners}
+    others = []
+    for anchor in sorted(config.anchors, key=lambda anchor: (anchor.vdd, abs(anchor.temp - 25.0))):
+        if anchor.vdd not in supplies:
+            supplies.add(anchor.vdd)
+            others.append(anchor)
+    cold = Corner("tt_n40C_1v00", "tt", *COLD)
+    return [(corner, SAMPLES) for corner in (*config.corners, *others)] + [(cold, COLD_SAMPLES)]
+
+
+def corner_rows(config, workers: int):
+    """The sample rows of every corner as it is run, with the corner's failure or None.
+
+    The runner is started before the first corner is asked for.
+    """
+    setting = prepare(config)
+    runner = Runner(Path("build"), workers)
+
+    def rows():
+        for corner, samples in sample_corners(config):
+            found = run_samples(setting.kit, setting.netlists, setting.reference, setting.header, corner, runner,
+                                samples)
+            failure = None
+            try:
+                check(found)
+            except AccuracyError as error:
+                failure = error
+            yield corner, found, failure
+
+    return rows()

@@ -8,8 +8,9 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..errors import TavisError
-from ..spice.runner import write_atomically
+from ..spice.runner import Runner, write_atomically
 from .engine import Job, corner_pass
+from .plan import bench_for, prepare
 
 # Both includes hold the same device models, so a difference is a fault of the
 # reduced set rather than a numerical one.
@@ -138,3 +139,58 @@ def checked(items: list, runner, folder: Path) -> list[tuple[Verdict, bool]]:
         store_verdict(folder, keys[index], verdict)
         stored[keys[index]] = verdict
     return [(stored[key], fresh.get(key) != index) for index, key in enumerate(keys)]
+
+
+# --- Include check of a flow -------------------------------------------------
+
+TABLE = ("| corner | cell | checked at | values | worst point | quantity | reduced (s) | full (s) | difference (%) |",
+         "|---|---|---|---:|---|---|---:|---:|---:|")
+
+
+def table_row(corner, short: str, verdict: Verdict, reused: bool) -> str:
+    pair = verdict.worst
+    return (f"| {corner.name} | {short} | {verdict.corner}{' (reused)' if reused else ''} | {verdict.values} | "
+            f"{pair.point} | {pair.quantity} | {pair.reduced:.7g} | {pair.full:.7g} | {100 * pair.error:.5f} |")
+
+
+def wanted_pairs(config, only) -> list[tuple]:
+    """(corner, cell) pairs a flow runs directly, or those of CORNER:CELL items among them."""
+    corners = {corner.name: corner for corner, _ in config.characterised()}
+    wanted = [(corner, short) for corner, cells in config.characterised() for short in cells]
+    if not only:
+        return wanted
+    chosen = []
+    for item in only:
+        name, colon, short = item.partition(":")
+        if not colon or name not in corners or (corners[name], short) not in wanted:
+            raise EqualityError(f"{item!r} is not CORNER:CELL of {config.path}")
+        chosen.append((corners[name], short))
+    return chosen
+
+
+def include_rows(config, only, workers: int):
+    """(corner, cell, verdict, reused, failure or None) of every pair asked for.
+
+    The pairs are checked against the flow and the runner is started at
+    once; the benches are made and compared once the first row is asked for.
+    """
+    setting = prepare(config)
+    wanted = wanted_pairs(config, only)
+    runner = Runner(Path("build"), workers)
+
+    def rows():
+        items = []
+        for corner, short in wanted:
+            cell = setting.reference.cell(setting.kit.cell(short))
+            reduced, plans = bench_for(setting.kit, setting.netlists, cell, setting.header, corner, "reduced")
+            full, _ = bench_for(setting.kit, setting.netlists, cell, setting.header, corner, "full")
+            items.append((reduced, full, plans))
+        for (corner, short), (verdict, reused) in zip(wanted, checked(items, runner, Path("build") / "include-check")):
+            failure = None
+            try:
+                check([verdict.worst])
+            except EqualityError as error:
+                failure = error
+            yield corner, short, verdict, reused, failure
+
+    return rows()

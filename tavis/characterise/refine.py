@@ -10,7 +10,9 @@ import numpy as np
 from ..errors import TavisError
 from ..liberty.views import TABLE_KINDS_BY_EDGE
 from ..logic.arcs import EDGES, pick_slowest
-from .engine import Job, arc_cases, case_probe, delay_of, run_probes
+from ..spice.runner import Runner
+from .engine import Job, arc_cases, case_probe, delay_of, run_probes, sweep
+from .plan import bench_for, prepare
 from .probe import planned_window
 
 # A value between index points may differ from the linear interpolation of
@@ -224,3 +226,63 @@ def refine_plans(short: str, plans: list, refinement: dict, path) -> list:
                 raise RefineError(f"{path}: {short} group {number}: a refinement of {axis} lies outside the table")
             setattr(plan, axis, np.union1d(values, np.array(added, dtype=float)))
     return plans
+
+
+def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
+    """A job for every cell of every (corner, cells) pair, on the shipped grid with the refinement's points."""
+    kit = setting.kit
+    jobs = []
+    for corner, cells in pairs:
+        for short in cells:
+            cell = setting.reference.cell(kit.cell(short))
+            bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, models)
+            jobs.append(Job(bench, refine_plans(short, plans, refinement, source)))
+    return jobs
+
+
+# --- Rounds of refinement ----------------------------------------------------
+
+TABLE = ("| round | corner | cell | group | table | cell (i, j) | interpolated | simulated | error |",
+         "|---:|---|---|---:|---|---|---:|---:|---:|")
+
+
+def table_row(number: int, job: Job, miss: Miss) -> str:
+    return (f"| {number} | {job.bench.corner.name} | {job.bench.kit.short(miss.cell)} | {miss.arc + 1} | "
+            f"{miss.kind} | {miss.point} | {miss.interpolated:.6g} | {miss.simulated:.6g} | "
+            f"{100 * miss.error / abs(miss.simulated):.2f} % |")
+
+
+class Refining:
+    """Every cell at every written corner, swept and checked at its grid-cell centres until none misses.
+
+    The flow's own refinement file, if it names one, is where the rounds
+    start. Each round adds the midpoints of the grid cells that missed.
+    """
+
+    def __init__(self, config, workers: int, progress=None):
+        self.config = config
+        self.setting = prepare(config)
+        self.refinement = read_refinement(config.refinement) if config.refinement else {}
+        self.runner = Runner(Path("build"), workers, progress=progress)
+
+    def rounds(self):
+        """(round number, [(job, miss)]) as each round ends, the last one with no miss."""
+        config, runner = self.config, self.runner
+        for number in range(1, MAX_ROUNDS + 2):
+            jobs = plan_jobs(self.setting, [(corner, config.cells) for corner in config.corners], self.refinement,
+                             config.refinement)
+            sweep(jobs, runner, runner.progress)
+            centre_pass(jobs, runner, runner.progress)
+            found = [find_misses(job) for job in jobs]
+            yield number, [(job, miss) for job, misses in zip(jobs, found) for miss in misses]
+            if not any(found):
+                return
+            if number > MAX_ROUNDS:
+                raise RefineError(f"grid cells still miss after {MAX_ROUNDS} rounds of refinement")
+            self.refinement = merge_added(self.refinement, jobs,
+                                          [added_points(job, misses) for job, misses in zip(jobs, found)])
+
+    def write(self, path: Path) -> int:
+        """The refinement file at path; the number of timing groups it refines."""
+        Path(path).write_text(refinement_text(f"tavis refine {self.config.path}", self.refinement))
+        return len(self.refinement)

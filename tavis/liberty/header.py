@@ -231,3 +231,9 @@ def read_header(library):
         nom_temperature=_number(group, "nom_temperature"),
         voltage_map=_voltage_map(group),
     )
+
+
+# Fields of the header command; the templates and the driver waveform run to pages
+def header_lines(header: Header) -> list[str]:
+    return [f"{name:34s} {value}" for name, value in header.__dict__.items()
+            if name not in ("lu_table_templates", "normalized_driver_waveform")]

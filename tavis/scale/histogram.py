@@ -11,13 +11,14 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from ..characterise.plan import prepare
 from ..characterise.thresholds import time_unit
 from ..csvfile import filled_rows, finite
 from ..errors import TavisError
 from ..liberty.errors import LibertyError
 from ..liberty.views import TABLE_KINDS_BY_EDGE, load_library
 from ..reference import read_entries
-from .heldout import FIELDS, Point
+from .heldout import FIELDS, Point, held_out_points
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 EDGES = tuple(TABLE_KINDS_BY_EDGE)
@@ -315,3 +316,32 @@ def write_set(folder: str | Path, name: str, samples: list[Sample], edges: np.nd
 
     draw(folder / f"{name}.png", name, samples, edges)
     return rows
+
+
+# --- Sets of a flow ----------------------------------------------------------
+
+def flow_sets(config, signoff: str | Path):
+    """Every held-out corner's set and every kit set of signoff's reference files, written to OUTPUT/histograms.
+
+    The report is yielded as it becomes known: a note first where the flow
+    has no held-out corner, then one text holding a block for each set once
+    every set is written.
+    """
+    references = reference_files(signoff)
+    sets = {}
+    if config.held_out:
+        points = held_out_points(config, prepare(config))
+        for corner in sorted(config.held_out):
+            samples = held_out_samples([point for point in points if point.corner == corner])
+            sets[f"heldout.{corner}"] = (samples, HELD_OUT_EDGES)
+    else:
+        yield f"{config.path}: no held-out corner"
+    for corner, path in references.items():
+        sets[f"kit.{corner}"] = (kit_samples(path, Path(config.output) / "lib" / f"{corner}.lib"), KIT_EDGES)
+
+    folder = Path(config.output) / "histograms"
+    blocks = []
+    for name, (samples, edges) in sets.items():
+        rows = write_set(folder, name, samples, edges)
+        blocks.append("\n".join([f"{name}: {folder / name}.png", "", *markdown_table(rows)]))
+    yield "\n\n".join(blocks)

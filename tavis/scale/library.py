@@ -2,10 +2,14 @@
 # library.py  Written corners from anchor and direct records
 # ---------------------------------------------------------------------------
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterise.plan import prepare
 from ..characterise.thresholds import Thresholds
-from ..config import ABSOLUTE_ZERO, Corner
+from ..config import ABSOLUTE_ZERO, Corner, corner_name, load_config
+from ..errors import TavisError
 from ..write import CellTables, write_corner
 from .corner import Anchors, read_anchors, read_corner_record, scale_cell
 from .model import ScaleError
@@ -101,3 +105,59 @@ def write_corners(config, setting) -> dict:
         write_corner(setting.reference, config.library, corner, tables, path, comment, flag)
         written[corner.name] = path
     return written
+
+
+# --- One scale command -------------------------------------------------------
+
+@dataclass(frozen=True)
+class Scaling:
+    """Libraries one scale command wrote, by corner, and the time it took from reading the configuration."""
+    written: dict
+    flags: dict
+    cells: int
+    seconds: float
+
+    def over(self, budget: float | None) -> bool:
+        return budget is not None and self.seconds > budget
+
+
+def one_place(vdd, temp) -> None:
+    """A requested supply needs its temperature, and the other way round."""
+    if (vdd is None) != (temp is None):
+        raise TavisError("--vdd and --temp go together")
+
+
+def requested_cells(config, corner: Corner) -> tuple:
+    """Anchor cells of a one-off corner; at a configured corner's place its left-out cells stay out."""
+    shorts = config.anchor_cells
+    for known in config.corners:
+        if (known.process, known.vdd, known.temp) == (corner.process, corner.vdd, corner.temp):
+            written = config.written_cells(known)
+            shorts = tuple(short for short in shorts if short in written)
+            if not shorts:
+                raise TavisError(f"{known.name} is configured not to be written: the model misses there "
+                                 f"({config.path})")
+    return shorts
+
+
+def write_scaled(path, vdd=None, temp=None, name=None, out=None, clock=time.monotonic) -> Scaling:
+    """Every configured corner, or the anchor cells at one requested supply and temperature.
+
+    A request is named the kit's way unless a name is given, and is written
+    to OUTPUT/scaled/NAME.lib unless a file is given.
+    """
+    started = clock()
+    config = load_config(path)
+    one_place(vdd, temp)
+    setting = prepare(config)
+    if vdd is None:
+        written = write_corners(config, setting)
+        return Scaling(written, {}, len(config.cells), clock() - started)
+
+    anchors = read_anchors(config)
+    process = config.anchors[0].process
+    corner = Corner(name or corner_name(process, vdd, temp), process, vdd, temp)
+    cells = requested_cells(config, corner)
+    out = out or Path(config.output) / "scaled" / f"{corner.name}.lib"
+    flag = scaled_corner(config, setting, anchors, corner, cells, out)
+    return Scaling({corner.name: out}, {corner.name: flag} if flag else {}, len(cells), clock() - started)

@@ -3,9 +3,13 @@
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass
 
+from ..characterise.plan import prepare
+from ..characterise.thresholds import Thresholds, time_unit
+from ..errors import TavisError
 from ..write import CellTables
-from .corner import Anchors, scale_cell
+from .corner import Anchors, read_anchors, scale_cell
 from .heldout import Point, compare_cell, worst
+from .library import one_place
 from .model import ScaleError
 
 # An anchor set is frozen only when the dense grid stays within half the bound
@@ -77,6 +81,31 @@ def trials(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, 
         subset = without(anchors, temp=temp)
         found.append(Trial(f"without {temp:g} C", dense_points(subset, dense, cells, waveform, thresholds, unit)))
     return found
+
+
+def anchor_study(config, dense_config, vdds=None, temps=None) -> list[Trial]:
+    """The anchors of a flow, or a candidate set of supplies and temperatures taken from both flows' runs,
+    against the dense flow's direct runs at every place that is no anchor of the set."""
+    setting = prepare(config)
+    header = setting.header
+    cells = [setting.kit.cell(short) for short in config.anchor_cells if short in dense_config.anchor_cells]
+    if not cells:
+        raise TavisError(f"{config.path} and {dense_config.path} share no anchor cell")
+    anchors, dense = read_anchors(config), read_anchors(dense_config)
+    one_place(vdds, temps)
+    if vdds is not None:
+        dense = pooled(anchors, dense)
+        anchors = chosen(dense, vdds, temps)
+    return trials(anchors, dense, cells, header.normalized_driver_waveform, Thresholds.from_header(header),
+                  time_unit(header.time_unit))
+
+
+def verdict(found: list[Trial]) -> tuple[str, bool]:
+    """The closing line of a study, and whether its anchor set may be frozen."""
+    share = found[0].worst().share
+    frozen = share <= FROZEN_SHARE
+    return (f"all anchors: worst {100 * share:.0f} % of the bound, {'within' if frozen else 'beyond'} the "
+            f"{100 * FROZEN_SHARE:.0f} % needed to freeze the anchor set"), frozen
 
 
 def trial_table(found: list[Trial]) -> list[str]:

@@ -75,6 +75,12 @@ class Config:
         """A cell with anchors is written by the scaler at every corner."""
         return short in self.anchor_cells
 
+    def anchored(self, corner: Corner, short: str) -> bool:
+        """Whether a cell at a corner is one of the anchors."""
+        place = (corner.process, corner.vdd, corner.temp)
+        return self.scaled(short) and any((anchor.process, anchor.vdd, anchor.temp) == place
+                                          for anchor in self.anchors)
+
     def corner_cells(self, corner: Corner) -> tuple:
         """Cells a corner can hold: a held-out corner holds only scaled cells."""
         if corner.name in self.held_out:

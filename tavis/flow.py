@@ -72,7 +72,8 @@ class Progress:
                    f"{self.decks} decks, {self.transients} transients, {self.cached} from cache")
 
 
-def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
+def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced",
+              anchored=lambda corner, short: False) -> list[Job]:
     """A job for every cell of every (corner, cells) pair, on the shipped grid with the refinement's points."""
     kit = setting.kit
     jobs = []
@@ -80,7 +81,7 @@ def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced")
         for short in cells:
             cell = setting.reference.cell(kit.cell(short))
             bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, models)
-            jobs.append(Job(bench, refine_plans(short, plans, refinement, source)))
+            jobs.append(Job(bench, refine_plans(short, plans, refinement, source), anchor=anchored(corner, short)))
     return jobs
 
 
@@ -88,7 +89,7 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     setting = prepare(config)
 
     refinement = read_refinement(config.refinement) if config.refinement else {}
-    jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models)
+    jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models, config.anchored)
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()

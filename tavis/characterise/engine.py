@@ -76,6 +76,7 @@ class Job:
     decks: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
     tag: str = ""
+    anchor: bool = False
 
     @property
     def label(self) -> str:
@@ -138,14 +139,18 @@ def run_batch(jobs: list[Job], wanted: dict, runner, kind: str, name, options: s
     tuples, name(job, number) names the decks of a job, and round (pass name
     and number) is kept for each deck in job.rounds. The result holds
     (job index, deck name, item, record) in deck and point order. A point
-    without a record fails.
+    without a record fails. Decks are cut by limits set from the points of
+    their own corner, so a corner's decks do not change with the corners
+    beside it.
     """
-    costs = [point[3] for points in wanted.values() for point in points]
-    most_points, most_steps = deck_limits(costs, runner.workers)
+    costs: dict = {}
+    for index, points in wanted.items():
+        costs.setdefault(jobs[index].bench.corner, []).extend(point[3] for point in points)
+    limits = {corner: deck_limits(corner_costs, runner.workers) for corner, corner_costs in costs.items()}
     decks, members, steps = [], {}, {}
     for index, points in wanted.items():
         job = jobs[index]
-        for number, chunk in enumerate(cut(points, most_points, most_steps)):
+        for number, chunk in enumerate(cut(points, *limits[job.bench.corner])):
             deck_name = name(job, number)
             decks.append(job.bench.deck(kind, deck_name, [text for _, text, _, _ in chunk], options))
             members[deck_name] = (index, chunk)
@@ -235,9 +240,13 @@ def nearest_finished(job: Job, finished: list[Job]) -> Job | None:
 
     A source at another supply is not taken: 1.80 V table corners started
     from 1.00 V windows ran 141 transients where the generic window ran 113.
+    An anchor takes its windows from anchors alone, so that its decks, and
+    with them its cache keys, are the same whatever corners are configured
+    beside it.
     """
     same = [other for other in finished if other.bench.cell == job.bench.cell
-            and other.bench.netlist == job.bench.netlist and other.bench.corner.vdd == job.bench.corner.vdd]
+            and other.bench.netlist == job.bench.netlist and other.bench.corner.vdd == job.bench.corner.vdd
+            and (other.anchor or not job.anchor)]
     if not same:
         return None
     return min(same, key=lambda other: abs(other.bench.corner.temp - job.bench.corner.temp))

@@ -76,7 +76,7 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     setting = prepare(config)
 
     refinement = read_refinement(config.refinement) if config.refinement else {}
-    jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models)
+    jobs = plan_jobs(setting, config.characterised(), refinement, config.refinement, models, config.anchored)
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()

@@ -228,7 +228,8 @@ def refine_plans(short: str, plans: list, refinement: dict, path) -> list:
     return plans
 
 
-def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced") -> list[Job]:
+def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced",
+              anchored=lambda corner, short: False) -> list[Job]:
     """A job for every cell of every (corner, cells) pair, on the shipped grid with the refinement's points."""
     kit = setting.kit
     jobs = []
@@ -236,7 +237,7 @@ def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced")
         for short in cells:
             cell = setting.reference.cell(kit.cell(short))
             bench, plans = bench_for(kit, setting.netlists, cell, setting.header, corner, models)
-            jobs.append(Job(bench, refine_plans(short, plans, refinement, source)))
+            jobs.append(Job(bench, refine_plans(short, plans, refinement, source), anchor=anchored(corner, short)))
     return jobs
 
 

@@ -493,8 +493,10 @@ built code with the project's own passes and ngspice. The findings are listed in
        125 C alone and after 1.00 V, 125 C differed by up to 0.375 % in slew)
      - low
      - stated in the method; tables do not depend on the cache, and every value stays within the
-       characteriser's bound
-     - the method, section 4
+       characteriser's bound. Anchors now take windows from anchors alone and decks are cut per corner, so
+       an anchor's decks do not change when held-out or written corners are added
+     - the method, section 4; ``tests/test_anchor_decks.py``; the release build of tt_n20C_1v27 (the
+       scaling report)
 
 8. Review of the scaler
 =======================

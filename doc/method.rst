@@ -196,21 +196,29 @@ points of the eight cells at 1.00 V (-40 C and 125 C) were run twice for a step 
 linear estimate 43 of 7,650 were.
 
 The table corners of each corner take their first windows from the corner of the same supply nearest in
-temperature whose table corners have already run, for the same cell, side state and point. A source at
+temperature whose table corners have already run, for the same cell, side state and point. An anchor takes
+them from anchors alone, while a held-out or written corner may take them from any corner. A source at
 another supply is not taken, because 1.80 V table corners started from 1.00 V windows ran 141 transients
 where the generic first window ran 113. Corners run their table corners one after another, lowest supply
 first and then lowest temperature. A rerun for a coarse step is planned afresh from the edge just
 measured, so a long window taken from a slower source is not run again at the fine step. The order
-depends only on the configured corners, so a corner's tables do not depend on what the cache holds, but
-they can depend on which other corners are configured: 1.80 V, 125 C characterised alone and after
-1.00 V, 125 C differed by up to 0.375 % in slew. The table sweeps and capacitance points of every corner
-then run as one batch each.
+depends only on the configured corners, so a corner's tables do not depend on what the cache holds.
+A corner's tables can depend on which other corners are configured, because the window changes the
+result within the characteriser's tolerance (1.80 V, 125 C characterised alone and after 1.00 V, 125 C
+differed by up to 0.375 % in slew), so the anchors, whose tables every scaled corner reads, never take a
+window from another kind of corner. An anchor's decks, and their cache keys, are then the same whatever
+held-out or written corners are configured beside it (``tests/test_anchor_decks.py``). The table sweeps
+and capacitance points of every corner then run as one batch each.
 
 Every deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy
 all`` after each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160
-points, and at most the batch's points and estimated time points (window over step, plus the input
-source's breakpoints) divided by the workers, so that every worker has a deck while a batch has as many
-points as workers. Decks are started costliest first.
+points, and at most its corner's points and estimated time points in the batch (window over step, plus
+the input source's breakpoints) divided by the workers, so that every worker has a deck while a corner has
+as many points as workers. The limits are taken per corner so that the points of other corners in the
+same batch do not change how a corner's points are cut into decks. The cut still depends on the number of
+workers, so a cache filled by one worker count serves another only in part: a rebuild of the release
+configuration on eight workers after a build on six ran 505 of its 3,492 decks again. Decks are started
+costliest first.
 
 4.1 Index points
 ----------------

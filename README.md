@@ -31,7 +31,13 @@ characterisation of eight cells at the 50 anchors and at the four held-out corne
 core by default).
 `tavis build` prints one progress line on stderr as each round of a pass ends: the pass, the points run and
 the points left for the next round, then the running totals of decks, transients, cache hits and elapsed
-seconds; `--quiet` turns it off. `tavis roundtrip` prints each corner's row as that corner finishes.
+seconds. Within a round it prints a line each time another twentieth of the round's decks to run has ended
+(decks done and planned, points left in the round, elapsed seconds), so the release flow's table sweep,
+one round of about 2,400 s on six workers, is never silent for long. `--quiet` turns both off.
+`tavis roundtrip` prints each corner's row as that corner finishes. On SIGINT (Ctrl-C) or SIGTERM, a
+command that runs ngspice (`build`, `refine`, `accuracy`, `include-check`) starts no further deck, ends the
+running ones, stores nothing of them, prints one line naming the signal and the interrupted pass, and exits
+with 128 plus the signal's number. A rerun takes every finished deck from the cache.
 Both flows first extract the configured cells from the kit's layouts with capacitance
 (`signoff extract`, into `build/extracted/`) and characterise on those netlists, which are the ones
 signoff simulates with `parasitics = "c"`. A flow configuration may set `netlist = "plain"` to use the
@@ -68,9 +74,11 @@ The following tools must be on the machine. None is installed by pip.
 | OpenSTA (`sta`), Yosys | called by `signoff` to read the written Liberty; OpenSTA reads the subset in `tavis subset`, and Yosys maps a design in `tavis map` and `tavis subset` |
 | sky130A under `$PDK_ROOT` | tt device models (`libs.tech/combined`), cell layouts and schematic netlists, shipped Liberty |
 
-The code runs on Python 3.11 and imports numpy, lark, liberty-parser (the second reader of the round
-trip), scipy (the scaler's monotone cubic and the k-factor fit) and matplotlib (the error histograms). The
-tests add pytest. The specification also names pandas, which no part built so far imports, so it is not
+The code runs on Python 3.11 or later and imports numpy, lark, liberty-parser (the second reader of the
+round trip), scipy (the scaler's monotone cubic and the k-factor fit) and matplotlib (the error
+histograms). The tests add pytest. The whole test suite has been run under the machine's two Pythons, the
+pyenv default 3.11.7 and Debian's python3 3.13.5 (`/usr/bin/python3`). `.ci/run` uses the first `python3`
+on PATH, or the one `PYTHON` names, and prints its version and path. The specification also names pandas, which no part built so far imports, so it is not
 installed. Every package the specification names is served by PyPI, so none is replaced.
 
 ## 3. Layout

@@ -107,3 +107,22 @@ def test_garbled_row_fails(tmp_path, text):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="missing"):
         read_pending(tmp_path / "pending")
+
+
+# --- Left-out cells and unwritten corners ------------------------------------
+
+@pytest.mark.parametrize("flow, name", [("release", "tavis"), ("ci", "ci")])
+def test_every_left_out_cell_and_unwritten_corner_has_its_row(flow, name):
+    from tavis.config import load_config
+
+    config = load_config(ROOT / "config" / f"{flow}.toml")
+    keys = {row.key for row in read_pending(PENDING)}
+    wanted = {f"{name}:liberty:{config.library}__{short}/{corner}/present"
+              for corner, shorts in config.left_out.items() for short in shorts}
+    wanted |= {f"{name}:liberty:{corner}/present" for corner in config.unwritten}
+    assert wanted <= keys, sorted(wanted - keys)
+
+    # a row for a cell at a held-out corner stands only while that cell is left out there
+    held = {f"{name}:liberty:{config.library}__{short}/{corner}/present"
+            for corner in config.held_out for short in config.anchor_cells}
+    assert {key for key in keys if key in held} == {key for key in wanted if key in held}

@@ -8,8 +8,7 @@ import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
                                       choose_states, corner_waves, cut, deck_limits, delay_of, input_charge,
-                                      nearest_finished,
-                                      opening_window, run_batch)
+                                      nearest_finished, opening_window, run_batch)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
 from tavis.config import Corner
@@ -137,7 +136,7 @@ class Listing:
     """Stands in for the bench: a deck is its name and point texts."""
     kit = SimpleNamespace(short=lambda cell: cell)
     cell = "inv"
-    corner = SimpleNamespace(name="tt")
+    corner = Corner("tt", "tt", 1.8, 25.0)
 
     def deck(self, kind, name, points, options):
         return SimpleNamespace(name=name, points=points)
@@ -258,3 +257,10 @@ def test_opening_window_from_a_finished_neighbour_and_without_one():
     # generic: ramp plus 0.5 ns over 400 steps, where the neighbour lacks the point or there is none
     assert opening_window(job, neighbour, case, (0, 1), 0.01) == pytest.approx((1.5e-12, 0.6e-9))
     assert opening_window(job, None, case, (1, 1), 1.5) == pytest.approx((1.5e-12, 0.6e-9))
+
+
+def test_one_worker_takes_a_batch_in_one_deck_whatever_the_rounding_of_its_total():
+    # 0.1 + 0.2 + 0.3 added in order is one bit above the compensated total 0.6
+    costs = [0.1, 0.2, 0.3]
+    most_points, most_steps = deck_limits(costs, 1)
+    assert len(cut([(f"p{index}", "", None, cost) for index, cost in enumerate(costs)], most_points, most_steps)) == 1

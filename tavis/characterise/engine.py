@@ -113,7 +113,14 @@ def deck_limits(costs: list[float], workers: int) -> tuple[int, float]:
     workers makes at least one deck per worker.
     """
     points = max(1, min(POINTS_PER_DECK, len(costs) // workers))
-    return points, sum(costs) / workers
+
+    # Added in order, as cut() adds them. Python 3.12 and later sum floats
+    # with compensation, and a total that differs in its last bit from the
+    # running one can push the last point of a batch into a deck of its own.
+    total = 0.0
+    for cost in costs:
+        total += cost
+    return points, total / workers
 
 
 def cut(points: list, most_points: int, most_steps: float) -> list[list]:

@@ -116,13 +116,23 @@ def test_every_left_out_cell_and_unwritten_corner_has_its_row(flow, name):
     from tavis.config import load_config
 
     config = load_config(ROOT / "config" / f"{flow}.toml")
-    keys = {row.key for row in read_pending(PENDING)}
-    wanted = {f"{name}:liberty:{config.library}__{short}/{corner}/present"
-              for corner, shorts in config.left_out.items() for short in shorts}
-    wanted |= {f"{name}:liberty:{corner}/present" for corner in config.unwritten}
-    assert wanted <= keys, sorted(wanted - keys)
+    rows = {row.key: row.reason for row in read_pending(PENDING)}
+    library = config.library + "__"
+
+    # a cell left out of a written corner has a row of its own
+    written = {f"{name}:liberty:{library}{short}/{corner}/present"
+               for corner, shorts in config.left_out.items() if corner not in config.unwritten for short in shorts}
+    assert written <= set(rows), sorted(written - set(rows))
+
+    # an unwritten corner has one row, which names each cell left out there; signoff refuses a cell
+    # row under a corner it does not judge
+    for corner in config.unwritten:
+        reason = rows[f"{name}:liberty:{corner}/present"]
+        for short in config.left_out.get(corner, ()):
+            assert short in reason, (corner, short)
+        assert not [key for key in rows if key.startswith(f"{name}:liberty:{library}") and f"/{corner}/" in key]
 
     # a row for a cell at a held-out corner stands only while that cell is left out there
-    held = {f"{name}:liberty:{config.library}__{short}/{corner}/present"
+    held = {f"{name}:liberty:{library}{short}/{corner}/present"
             for corner in config.held_out for short in config.anchor_cells}
-    assert {key for key in keys if key in held} == {key for key in wanted if key in held}
+    assert {key for key in rows if key in held} == {key for key in written if key in held}

@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from tavis.characterise.probe import (ACCEPT_STEPS_PER_SLEW, MAX_ATTEMPTS, START_TOLERANCE, Edge, Probe,
-                                      ProbeError, corner_estimate, planned_window, settle, window_growth)
+                                      ProbeError, corner_estimate, corner_estimates, planned_window, settle,
+                                      window_growth)
 
 VDD = 1.0
 RAMP = 100e-12
@@ -136,3 +138,14 @@ def test_estimate_axis_swap_differs():
     straight = corner_estimate(SLEWS, LOADS, CORNERS, 0.7, 0.002)[0]
     swapped = {(load * 10, slew / 10): edge for (slew, load), edge in CORNERS.items()}
     assert corner_estimate(SLEWS, LOADS, swapped, 0.7, 0.002)[0] != pytest.approx(straight, rel=0.05)
+
+
+def test_grid_estimates_are_the_single_estimates_exactly():
+    fars, edge_slews = corner_estimates(SLEWS, LOADS, CORNERS)
+    assert fars.shape == edge_slews.shape == (3, 3)
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert (fars[i, j], edge_slews[i, j]) == corner_estimate(SLEWS, LOADS, CORNERS, slew, load)
+
+    # rows follow the slews: the slow row is the slower
+    assert np.all(fars[-1] > fars[0]) and np.all(fars[:, -1] > fars[:, 0])

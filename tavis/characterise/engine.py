@@ -14,7 +14,7 @@ from ..logic.arcs import EDGES, Case, pick_slowest
 from ..spice.runner import Interrupted
 from .decks import EDGE_SEGMENTS, HOLD_POINTS, OPTIONS, Bench
 from .plan import ArcPlan
-from .probe import Edge, Probe, ProbeError, corner_estimate, first_window, planned_window, settle
+from .probe import Edge, Probe, ProbeError, corner_estimates, first_window, planned_window, settle
 
 # Points in one deck at most, for the worker's memory
 POINTS_PER_DECK = 160
@@ -316,12 +316,13 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
                     state_index = all_cases.index(case)
                     corner_edges = {(plan.slews[i], plan.loads[j]): job.edges[(case, (i, j))]
                                     for i, j in table_corners(plan)}
+                    fars, edge_slews = corner_estimates(plan.slews, plan.loads, corner_edges)
                     for i in range(n):
                         for j in range(m):
                             if (case, (i, j)) in job.edges:
                                 continue
                             slew, load = float(plan.slews[i]), float(plan.loads[j])
-                            far, edge_slew = corner_estimate(plan.slews, plan.loads, corner_edges, slew, load)
+                            far, edge_slew = float(fars[i, j]), float(edge_slews[i, j])
                             step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
                             probe = case_probe(case, state_index, (i, j), slew, load, step, stop)
                             items.append((case, (i, j), probe))

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # probe.py  One transient per output edge, with step and window
 # ---------------------------------------------------------------------------
-import functools
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -120,29 +119,33 @@ def settle(probe: Probe, record: dict, vdd: float, ramp: float) -> Edge | Probe:
     return retry
 
 
-@functools.lru_cache(maxsize=4096)
-def log_position(low: float, high: float, value: float) -> float:
-    """Where value lies between low and high on a logarithmic axis, 0 at low."""
-    return 0.0 if high == low else (np.log(value) - np.log(low)) / (np.log(high) - np.log(low))
-
-
-def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tuple[float, float]:
-    """Far-crossing time and slew at (slew, load) from the four table corners.
+def corner_estimates(slews, loads, corners: dict, at_slews=None, at_loads=None) -> tuple[np.ndarray, np.ndarray]:
+    """Far-crossing times and slews over a grid of (slew, load), the table's own unless given, from its corners.
 
     Each is linear in load along both slew edges of the table, then
     geometric between them in input slew. An output edge grows about linearly
     with its load, so logarithms across load would put the middle of a 0.5 to
-    92 fF axis up to seven times too slow.
+    92 fF axis up to seven times too slow. Rows follow the slews and columns
+    the loads.
     """
     s0, s1 = slews[0], slews[-1]
     l0, l1 = loads[0], loads[-1]
-    u = log_position(s0, s1, slew)
-    v = 0.0 if l1 == l0 else (load - l0) / (l1 - l0)
+    at_slews = np.asarray(slews if at_slews is None else at_slews, dtype=float)
+    at_loads = np.asarray(loads if at_loads is None else at_loads, dtype=float)
+    u = np.zeros(at_slews.size) if s1 == s0 else (np.log(at_slews) - np.log(s0)) / (np.log(s1) - np.log(s0))
+    v = np.zeros(at_loads.size) if l1 == l0 else (at_loads - l0) / (l1 - l0)
+    u = u[:, np.newaxis]
 
-    def estimate(at_s0_l0, at_s0_l1, at_s1_l0, at_s1_l1) -> float:
+    def estimate(at_s0_l0, at_s0_l1, at_s1_l0, at_s1_l1) -> np.ndarray:
         low = (1 - v) * at_s0_l0 + v * at_s0_l1
         high = (1 - v) * at_s1_l0 + v * at_s1_l1
-        return float(np.exp((1 - u) * np.log(low) + u * np.log(high)))
+        return np.exp((1 - u) * np.log(low) + u * np.log(high))
 
     a, b, c, d = corners[(s0, l0)], corners[(s0, l1)], corners[(s1, l0)], corners[(s1, l1)]
     return estimate(a.far, b.far, c.far, d.far), estimate(a.slew, b.slew, c.slew, d.slew)
+
+
+def corner_estimate(slews, loads, corners: dict, slew: float, load: float) -> tuple[float, float]:
+    """Far-crossing time and slew at one (slew, load), as corner_estimates gives them."""
+    fars, edge_slews = corner_estimates(slews, loads, corners, [slew], [load])
+    return float(fars[0, 0]), float(edge_slews[0, 0])

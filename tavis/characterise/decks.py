@@ -26,6 +26,10 @@ HOLD_POINTS = 20
 HOLD_SPACING = 0.1
 
 
+# placeholders of an arc point that change from point to point
+POINT_FIELDS = ("id", "load", "alters", "step", "stop")
+
+
 def pwl_values(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{number(time)} {number(volts)}" for time, volts in points)
 
@@ -70,7 +74,7 @@ class Bench:
     time_unit: float
     load_unit: float
 
-    # ramps, threshold times and held levels, each worked out once
+    # ramps, threshold times, held levels, side-input alters and point formats, each worked out once
     memo: dict = field(default_factory=dict, compare=False, repr=False)
 
     def ports(self) -> str:
@@ -138,32 +142,36 @@ class Bench:
         }, "cell.sp")
         return Deck(name, text, (*self.models.files, self.netlist), len(points))
 
-    def output_values(self, output_edge: str) -> dict:
-        """Placeholders of an arc point that depend on its output edge alone."""
-        key = ("output", output_edge)
+    def point_format(self, output_edge: str) -> str:
+        """The arc point template with its output-edge values filled in, as a format string for the rest."""
+        key = ("point", output_edge)
         if key not in self.memo:
             levels = output_levels(self.thresholds, output_edge)
             vdd = self.corner.vdd
             far = levels.far * vdd
-            self.memo[key] = {
+            marks = {name: f"\0{name}\0" for name in POINT_FIELDS}
+            text = render(load_template("arc_point.sp"), {
+                **marks,
                 "output": self.output.lower(),
                 "short_test": f"< {number(far)}" if output_edge == "rise" else f"> {number(far)}",
                 "level_mid": number(levels.mid * vdd),
                 "level_near": number(levels.near * vdd),
                 "level_far": number(far),
                 "edge": output_edge,
-            }
+            }, "arc_point.sp")
+            text = text.replace("{", "{{").replace("}", "}}")
+            for name, mark in marks.items():
+                text = text.replace(mark, f"{{{name}}}")
+            self.memo[key] = text
         return self.memo[key]
 
     def arc_point(self, probe: Probe, pin: str) -> str:
-        return render(load_template("arc_point.sp"), {
-            "id": probe.id,
-            "load": number(probe.load * self.load_unit),
-            "alters": self.alters(pin, probe.slew, probe.input_edge, dict(probe.state)),
-            "step": number(probe.step),
-            "stop": number(probe.stop),
-            **self.output_values(probe.output_edge),
-        }, "arc_point.sp")
+        key = ("alters", pin, probe.slew, probe.input_edge, probe.state)
+        if key not in self.memo:
+            self.memo[key] = self.alters(pin, probe.slew, probe.input_edge, dict(probe.state))
+        return self.point_format(probe.output_edge).format(
+            id=probe.id, load=number(probe.load * self.load_unit), alters=self.memo[key], step=number(probe.step),
+            stop=number(probe.stop))
 
     def capacitance_point(self, id: str, pin: str, slew: float, load: float, edge: str, state: dict,
                           step: float, stop: float) -> str:

@@ -8,7 +8,7 @@ import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
                                       choose_states, corner_waves, cut, deck_limits, delay_of, input_charge,
-                                      nearest_finished, opening_window, run_batch)
+                                      nearest_finished, opening_window, run_batch, slowest_state)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
 from tavis.config import Corner
@@ -264,3 +264,29 @@ def test_one_worker_takes_a_batch_in_one_deck_whatever_the_rounding_of_its_total
     costs = [0.1, 0.2, 0.3]
     most_points, most_steps = deck_limits(costs, 1)
     assert len(cut([(f"p{index}", "", None, cost) for index, cost in enumerate(costs)], most_points, most_steps)) == 1
+
+
+# --- Slowest state over a table ----------------------------------------------
+
+STATES = [Case(0, "rise", "fall", {"B": 0}), Case(0, "rise", "fall", {"B": 1})]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_at_each_point_in_either_order(order):
+    first = np.array([[1.0, 5.0], [3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [3.5, 1.0]])
+    values, pick = slowest_state(np.array([first, second][::order]), STATES[::order])
+    assert values.tolist() == [[2.0, 5.0], [3.5, 2.0]]
+    picked = [[STATES[::order][index].state for index in row] for row in pick]
+    assert picked == [[{"B": 1}, {"B": 0}], [{"B": 1}, {"B": 0}]]
+
+
+def test_slowest_state_tie_goes_to_the_first_listed():
+    _, pick = slowest_state(np.array([[[2.0]], [[2.0]]]), STATES)
+    assert pick.tolist() == [[0]]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_slowest_state_refuses_a_value_that_is_no_finite_number(bad):
+    with pytest.raises(CharacterisationError, match=r"side state \{'B': 1\}: .* is not a finite number"):
+        slowest_state(np.array([[[1.0, 2.0]], [[3.0, bad]]]), STATES)

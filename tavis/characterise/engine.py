@@ -330,6 +330,20 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
     run_probes(jobs, wanted, runner, "table", progress=progress)
 
 
+def slowest_state(values: np.ndarray, cases: list) -> tuple[np.ndarray, np.ndarray]:
+    """The greatest value at each point over the states of the first axis, and the state's index there.
+
+    The first state listed wins a tie. A value that is no finite number fails
+    and names its state.
+    """
+    for case, table in zip(cases, values):
+        if not np.all(np.isfinite(table)):
+            raise CharacterisationError(f"side state {case.state}: {table[~np.isfinite(table)][0]!r} "
+                                        f"is not a finite number")
+    pick = np.argmax(values, axis=0)
+    return np.take_along_axis(values, pick[np.newaxis], axis=0)[0], pick
+
+
 def assemble(job: Job) -> None:
     """Delay of the slowest state and the longest slew over states, so both bound every state."""
     time_unit = job.bench.time_unit
@@ -338,22 +352,17 @@ def assemble(job: Job) -> None:
         for output_edge in EDGES:
             delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
             swept = job.swept[(arc_index, output_edge)]
-            delays, slews = np.empty((n, m)), np.empty((n, m))
-            picks = []
-            for i in range(n):
-                row = []
-                for j in range(m):
-                    by_delay = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in swept}
-                    by_slew = {case: job.edges[(case, (i, j))].slew for case in swept}
-                    delay_case, delay = pick_slowest(by_delay)
-                    slew_case, slew = pick_slowest(by_slew)
-                    delays[i, j] = delay / time_unit
-                    slews[i, j] = slew / job.bench.thresholds.derate / time_unit
-                    row.append((delay_case.state, slew_case.state))
-                picks.append(row)
-            job.tables[(arc_index, delay_kind)] = delays
-            job.tables[(arc_index, slew_kind)] = slews
-            job.picks[(arc_index, output_edge)] = picks
+            delays = np.array([[[delay_of(job, case, (i, j), plan.slews[i]) for j in range(m)] for i in range(n)]
+                               for case in swept])
+            slews = np.array([[[job.edges[(case, (i, j))].slew for j in range(m)] for i in range(n)]
+                              for case in swept])
+            delay, delay_pick = slowest_state(delays, swept)
+            slew, slew_pick = slowest_state(slews, swept)
+            job.tables[(arc_index, delay_kind)] = delay / time_unit
+            job.tables[(arc_index, slew_kind)] = slew / job.bench.thresholds.derate / time_unit
+            states = [case.state for case in swept]
+            job.picks[(arc_index, output_edge)] = [[(states[delay_pick[i, j]], states[slew_pick[i, j]])
+                                                    for j in range(m)] for i in range(n)]
 
 
 # --- Capacitance -------------------------------------------------------------

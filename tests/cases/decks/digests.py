@@ -46,7 +46,9 @@ def rendered() -> dict[str, str]:
 
 
 def digests() -> dict[str, str]:
-    return {name: hashlib.sha256(text.encode()).hexdigest() for name, text in rendered().items()}
+    """SHA-256 of each group's text, with the checkout's own path written as ROOT."""
+    return {name: hashlib.sha256(text.replace(str(ROOT), "ROOT").encode()).hexdigest()
+            for name, text in rendered().items()}
 
 
 if __name__ == "__main__":

@@ -34,6 +34,7 @@ tt_060C_1v05            1.05        60        held-out
 tt_n15C_1v18            1.18        -15       held-out; mux2i_1 left out
 tt_100C_1v35            1.35        100       held-out
 tt_000C_1v65            1.65        0         held-out, also in CI
+tt_n20C_1v27            1.27        -20       held-out; buf_8, mux2i_1 and xor2_4 left out, so not written
 ======================  ==========  ========  ===========================================================
 
 The release flow characterises all six first-release cells (sky130_fd_sc_hd__a222oi_1, __or4_1,

@@ -16,16 +16,21 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 
 | command | what it runs |
 |---|---|
-| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 50 anchors and directly at the four held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
+| `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 50 anchors and directly at the five held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
 | `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, four of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
-On a clean clone of commit ceec0f7 with an empty HOME, `make check` (as `.ci/run`, under
-`taskset -c 0,1`) took 34 min 42 s on two cores while a release build ran on the other six; the same
-flow took 27 min 60 s alone at commit 55b9f31. On a clean clone of commit 440132c, `make build
+On a clean clone of commit 2c8d6f4 with an empty HOME, `make check` (as `.ci/run`, under
+`taskset -c 0,1`) took 35 min 9 s on two cores with the pyenv python3 3.11.7, while a second clean clone
+ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 58 s (the CI budget
+report). On a clean clone of commit 440132c, `make build
 WORKERS=8` with an empty HOME took 49 min 55 s on all eight cores, of which 41 min 6 s were the
 characterisation of eight cells at the 50 anchors and at the four held-out corners. The limits are
 45 min for CI on two cores and 60 min for the release flow on eight.
+
+A rebuild of the release configuration with every deck in the cache characterises in 24.8 s (median of
+five runs on eight workers at commit 2c8d6f4), against 301.1 s at commit bcf91eb, as the rebuild report
+gives.
 
 `.ci/run` calls `make check`. Set `WORKERS` to limit the ngspice processes and round-trip workers (one per
 core by default).
@@ -105,8 +110,10 @@ tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply 
 swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
 not `SIGNOFF PASS`, because mux2i_1 has no anchors in CI and so is not in the scaled tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
-median at both kit corners. Its one open item is mux2i_1 at the held-out corner tt_n15C_1v18, whose
-scaled tables miss their direct runs and which is left out there (the scaling report). The anchor study
+median at both kit corners. Its open items are mux2i_1 at the held-out corner tt_n15C_1v18, whose
+scaled tables miss their direct runs and which is left out there, and the held-out corner tt_n20C_1v27,
+between the anchor temperatures -40 C and 0 C, where buf_8, mux2i_1 and xor2_4 miss and are left out, so
+the corner cannot be mapped and is compared but not written (the scaling report). The anchor study
 puts the release flow's 50 anchors within half the bound on a dense grid, and CI's 24 anchors at 117 %
 of it (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
 flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
@@ -149,3 +156,4 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `anchor_study.md` | `tavis build config/dense.toml`, then `tavis study config/ci.toml config/dense.toml`, with and without `--vdd` and `--temp`, and `tavis study config/release.toml config/dense.toml` after `make build` |
 | `scaling.md` | the release flow with `tavis heldout config/release.toml` and `tavis histograms config/release.toml --signoff build/signoff/tavis` |
 | `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |
+| `rebuild.md` | whole-process timings of `tavis build` with every deck in the cache, and paired timings of `reports/deck_rendering.py` |

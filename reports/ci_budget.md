@@ -1,5 +1,40 @@
 # CI budget on two cores
 
+## Run of 2c8d6f4: interruption, progress within a round, faster rendering and tests of every command
+
+`.ci/run` on a clean clone of commit 2c8d6f4 with an empty HOME exited 0 in 35 min 9 s under
+`taskset -c 0,1`, with the pyenv python3 3.11.7. A second clean clone ran `.ci/run` at the same time under
+`env -i` with Debian's python3 3.13.5 on cores 2 and 3, and exited 0 in 34 min 58 s, while a benchmark
+used cores 4 and 5, so neither time is that of a run alone. The limit is 45 min on two cores
+(specification: 60 min). The parts are listed in the following table (the first clone's figures).
+
+| part | time |
+|---|---|
+| pytest, 1,036 tests and two expected failures | 14 min 57 s (14 min 4 s under Python 3.13.5) |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 803.4 s (831.1 s under Python 3.13.5) |
+| `tavis scale config/ci.toml --vdd 1.30 --temp 50 --budget 10` | 4.9 s for the four anchor cells |
+| round trip, subset, Python environment, extraction, `tavis include-check`, `tavis heldout`, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` and `tavis histograms` | the rest, about 6 min together, not timed apart |
+
+pytest grew by 66 tests and about 5 min since the run of 55b9f31 below, most of it in the interrupted and
+killed builds of mux2i_1 (about 2.5 min), the recordings of every command (about 2 min) and the anchor
+decks with and without held-out corners. `tavis budget config/ci.toml` printed the following costs per
+supply.
+
+| supply (V) | decks | from cache | transients | deck seconds | model load (s) | transients (s) | per transient (s) | peak memory (MB) |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.80 | 92 | 0 | 5235 | 274.1 | 26.9 | 245.8 | 0.0469 | 39 |
+| 1.65 | 26 | 0 | 1167 | 63.1 | 6.6 | 56.1 | 0.0481 | 39 |
+| 1.62 | 87 | 0 | 4573 | 228.9 | 24.8 | 202.8 | 0.0444 | 39 |
+| 1.45 | 90 | 0 | 4596 | 235.7 | 25.2 | 209.1 | 0.0455 | 39 |
+| 1.25 | 92 | 0 | 4686 | 248.0 | 26.0 | 220.5 | 0.0470 | 39 |
+| 1.10 | 98 | 0 | 4684 | 241.8 | 29.1 | 211.0 | 0.0451 | 39 |
+| 1.00 | 113 | 0 | 5314 | 284.0 | 34.6 | 247.5 | 0.0466 | 39 |
+
+The held-out check found its worst point at 38 % of the bound (buf_8 A rise_transition at 5 ns and
+0.5 fF, +1.91 %), as with the slew model since commit fadd64b, and the k-factor baseline's at 3143 %.
+signoff ended `SIGNOFF OPEN` with arcs 259 of 259, logic 14 of 14, the reference check passed at a kit
+median of 5.66 %, and the fault caught. Its only open item is mux2i_1 at tt_000C_1v65.
+
 ## Run of 55b9f31: four cells at the 24 anchors and the scaled held-out corner
 
 From commit 55b9f31 the CI flow characterises nor3_2, inv_1, nand2_1 and buf_8 at all 24 anchors and

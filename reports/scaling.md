@@ -24,7 +24,17 @@ following table, beside the worst point of Liberty's linear k-factors fitted on 
 | tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 1.1 fF), -1.04 % | 21 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.2 % | 2424 % |
 | tt_n15C_1v18 | 5160 | xor2_4 B fall_transition (1.5 ns, 0.5 fF), -1.51 % | 30 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
 | tt_n15C_1v18, mux2i_1 | 840 | A0 rise_transition (1.5 ns, 0.5 fF), +6.60 % | 132 %, left out | | |
+| tt_n20C_1v27 | 3864 | nand2_1 B rise_transition (0.651 ns, 0.5 fF), +2.14 % | 43 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +249.2 % | 4984 % |
+| tt_n20C_1v27, mux2i_1 | 840 | A0 rise_transition (0.467 ns, 0.5 fF), +7.38 % | 148 %, left out | | |
+| tt_n20C_1v27, xor2_4 | 936 | B fall_transition (1.5 ns, 0.5 fF), +6.83 % | 137 %, left out | | |
+| tt_n20C_1v27, buf_8 | 360 | A fall_transition (1.20 ns, 0.5 fF), +5.48 % | 110 %, left out | | |
 
+tt_n20C_1v27 (1.27 V, -20 C) lies between the anchor temperatures -40 C and 0 C, the widest gap in 1/T.
+It joined the release flow at commit fe2bbdf, characterised by `tavis build config/release.toml --workers
+6` on the code of c51b089 with the other records in the cache, and checked by `tavis heldout`. 22 points
+miss there: 17 of mux2i_1 A0 and A1 rise_transition, 3 of xor2_4 B fall_transition at 1.5 ns and 2 of
+buf_8 A fall_transition at 1.20 ns. The three cells are left out, and without buf_8 the corner cannot be
+mapped, so it is compared but not written; its row in `signoff/pending` gives the figures.
 mux2i_1 misses at tt_n15C_1v18 and is left out of that corner; `signoff/pending` holds its figures. The
 anchors around it sweep different side states of A1 (both at 0 C and 1.20 V, A1 = 1 alone at 0 C and
 1.15 V and at the direct run), and the slower of two states bends the slow-input end of the table at some
@@ -65,8 +75,10 @@ corners no class has a point beyond 1.65 %. All four tables and histograms are i
 signoff judged tt_025C_1v80 (scaled between the 0 C and 50 C anchors), tt_100C_1v80 (an anchor), the
 near-threshold corner tt_025C_1v00 (scaled) and the four held-out corners. Its arcs check passed 1,519
 of 1,519 items, its logic check 55 of 55, and its median error against the kit's tables was 6.98 % at
-tt_025C_1v80 and 6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists). The only open item is
-mux2i_1 at tt_n15C_1v18. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the
+tt_025C_1v80 and 6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists). The only open item was
+mux2i_1 at tt_n15C_1v18. After tt_n20C_1v27 joined (commit c9cd2ca, `signoff run signoff/tavis.toml` on
+the libraries of the code of c51b089), the figures were the same, with arcs 1,519 of 1,519 and logic 55
+of 55, and the open items were mux2i_1 at tt_n15C_1v18 and the unwritten corner tt_n20C_1v27. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the
 following table, from the same `tavis histograms` run.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |

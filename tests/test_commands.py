@@ -223,7 +223,7 @@ def test_accuracy(recorded, tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# Scaling (anchor records written by hand, as in test_scale_command.py)
+# Scaling (anchor records built by the test, as in test_scale_command.py)
 # ---------------------------------------------------------------------------
 LIBRARIES = ["out/lib/tt_025C_1v80.lib", "out/lib/tt_000C_1v65.lib"]
 

@@ -75,7 +75,7 @@ class Bench:
     load_unit: float
 
     # ramps, threshold times, held levels, side-input alters and point formats, each worked out once
-    memo: dict = field(default_factory=dict, compare=False, repr=False)
+    memo: dict = field(default_factory=dict, init=False, compare=False, repr=False)
 
     def ports(self) -> str:
         nodes = []

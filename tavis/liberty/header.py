@@ -33,7 +33,7 @@ class DriverWaveform:
     values: np.ndarray
 
     # rows already interpolated, by slew; a build asks for each slew's row about a million times
-    rows: dict = field(default_factory=dict, compare=False, repr=False)
+    rows: dict = field(default_factory=dict, init=False, compare=False, repr=False)
 
     def _row(self, slew):
         if slew not in self.rows:

@@ -23,10 +23,13 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 On a clean clone of commit 2c8d6f4 with an empty HOME, `make check` (as `.ci/run`, under
 `taskset -c 0,1`) took 35 min 9 s on two cores with the pyenv python3 3.11.7, while a second clean clone
 ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 58 s (the CI budget
-report). On a clean clone of commit 440132c, `make build
-WORKERS=8` with an empty HOME took 49 min 55 s on all eight cores, of which 41 min 6 s were the
-characterisation of eight cells at the 50 anchors and at the four held-out corners. The limits are
-45 min for CI on two cores and 60 min for the release flow on eight.
+report). On a clean clone of commit 440132c, `make build WORKERS=8` with an empty HOME took 49 min 55 s
+on all eight cores, of which 41 min 6 s were the characterisation of eight cells at the 50 anchors and at
+the four held-out corners. On a clean clone of commit 2c8d6f4, with the fifth held-out corner, it took
+67 min 13 s, of which 3,342 s were the characterisation, over the release limit. ngspice ran 0.0758 s per
+transient there, against 0.0572 s in a build of the release configuration of bcf91eb earlier that day on
+the same machine, and the limit stands open in `signoff/pending`. The limits are 45 min for CI on two
+cores and 60 min for the release flow on eight.
 
 A rebuild of the release configuration with every deck in the cache characterises in 24.8 s (median of
 five runs on eight workers at commit 2c8d6f4), against 301.1 s at commit bcf91eb, as the rebuild report

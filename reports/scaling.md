@@ -34,7 +34,9 @@ It joined the release flow at commit fe2bbdf, characterised by `tavis build conf
 6` on the code of c51b089 with the other records in the cache, and checked by `tavis heldout`. 22 points
 miss there: 17 of mux2i_1 A0 and A1 rise_transition, 3 of xor2_4 B fall_transition at 1.5 ns and 2 of
 buf_8 A fall_transition at 1.20 ns. The three cells are left out, and without buf_8 the corner cannot be
-mapped, so it is compared but not written; its row in `signoff/pending` gives the figures.
+mapped, so it is compared but not written; its row in `signoff/pending` gives the figures. `make build
+WORKERS=8` on a clean clone of commit 2c8d6f4 characterised everything afresh and printed the same
+held-out figures for all five corners, the same kit medians, and signoff OPEN with arcs 1,519 of 1,519.
 mux2i_1 misses at tt_n15C_1v18 and is left out of that corner; `signoff/pending` holds its figures. The
 anchors around it sweep different side states of A1 (both at 0 C and 1.20 V, A1 = 1 alone at 0 C and
 1.15 V and at the direct run), and the slower of two states bends the slow-input end of the table at some

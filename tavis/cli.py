@@ -280,7 +280,7 @@ def main(argv=None) -> int:
     scale.add_argument("--out", type=Path, help="its Liberty file (default: OUTPUT/scaled/NAME.lib)")
     scale.add_argument("--budget", type=float, help="fail when the whole command takes longer, in s")
     heldout = command("heldout", command_heldout, "scaled tables against direct runs at every held-out corner; "
-                      "fail beyond 5 % or 2 ps")
+                      "fail beyond 5 %% or 2 ps")
     heldout.add_argument("--show", type=positive, default=20, help="misses printed")
     study = command("study", command_study, "the anchors of CONFIG against the dense direct grid of DENSE, "
                     "all of them and each inner one left out")

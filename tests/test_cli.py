@@ -272,3 +272,17 @@ def test_accuracy_takes_one_anchor_at_every_other_supply(tmp_path, monkeypatch, 
     # the written corner holds 1.80 V; 25 C is taken at each other supply
     assert corners == ["case", "tt_025C_1v00", "tt_025C_1v25", "tt_n40C_1v00"]
     capsys.readouterr()
+
+
+def test_help_of_every_command(capsys):
+    # a help text is a format string: a bare percent sign breaks the whole list
+    with pytest.raises(SystemExit) as ended:
+        main(["--help"])
+    assert ended.value.code == 0
+    listed = capsys.readouterr().out.split("{", 1)[1].split("}", 1)[0].split(",")
+    assert "heldout" in listed and len(listed) > 10
+    for name in listed:
+        with pytest.raises(SystemExit) as ended:
+            main([name, "--help"])
+        assert ended.value.code == 0, name
+        assert f"usage: tavis {name}" in capsys.readouterr().out

@@ -72,13 +72,16 @@ def command_heldout(arguments) -> int:
 
 def command_study(arguments) -> int:
     from .config import load_config
-    from .scale.study import anchor_study, breakdown, trial_table, verdict
+    from .scale.study import anchor_study, breakdown, by_axis, trial_table, verdict
 
-    found = anchor_study(load_config(arguments.config), load_config(arguments.dense), arguments.vdd, arguments.temp)
+    found = anchor_study(load_config(arguments.config), load_config(arguments.dense), arguments.vdd, arguments.temp,
+                         arguments.step)
     line, frozen = verdict(found)
     print("\n".join(trial_table(found)))
     print()
     print("\n".join(breakdown(found[0].points)))
+    print()
+    print("\n".join(by_axis(found[0])))
     print(f"\n{line}")
     return 0 if frozen else 1
 
@@ -255,6 +258,7 @@ def command_header(arguments) -> int:
 
 def main(argv=None) -> int:
     from .kit import COMPANIONS, FIRST_RELEASE
+    from .scale.model import STEPS, TEMPERATURE_STEP
 
     parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -287,6 +291,8 @@ def main(argv=None) -> int:
     study.add_argument("dense", type=Path)
     study.add_argument("--vdd", type=float, nargs="+", help="a candidate anchor set's supplies, from either set's runs")
     study.add_argument("--temp", type=float, nargs="+", help="its temperatures")
+    study.add_argument("--step", choices=STEPS, default=TEMPERATURE_STEP,
+                       help=f"the step along 1/T (default {TEMPERATURE_STEP}, the scaler's)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

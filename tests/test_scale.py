@@ -11,9 +11,10 @@ from tavis.liberty import load_library
 from tavis.liberty.header import read_header
 from tavis.scale.corner import Anchors, scale_cell
 from tavis.scale.library import extrapolation
-from tavis.scale.model import (KELVIN, ScaleError, SlewTable, interpolate, lagrange_weights, log_ratio,
-                               scale_logarithm, scale_slews, slew_tables)
-from tavis.scale.study import FROZEN_SHARE, chosen, pooled, trials, without
+from tavis.scale.heldout import Point
+from tavis.scale.model import (KELVIN, STEPS, ScaleError, SlewTable, along_temperature, interpolate,
+                               lagrange_weights, log_ratio, scale_logarithm, scale_slews, slew_tables)
+from tavis.scale.study import FROZEN_SHARE, Trial, chosen, pooled, trials, verdict, without
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 VDDS = (1.00, 1.10, 1.25, 1.45, 1.62, 1.80)
@@ -23,10 +24,17 @@ LOADS = [0.0005, 0.01, 0.18]
 
 
 def log_quantity(vdd, temp, slew, load, base=0.0):
-    """Linear in supply and cubic in 1/T, which the model reproduces exactly; every table corner differs."""
+    """Linear in supply and in 1/T with a cross term, which every step reproduces exactly; every table
+    corner differs."""
     inverse = 1000.0 / (temp + KELVIN)
-    return (base - 3.0 + 2.6 * slew + 9.0 * load - 1.9 * vdd + 0.8 * inverse - 0.35 * inverse ** 2
-            + 0.05 * inverse ** 3 + 0.2 * slew * vdd)
+    return (base - 2.9 + 2.6 * slew + 9.0 * load - 1.9 * vdd + 0.05 * inverse + 0.1 * vdd * inverse
+            + 0.2 * slew * vdd)
+
+
+def cubic_quantity(vdd, temp, slew, load):
+    """Linear in supply and cubic in 1/T, which the polynomial step through four temperatures reproduces."""
+    inverse = 1000.0 / (temp + KELVIN)
+    return log_quantity(vdd, temp, slew, load) - 0.35 * inverse ** 2 + 0.05 * inverse ** 3
 
 
 def log_slew(vdd, temp, slew, load, base=0.0):
@@ -84,21 +92,99 @@ def test_lagrange_weights_sum_to_one_and_pick_a_node():
     assert lagrange_weights(nodes, nodes[2]).tolist() == [0.0, 0.0, 1.0, 0.0]
 
 
+@pytest.mark.parametrize("step", STEPS)
 @pytest.mark.parametrize("vdd, temp", [(1.00, -40.0), (1.45, 75.0), (1.80, 125.0), (1.10, 25.0)])
-def test_every_anchor_is_reproduced(vdd, temp):
+def test_every_anchor_is_reproduced(vdd, temp, step):
     rng = np.random.default_rng(7)
     values = rng.uniform(-2, 2, size=(len(VDDS), len(TEMPS), 3))
-    found = interpolate(VDDS, TEMPS, values, vdd, temp)
+    found = interpolate(VDDS, TEMPS, values, vdd, temp, step)
     assert found.tolist() == values[VDDS.index(vdd), TEMPS.index(temp)].tolist()
 
 
 # off the grid in both axes, in the first and in the last interval of each
-@pytest.mark.parametrize("vdd, temp", [(1.05, 60.0), (1.18, -15.0), (1.35, 100.0), (1.65, 0.0), (1.71, 110.0),
-                                       (1.79, -39.0)])
-def test_linear_in_supply_and_cubic_in_inverse_temperature_is_exact(vdd, temp):
+OFF_GRID = [(1.05, 60.0), (1.18, -15.0), (1.35, 100.0), (1.65, 0.0), (1.71, 110.0), (1.79, -39.0)]
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("vdd, temp", OFF_GRID)
+def test_linear_in_supply_and_in_inverse_temperature_is_exact(vdd, temp, step):
     values = np.array([[[log_quantity(v, t, 0.3, 0.01)] for t in TEMPS] for v in VDDS])
-    found = interpolate(VDDS, TEMPS, values, vdd, temp)
+    found = interpolate(VDDS, TEMPS, values, vdd, temp, step)
     assert found[0] == pytest.approx(log_quantity(vdd, temp, 0.3, 0.01), abs=1e-12)
+
+
+@pytest.mark.parametrize("vdd, temp", OFF_GRID)
+def test_polynomial_step_is_exact_for_a_cubic_in_inverse_temperature(vdd, temp):
+    values = np.array([[[cubic_quantity(v, t, 0.3, 0.01)] for t in TEMPS] for v in VDDS])
+    found = interpolate(VDDS, TEMPS, values, vdd, temp, "polynomial")
+    assert found[0] == pytest.approx(cubic_quantity(vdd, temp, 0.3, 0.01), abs=1e-12)
+
+
+# five anchor temperatures as released, unevenly spaced in 1/T: a quantity that falls steeply from
+# -40 C to 0 C and then rises a little (as xor2_4 B fall_transition at 1.20 V does), and one flat
+# across the widest gap
+FIVE = (-40.0, 0.0, 50.0, 100.0, 125.0)
+DIPPING = np.array([119.0, 84.0, 76.0, 79.0, 81.0])
+FLAT = np.array([100.0, 100.0, 80.0, 79.0, 81.0])
+
+
+@pytest.mark.parametrize("values", [DIPPING, FLAT])
+def test_pchip_step_stays_between_its_neighbours(values):
+    for temp in np.linspace(-39.0, 124.0, 164):
+        if temp in FIVE:
+            continue
+        found = along_temperature(np.array(FIVE), values, temp, "pchip")
+        right = int(np.searchsorted(FIVE, temp))
+        assert min(values[right - 1:right + 1]) - 1e-9 <= found <= max(values[right - 1:right + 1]) + 1e-9
+
+
+def test_polynomial_step_swings_in_the_widest_gap():
+    assert along_temperature(np.array(FIVE), FLAT, -20.0, "polynomial") == pytest.approx(109.0, abs=0.05)
+
+
+def test_pchip_step_by_hand_in_a_middle_interval():
+    # 1/T nodes x and values y of four temperatures; PCHIP slopes at the inner nodes are the weighted
+    # harmonic means of the neighbouring secants (Fritsch and Butland), the end slopes the shape-kept
+    # three-point formula, worked here for the interval from 25 C to 75 C only
+    temps = np.array(TEMPS)
+    y = np.array([2.0, 1.2, 1.0, 0.7])
+    x = (1.0 / (temps + KELVIN))[::-1]
+    v = y[::-1]
+    h = np.diff(x)
+    d = np.diff(v) / h
+    slopes = []
+    for k in (1, 2):
+        w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+        slopes.append((w1 + w2) / (w1 / d[k - 1] + w2 / d[k]))
+    at = 1.0 / (40.0 + KELVIN)
+    t = (at - x[1]) / h[1]
+    hermite = ((2 * t ** 3 - 3 * t ** 2 + 1) * v[1] + (t ** 3 - 2 * t ** 2 + t) * h[1] * slopes[0]
+               + (-2 * t ** 3 + 3 * t ** 2) * v[2] + (t ** 3 - t ** 2) * h[1] * slopes[1])
+    assert along_temperature(temps, y, 40.0, "pchip") == pytest.approx(hermite, rel=1e-12)
+
+
+@pytest.mark.parametrize("step", ["pchip", "akima"])
+@pytest.mark.parametrize("temp, pair", [(-55.0, (0, 1)), (150.0, (2, 3))])
+def test_local_step_beyond_the_anchors_is_the_end_line_in_inverse_temperature(step, temp, pair):
+    y = np.array([2.0, 1.2, 1.0, 0.7])
+    x = 1.0 / (np.array(TEMPS) + KELVIN)
+    a, b = pair
+    line = y[a] + (y[b] - y[a]) / (x[b] - x[a]) * (1.0 / (temp + KELVIN) - x[a])
+    assert along_temperature(np.array(TEMPS), y, temp, step) == pytest.approx(line, rel=1e-12)
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_two_temperatures_are_a_line_and_one_is_a_constant(step):
+    x = 1.0 / (np.array([0.0, 100.0]) + KELVIN)
+    at = 1.0 / (30.0 + KELVIN)
+    line = 3.0 + (1.0 - 3.0) / (x[1] - x[0]) * (at - x[0])
+    assert along_temperature(np.array([0.0, 100.0]), np.array([3.0, 1.0]), 30.0, step) == pytest.approx(line)
+    assert along_temperature(np.array([50.0]), np.array([3.0]), 30.0, step) == 3.0
+
+
+def test_unknown_step_fails():
+    with pytest.raises(ScaleError, match="temperature step 'spline' is none of polynomial, pchip, akima"):
+        interpolate(VDDS, TEMPS, np.ones((len(VDDS), len(TEMPS))), 1.3, 30.0, "spline")
 
 
 def test_supply_axis_is_a_monotone_cubic():
@@ -377,3 +463,35 @@ def test_extension_row_across_a_gap_in_supply_is_dropped(header):
     tables = scale_cell(anchors, "case_inv", 1.45, 50.0, header.normalized_driver_waveform,
                         Thresholds.from_header(header))
     assert tables.arcs[0].slews.tolist() == SLEWS
+
+
+# --- Freeze rule ---------------------------------------------------------------
+
+def point(share, name="p"):
+    """A point whose error is the given share of the 5 % its direct value allows."""
+    return Point("1.25 V -20 C", "case_inv", "A", "negative_unate", name, 0.1, 0.01, 1.0, 1.0 + 0.05 * share,
+                 0.05)
+
+
+@pytest.mark.parametrize("share, frozen", [(0.499, True), (0.5, True), (0.501, False)])
+def test_set_is_frozen_only_within_half_the_bound(share, frozen):
+    line, found = verdict([Trial("all anchors", {(1.25, -20.0): [point(0.1), point(share), point(0.2)]})])
+    assert found is frozen
+    assert f"worst {100 * share:.0f} % of the bound" in line
+
+
+def test_worst_point_is_picked_in_either_order():
+    low, high = point(0.3, "low"), point(0.45, "high")
+    assert Trial("a", {(1.25, -20.0): [low, high]}).worst().table == "high"
+    assert Trial("a", {(1.25, -20.0): [high, low]}).worst().table == "high"
+
+
+def test_study_gives_the_worst_by_axis(header):
+    from tavis.scale.study import by_axis
+    dense = dense_of(header, [(1.10, 60.0), (1.05, 60.0), (1.05, 25.0)])
+    table = dense.records[(1.10, 60.0)]["case_inv"]["arcs"][0]["tables"]["fall_transition"]
+    # 17.9 ps made 4 % slower: 0.72 ps against the 2 ps allowed, 36 %
+    table[2][0] *= 1.04
+    lines = by_axis(study(header, dense)[0])
+    assert lines[2].startswith("| 25 | yes | anchors | 0 %, 1.05 V case_inv A")
+    assert lines[3].startswith("| 60 | no | 36 %, 1.10 V case_inv A fall_transition (1.5, 0.0005) | 0 %, 1.05 V")

@@ -279,3 +279,56 @@ def test_miss_and_stale_left_out_cell_are_both_printed(flow, capsys):
     assert main(["heldout", "case.toml"]) == 1
     err = capsys.readouterr().err
     assert "beyond 5 % or 2 ps" in err and "to be written again: inv_1 at tt_000C_1v65" in err
+
+
+# a dense grid around the anchors, at a temperature between two of them and a supply between both
+DENSE = (CONFIG.split("[[corner]]")[0].replace('output    = "out"', 'output    = "dense"')
+         .replace("vdd     = [1.00, 1.80]", "vdd     = [1.00, 1.40, 1.80]")
+         .replace("temp    = [-40, 25, 125]", "temp    = [-40, 0, 25, 125]")
+         + '[[corner]]\nname    = "tt_025C_1v80"\nprocess = "tt"\nvdd     = 1.80\ntemp    = 25\n')
+
+
+@pytest.fixture
+def dense(flow):
+    (flow / "dense.toml").write_text(DENSE)
+    char = flow / "dense" / "char"
+    char.mkdir(parents=True)
+    for vdd in (1.0, 1.4, 1.8):
+        for temp in (-40, 0, 25, 125):
+            name, content = record(vdd, temp)
+            (char / f"{name}.json").write_text(json.dumps(content))
+    return flow
+
+
+def scaled_record(flow, vdd, temp, factor):
+    """A dense run that is the scaled tables at (vdd, temp) times a factor, as written by tavis scale."""
+    out = flow / f"scaled_{vdd}_{temp}.lib"
+    assert main(["scale", "case.toml", "--vdd", str(vdd), "--temp", str(temp), "--out", str(out)]) == 0
+    cell = load_library(out).cells["sky130_fd_sc_hd__inv_1"]
+    name, content = record(vdd, temp)
+    entry = content["cells"]["sky130_fd_sc_hd__inv_1"]
+    timing = cell.pin("Y").timings[0]
+    entry["arcs"][0]["tables"] = {kind: (factor * np.array(timing.table(kind).values)).tolist()
+                                  for kind in entry["arcs"][0]["tables"]}
+    entry["capacitance"] = {"A": {edge: factor * getattr(cell.pin("A"), f"{edge}_capacitance")
+                                  for edge in ("rise", "fall")}}
+    return name, content
+
+
+# direct value = scaled x factor gives a share of (factor - 1) / (0.05 x factor) at every point
+@pytest.mark.parametrize("share, status, words", [(0.499, 0, "within"), (0.501, 1, "beyond")])
+def test_study_freezes_just_under_half_the_bound_only(dense, capsys, share, status, words):
+    for vdd, temp in ((1.4, -40), (1.4, 25), (1.4, 125), (1.0, 0), (1.8, 0)):
+        name, content = scaled_record(dense, vdd, temp, 1.0)
+        (dense / "dense" / "char" / f"{name}.json").write_text(json.dumps(content))
+    name, content = scaled_record(dense, 1.4, 0, 1.0 / (1.0 - 0.05 * share))
+    (dense / "dense" / "char" / f"{name}.json").write_text(json.dumps(content))
+    capsys.readouterr()
+    assert main(["study", "case.toml", "dense.toml"]) == status
+    assert f"all anchors: worst {100 * share:.0f} % of the bound, {words} the 50 %" in capsys.readouterr().out
+
+
+def test_study_without_a_dense_run_fails_by_name(dense, capsys):
+    (dense / "dense" / "char" / "tt_000C_1v40.json").unlink()
+    assert main(["study", "case.toml", "dense.toml"]) == 1
+    assert "anchor tt_000C_1v40 has no record" in capsys.readouterr().err

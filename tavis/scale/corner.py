@@ -10,7 +10,7 @@ import numpy as np
 
 from ..liberty.views import TABLE_KINDS
 from ..write import ArcTables, CellTables
-from .model import ScaleError, scale_logarithm, scale_slews, slew_tables
+from .model import TEMPERATURE_STEP, ScaleError, scale_logarithm, scale_slews, slew_tables
 
 # Output edge of each table; a delay table is scaled as a crossing time
 EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
@@ -20,12 +20,13 @@ SLEWS = {"rise_transition", "fall_transition"}
 
 @dataclass(frozen=True)
 class Anchors:
-    """Anchor records by (supply, temperature), every supply at every temperature."""
+    """Anchor records by (supply, temperature), every supply at every temperature, and the step along 1/T."""
     vdds: tuple
     temps: tuple
     records: dict
     version: str = ""
     process: str = ""
+    step: str = TEMPERATURE_STEP
 
     def span(self) -> tuple[float, float]:
         return self.vdds[0], self.vdds[-1]
@@ -150,7 +151,7 @@ def scale_cell(anchors: Anchors, cell: str, vdd: float, temp: float, waveform, t
             values = gathered(anchors.vdds, anchors.temps,
                               lambda place: entries[place]["capacitance"][pin][edge])
             capacitance[pin][edge] = float(scale_logarithm(anchors.vdds, anchors.temps, values, vdd, temp,
-                                                           f"{cell} {pin} {edge} capacitance"))
+                                                           f"{cell} {pin} {edge} capacitance", anchors.step))
     return CellTables(cell, first["output"], arcs, capacitance)
 
 
@@ -186,7 +187,8 @@ def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float
         for kind in DELAYS:
             values = gathered(vdds, temps, lambda place: row_of(arcs[place], kind, slew))
             offset = threshold_times(waveform, thresholds, np.array([slew]), edges[EDGE_OF[kind]])[0]
-            scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp, f"{name} {kind} at slew {slew:g}")
+            scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp, f"{name} {kind} at slew {slew:g}",
+                                     anchors.step)
             tables[kind][row] = scaled - offset
 
     # slews: rows of one grid together, each anchor's table along input slew
@@ -200,7 +202,7 @@ def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float
             listed = [found[place] for place in places(vdds, temps)]
             tables[kind][chosen] = scale_slews(vdds, temps, [listed[a * len(temps):(a + 1) * len(temps)]
                                                              for a in range(len(vdds))],
-                                               vdd, temp, slews[chosen], f"{name} {kind}")
+                                               vdd, temp, slews[chosen], f"{name} {kind}", anchors.step)
     return ArcTables(first["related_pin"], first["timing_sense"], slews, loads, tables)
 
 

@@ -2,11 +2,15 @@
 # model.py  Interpolation through the anchors in supply and temperature
 # ---------------------------------------------------------------------------
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import Akima1DInterpolator, PchipInterpolator
 
 from ..errors import TavisError
 
 KELVIN = 273.15
+
+# Forms of the step along 1/T; the anchor study judges each and chooses one
+STEPS = ("polynomial", "pchip", "akima")
+TEMPERATURE_STEP = "pchip"
 
 
 class ScaleError(TavisError, ValueError):
@@ -23,12 +27,41 @@ def lagrange_weights(nodes: np.ndarray, at: float) -> np.ndarray:
     return weights
 
 
-def interpolate(vdds, temps, values: np.ndarray, vdd: float, temp: float) -> np.ndarray:
+def along_temperature(temps: np.ndarray, values: np.ndarray, temp: float, step: str) -> np.ndarray:
+    """Value at temp from values[temperature, ...] at every anchor temperature, along 1/T.
+
+    polynomial: through every anchor temperature (a cubic for four).
+    pchip, akima: a local cubic through the neighbours of each interval,
+    which does not swing in a wide gap; beyond the first or last anchor
+    temperature, the straight line in 1/T through the two end anchors.
+    Every form passes through every anchor exactly.
+    """
+    if step not in STEPS:
+        raise ScaleError(f"temperature step {step!r} is none of {', '.join(STEPS)}")
+    inverse, at = 1.0 / (temps + KELVIN), 1.0 / (temp + KELVIN)
+    if step == "polynomial":
+        return np.tensordot(lagrange_weights(inverse, at), values, axes=(0, 0))
+    if temp in temps:
+        return values[int(np.flatnonzero(temps == temp)[0])]
+    if temps.size == 1:
+        return values[0]
+    # 1/T rises as T falls
+    x, y = inverse[::-1], values[::-1]
+    if not x[0] < at < x[-1] or temps.size == 2:
+        end = 0 if at < x[0] else -2
+        slope = (y[end + 1] - y[end]) / (x[end + 1] - x[end])
+        return y[end] + slope * (at - x[end])
+    if step == "pchip":
+        return PchipInterpolator(x, y, axis=0, extrapolate=False)(at)
+    return Akima1DInterpolator(x, y, axis=0)(at)
+
+
+def interpolate(vdds, temps, values: np.ndarray, vdd: float, temp: float,
+                step: str = TEMPERATURE_STEP) -> np.ndarray:
     """Value at (vdd, temp) from values[supply, temperature, ...] at every anchor.
 
-    A monotone cubic in supply at each anchor temperature, then the
-    polynomial in 1/T through all of them (a cubic for four). Both pass
-    through every anchor exactly.
+    A monotone cubic in supply at each anchor temperature, then the step
+    along 1/T through all of them. Both pass through every anchor exactly.
     """
     vdds = np.asarray(vdds, dtype=float)
     temps = np.asarray(temps, dtype=float)
@@ -43,18 +76,17 @@ def interpolate(vdds, temps, values: np.ndarray, vdd: float, temp: float) -> np.
     else:
         at_supply = PchipInterpolator(vdds, values, axis=0, extrapolate=False)(vdd)
 
-    # temperature
-    weights = lagrange_weights(1.0 / (temps + KELVIN), 1.0 / (temp + KELVIN))
-    return np.tensordot(weights, at_supply, axes=(0, 0))
+    return along_temperature(temps, at_supply, temp, step)
 
 
-def scale_logarithm(vdds, temps, values: np.ndarray, vdd: float, temp: float, what: str) -> np.ndarray:
+def scale_logarithm(vdds, temps, values: np.ndarray, vdd: float, temp: float, what: str,
+                    step: str = TEMPERATURE_STEP) -> np.ndarray:
     """Interpolate the logarithm of a positive quantity, refusing any value at or below zero."""
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         index = np.argwhere(~(values > 0) | ~np.isfinite(values))[0]
         raise ScaleError(f"{what}: {values[tuple(index)]:g} at {vdds[index[0]]:g} V, {temps[index[1]]:g} C is "
                          f"not positive, so its logarithm cannot be interpolated")
-    return np.exp(interpolate(vdds, temps, np.log(values), vdd, temp))
+    return np.exp(interpolate(vdds, temps, np.log(values), vdd, temp, step))
 
 
 def checked_slews(slews, values, what: str) -> tuple[np.ndarray, np.ndarray]:
@@ -136,7 +168,8 @@ def log_ratio(line: list, k: int, ratio: np.ndarray, way: int = 0) -> np.ndarray
     return found - np.log(own)
 
 
-def scale_slews(vdds, temps, tables: list, vdd: float, temp: float, slews, what: str) -> np.ndarray:
+def scale_slews(vdds, temps, tables: list, vdd: float, temp: float, slews, what: str,
+                step: str = TEMPERATURE_STEP) -> np.ndarray:
     """Output slews[input slew, load] at (vdd, temp) for the input slews asked, from tables[supply][temperature].
 
     The own slew (the first row, a fast input) is interpolated as any
@@ -148,8 +181,8 @@ def scale_slews(vdds, temps, tables: list, vdd: float, temp: float, slews, what:
     if len(firsts) != 1:
         raise ScaleError(f"{what}: the anchors start at input slews {', '.join(f'{s:g}' for s in sorted(firsts))}")
     own = np.array([[line[b].values[0] for b in range(len(temps))] for line in tables])
-    here = scale_logarithm(vdds, temps, own, vdd, temp, f"{what} own slew")
+    here = scale_logarithm(vdds, temps, own, vdd, temp, f"{what} own slew", step)
     ratio = np.asarray(slews, dtype=float)[:, None] / here[None, :]
     lines = [[tables[a][b] for a in range(len(vdds))] for b in range(len(temps))]
     ratios = np.array([[log_ratio(lines[b], a, ratio) for b in range(len(temps))] for a in range(len(vdds))])
-    return here * np.exp(interpolate(vdds, temps, ratios, vdd, temp))
+    return here * np.exp(interpolate(vdds, temps, ratios, vdd, temp, step))

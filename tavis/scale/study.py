@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # study.py  Anchor set against a dense grid of direct runs
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..characterise.plan import prepare
 from ..characterise.thresholds import Thresholds, time_unit
@@ -10,7 +10,7 @@ from ..write import CellTables
 from .corner import Anchors, read_anchors, scale_cell
 from .heldout import Point, compare_cell, worst
 from .library import one_place
-from .model import ScaleError
+from .model import TEMPERATURE_STEP, ScaleError
 
 # An anchor set is frozen only when the dense grid stays within half the bound
 FROZEN_SHARE = 0.5
@@ -18,9 +18,14 @@ FROZEN_SHARE = 0.5
 
 @dataclass(frozen=True)
 class Trial:
-    """One anchor set, all anchors or all but one, against every dense point it does not hold."""
+    """One anchor set, all anchors or all but one, against every dense point it does not hold, by place."""
     name: str
-    points: list
+    places: dict
+    anchors: Anchors | None = None
+
+    @property
+    def points(self) -> list[Point]:
+        return [point for points in self.places.values() for point in points]
 
     def worst(self) -> Point:
         return worst(self.points)
@@ -31,7 +36,7 @@ def without(anchors: Anchors, vdd: float | None = None, temp: float | None = Non
     temps = tuple(t for t in anchors.temps if t != temp)
     if len(vdds) == len(anchors.vdds) and len(temps) == len(anchors.temps):
         raise ScaleError(f"{vdd} V, {temp} C is no anchor to leave out")
-    return Anchors(vdds, temps, anchors.records)
+    return replace(anchors, vdds=vdds, temps=temps)
 
 
 def pooled(anchors: Anchors, dense: Anchors) -> Anchors:
@@ -52,10 +57,10 @@ def chosen(pool: Anchors, vdds, temps) -> Anchors:
     return Anchors(tuple(sorted(vdds)), tuple(sorted(temps)), records)
 
 
-def dense_points(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> list[Point]:
-    """Every table point at every dense place that is not itself an anchor of the set."""
+def dense_points(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> dict:
+    """Every table point at every dense place that is not itself an anchor of the set, by place."""
     low, high = anchors.span()
-    points = []
+    places = {}
     for (vdd, temp), record in sorted(dense.records.items()):
         if (vdd in anchors.vdds and temp in anchors.temps) or not low <= vdd <= high:
             continue
@@ -65,27 +70,30 @@ def dense_points(anchors: Anchors, dense: Anchors, cells: list, waveform, thresh
                 raise ScaleError(f"{cell} has no dense run at {name}")
             direct = CellTables.from_record(cell, record[cell])
             scaled = scale_cell(anchors, cell, vdd, temp, waveform, thresholds)
-            points += compare_cell(name, direct, scaled, unit)
-    if not points:
+            places.setdefault((vdd, temp), []).extend(compare_cell(name, direct, scaled, unit))
+    if not places:
         raise ScaleError("no dense place lies off the anchors inside their supply span")
-    return points
+    return places
 
 
 def trials(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, unit: float) -> list[Trial]:
     """All anchors, then each inner supply and each inner temperature left out in turn."""
-    found = [Trial("all anchors", dense_points(anchors, dense, cells, waveform, thresholds, unit))]
+    found = [Trial("all anchors", dense_points(anchors, dense, cells, waveform, thresholds, unit), anchors)]
     for vdd in anchors.vdds[1:-1]:
         subset = without(anchors, vdd=vdd)
-        found.append(Trial(f"without {vdd:.2f} V", dense_points(subset, dense, cells, waveform, thresholds, unit)))
+        found.append(Trial(f"without {vdd:.2f} V", dense_points(subset, dense, cells, waveform, thresholds, unit),
+                           subset))
     for temp in anchors.temps[1:-1]:
         subset = without(anchors, temp=temp)
-        found.append(Trial(f"without {temp:g} C", dense_points(subset, dense, cells, waveform, thresholds, unit)))
+        found.append(Trial(f"without {temp:g} C", dense_points(subset, dense, cells, waveform, thresholds, unit),
+                           subset))
     return found
 
 
-def anchor_study(config, dense_config, vdds=None, temps=None) -> list[Trial]:
+def anchor_study(config, dense_config, vdds=None, temps=None, step=TEMPERATURE_STEP) -> list[Trial]:
     """The anchors of a flow, or a candidate set of supplies and temperatures taken from both flows' runs,
-    against the dense flow's direct runs at every place that is no anchor of the set."""
+    with a step along 1/T, against the dense flow's direct runs at every place that is no anchor of the
+    set."""
     setting = prepare(config)
     header = setting.header
     cells = [setting.kit.cell(short) for short in config.anchor_cells if short in dense_config.anchor_cells]
@@ -96,6 +104,7 @@ def anchor_study(config, dense_config, vdds=None, temps=None) -> list[Trial]:
     if vdds is not None:
         dense = pooled(anchors, dense)
         anchors = chosen(dense, vdds, temps)
+    anchors = replace(anchors, step=step)
     return trials(anchors, dense, cells, header.normalized_driver_waveform, Thresholds.from_header(header),
                   time_unit(header.time_unit))
 
@@ -129,4 +138,26 @@ def breakdown(points: list[Point]) -> list[str]:
         top = worst(own)
         lines.append(f"| {cell} | {table} | {100 * top.error / abs(top.direct):+.2f} % | {100 * top.share:.0f} % | "
                      f"{top.corner}, {top.related_pin} ({top.slew:g}, {top.load:g}) |")
+    return lines
+
+
+def by_axis(trial: Trial) -> list[str]:
+    """Worst share of the bound at each dense temperature: at the anchor supplies, where only the step in
+    temperature is judged, and between them, where the step in supply is too (alone at an anchor
+    temperature)."""
+    lines = ["| temperature (C) | anchor temperature | worst at anchor supplies | worst between anchor supplies |",
+             "|---:|---|---|---|"]
+    temps = sorted({temp for _, temp in trial.places})
+    for temp in temps:
+        cells = []
+        for on_anchor in (True, False):
+            own = [point for (vdd, at), points in trial.places.items() if at == temp
+                   and (vdd in trial.anchors.vdds) == on_anchor for point in points]
+            if not own:
+                cells.append("anchors" if on_anchor and temp in trial.anchors.temps else "none run")
+                continue
+            top = worst(own)
+            cells.append(f"{100 * top.share:.0f} %, {top.corner.split(' V')[0]} V {top.cell.split('__')[-1]} "
+                         f"{top.related_pin} {top.table} ({top.slew:g}, {top.load:g})")
+        lines.append(f"| {temp:g} | {'yes' if temp in trial.anchors.temps else 'no'} | {cells[0]} | {cells[1]} |")
     return lines

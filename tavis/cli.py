@@ -258,7 +258,7 @@ def command_header(arguments) -> int:
 
 def main(argv=None) -> int:
     from .kit import COMPANIONS, FIRST_RELEASE
-    from .scale.model import STEPS, TEMPERATURE_STEP
+    from .scale.model import STEPS
 
     parser = argparse.ArgumentParser(prog="tavis", description="Liberty characterisation and scaling")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -291,8 +291,7 @@ def main(argv=None) -> int:
     study.add_argument("dense", type=Path)
     study.add_argument("--vdd", type=float, nargs="+", help="a candidate anchor set's supplies, from either set's runs")
     study.add_argument("--temp", type=float, nargs="+", help="its temperatures")
-    study.add_argument("--step", choices=STEPS, default=TEMPERATURE_STEP,
-                       help=f"the step along 1/T (default {TEMPERATURE_STEP}, the scaler's)")
+    study.add_argument("--step", choices=STEPS, help="the step along 1/T (default: the flow's own)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
     refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
                      "corners; write the points to add", workers=True)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .errors import TavisError
 from .liberty.errors import NotFoundError
+from .scale.model import STEPS, TEMPERATURE_STEP
 from .spice.netlist import KINDS, NetlistError, Netlists
 
 KEYS = {"kit", "library", "reference", "output", "cells", "corner"}
@@ -15,6 +16,7 @@ OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
 CORNER_OPTIONAL = {"held_out", "left_out", "write"}
 ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
+ANCHOR_OPTIONAL = {"step"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
 # outside that span is refused.
@@ -67,6 +69,7 @@ class Config:
     held_out: frozenset = frozenset()
     left_out: dict = field(default_factory=dict)
     unwritten: frozenset = frozenset()
+    step: str = TEMPERATURE_STEP
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
@@ -249,7 +252,7 @@ def load_config(path: str | Path) -> Config:
         if not isinstance(cell, str) or not cell:
             raise ConfigError(f"{path}: cell {cell!r} is not a cell name")
 
-    anchors, anchor_cells = _anchors(path, text, data.get("anchors"), cells)
+    anchors, anchor_cells, step = _anchors(path, text, data.get("anchors"), cells)
     _check_held_out(path, text, corners, held_out, anchors)
     for name, (index, missed) in left_out.items():
         held = [short for short in cells if short in anchor_cells] if name in {n for _, n in held_out} else cells
@@ -264,7 +267,7 @@ def load_config(path: str | Path) -> Config:
     return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
                   tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
                   Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
-                  {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten))
+                  {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten), step)
 
 
 def _check_held_out(path: Path, text: str, corners: list, held_out: list, anchors: tuple) -> None:
@@ -295,12 +298,17 @@ def _anchor_where(path: Path, text: str, key: str) -> str:
     return str(path)
 
 
-def _anchors(path: Path, text: str, table, cells: list) -> tuple[tuple, tuple]:
-    """Anchor corners, every supply at every temperature, and the cells run at them."""
+def _anchors(path: Path, text: str, table, cells: list) -> tuple[tuple, tuple, str]:
+    """Anchor corners, every supply at every temperature, the cells run at them and the step along 1/T."""
     if table is None:
-        return (), ()
-    if not isinstance(table, dict) or set(table) != ANCHOR_KEYS:
-        raise ConfigError(f"{_anchor_where(path, text, 'cells')}: [anchors] needs exactly {sorted(ANCHOR_KEYS)}")
+        return (), (), TEMPERATURE_STEP
+    if not isinstance(table, dict) or not ANCHOR_KEYS <= set(table) <= ANCHOR_KEYS | ANCHOR_OPTIONAL:
+        raise ConfigError(f"{_anchor_where(path, text, 'cells')}: [anchors] needs exactly {sorted(ANCHOR_KEYS)}, "
+                          f"and may have {sorted(ANCHOR_OPTIONAL)}")
+    step = table.get("step", TEMPERATURE_STEP)
+    if step not in STEPS:
+        raise ConfigError(f"{_anchor_where(path, text, 'step')}: anchor step {step!r} is none of "
+                          f"{', '.join(STEPS)}")
     process = table["process"]
     if not isinstance(process, str) or not process:
         raise ConfigError(f"{_anchor_where(path, text, 'process')}: anchor process must be a name, not {process!r}")
@@ -326,7 +334,7 @@ def _anchors(path: Path, text: str, table, cells: list) -> tuple[tuple, tuple]:
             except ConfigError as error:
                 raise ConfigError(f"{_anchor_where(path, text, 'vdd')}: {error}") from None
             anchors.append(Corner(name, process, float(vdd), float(temp)))
-    return tuple(anchors), tuple(lists["cells"])
+    return tuple(anchors), tuple(lists["cells"]), step
 
 
 def check_corners(config: Config, kit) -> None:

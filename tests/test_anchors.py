@@ -38,6 +38,12 @@ def test_every_supply_at_every_temperature():
     assert config.anchor_cells == ("inv_1",)
 
 
+def test_step_along_inverse_temperature_is_the_flows_own(tmp_path):
+    assert load_config(CASE).step == "polynomial"
+    config = load_config(variant(tmp_path, "temp    = [-40, 25]", 'temp    = [-40, 25]\nstep    = "makima"'))
+    assert config.step == "makima"
+
+
 def test_anchor_at_a_written_corner_is_that_corner():
     config = load_config(CASE)
     found = [(corner.name, cells) for corner, cells in config.characterised()]
@@ -61,6 +67,9 @@ def test_no_anchors_leaves_the_written_corners(tmp_path):
     ("temp    = [-40, 25]", "temp    = []", ":11: anchor temp must be a list of one or more"),
     ('process = "tt"\nvdd     = [1.00', "vdd     = [1.00", ":8: [anchors] needs exactly"),
     ("vdd     = [1.00, 1.80]", "vdd     = [1.005]", ":10: 1.005 V, -40 C has no corner name"),
+    ("temp    = [-40, 25]", 'temp    = [-40, 25]\nstep    = "spline"',
+     ":12: anchor step 'spline' is none of polynomial, pchip, akima, makima"),
+    ("temp    = [-40, 25]", 'temp    = [-40, 25]\nsteps   = "akima"', ":8: [anchors] needs exactly"),
 ])
 def test_bad_anchor_table_names_its_line(tmp_path, old, new, words):
     path = variant(tmp_path, old, new)

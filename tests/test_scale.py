@@ -142,6 +142,35 @@ def test_polynomial_step_swings_in_the_widest_gap():
     assert along_temperature(np.array(FIVE), FLAT, -20.0, "polynomial") == pytest.approx(109.0, abs=0.05)
 
 
+# buf_8 A cell_rise at 1.80 V, 5 ns and 0.5 fF in the release and dense runs: a delay of a few tens
+# of ps on a crossing time of 4.2 ns, lowest near 25 C, between the anchors at 0 C and 50 C
+BUF_8_TEMPS = np.array([-40.0, 0.0, 50.0, 100.0, 125.0])
+BUF_8_DELAYS = np.array([0.112263, 0.055423, 0.052733, 0.091223, 0.118363])
+BUF_8_AT_25C = 0.046803
+# the input's own time to 50 % at a 5 ns slew on the kit's driver waveform
+BUF_8_INPUT = 4.166667
+
+
+@pytest.mark.parametrize("step, inside", [("polynomial", True), ("akima", True), ("makima", True),
+                                          ("pchip", False)])
+def test_delay_lowest_between_two_anchors(step, inside):
+    # PCHIP keeps each interval monotone, so it cannot dip between 0 C and 50 C
+    found = np.exp(along_temperature(BUF_8_TEMPS, np.log(BUF_8_DELAYS + BUF_8_INPUT), 25.0, step)) - BUF_8_INPUT
+    share = abs(found - BUF_8_AT_25C) / max(0.05 * BUF_8_AT_25C, 0.002)
+    assert bool(share <= 1.0) == inside, (step, found, share)
+
+
+@pytest.mark.parametrize("step", ["pchip", "akima", "makima"])
+@pytest.mark.parametrize("end", [0, -1])
+def test_request_a_rounding_step_inside_an_end_stays_at_that_end(step, end):
+    # 1/T of the request rounds onto the end anchor's own
+    temps = np.array(FIVE)
+    temp = float(np.nextafter(temps[end], 0.0))
+    assert temps[0] < temp < temps[-1]
+    found = along_temperature(temps, DIPPING, temp, step)
+    assert found == pytest.approx(DIPPING[end], rel=1e-9)
+
+
 def test_pchip_step_by_hand_in_a_middle_interval():
     # 1/T nodes x and values y of four temperatures; PCHIP slopes at the inner nodes are the weighted
     # harmonic means of the neighbouring secants (Fritsch and Butland), the end slopes the shape-kept

@@ -93,6 +93,18 @@ def test_request_past_the_anchor_temperatures_is_written_and_flagged(flow, capsy
     assert table.values[0][0] == pytest.approx(level(1.3, temp) * 1.215, rel=1e-6)
 
 
+@pytest.mark.parametrize("step, words", [("polynomial", "the polynomial in 1/T through every anchor temperature"),
+                                         ("makima", "the straight line in 1/T through the two end anchor")])
+def test_configured_step_is_used_and_named(flow, step, words):
+    (flow / "case.toml").write_text(CONFIG.replace("temp    = [-40, 25, 125]",
+                                                   f'temp    = [-40, 25, 125]\nstep    = "{step}"'))
+    out = flow / "corner.lib"
+    assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "130", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert f"PCHIP in supply and {'the polynomial' if step == 'polynomial' else step} in 1/T" in text
+    assert words in text
+
+
 def test_flagged_library_reads_in_opensta_with_no_warning(flow):
     out = flow / "corner.lib"
     assert main(["scale", "case.toml", "--vdd", "1.3", "--temp", "130", "--out", str(out)]) == 0

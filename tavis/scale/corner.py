@@ -77,7 +77,7 @@ def read_anchors(config) -> Anchors:
         raise ScaleError(f"the anchors of {config.path} were run by {', '.join(sorted(versions))}")
     vdds = tuple(sorted({anchor.vdd for anchor in config.anchors}))
     temps = tuple(sorted({anchor.temp for anchor in config.anchors}))
-    return Anchors(vdds, temps, records, versions.pop(), config.anchors[0].process)
+    return Anchors(vdds, temps, records, versions.pop(), config.anchors[0].process, config.step)
 
 
 def threshold_times(waveform, thresholds, slews: np.ndarray, edges: set) -> np.ndarray:

@@ -21,11 +21,19 @@ def read_record(config, corner: Corner) -> dict:
 
 def extrapolation(anchors: Anchors, temp: float) -> str | None:
     low, high = anchors.temps[0], anchors.temps[-1]
+    if anchors.step == "polynomial":
+        form = "the polynomial in 1/T through every anchor temperature"
+    else:
+        form = "the straight line in 1/T through the two end anchor temperatures"
     if temp < low:
-        return f"{temp:g} C is below the anchors' lowest temperature, {low:g} C"
+        return f"{temp:g} C is below the anchors' lowest temperature, {low:g} C, and is reached by {form}"
     if temp > high:
-        return f"{temp:g} C is above the anchors' highest temperature, {high:g} C"
+        return f"{temp:g} C is above the anchors' highest temperature, {high:g} C, and is reached by {form}"
     return None
+
+
+def steps(anchors: Anchors) -> str:
+    return f"PCHIP in supply and {'the polynomial' if anchors.step == 'polynomial' else anchors.step} in 1/T"
 
 
 def scaled_tables(anchors: Anchors, cell: str, corner: Corner, setting) -> CellTables:
@@ -55,7 +63,8 @@ def scaled_corner(config, setting, anchors: Anchors, corner: Corner, cells: list
     comment = (f"Written by TAVIS (tavis scale {config.path}) from its own {anchors.version} anchor runs of the kit's "
                f"{config.kit}\n"
                f"{corner.process} models at {', '.join(f'{v:g}' for v in anchors.vdds)} V and "
-               f"{', '.join(f'{t:g}' for t in anchors.temps)} C, scaled to {corner.vdd:g} V, {corner.temp:g} C.\n"
+               f"{', '.join(f'{t:g}' for t in anchors.temps)} C, scaled to {corner.vdd:g} V, {corner.temp:g} C\n"
+               f"by {steps(anchors)}.\n"
                f"Header read from {config.library}__{config.reference}. No internal power or leakage.")
     path.parent.mkdir(parents=True, exist_ok=True)
     write_corner(setting.reference, config.library, corner, tables, path, comment, flag)
@@ -91,9 +100,9 @@ def write_corners(config, setting) -> dict:
         version = anchors.version if anchors is not None else read_record(config, corner).get("ngspice")
         where = f"at {corner.vdd:g} V, {corner.temp:g} C"
         if scaled and len(scaled) == len(cells):
-            where = f"at the anchors, scaled to {corner.vdd:g} V, {corner.temp:g} C"
+            where = f"at the anchors, scaled to {corner.vdd:g} V, {corner.temp:g} C by {steps(anchors)}"
         elif scaled:
-            where += f" and, for {', '.join(scaled)}, at the anchors scaled to this corner"
+            where += f" and, for {', '.join(scaled)}, at the anchors scaled to this corner by {steps(anchors)}"
         comment = (f"Written by TAVIS (tavis build {config.path}) from its own {version} runs of the kit's\n"
                    f"{config.kit} {corner.process} models {where}")
         comment += (f", on {setting.netlists.describe()}.\n"

@@ -8,9 +8,9 @@ from ..errors import TavisError
 
 KELVIN = 273.15
 
-# Forms of the step along 1/T; the anchor study judges each and chooses one
-STEPS = ("polynomial", "pchip", "akima")
-TEMPERATURE_STEP = "pchip"
+# Forms of the step along 1/T; a flow names its own, chosen by the anchor study
+STEPS = ("polynomial", "pchip", "akima", "makima")
+TEMPERATURE_STEP = "polynomial"
 
 
 class ScaleError(TavisError, ValueError):
@@ -31,10 +31,10 @@ def along_temperature(temps: np.ndarray, values: np.ndarray, temp: float, step: 
     """Value at temp from values[temperature, ...] at every anchor temperature, along 1/T.
 
     polynomial: through every anchor temperature (a cubic for four).
-    pchip, akima: a local cubic through the neighbours of each interval,
-    which does not swing in a wide gap; beyond the first or last anchor
-    temperature, the straight line in 1/T through the two end anchors.
-    Every form passes through every anchor exactly.
+    pchip, akima, makima: a local cubic through the neighbours of each
+    interval, which does not swing in a wide gap; beyond the first or last
+    anchor temperature, the straight line in 1/T through the two end
+    anchors. Every form passes through every anchor exactly.
     """
     if step not in STEPS:
         raise ScaleError(f"temperature step {step!r} is none of {', '.join(STEPS)}")
@@ -45,15 +45,18 @@ def along_temperature(temps: np.ndarray, values: np.ndarray, temp: float, step: 
         return values[int(np.flatnonzero(temps == temp)[0])]
     if temps.size == 1:
         return values[0]
+
+    # beyond the ends, by temperature: 1/T of a request just inside can round onto an end anchor's
+    if temps.size == 2 or not temps[0] < temp < temps[-1]:
+        low, high = (-2, -1) if temp > temps[-1] else (0, 1)
+        slope = (values[high] - values[low]) / (inverse[high] - inverse[low])
+        return values[low] + slope * (at - inverse[low])
+
     # 1/T rises as T falls
     x, y = inverse[::-1], values[::-1]
-    if not x[0] < at < x[-1] or temps.size == 2:
-        end = 0 if at < x[0] else -2
-        slope = (y[end + 1] - y[end]) / (x[end + 1] - x[end])
-        return y[end] + slope * (at - x[end])
     if step == "pchip":
         return PchipInterpolator(x, y, axis=0, extrapolate=False)(at)
-    return Akima1DInterpolator(x, y, axis=0)(at)
+    return Akima1DInterpolator(x, y, axis=0, method=step)(at)
 
 
 def interpolate(vdds, temps, values: np.ndarray, vdd: float, temp: float,

@@ -10,7 +10,7 @@ from ..write import CellTables
 from .corner import Anchors, read_anchors, scale_cell
 from .heldout import Point, compare_cell, worst
 from .library import one_place
-from .model import TEMPERATURE_STEP, ScaleError
+from .model import ScaleError
 
 # An anchor set is frozen only when the dense grid stays within half the bound
 FROZEN_SHARE = 0.5
@@ -90,10 +90,10 @@ def trials(anchors: Anchors, dense: Anchors, cells: list, waveform, thresholds, 
     return found
 
 
-def anchor_study(config, dense_config, vdds=None, temps=None, step=TEMPERATURE_STEP) -> list[Trial]:
+def anchor_study(config, dense_config, vdds=None, temps=None, step=None) -> list[Trial]:
     """The anchors of a flow, or a candidate set of supplies and temperatures taken from both flows' runs,
-    with a step along 1/T, against the dense flow's direct runs at every place that is no anchor of the
-    set."""
+    with the flow's step along 1/T or another, against the dense flow's direct runs at every place that is
+    no anchor of the set."""
     setting = prepare(config)
     header = setting.header
     cells = [setting.kit.cell(short) for short in config.anchor_cells if short in dense_config.anchor_cells]
@@ -104,7 +104,7 @@ def anchor_study(config, dense_config, vdds=None, temps=None, step=TEMPERATURE_S
     if vdds is not None:
         dense = pooled(anchors, dense)
         anchors = chosen(dense, vdds, temps)
-    anchors = replace(anchors, step=step)
+    anchors = replace(anchors, step=step or config.step)
     return trials(anchors, dense, cells, header.normalized_driver_waveform, Thresholds.from_header(header),
                   time_unit(header.time_unit))
 

@@ -33,15 +33,16 @@ are listed in the following table. A finding whose part is not built yet names t
      - least-squares cubic-by-quadratic fit misses nor3_2 at 1.65 V / 0 C by 10.7 % and the anchors by up
        to 4.8 %; three anchor temperatures miss by 7.5 % at 1.00 V / 85 C
      - high
-     - PCHIP in V, exact polynomial in 1/T through four or more anchor temperatures, anchor at 1.62 V,
-       leave-one-out study before the anchors are frozen; slew tables read along input slew in own slews
-       (section 9)
-     - the model: ``tests/test_scale.py`` (every anchor reproduced, exact off the grid in both axes and
-       in the last interval for a function linear in V and cubic in 1/T, monotone in V); the held-out
-       check ``tavis heldout`` in both flows; the study ``tavis study config/release.toml
-       config/dense.toml`` puts the release flow's 50 anchors (ten supplies at five temperatures, a quartic
-       in 1/T) at 35 % of the bound, so they are frozen; CI's 24 anchors are at 117 %
-       (``project:open:ci-anchor-set``); the anchor study report and review section 9
+     - PCHIP in V, then the polynomial through four or more anchor temperatures in 1/T or the local step
+       the flow names (section 10), anchor at 1.62 V, leave-one-out study before the anchors are frozen;
+       slew tables read along input slew in own slews (section 9)
+     - the model: ``tests/test_scale.py`` (every anchor reproduced by every step, exact off the grid in
+       both axes and in the last interval for a function linear in V and in 1/T, and for the polynomial
+       one cubic in 1/T, monotone in V); the held-out check ``tavis heldout`` in both flows; the study
+       ``tavis study config/release.toml config/dense.toml`` on the dense grid of both axes puts the
+       release flow's 50 anchors at 98 % of the bound, so they are not frozen
+       (``project:open:release-anchor-set``), and CI's 24 anchors stand in
+       ``project:open:ci-anchor-set``; the anchor study report and review sections 9 and 10
    * - R3
      - one extended slew grid at every anchor makes the 1.80 V anchors run 800 ns ramps
      - high
@@ -624,3 +625,83 @@ the bound against 84. The findings are listed in the following table.
      - low
      - none: anchors of one arc must start at one input slew, and the error names the slews
      - ``tests/test_scale.py::test_anchors_starting_at_other_input_slews_fail``
+
+10. Review of the step along 1/T
+================================
+
+Finding G6 of the fourth review of the plan (a polynomial through the five release temperatures swings
+between -40 C and 0 C) was fixed by letting each flow name its step along 1/T and by a dense grid that
+judges both axes (the method, section 8). The change was then described to a fresh reviewer with the
+specification only. The reviewer worked cases on the recorded release, dense and held-out runs with the
+project's code, from scripts outside the repository, on one core, and ran no ngspice. The findings and
+G6 itself are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G6
+     - scaled from the release flow's 50 anchors, 1.27 V and -20 C missed at 22 points (mux2i_1 A0
+       rise_transition +7.38 %, xor2_4 B fall_transition +6.83 %, buf_8 A fall_transition +5.48 %), and
+       mux2i_1 at the anchor supplies 1.20 V and 1.30 V, -20 C by 199 % and 198 % of the bound; the study
+       had judged only the supply axis
+     - high
+     - the dense grid gains -30, -20, -10, 25, 75 and 112 C, mux2i_1 and buf_8; the release flow names
+       ``makima``, which put every release held-out corner within the bound with all eight cells
+       (tt_n20C_1v27 at 91 %); the study with all anchors is still at 98 %, on the supply axis, so the set
+       is not frozen
+     - the anchor study report; ``tavis heldout config/release.toml``; ``project:open:release-anchor-set``;
+       ``tests/test_study_point.py``
+   * - T1
+     - PCHIP, first taken as the step, keeps each interval monotone, so it cannot place a minimum between two
+       anchors: buf_8 A cell_rise at 1.80 V, 25 C, 5 ns and 0.5 fF was 53.34 ps against 46.80 ps direct
+       (279 % of the bound) in the kit corner tt_025C_1v80, where the polynomial gave 46.91 ps
+     - high
+     - PCHIP is not used by any flow; the study chose ``makima`` (48.80 ps there, 85 %)
+     - ``tests/test_scale.py::test_delay_lowest_between_two_anchors``
+   * - T2
+     - with four anchor temperatures the local steps are worse than the polynomial: on a CI-like set drawn
+       from the dense runs, 41 points missed with the polynomial, 265 with PCHIP and 328 with Akima
+       (nand2_1 A cell_fall at 1.80 V, 0 C: 4 % against 120 %)
+     - medium
+     - the step is a key of each flow's ``[anchors]``; CI's flow keeps the polynomial
+     - ``tests/test_anchors.py::test_step_along_inverse_temperature_is_the_flows_own``,
+       ``tests/test_scale_command.py::test_configured_step_is_used_and_named``
+   * - T3
+     - ``tavis heldout config/release.toml`` failed, because the left-out cells of tt_n15C_1v18 and
+       tt_n20C_1v27 came within the bound and must be written again
+     - medium
+     - the left-out lists, ``write = false`` and the two pending rows were removed in the same change
+     - ``tavis heldout config/release.toml``
+   * - T4
+     - at 124.99999999999999 C the request's 1/T rounds onto the 125 C anchor's, and the local step took the
+       line through the two coldest anchors: xor2_4 B fall_transition at 1.20 V was written as 66.74 ps
+       against 81.34 ps at 125 C, unflagged
+     - low
+     - the end beyond which the line is taken is chosen by temperature
+     - ``tests/test_scale.py::test_request_a_rounding_step_inside_an_end_stays_at_that_end``
+   * - T5
+     - the straight line in 1/T beyond the anchors is not shown to be sound: with 125 C left out and asked
+       for, its median error is 8 % of the bound against 1 % for the polynomial, and with -40 C left out
+       35 % against 13 %, while the polynomial's worst there is 6,652 % against 959 %
+     - low
+     - the written comment and the extrapolation flag name the form used; the kit's models are qualified
+       only from -40 C to 125 C, so no direct run can judge either form
+     - ``tests/test_scale_command.py::test_configured_step_is_used_and_named``;
+       ``project:open:extrapolation-form``
+   * - T6
+     - the method and the study report still described the polynomial and a frozen release set
+     - low
+     - the method's section 8, the anchor study report and the scaling report were written again from the
+       new runs
+     - the anchor study report
+   * - T7
+     - the step could be chosen only in the study, and written corners did not say which was used
+     - low
+     - ``step`` in ``[anchors]``, the study's default; the written comment names it
+     - ``tests/test_scale_command.py::test_configured_step_is_used_and_named``

@@ -290,8 +290,37 @@ The scaler writes any corner from the recorded anchor tables (``tavis scale CONF
 point it interpolates the logarithm of a positive quantity: for a delay the output's crossing time from
 the start of the input edge, which is the table delay plus the input's own time to its threshold on the
 library's driver waveform. The logarithm is interpolated by a monotone cubic (PCHIP) in supply through
-the anchors of each anchor temperature, then by the polynomial in 1/T through all anchor temperatures
-(a cubic for CI's four, a quartic for the release flow's five).
+the anchors of each anchor temperature, then along 1/T through the anchor temperatures by the step that
+the flow names in its ``[anchors]`` table (``step``). The steps are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - step
+     - between anchor temperatures
+     - beyond the first or last anchor temperature
+   * - ``polynomial``
+     - the polynomial through every anchor temperature (a cubic for four)
+     - the same polynomial
+   * - ``pchip``
+     - a monotone cubic in each interval
+     - the straight line in 1/T through the two end anchors
+   * - ``akima``
+     - Akima's local cubic
+     - the straight line in 1/T through the two end anchors
+   * - ``makima``
+     - the modified Akima cubic (SciPy's ``makima``)
+     - the straight line in 1/T through the two end anchors
+
+A flow without ``step`` takes the polynomial, as CI's flow does with its four anchor temperatures. The
+release flow takes ``makima``, chosen by the anchor study below. The polynomial through the five release
+temperatures swings in the widest gap of 1/T, -40 C to 0 C, where several quantities are not monotone in
+temperature: mux2i_1 A1 rise_transition at 1.35 V, -30 C was 217 % of the bound with it. PCHIP cannot
+place a minimum between two anchors, and a delay that is lowest near 25 C is common at slow input slews
+(buf_8 A cell_rise at 1.80 V, 5 ns and 0.5 fF reads 55.4, 46.8 and 52.7 ps at 0, 25 and 50 C, and PCHIP
+gives 53.3 ps at 25 C). A request whose temperature lies inside the anchors' span by less than one
+rounding step takes the value at that end, because the end is chosen by temperature and not by its 1/T.
 Pin capacitance is interpolated the same way. The delay at slow input slews changes sign between supplies
 (inv_1 cell_fall at 1.5 ns and 0.5 fF), while its crossing time does not, so no table value is fitted
 directly.
@@ -336,12 +365,16 @@ the cooler of two equally near: 1.80 V and 0 C in the release flow, whose 25 C l
 anchors at 0 C and 50 C.
 
 Before an anchor set is frozen, ``tavis study CONFIG DENSE`` compares the model with direct runs on a dense
-grid (``config/dense.toml``: inv_1, nand2_1 and nor3_2 at every 50 mV from 1.00 V to 1.80 V at -40, 0,
-50, 100 and 125 C), with all anchors and with each inner supply and temperature left out. The set is
-frozen only when the worst point with all anchors is within half the bound. The first set, the 24
-anchors CI still runs, is at 117 %. The release flow's 50 anchors are at 35 % on the dense grid and at
-49 % with CI's 25 C and 75 C runs added as test points, so they are frozen (the anchor study report).
-With one inner anchor left out they reach up to 195 %, so no anchor of the set can be spared.
+grid, with all anchors and with each inner supply and temperature left out, using the flow's step or the
+one named by ``--step``. The dense grid (``config/dense.toml``) holds inv_1, nand2_1, nor3_2, mux2i_1 and
+buf_8 at every 50 mV from 1.00 V to 1.80 V at the five release anchor temperatures, one temperature
+between each pair of them (-20, 25, 75 and 112 C) and two more in the widest gap (-30 and -10 C), so
+both axes are judged. The study prints the worst point of each row, the worst by cell and table kind,
+and the worst at each dense temperature, once at the anchor supplies (the step in temperature alone) and
+once between them. A set is frozen only when the worst point with all anchors is within half the bound.
+No set tried is: the release flow's 50 anchors with ``makima`` are at 98 % of the bound, held there by
+mux2i_1 on the supply axis, where the anchors at 1.20 V and 1.30 V sweep different side states (the
+anchor study report). The release set is therefore not frozen, and ``signoff/pending`` says so.
 
 9. Runner and cache
 ===================

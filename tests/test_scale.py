@@ -128,6 +128,16 @@ DIPPING = np.array([119.0, 84.0, 76.0, 79.0, 81.0])
 FLAT = np.array([100.0, 100.0, 80.0, 79.0, 81.0])
 
 
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("temp", [-39.0, -20.0, 25.0, 75.0, 112.0, 124.0])
+def test_five_release_temperatures_give_a_line_in_inverse_temperature_exactly(step, temp):
+    # one value per table corner, each corner its own line
+    corners = np.array([[1.0, 2.0], [3.0, 5.0]])
+    values = np.array([corners * 1.0 + 0.7 * (1000.0 / (t + KELVIN)) * corners for t in FIVE])
+    found = along_temperature(np.array(FIVE), values, temp, step)
+    assert found == pytest.approx(corners + 0.7 * (1000.0 / (temp + KELVIN)) * corners, rel=1e-12)
+
+
 @pytest.mark.parametrize("values", [DIPPING, FLAT])
 def test_pchip_step_stays_between_its_neighbours(values):
     for temp in np.linspace(-39.0, 124.0, 164):

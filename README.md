@@ -113,12 +113,11 @@ tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply 
 swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
 not `SIGNOFF PASS`, because mux2i_1 has no anchors in CI and so is not in the scaled tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
-median at both kit corners. Its open items are mux2i_1 at the held-out corner tt_n15C_1v18, whose
-scaled tables miss their direct runs and which is left out there, and the held-out corner tt_n20C_1v27,
-between the anchor temperatures -40 C and 0 C, where buf_8, mux2i_1 and xor2_4 miss and are left out, so
-the corner cannot be mapped and is compared but not written (the scaling report). The anchor study
-puts the release flow's 50 anchors within half the bound on a dense grid, and CI's 24 anchors at 117 %
-of it (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
+median at both kit corners. With the release flow's step along 1/T (`makima`), every cell is written at
+all five held-out corners, and its last line at commit d0c0e54 was `SIGNOFF PASS` (the scaling report).
+The anchor study, on a dense grid between the anchors on both axes, puts the release flow's 50 anchors
+at 98 % of the bound, beyond the 50 % needed to freeze them, and `signoff/pending` names it with CI's 24
+anchors (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
 flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
 as a `project:unbuilt` row with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
@@ -130,7 +129,7 @@ Other commands of `tavis` serve the method and its reports, as listed in the fol
 |---|---|
 | `tavis scale CONFIG` | writes every configured corner again from the recorded anchor and direct tables; with `--vdd` and `--temp`, one corner of the anchor cells at any supply and temperature (`--out`, `--name`, and `--budget` to fail past a time) |
 | `tavis heldout CONFIG` | compares every table point of the scaled held-out corners with their direct runs, fails beyond 5 % or 2 ps, and prints the k-factor baseline beside it; every point is written to `build/<flow>/heldout/` |
-| `tavis study CONFIG DENSE` | the anchors of CONFIG against the dense grid of direct runs recorded by DENSE (`config/dense.toml`), with all anchors and with each inner supply and temperature left out |
+| `tavis study CONFIG DENSE` | the anchors of CONFIG against the dense grid of direct runs recorded by DENSE (`config/dense.toml`), with all anchors and with each inner supply and temperature left out, with the flow's step along 1/T or `--step`; prints the worst at each dense temperature too |
 | `tavis refine CONFIG` | runs the centre of every grid cell at the configured corners and writes the index points that linear interpolation needs (`--output`, default `config/refinement.toml`) |
 | `tavis anchors CONFIG` | prints the middle-point delay and slew of every arc at every characterised corner |
 | `tavis accuracy CONFIG` | a sample against a fine-step reference at the written corners, one anchor of every other supply and 1.00 V, -40 C |
@@ -156,7 +155,7 @@ following table. The sample under `samples/` is the 1.00 V library of the CI flo
 | `idsat_sa_sb.sp` | a deck of its own, run by `ngspice -b reports/idsat_sa_sb.sp` |
 | `roundtrip.md` | `tavis roundtrip --all` |
 | `anchor_tables.md` | the release flow (`make build`), with `tavis anchors config/release.toml` and `tavis kit-median` on its reference CSV |
-| `anchor_study.md` | `tavis build config/dense.toml`, then `tavis study config/ci.toml config/dense.toml`, with and without `--vdd` and `--temp`, and `tavis study config/release.toml config/dense.toml` after `make build` |
+| `anchor_study.md` | `tavis build config/dense.toml` after `tavis budget` on two of its supplies, then `tavis study config/release.toml config/dense.toml` (with `--step` and `--temp`) after `make build`, `reports/anchor_axes.py`, and `tavis study config/ci.toml config/dense.toml` |
 | `scaling.md` | the release flow with `tavis heldout config/release.toml` and `tavis histograms config/release.toml --signoff build/signoff/tavis` |
 | `cold_anchor.md` | paired whole-process timings of `tavis build` before and after the cold-anchor changes, `tavis budget`, `tavis difference`, and `reports/capacitance_step.py` |
 | `rebuild.md` | whole-process timings of `tavis build` with every deck in the cache, and paired timings of `reports/deck_rendering.py` |

@@ -1,15 +1,116 @@
 # Anchor study
 
-The scaler interpolates each table point through the anchors (PCHIP in supply, then the polynomial in 1/T
-through the anchor temperatures), and reads a slew table along input slew in own slews first (the
-method, section 8). An anchor set is frozen only when the model stays within half the bound (2.5 % or
-1 ps) of direct runs at every point of a dense grid that is not an anchor. The dense grid is
-`config/dense.toml`: inv_1, nand2_1 and nor3_2 characterised directly at every 50 mV from 1.00 V to
-1.80 V at -40, 0, 50, 100 and 125 C, on the refined grid of the flows, 85 corners in all. It was run by
-`tavis build config/dense.toml --workers 2` at commit efa9d41 (1,377 s of characterisation on two
-workers).
+The scaler interpolates each table point through the anchors (PCHIP in supply, then the step along 1/T
+that the flow names), and reads a slew table along input slew in own slews first (the method, section
+8). An anchor set is frozen only when the model stays within half the bound (2.5 % or 1 ps) of direct
+runs at every point of a dense grid that is not an anchor. The dense grid is `config/dense.toml`: inv_1,
+nand2_1, nor3_2, mux2i_1 and buf_8 characterised directly at every 50 mV from 1.00 V to 1.80 V at -40,
+-30, -20, -10, 0, 25, 50, 75, 100, 112 and 125 C, on the refined grid of the flows, 187 corners in all.
+Its temperatures include the five release anchor temperatures and lie between them, so both axes are
+judged. Sections 1 to 3 give the earlier runs on the first dense grid, which held inv_1, nand2_1 and
+nor3_2 at the five release temperatures only and so judged the release set on the supply axis alone.
 
-## 1. The 24 anchors
+## 1. Both axes
+
+### 1.1 Cost of the dense grid
+
+The grid was priced first on two of its supplies. `tavis build` of a copy of `config/dense.toml` with
+supplies 1.20 and 1.25 V only (18 corners), on six workers at commit d05dc1f, took 314 s, and `tavis
+budget` on it gave the following figures per supply (nine temperatures, five cells).
+
+| supply (V) | decks | transients | deck seconds | per transient (s) | peak memory (MB) |
+|---:|---:|---:|---:|---:|---:|
+| 1.25 | 381 | 16411 | 948.1 | 0.0491 | 39 |
+| 1.20 | 385 | 16313 | 917.1 | 0.0480 | 39 |
+
+Per corner that is about 3.8 deck seconds for inv_1, 7.2 for nand2_1, 23.7 for nor3_2, 29.3 for buf_8 and
+33.6 for mux2i_1, or about 100 for the five, so the 187 corners were priced at about 19,000 deck seconds.
+xor2_4 (105 deck seconds a corner in the release build) would have added more than the five together and
+was left out of the grid; it is judged at the release held-out corners. The whole grid was run by `tavis
+build config/dense.toml --workers 7` at commit b426059 on seven cores: 8,539 decks, 336,182 transients,
+2,502 s of characterisation and 42 min in all. It is a study run, not a CI step.
+
+### 1.2 The step along 1/T
+
+Each step was first judged with all release anchors only, on every dense point that is not an anchor
+(421,412 points). These rows were made at commit d0c0e54 by a script outside the project that calls the
+study's own comparison (`dense_points`) once, which is the first row of `tavis study --step STEP`
+without the rows that leave an anchor out. The following table gives the worst point of each step, with
+the release anchors and with -20 C added as a sixth anchor temperature taken from the dense runs of the
+five cells (390,652 points). The rows with one anchor left out follow for the chosen step.
+
+| step | release anchors, worst point | share of the bound | with -20 C added | share of the bound |
+|---|---|---:|---|---:|
+| polynomial | 1.35 V -30 C, mux2i_1 A1 rise_transition (0.467, 0.0005), +10.84 % | 217 % | 1.25 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005), +4.92 % | 98 % |
+| pchip | 1.80 V 25 C, buf_8 A cell_rise (5, 0.0005), +13.96 % | 279 % | the same point, +13.83 % | 277 % |
+| akima | 1.50 V -20 C, mux2i_1 A1 rise_transition (0.122, 0.0005), -5.98 % | 120 % | 1.25 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005), +4.92 % | 98 % |
+| makima | 1.25 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005), +4.92 % | 98 % | the same point | 98 % |
+
+The polynomial swings between -40 C and 0 C, as in the finding that opened this study. PCHIP keeps each
+interval monotone and so cannot place a minimum between two anchors: buf_8 A cell_rise at 1.80 V, 5 ns and
+0.5 fF reads 55.4, 46.8 and 52.7 ps at 0, 25 and 50 C, and PCHIP gives 53.3 ps at 25 C, in the kit corner
+tt_025C_1v80. Akima misses on mux2i_1 along temperature at -20 C. With `makima` the worst point lies at an
+anchor temperature, -40 C, between the anchor supplies 1.20 V and 1.30 V, where no step in temperature
+plays a part. A sixth anchor temperature at -20 C (ten more anchors of every release cell) does not move
+it, so none was added. The same script with Hermite slopes from the three-point parabola at each anchor
+gave 100 %, and with PCHIP and 1.25 V added as an anchor supply 279 %.
+The release flow names `makima`.
+
+### 1.3 The cause at 1.27 V and -20 C, by axis
+
+`python reports/anchor_axes.py config/release.toml config/dense.toml 1.30,-20 1.20,-20 1.25,0 1.25,-40
+1.25,-20` at commit d0c0e54 gave the worst share of the bound at five dense places around the release
+held-out corner tt_n20C_1v27 for every step.
+1.30 V and 1.20 V at -20 C are anchor supplies, where the error comes from the step in temperature
+alone; 1.25 V at -40 C and 0 C are anchor temperatures, where it comes from the step in supply alone.
+
+| place | cell | polynomial | pchip | akima | makima | makima, worst point |
+|---|---|---:|---:|---:|---:|---|
+| 1.30 V -20 C | inv_1 | 39 % | 11 % | 9 % | 10 % | A rise_transition (0.282311, 0.0005) |
+| 1.30 V -20 C | nand2_1 | 48 % | 21 % | 19 % | 20 % | A rise_transition (0.650743, 0.00131655) |
+| 1.30 V -20 C | buf_8 | 101 % | 68 % | 70 % | 69 % | A fall_transition (1.20236, 0.0005) |
+| 1.30 V -20 C | nor3_2 | 31 % | 12 % | 12 % | 12 % | C rise_transition (1.5, 0.0005) |
+| 1.30 V -20 C | mux2i_1 | 198 % | 51 % | 60 % | 47 % | A1 rise_transition (1.5, 0.0005) |
+| 1.20 V -20 C | inv_1 | 45 % | 13 % | 12 % | 13 % | A rise_transition (0.282311, 0.0005) |
+| 1.20 V -20 C | nand2_1 | 54 % | 31 % | 32 % | 32 % | B rise_transition (0.650743, 0.0005) |
+| 1.20 V -20 C | buf_8 | 75 % | 37 % | 26 % | 34 % | A fall_transition (2.58108, 0.05) |
+| 1.20 V -20 C | nor3_2 | 29 % | 18 % | 17 % | 18 % | C cell_rise (1.5, 0.0005) |
+| 1.20 V -20 C | mux2i_1 | 199 % | 83 % | 89 % | 87 % | A0 rise_transition (1.5, 0.0005) |
+| 1.25 V 0 C | inv_1 | 20 % | 20 % | 20 % | 20 % | A rise_transition (0.282311, 0.00133517) |
+| 1.25 V 0 C | nand2_1 | 26 % | 26 % | 26 % | 26 % | B rise_transition (0.282311, 0.0005) |
+| 1.25 V 0 C | buf_8 | 81 % | 81 % | 81 % | 81 % | A fall_transition (1.20236, 0.0005) |
+| 1.25 V 0 C | nor3_2 | 17 % | 17 % | 17 % | 17 % | C rise_transition (1.5, 0.0005) |
+| 1.25 V 0 C | mux2i_1 | 64 % | 64 % | 64 % | 64 % | A0 rise_transition (1.5, 0.00257976) |
+| 1.25 V -40 C | inv_1 | 32 % | 32 % | 32 % | 32 % | A rise_transition (0.282311, 0.0005) |
+| 1.25 V -40 C | nand2_1 | 35 % | 35 % | 35 % | 35 % | B rise_transition (0.650743, 0.0005) |
+| 1.25 V -40 C | buf_8 | 36 % | 36 % | 36 % | 36 % | A fall_transition (3.38739, 0.0107722) |
+| 1.25 V -40 C | nor3_2 | 23 % | 23 % | 23 % | 23 % | C rise_transition (1.5, 0.0005) |
+| 1.25 V -40 C | mux2i_1 | 98 % | 98 % | 98 % | 98 % | A1 rise_transition (1.5, 0.0005) |
+| 1.25 V -20 C | inv_1 | 13 % | 15 % | 15 % | 15 % | A rise_transition (0.282311, 0.00133517) |
+| 1.25 V -20 C | nand2_1 | 15 % | 21 % | 19 % | 21 % | A rise_transition (0.282311, 0.0005) |
+| 1.25 V -20 C | buf_8 | 42 % | 28 % | 30 % | 29 % | A fall_transition (1.20236, 0.0005) |
+| 1.25 V -20 C | nor3_2 | 21 % | 17 % | 15 % | 16 % | C cell_rise (1.07537, 0.00119348) |
+| 1.25 V -20 C | mux2i_1 | 148 % | 39 % | 36 % | 41 % | A1 rise_transition (1.5, 0.00113573) |
+
+Along temperature, the polynomial's misses of mux2i_1 (198 % and 199 %) and buf_8 (101 %) fall to 47 %
+to 89 % and 26 % to 70 % with the local steps, and at 1.25 V, -20 C, off both axes, mux2i_1 falls from
+148 % to 41 % with `makima`. Along supply, mux2i_1 reaches 98 % at 1.25 V, -40 C and
+buf_8 81 % at 1.25 V, 0 C with every step. The anchors at -40 C disagree on the side state of mux2i_1's
+A1 arc: at 1.20 V and at the direct run at 1.25 V only A0 = 1 is swept for the rising output, while at
+1.30 V both A0 = 0 and A0 = 1 are, and the table holds the slower of the two at each point (A1
+rise_transition at 1.5 ns and 0.5 fF: 458.0, 345.5 and 309.8 ps at 1.20, 1.25 and 1.30 V). That is the
+case of finding G1 and of the issue that scales side states apart, whose state record can show which
+state gives each point.
+
+### 1.4 The release set on both axes
+
+STUDY_TABLE
+
+With all anchors the worst point is 98 % of the bound, beyond the 50 % needed, so the release set is not
+frozen; `signoff/pending` holds the figure. The largest error by table kind is BREAKDOWN. Every release
+held-out corner is within the bound with `makima` and all eight cells (the scaling report).
+
+## 2. The 24 anchors, first dense grid
 
 The first anchor set was 1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75 and 125 C, the set CI
 still runs. `tavis study config/ci.toml config/dense.toml` at commit fadd64b, on the CI flow's anchors
@@ -39,7 +140,7 @@ supply, where the bend does not stay at one number of own slews (inv_1 rise at 0
 rows), and near the bend in temperature (nand2_1 A rise_transition at 1.10 V, 0 C,
 0.65 ns: +5.15 %).
 
-## 2. Denser sets
+## 3. Denser sets, first dense grid
 
 `tavis study` with `--vdd` and `--temp` takes a candidate set from the direct runs of both
 configurations (the 24 anchors and the dense grid) and compares it with every other run. It was run at
@@ -59,13 +160,13 @@ and 132 % (without 1.70 V), so the set has no anchor to spare. The freeze is jud
 anchors, which is the model's error at every dense point it does not hold; the rows without one anchor
 are the error of a sparser set. Before the slew model, the same 50 anchors gave 104 %.
 
-## 3. The release anchors
+## 4. The release anchors, first dense grid
 
-The release flow's anchors are the last set of section 2, run for all eight cells by `make build` at
+The release flow's anchors are the last set of section 3, run for all eight cells by `make build` at
 commit b3d74fb. `tavis study config/release.toml config/dense.toml` on those records printed the
 following table. Every temperature of the dense grid is an anchor temperature of this set, so the row
 with all anchors judges the supply axis only (1.25, 1.35, 1.45, 1.50, 1.60, 1.65 and 1.75 V at the five temperatures); the temperature axis
-is judged by the 25 C and 75 C runs of the CI flow in the last row of section 2 (49 %) and by the
+is judged by the 25 C and 75 C runs of the CI flow in the last row of section 3 (49 %) and by the
 held-out corners at -15 C and 60 C (the scaling report).
 
 | anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |

@@ -1,14 +1,14 @@
 # Scaled corners against direct runs and the kit
 
 The release flow's anchors (all eight cells at 1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70 and
-1.80 V and at -40, 0, 50, 100 and 125 C, 50 anchors) and its direct runs at the four held-out corners were
-characterised by `tavis build config/release.toml --workers 6` at commit b3d74fb, in a tree that held
-the records of the 24-anchor flow, so 1,178 of 3,398 decks came from the cache (3,160 s of
-characterisation on six workers). The same run then ran `tavis heldout config/release.toml`,
-`tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis histograms`, whose figures are
-given here. `make build WORKERS=8` on a clean clone of commit 440132c characterised everything afresh
-(2,466 s on eight workers) and printed the same held-out figures, kit medians and signoff verdict. The CI flow's figure comes from `tavis heldout config/ci.toml` on its 24 anchors of inv_1,
-nand2_1, buf_8 and nor3_2, in `.ci/run` on a clean clone of commit ceec0f7.
+1.80 V and at -40, 0, 50, 100 and 125 C, 50 anchors) and its direct runs at the five held-out corners
+were characterised by `make build WORKERS=8` on a clean clone of commit 2c8d6f4 (3,342 s of
+characterisation on eight workers, nothing from the cache). Only the scaler changed after that run, so
+its records were scaled again at commit d0c0e54, with the release flow's step along 1/T, `makima`: `tavis
+heldout config/release.toml`, `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis
+histograms`, whose figures are given here. The CI flow's figure comes from `tavis heldout config/ci.toml`
+on its 24 anchors of inv_1, nand2_1, buf_8 and nor3_2, with the polynomial step, in `.ci/run` on a clean
+clone of commit ceec0f7.
 
 ## 1. Held-out corners
 
@@ -20,29 +20,30 @@ following table, beside the worst point of Liberty's linear k-factors fitted on 
 | corner | points | scaler, worst point | scaler, share of the bound | k-factors, worst point | k-factors, share of the bound |
 |---|---:|---|---:|---|---:|
 | tt_000C_1v65 | 6000 | buf_8 A fall_transition (5 ns, 10.8 fF), -0.99 % | 20 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -159.9 % | 3199 % |
-| tt_060C_1v05 | 6000 | buf_8 A fall_transition (2.58 ns, 0.5 fF), -1.65 % | 33 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +165.8 % | 3315 % |
+| tt_060C_1v05 | 6000 | buf_8 A fall_transition (2.58 ns, 0.5 fF), -2.11 % | 42 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +165.8 % | 3315 % |
 | tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 1.1 fF), -1.04 % | 21 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.2 % | 2424 % |
-| tt_n15C_1v18 | 5160 | xor2_4 B fall_transition (1.5 ns, 0.5 fF), -1.51 % | 30 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
-| tt_n15C_1v18, mux2i_1 | 840 | A0 rise_transition (1.5 ns, 0.5 fF), +6.60 % | 132 %, left out | | |
-| tt_n20C_1v27 | 3864 | nand2_1 B rise_transition (0.651 ns, 0.5 fF), +2.14 % | 43 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +249.2 % | 4984 % |
-| tt_n20C_1v27, mux2i_1 | 840 | A0 rise_transition (0.467 ns, 0.5 fF), +7.38 % | 148 %, left out | | |
-| tt_n20C_1v27, xor2_4 | 936 | B fall_transition (1.5 ns, 0.5 fF), +6.83 % | 137 %, left out | | |
-| tt_n20C_1v27, buf_8 | 360 | A fall_transition (1.20 ns, 0.5 fF), +5.48 % | 110 %, left out | | |
+| tt_n15C_1v18 | 6000 | mux2i_1 A0 rise_transition (1.5 ns, 0.5 fF), +3.22 % | 64 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
+| tt_n20C_1v27 | 6000 | xor2_4 B fall_transition (1.5 ns, 0.5 fF), +4.55 % | 91 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +249.2 % | 4984 % |
 
-tt_n20C_1v27 (1.27 V, -20 C) lies between the anchor temperatures -40 C and 0 C, the widest gap in 1/T.
-It joined the release flow at commit fe2bbdf, characterised by `tavis build config/release.toml --workers
-6` on the code of c51b089 with the other records in the cache, and checked by `tavis heldout`. 22 points
-miss there: 17 of mux2i_1 A0 and A1 rise_transition, 3 of xor2_4 B fall_transition at 1.5 ns and 2 of
-buf_8 A fall_transition at 1.20 ns. The three cells are left out, and without buf_8 the corner cannot be
-mapped, so it is compared but not written; its row in `signoff/pending` gives the figures. `make build
-WORKERS=8` on a clean clone of commit 2c8d6f4 characterised everything afresh and printed the same
-held-out figures for all five corners, the same kit medians, and signoff OPEN with arcs 1,519 of 1,519.
-mux2i_1 misses at tt_n15C_1v18 and is left out of that corner; `signoff/pending` holds its figures. The
-anchors around it sweep different side states of A1 (both at 0 C and 1.20 V, A1 = 1 alone at 0 C and
-1.15 V and at the direct run), and the slower of two states bends the slow-input end of the table at some
-anchors only. The k-factors (k_volt_cell_rise -4.00 /V, k_temp_cell_rise -0.00310 /K,
-k_volt_rise_transition -3.94 /V and so on) scale a whole table by one factor, so they cannot follow a
-delay whose sign changes with the input slew, and miss by 24 to 43 times the bound.
+Every cell is written at every held-out corner. With the polynomial in 1/T that the release flow used
+before, on the same records, mux2i_1 missed at tt_n15C_1v18 (A0 rise_transition at 1.5 ns and 0.5 fF,
++6.60 %, 132 % of the bound), and at tt_n20C_1v27 (1.27 V, -20 C, between the anchor temperatures -40 C
+and 0 C) 22 points missed: mux2i_1 A0 rise_transition at 0.467 ns and 0.5 fF, +7.38 % (148 %), xor2_4 B
+fall_transition at 1.5 ns and 0.5 fF, +6.83 % (137 %), and buf_8 A fall_transition at 1.20 ns and
+0.5 fF, +5.48 % (110 %). Those cells were left out, and the corner could not be mapped without buf_8.
+The anchor study report gives the cause and the choice of step. The following table gives the worst
+share of the bound of each cell at the two cold corners with every step, from the same records (a
+script outside the project that runs the held-out comparison once per step, at commit d0c0e54).
+
+| corner | polynomial | pchip | akima | makima |
+|---|---:|---:|---:|---:|
+| tt_n15C_1v18 | mux2i_1 132 % | mux2i_1 61 % | mux2i_1 66 % | mux2i_1 64 % |
+| tt_n20C_1v27 | mux2i_1 148 %, xor2_4 137 %, buf_8 110 % | xor2_4 92 % | xor2_4 91 % | xor2_4 91 % |
+| tt_060C_1v05 | buf_8 33 % | buf_8 44 % | mux2i_1 29 % | buf_8 42 % |
+
+The k-factors (k_volt_cell_rise -4.00 /V, k_temp_cell_rise -0.00310 /K, k_volt_rise_transition -3.94 /V
+and so on) scale a whole table by one factor, so they cannot follow a delay whose sign changes with the
+input slew, and miss by 24 to 50 times the bound.
 
 Before this run, the same check on the 24 anchors (1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75
 and 125 C) gave the following worst shares of the bound, first with every table point interpolated on
@@ -56,43 +57,42 @@ its own (commit d5d9a23) and then with the slew tables read along input slew (co
 | tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % |
 | tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | |
 
-The percentiles of the scaler's error per arc class at tt_n15C_1v18, the corner furthest from the bound,
-are listed in the following table (433 and 1,067 points a class, mux2i_1 included). At the other three
-corners no class has a point beyond 1.65 %. All four tables and histograms are in
-`build/release/histograms/`.
+The percentiles of the scaler's error per arc class at tt_n20C_1v27, the corner nearest the bound, are
+listed in the following table (433 and 1,067 points a class). At tt_000C_1v65, tt_060C_1v05 and
+tt_100C_1v35 no class has a point beyond 2.11 %, and at tt_n15C_1v18 none beyond 3.22 %. All five tables
+and histograms are in `build/release/histograms/`.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| positive_unate rise delay | 433 | 0.11 | 0.14 | 0.18 | 0.20 | -0.11 |
-| positive_unate rise slew | 433 | 0.13 | 0.17 | 0.26 | 0.61 | -0.13 |
-| positive_unate fall delay | 433 | 0.08 | 0.13 | 0.29 | 0.34 | -0.08 |
-| positive_unate fall slew | 433 | 0.07 | 0.23 | 1.20 | 1.51 | -0.06 |
-| negative_unate rise delay | 1067 | 0.12 | 0.15 | 0.29 | 0.59 | -0.11 |
-| negative_unate rise slew | 1067 | 0.13 | 0.60 | 2.55 | 6.60 | -0.13 |
-| negative_unate fall delay | 1067 | 0.04 | 0.06 | 0.07 | 0.13 | -0.04 |
-| negative_unate fall slew | 1067 | 0.07 | 0.18 | 0.39 | 0.80 | -0.04 |
+| positive_unate rise delay | 433 | 0.13 | 0.20 | 0.31 | 0.49 | +0.13 |
+| positive_unate rise slew | 433 | 0.09 | 0.13 | 0.28 | 0.31 | +0.09 |
+| positive_unate fall delay | 433 | 0.12 | 0.22 | 0.52 | 0.55 | +0.12 |
+| positive_unate fall slew | 433 | 0.06 | 0.22 | 2.83 | 4.55 | +0.04 |
+| negative_unate rise delay | 1067 | 0.16 | 0.26 | 0.50 | 0.73 | +0.16 |
+| negative_unate rise slew | 1067 | 0.10 | 0.20 | 1.11 | 2.03 | +0.09 |
+| negative_unate fall delay | 1067 | 0.03 | 0.05 | 0.09 | 0.17 | +0.03 |
+| negative_unate fall slew | 1067 | 0.06 | 0.28 | 0.59 | 1.05 | +0.02 |
 
 ## 2. Kit corners and signoff
 
 signoff judged tt_025C_1v80 (scaled between the 0 C and 50 C anchors), tt_100C_1v80 (an anchor), the
-near-threshold corner tt_025C_1v00 (scaled) and the four held-out corners. Its arcs check passed 1,519
-of 1,519 items, its logic check 55 of 55, and its median error against the kit's tables was 6.98 % at
-tt_025C_1v80 and 6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists). The only open item was
-mux2i_1 at tt_n15C_1v18. After tt_n20C_1v27 joined (commit c9cd2ca, `signoff run signoff/tavis.toml` on
-the libraries of the code of c51b089), the figures were the same, with arcs 1,519 of 1,519 and logic 55
-of 55, and the open items were mux2i_1 at tt_n15C_1v18 and the unwritten corner tt_n20C_1v27. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the
-following table, from the same `tavis histograms` run.
+near-threshold corner tt_025C_1v00 (scaled) and the five held-out corners, tt_n20C_1v27 among them as a
+corner of the project's own. At commit d0c0e54 it printed SIGNOFF PASS: liberty 224 of 224 items, logic
+64 of 64, arcs 1,776 of 1,776, and a median error against the kit's tables of 6.98 % at tt_025C_1v80 and
+6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists), the same medians as with the polynomial
+step. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the following table,
+from the same `tavis histograms` run.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| positive_unate rise delay | 433 | 9.44 | 17.17 | 34.68 | 190.18 | +2.66 |
-| positive_unate rise slew | 433 | 17.01 | 19.36 | 20.25 | 20.51 | +5.51 |
-| positive_unate fall delay | 433 | 7.96 | 13.18 | 22.65 | 29.91 | +4.16 |
-| positive_unate fall slew | 433 | 7.48 | 16.07 | 17.79 | 18.33 | -2.39 |
-| negative_unate rise delay | 1067 | 8.05 | 20.43 | 38.94 | 60.12 | +7.34 |
-| negative_unate rise slew | 1067 | 7.31 | 23.21 | 41.34 | 54.31 | +6.29 |
-| negative_unate fall delay | 1067 | 4.07 | 11.39 | 40.49 | 4686.67 | -1.54 |
-| negative_unate fall slew | 1067 | 6.33 | 20.24 | 32.40 | 43.65 | +2.79 |
+| positive_unate rise delay | 433 | 9.49 | 17.18 | 36.04 | 201.87 | +2.66 |
+| positive_unate rise slew | 433 | 17.02 | 19.34 | 20.26 | 20.51 | +5.48 |
+| positive_unate fall delay | 433 | 7.97 | 13.17 | 22.68 | 29.97 | +4.07 |
+| positive_unate fall slew | 433 | 7.44 | 15.96 | 17.77 | 18.24 | -2.38 |
+| negative_unate rise delay | 1067 | 8.04 | 20.40 | 38.96 | 60.20 | +7.33 |
+| negative_unate rise slew | 1067 | 7.32 | 23.21 | 41.56 | 54.55 | +6.26 |
+| negative_unate fall delay | 1067 | 4.07 | 11.26 | 40.06 | 4667.47 | -1.53 |
+| negative_unate fall slew | 1067 | 6.28 | 20.24 | 32.31 | 43.49 | +2.79 |
 
 The largest negative_unate fall delay error is nor3_2 C cell_fall at the slowest input slew and the
 smallest load, where the kit's delay lies near zero, so any difference is a large share of it. The
@@ -101,6 +101,9 @@ reason.
 
 ## 3. Time
 
-`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 4.1 s in the
-same run and in 2.6 s in the clean-clone run, including reading the 12.8 MB reference corner. The budget for one corner of eight cells is
-10 s, and each flow runs `tavis scale CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails past it.
+`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 5.0 to 5.2 s in
+three runs at commit d0c0e54 with `makima`, and in 5.1 to 5.2 s in three runs of the same configuration
+without its `step` line (the polynomial), on one core while a study and a CI run used others. Earlier
+runs of the polynomial took 4.1 s and 2.6 s on a quieter machine. Each time includes reading the 12.8 MB
+reference corner. The budget for one corner of eight cells is 10 s, and each flow runs `tavis scale
+CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails past it.

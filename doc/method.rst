@@ -252,8 +252,44 @@ four table corners. Where one state has both the longest delay and the longest s
 that state is run over the rest of the table. Otherwise every state is run, and at each point the delay
 is the longest over states and the slew the longest over states, so both tables bound every state. The
 two can come from different states: a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its
-longest delay (909 ps) in one state and a slew 30 % longer than that state's in another. mux2i_1 has two states for A0 and for A1, and its S pin has two timing
-groups, one for each sense, with one state each.
+longest delay (909 ps) in one state and a slew 30 % longer than that state's in another. mux2i_1 has two
+states for A0 and for A1, and its S pin has two timing groups, one for each sense, with one state each. Of
+two equal values the state listed first wins, in the order of the arc's side states.
+
+The record of a corner keeps, for every arc and output edge, the swept states (side-input levels and
+input edge), the state that gave the delay and the state that gave the slew at every table point
+(``picks``), and every swept state's own delay and slew tables where more than one was swept
+(``state_tables``); where one was swept, its tables are the arc's. The reader refuses a record whose
+picks are not states of the grid or whose arc table is not the picked state's table at every point.
+``python reports/side_states.py FOLDER CELL PIN KIND CORNER ...`` prints the state of every point.
+
+Which state gives each point shows why the release flow's polynomial step missed mux2i_1 A0
+rise_transition at tt_n15C_1v18 (1.5 ns, 0.5 fF, +6.60 %). The records of the release build of 2c8d6f4,
+written again from its cache at the code of this section, give the states in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - corner
+     - states swept for A0 rise
+     - A0 rise_transition at 1.5 ns and 0.5 fF
+   * - 0 C, 1.20 V (anchor)
+     - A1 = 0 and A1 = 1 (S = 0)
+     - 350.2 ps from A1 = 0 (A1 = 1 gives 336.2 ps); every other point of the table from A1 = 1
+   * - 0 C, 1.15 V (anchor)
+     - A1 = 1
+     - 402.4 ps
+   * - -15 C, 1.18 V (direct run)
+     - A1 = 1
+     - 393.4 ps
+
+The slower state changes between anchors at that one point, so the slowest table has a corner that moves
+between them. The local step in temperature brought the point within the bound (64 %), so the switch is
+not enough to miss there, but the anchor study finds the same kind of switch at its worst point: mux2i_1
+A1 rise_transition at -40 C, 1.5 ns and 0.5 fF is 458.0 ps from A0 = 1 alone at 1.20 V, and 309.8 ps
+from A0 = 0 at 1.30 V, where A0 = 1 gives 297.9 ps. The direct run at 1.25 V sweeps A0 = 1 alone
+(345.5 ps), and the scaled value is 4.92 % above it.
 
 6. Input capacitance
 ====================

@@ -107,6 +107,12 @@ def record_corner(path: Path, corner, jobs: list, runner, build: dict) -> None:
                 "swept": {edge: [case.state | {"input_edge": case.input_edge} for case in job.swept[(arc_index, edge)]]
                           for edge in EDGES},
                 "tables": {kind: job.tables[(arc_index, kind)].tolist() for kind in TABLE_KINDS},
+                "picks": {edge: {"delay": job.picks[(arc_index, edge)][0].tolist(),
+                                 "slew": job.picks[(arc_index, edge)][1].tolist()} for edge in EDGES},
+                # one state's own tables are the arc's tables
+                "state_tables": {edge: {kind: tables.tolist()
+                                        for kind, tables in job.state_tables[(arc_index, edge)].items()}
+                                 for edge in EDGES if len(job.swept[(arc_index, edge)]) > 1},
             })
         decks = {}
         for name in job.decks:

@@ -59,7 +59,7 @@ def hand_run(folder, header, make_bench, slew: float, load: float) -> dict:
     bench, _ = make_bench("inv_1", VDD, temp=TEMP)
     low, high = header.slew_lower_threshold_pct_fall / 100, header.slew_upper_threshold_pct_fall / 100
     text = render(DECK.read_text(), {
-        "cell": CELL, "edge": "rise", "models": bench.kit.models, "netlist": bench.netlist, "temp": TEMP,
+        "cell": CELL, "edge": "rise", "models": bench.kit.models, "netlist": bench.netlist, "temp": TEMP, "sides": "",
         "vdd": VDD, "node": "a", "pwl": pwl, "ports": bench.ports(), "output": "y", "load": f"{load}p",
         "stop": "6n", "input_level": VDD * header.input_threshold_pct_rise / 100,
         "output_level": VDD * header.output_threshold_pct_fall / 100, "lower_level": VDD * low,

@@ -71,6 +71,7 @@ class Job:
     swept: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     picks: dict = field(default_factory=dict)
+    state_tables: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
@@ -345,7 +346,8 @@ def slowest_state(values: np.ndarray, cases: list) -> tuple[np.ndarray, np.ndarr
 
 
 def assemble(job: Job) -> None:
-    """Delay of the slowest state and the longest slew over states, so both bound every state."""
+    """Delay of the slowest state and the longest slew over states, so both bound every state; each
+    state's own tables and the state that gave each point are kept."""
     time_unit = job.bench.time_unit
     for arc_index, plan in enumerate(job.arcs):
         n, m = len(plan.slews), len(plan.loads)
@@ -353,16 +355,15 @@ def assemble(job: Job) -> None:
             delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
             swept = job.swept[(arc_index, output_edge)]
             delays = np.array([[[delay_of(job, case, (i, j), plan.slews[i]) for j in range(m)] for i in range(n)]
-                               for case in swept])
+                               for case in swept]) / time_unit
             slews = np.array([[[job.edges[(case, (i, j))].slew for j in range(m)] for i in range(n)]
-                              for case in swept])
+                              for case in swept]) / job.bench.thresholds.derate / time_unit
             delay, delay_pick = slowest_state(delays, swept)
             slew, slew_pick = slowest_state(slews, swept)
-            job.tables[(arc_index, delay_kind)] = delay / time_unit
-            job.tables[(arc_index, slew_kind)] = slew / job.bench.thresholds.derate / time_unit
-            states = [case.state for case in swept]
-            job.picks[(arc_index, output_edge)] = [[(states[delay_pick[i, j]], states[slew_pick[i, j]])
-                                                    for j in range(m)] for i in range(n)]
+            job.tables[(arc_index, delay_kind)] = delay
+            job.tables[(arc_index, slew_kind)] = slew
+            job.picks[(arc_index, output_edge)] = (delay_pick, slew_pick)
+            job.state_tables[(arc_index, output_edge)] = {delay_kind: delays, slew_kind: slews}
 
 
 # --- Capacitance -------------------------------------------------------------

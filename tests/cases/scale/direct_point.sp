@@ -8,6 +8,7 @@ vvpwr vpwr 0 <<vdd>>
 vvpb  vpb  0 <<vdd>>
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
+<<sides>>
 vin <<node>> 0 pwl(<<pwl>>)
 xdut <<ports>> <<cell>>
 cload <<output>> 0 <<load>>

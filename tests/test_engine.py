@@ -96,9 +96,13 @@ def test_delay_and_slew_take_their_own_worst_state():
     assert delay_table[0, 0] == pytest.approx(0.02) and slew_table[0, 0] == pytest.approx(0.04)
     # point (0, 1): state 0 is slower, state 1 has the longer slew
     assert delay_table[0, 1] == pytest.approx(0.05) and slew_table[0, 1] == pytest.approx(0.06)
-    state0, state1 = (case.state for case in cases(job, "fall"))
-    assert job.picks[(0, "fall")][0][0] == (state1, state0)
-    assert job.picks[(0, "fall")][0][1] == (state0, state1)
+    delay_pick, slew_pick = job.picks[(0, "fall")]
+    assert (delay_pick[0, 0], slew_pick[0, 0]) == (1, 0)
+    assert (delay_pick[0, 1], slew_pick[0, 1]) == (0, 1)
+    # each state's own tables, in Liberty's units, beside the picks
+    states = job.state_tables[(0, "fall")]
+    assert states["cell_fall"][:, 0, 0] == pytest.approx([0.01, 0.02])
+    assert states["fall_transition"][:, 0, 1] == pytest.approx([0.01, 0.06])
 
 
 def test_cases_take_the_place_of_their_plan():

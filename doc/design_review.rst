@@ -705,3 +705,52 @@ G6 itself are listed in the following table.
      - low
      - ``step`` in ``[anchors]``, the study's default; the written comment names it
      - ``tests/test_scale_command.py::test_configured_step_is_used_and_named``
+
+11. Cases of the fourth review of the plan
+==========================================
+
+The fourth review of the plan gave six cases, G1 to G6. G6 is in section 10. The others are entered here
+as the parts they concern are built; the following table gives each case's state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - a timed path that holds a stage's side inputs at any sensitising value compares the table's slowest
+       state with another one (mux2i_1 A0 fall at 1.80 V, 25 C, 0.01 ns and the last load: 398.5 ps with
+       A1 low, 388.6 ps with A1 high)
+     - high
+     - the record keeps, for every point, the state that gave the delay and the state that gave the slew,
+       and every swept state's own tables; the path decks that read it are not built yet
+     - ``tests/test_states.py`` (picks on unequal values, garbled records, and both states of one mux2i_1
+       A0 point run directly, the recorded one the slower); the timed-path part stands in
+       ``project:unbuilt:timed-paths``
+   * - G2
+     - noise-margin decks of 100 copies fit neither budget
+     - high
+     - not built yet
+     - ``project:unbuilt:noise-margins``
+   * - G3
+     - inversion crossovers cannot be confirmed against one flat band
+     - high
+     - not built yet
+     - ``project:unbuilt:inversion``
+   * - G4
+     - extension rows carried only by a supply's own coldest anchor are not bracketed between supplies
+     - high
+     - not built yet
+     - ``project:unbuilt:extension-rows``
+   * - G5
+     - sweeping every state swept anywhere at every anchor takes the release flow past its budget
+     - high
+     - not built yet; counted by a script outside the project on the state records of the release build
+       of 2c8d6f4 (written again from its cache), sweeping at every anchor the states picked at some point
+       of some anchor would add 6,255 points of a222oi_1 and 936 of mux2i_1 beyond the table corners, and
+       drop 61,965 points of a222oi_1 states that are never picked
+     - the union is not built; ``project:open:release-flow-time``

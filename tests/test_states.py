@@ -91,9 +91,9 @@ def test_built_record_keeps_every_state_of_a_swept_pair(built):
     found = arc_states(arc, f"{path} {CELL} A0")
     assert len(found["fall"].states) == 2 and set(found["fall"].delay.flatten()) <= {0, 1}
     # S has one state a timing group, so its tables are the arc's own
-    for arc in cell["arcs"]:
-        if arc["related_pin"] == "S":
-            assert arc["state_tables"] == {} and arc_states(arc, "S")["rise"].tables["cell_rise"].shape[0] == 1
+    for other in cell["arcs"]:
+        if other["related_pin"] == "S":
+            assert other["state_tables"] == {} and arc_states(other, "S")["rise"].tables["cell_rise"].shape[0] == 1
     with pytest.raises(RecordError, match="is not the picked state's table"):
         changed = copy.deepcopy(arc)
         changed["tables"]["cell_fall"][0][0] *= 1.01

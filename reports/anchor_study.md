@@ -94,21 +94,42 @@ alone; 1.25 V at -40 C and 0 C are anchor temperatures, where it comes from the 
 
 Along temperature, the polynomial's misses of mux2i_1 (198 % and 199 %) and buf_8 (101 %) fall to 47 %
 to 89 % and 26 % to 70 % with the local steps, and at 1.25 V, -20 C, off both axes, mux2i_1 falls from
-148 % to 41 % with `makima`. Along supply, mux2i_1 reaches 98 % at 1.25 V, -40 C and
-buf_8 81 % at 1.25 V, 0 C with every step. The anchors at -40 C disagree on the side state of mux2i_1's
-A1 arc: at 1.20 V and at the direct run at 1.25 V only A0 = 1 is swept for the rising output, while at
-1.30 V both A0 = 0 and A0 = 1 are, and the table holds the slower of the two at each point (A1
-rise_transition at 1.5 ns and 0.5 fF: 458.0, 345.5 and 309.8 ps at 1.20, 1.25 and 1.30 V). That is the
-case of finding G1 and of the issue that scales side states apart, whose state record can show which
-state gives each point.
+148 % to 41 % with `makima`. Along supply, mux2i_1 reaches 98 % at 1.25 V, -40 C and buf_8 81 % at
+1.25 V, 0 C with every step. The anchors at -40 C disagree on the side state of mux2i_1's A1 arc: at
+1.20 V and at the direct run at 1.25 V only A0 = 1 is swept for the rising output, while at 1.30 V both
+A0 = 0 and A0 = 1 are. The state record of each point (the method, section 5), written again from the
+release build's cache, shows that A1 rise_transition at 1.5 ns and 0.5 fF comes from A0 = 0 at 1.30 V
+(309.8 ps, against 297.9 ps for A0 = 1), while the table is 458.0 ps from A0 = 1 at 1.20 V and the
+direct run 345.5 ps from A0 = 1 at 1.25 V. The slowest state changes between the two anchors, which is
+the case of finding G1, and the anchors do not all sweep both states.
 
 ### 1.4 The release set on both axes
 
-STUDY_TABLE
+`tavis study config/release.toml config/dense.toml` at commit d0c0e54, with the flow's `makima`,
+printed the following table in 38 min 49 s on one core.
+
+| anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |
+|---|---:|---|---:|---:|---:|---:|
+| all anchors | 421412 | 1.25 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.34547 | 0.36248 | +4.92 % | 98 % |
+| without 1.05 V | 436792 | 1.05 V 50 C, mux2i_1 A0 rise_transition (1.5, 0.0005) | 0.43453 | 0.46537 | +7.10 % | 142 % |
+| without 1.10 V | 436792 | 1.10 V -10 C, buf_8 A fall_transition (5, 0.0107722) | 0.16195 | 0.17218 | +6.32 % | 126 % |
+| without 1.15 V | 436792 | 1.10 V 25 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.41735 | 0.44309 | +6.17 % | 123 % |
+| without 1.20 V | 436792 | 1.25 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.34547 | 0.36891 | +6.78 % | 136 % |
+| without 1.30 V | 436792 | 1.30 V -40 C, mux2i_1 A0 rise_transition (1.5, 0.00113573) | 0.34312 | 0.37102 | +8.13 % | 163 % |
+| without 1.40 V | 436792 | 1.40 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0058598) | 0.50783 | 0.54137 | +6.60 % | 132 % |
+| without 1.55 V | 436792 | 1.55 V 0 C, mux2i_1 A1 rise_transition (0.122474, 0.0005) | 0.10493 | 0.11499 | +9.59 % | 192 % |
+| without 1.70 V | 436792 | 1.65 V -40 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.35515 | 0.32931 | -7.28 % | 146 % |
+| without 0 C | 452172 | 1.00 V -10 C, buf_8 A fall_transition (1.20236, 0.232079) | 0.8522 | 0.99637 | +16.92 % | 338 % |
+| without 50 C | 452172 | 1.80 V 50 C, buf_8 A cell_rise (5, 0.0005) | 0.052733 | 0.065138 | +23.52 % | 470 % |
+| without 100 C | 452172 | 1.20 V 75 C, mux2i_1 A1 rise_transition (0.282311, 0.0005) | 0.18711 | 0.20116 | +7.51 % | 150 % |
 
 With all anchors the worst point is 98 % of the bound, beyond the 50 % needed, so the release set is not
-frozen; `signoff/pending` holds the figure. The largest error by table kind is BREAKDOWN. Every release
-held-out corner is within the bound with `makima` and all eight cells (the scaling report).
+frozen; `signoff/pending` holds the figure. By cell and table kind the worst are mux2i_1 rise_transition
+(98 %), buf_8 cell_rise (85 %, at 1.80 V, 25 C, 5 ns and 0.5 fF) and buf_8 fall_transition (81 %, at
+1.25 V, 0 C on the supply axis), then mux2i_1 fall_transition (65 %); every other kind of every cell is
+within 49 %. The rows with one anchor left out reach 470 % (without 50 C, buf_8 cell_rise at 1.80 V) and
+338 % (without 0 C), so no anchor can be spared either. Every release held-out corner is within the bound
+with `makima` and all eight cells (the scaling report).
 
 ## 2. The 24 anchors, first dense grid
 

@@ -131,6 +131,16 @@ within 49 %. The rows with one anchor left out reach 470 % (without 50 C, buf_8 
 338 % (without 0 C), so no anchor can be spared either. Every release held-out corner is within the bound
 with `makima` and all eight cells (the scaling report).
 
+### 1.5 CI's anchors
+
+CI's 24 anchors (1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75 and 125 C) were judged on the same
+grid from the records of `.ci/run` on a clean clone of commit 9940407, with all anchors only (373,412
+points, the script of section 1.2). With the polynomial, CI's step, the worst point is buf_8 A
+fall_transition at 1.15 V, -40 C, 5 ns and 0.5 fF, +12.09 % (242 % of the bound), on the supply axis,
+and `makima` gives the same point. On the first dense grid, which had no buf_8, the same set was at 117 %
+(section 2). CI's set is not frozen either, and `signoff/pending` says so; its held-out corner
+tt_000C_1v65 is within the bound (38 %).
+
 ## 2. The 24 anchors, first dense grid
 
 The first anchor set was 1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75 and 125 C, the set CI

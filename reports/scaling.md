@@ -6,9 +6,11 @@ were characterised by `make build WORKERS=8` on a clean clone of commit 2c8d6f4 
 characterisation on eight workers, nothing from the cache). Only the scaler changed after that run, so
 its records were scaled again at commit d0c0e54, with the release flow's step along 1/T, `makima`: `tavis
 heldout config/release.toml`, `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis
-histograms`, whose figures are given here. The CI flow's figure comes from `tavis heldout config/ci.toml`
+histograms`, whose figures are given here. `make build WORKERS=6` on a clean clone of commit 9940407
+then characterised everything afresh on six cores (3,410.6 s) and printed the same held-out figures, kit
+medians and signoff verdict. The CI flow's figure comes from `tavis heldout config/ci.toml`
 on its 24 anchors of inv_1, nand2_1, buf_8 and nor3_2, with the polynomial step, in `.ci/run` on a clean
-clone of commit ceec0f7.
+clone of commit 9940407 (38 %, buf_8 A rise_transition at 5 ns and 0.5 fF, +1.91 %).
 
 ## 1. Held-out corners
 

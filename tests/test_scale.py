@@ -181,7 +181,7 @@ def test_request_a_rounding_step_inside_an_end_stays_at_that_end(step, end):
     assert found == pytest.approx(DIPPING[end], rel=1e-9)
 
 
-def test_pchip_step_by_hand_in_a_middle_interval():
+def test_pchip_step_worked_out_in_a_middle_interval():
     # 1/T nodes x and values y of four temperatures; PCHIP slopes at the inner nodes are the weighted
     # harmonic means of the neighbouring secants (Fritsch and Butland), the end slopes the shape-kept
     # three-point formula, worked here for the interval from 25 C to 75 C only

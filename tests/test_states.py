@@ -10,17 +10,15 @@ import pytest
 
 from tavis.characterise.states import RecordError, arc_states
 from tavis.cli import main
-from tavis.spice.deck import Deck, render
-from tavis.spice.runner import Runner
 
 from conftest import EXTRACTED
+from point import falling_output
 
 CONFIG = Path(__file__).parent / "cases" / "flow" / "mux2i_1.toml"
-DECK = Path(__file__).parent / "cases" / "scale" / "direct_point.sp"
 CELL = "sky130_fd_sc_hd__mux2i_1"
 
 
-# --- Record, by hand ------------------------------------------------------------
+# --- Records written in the test ------------------------------------------------
 
 def two_state_arc():
     """An arc of a 2 by 3 grid whose rising output was swept in two states and falling in one."""
@@ -100,30 +98,10 @@ def test_built_record_keeps_every_state_of_a_swept_pair(built):
         arc_states(changed, f"{path} {CELL} A0")
 
 
-def hand_delay(folder, header, make_bench, slew, load, sides: dict) -> float:
-    """mux2i_1 A0 rising by the shipped driver waveform with the other inputs held, Y falling."""
-    waveform = header.normalized_driver_waveform
-    row = int(np.flatnonzero(np.isclose(waveform.index_1, slew))[0])
-    times = [0.0] + [0.1 + t for t in waveform.values[row]]
-    levels = [0.0] + [1.8 * v for v in waveform.index_2]
-    pwl = " ".join(f"{t:.6g}n {v:.6g}" for t, v in zip(times, levels))
-    bench, _ = make_bench("mux2i_1", 1.80)
-    held = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {1.8 * level}" for pin, level in sides.items())
-    text = render(DECK.read_text(), {
-        "cell": CELL, "edge": "rise", "models": bench.kit.models, "netlist": bench.netlist, "temp": 25.0,
-        "vdd": 1.8, "sides": held, "node": "a0", "pwl": pwl, "ports": bench.ports(), "output": "y",
-        "load": f"{load}p", "stop": "6n", "input_level": 0.9, "output_level": 0.9, "lower_level": 0.36,
-        "upper_level": 1.44}, str(DECK))
-    name = "point." + ".".join(f"{pin}{level}" for pin, level in sides.items())
-    result = Runner(folder / "hand", 1).run([Deck(name, text, (bench.kit.models, bench.netlist))])
-    record = result[name].records[0]
-    return (record["middle"] - record["input"]) / 1e-9
-
-
 @pytest.mark.ngspice
 def test_recorded_state_is_the_slower_in_a_direct_run(built, header, make_bench):
     folder, path, cell = built
-    assert header.input_threshold_pct_rise == 50.0 and header.output_threshold_pct_fall == 50.0
+    bench, _ = make_bench("mux2i_1", 1.80)
     arc = next(arc for arc in cell["arcs"] if arc["related_pin"] == "A0")
     found = arc_states(arc, f"{path} {CELL} A0")["fall"]
     # the first slew and the last load: 398.5 ps with A1 low against 388.6 ps with A1 high when first run
@@ -132,7 +110,7 @@ def test_recorded_state_is_the_slower_in_a_direct_run(built, header, make_bench)
     picked = found.state("cell_fall", i, j)
     other = next(state for state in found.states if state != picked)
     sides = lambda state: {pin: level for pin, level in state.items() if pin != "input_edge"}
-    slower = hand_delay(folder, header, make_bench, slew, load, sides(picked))
-    faster = hand_delay(folder, header, make_bench, slew, load, sides(other))
+    slower = falling_output(folder, header, bench, "a0", slew, load, sides(picked), "picked")["cell_fall"]
+    faster = falling_output(folder, header, bench, "a0", slew, load, sides(other), "other")["cell_fall"]
     assert slower > faster, (picked, slower, other, faster)
     assert arc["tables"]["cell_fall"][i][j] == pytest.approx(slower, rel=0.01)

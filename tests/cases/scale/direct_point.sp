@@ -1,4 +1,4 @@
-* TAVIS test: <<cell>> at one table point, input <<edge>> by the driver waveform, run by hand
+* TAVIS test: <<cell>> at one table point, input <<edge>> by the driver waveform, apart from the deck generator
 .lib "<<models>>" tt
 .include "<<netlist>>"
 .temp <<temp>>

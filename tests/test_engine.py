@@ -8,7 +8,7 @@ import pytest
 
 from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, CharacterisationError, Job, arc_cases, assemble,
                                       choose_states, corner_waves, cut, deck_limits, delay_of, input_charge,
-                                      nearest_finished, opening_window, run_batch, slowest_state)
+                                      nearest_finished, opening_window, run_batch, share_states, slowest_state)
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
 from tavis.config import Corner
@@ -214,6 +214,80 @@ def test_batch_point_without_a_record_fails():
     points = [(id, id, None, 1.0) for id in ("p0", "p1", "p2")]
     with pytest.raises(CharacterisationError, match="deck inv.tt.stage.0: no result for point p1"):
         run_batch([Job(Listing(), [])], {0: points}, Echo(dropped={"p1"}), "case", stage)
+
+
+# --- Union of states over anchors -------------------------------------------
+
+class Anchored(Ramp):
+    """The ramp bench of one cell and netlist."""
+
+    def __init__(self, cell="mux", netlist="mux.spice"):
+        self.cell = cell
+        self.netlist = netlist
+
+
+def anchor_job(cell="mux", anchor=True):
+    return Job(Anchored(cell), mux_job().arcs, anchor=anchor)
+
+
+def fill_slower(job, output_edge, delays):
+    """Delays as given, and slews half of them, so one state wins both at each corner."""
+    fill(job, output_edge, delays, [[delay / 2 for delay in row] for row in delays])
+
+
+LOW, HIGH = [1e-11] * 4, [2e-11] * 4
+ONE_CORNER = [3e-11, 1e-11, 1e-11, 1e-11]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_state_slowest_at_one_corner_of_one_anchor_is_swept_at_every_anchor(order):
+    agreeing, disagreeing, direct, other_cell = anchor_job(), anchor_job(), anchor_job(anchor=False), anchor_job("nand")
+    fill_slower(agreeing, "fall", [LOW, HIGH])
+    fill_slower(disagreeing, "fall", [ONE_CORNER, HIGH])
+    fill_slower(direct, "fall", [LOW, HIGH])
+    fill_slower(other_cell, "fall", [ONE_CORNER, HIGH])
+    for job in (agreeing, disagreeing, direct, other_cell):
+        fill_slower(job, "rise", [HIGH, LOW])
+    jobs = [agreeing, disagreeing, direct] if order == 0 else [disagreeing, direct, agreeing]
+    choose_states(direct)
+    share_states(jobs)
+    share_states([other_cell])
+
+    # state 0 wins one delay corner at one anchor, and joins both in state order
+    assert agreeing.swept[(0, "fall")] == disagreeing.swept[(0, "fall")] == cases(agreeing, "fall")
+    # rise: both anchors pick state 0 everywhere, so it is swept alone
+    assert agreeing.swept[(0, "rise")] == disagreeing.swept[(0, "rise")] == [cases(agreeing, "rise")[0]]
+    # a direct run keeps its own choice, and another cell's anchors their own union
+    assert direct.swept[(0, "fall")] == [cases(direct, "fall")[1]]
+    assert other_cell.swept[(0, "fall")] == cases(other_cell, "fall")
+
+
+def test_anchors_agreeing_on_one_state_sweep_it_alone():
+    first, second = anchor_job(), anchor_job()
+    for job in (first, second):
+        fill_slower(job, "fall", [LOW, HIGH])
+        fill_slower(job, "rise", [LOW, HIGH])
+    share_states([first, second])
+    assert first.swept == second.swept == {(0, "fall"): [cases(first, "fall")[1]],
+                                           (0, "rise"): [cases(first, "rise")[1]]}
+
+
+def test_union_leaves_out_the_states_that_win_no_corner_of_any_anchor():
+    # a222oi A1 has nine side states: one wins every corner of the first anchor, another one delay
+    # corner of the second, and the other seven are run at the corners only
+    arcs = arcs_for_output("!((A1&A2) | (B1&B2) | (C1&C2))", "Y", ["A1", "A2", "B1", "B2", "C1", "C2"],
+                           [{"related_pin": "A1", "timing_sense": "negative_unate"}])
+    plan = ArcPlan(arcs[0], SLEWS, LOADS)
+    first, second = Job(Anchored("a222oi"), [plan], anchor=True), Job(Anchored("a222oi"), [plan], anchor=True)
+    states = arc_cases(0, plan, "fall")
+    assert len(states) == 9
+    fill_slower(first, "fall", [HIGH] + [LOW] * 8)
+    fill_slower(second, "fall", [HIGH] + [LOW] * 3 + [[3e-11, 1e-11, 1e-11, 1e-11]] + [LOW] * 4)
+    for job in (first, second):
+        fill_slower(job, "rise", [HIGH] + [LOW] * 8)
+    share_states([first, second])
+    assert first.swept[(0, "fall")] == second.swept[(0, "fall")] == [states[0], states[4]]
+    assert first.swept[(0, "rise")] == [arc_cases(0, plan, "rise")[0]]
 
 
 # --- Corner order and opening windows ----------------------------------------

@@ -394,6 +394,108 @@ def test_anchor_of_other_arcs_fails(header):
         scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
 
 
+# --- Side states scaled apart -------------------------------------------------
+
+# Two side states of case_inv A: B=1 is slower above a supply that moves with temperature (1.30 V at
+# 25 C, about 1.53 V at -40 C and 1.09 V at 125 C), so the slower state changes between anchors and
+# the slowest table has a bend that moves.
+TWO_STATES = {"rise": [{"B": 0, "input_edge": "fall"}, {"B": 1, "input_edge": "fall"}],
+              "fall": [{"B": 0, "input_edge": "rise"}, {"B": 1, "input_edge": "rise"}]}
+
+
+def state_values(header, kind, vdd, temp):
+    """Both states' tables of one kind; each is a form the scaler reproduces exactly."""
+    apart = 1.0 * (vdd - 1.30) - 0.25 * (1000.0 / (temp + KELVIN) - 1000.0 / (25.0 + KELVIN))
+    found = []
+    for shift in (0.0, apart):
+        values = np.array([[np.exp(log_table(kind, vdd, temp, slew, load) + shift) for load in LOADS]
+                           for slew in SLEWS])
+        if kind.startswith("cell"):
+            values -= np.array([[input_time(header, slew)] for slew in SLEWS])
+        found.append(values)
+    return np.array(found)
+
+
+def two_state_entry(header, vdd, temp, apart=True):
+    """An anchor record of both states, or of the slowest table alone as one state."""
+    entry = entry_at(header, vdd, temp)
+    arc = entry["arcs"][0]
+    arc["swept"], arc["picks"], arc["state_tables"] = {}, {}, {}
+    for edge, kinds in (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition"))):
+        tables = {kind: state_values(header, kind, vdd, temp) for kind in kinds}
+        for kind in kinds:
+            arc["tables"][kind] = tables[kind].max(axis=0).tolist()
+        arc["swept"][edge] = [dict(state) for state in TWO_STATES[edge][:2 if apart else 1]]
+        arc["picks"][edge] = {name: np.argmax(tables[kind], axis=0).tolist() if apart else [[0] * len(LOADS)] * 3
+                              for name, kind in zip(("delay", "slew"), kinds)}
+        if apart:
+            arc["state_tables"][edge] = {kind: tables[kind].tolist() for kind in kinds}
+    return entry
+
+
+def two_state_anchors(header, apart=True):
+    return Anchors(VDDS, TEMPS, {(vdd, temp): {"case_inv": two_state_entry(header, vdd, temp, apart)}
+                                 for vdd in VDDS for temp in TEMPS})
+
+
+def worst_share(header, anchors, vdd, temp):
+    """Largest error over every point of every table, as a share of the direct slowest value."""
+    tables = scale_cell(anchors, "case_inv", vdd, temp, header.normalized_driver_waveform,
+                        Thresholds.from_header(header)).arcs[0].tables
+    return max(np.abs(tables[kind] / state_values(header, kind, vdd, temp).max(axis=0) - 1).max()
+               for kind in tables)
+
+
+def test_two_state_family_changes_its_slower_state_between_anchors(header):
+    picks = {(vdd, temp): two_state_entry(header, vdd, temp)["arcs"][0]["picks"]["rise"]["delay"][0][0]
+             for vdd in VDDS for temp in TEMPS}
+    assert picks[(1.25, 25.0)] == 0 and picks[(1.45, 25.0)] == 1
+    assert picks[(1.45, -40.0)] == 0 and picks[(1.10, 125.0)] == 1
+    # every table corner differs
+    for kind in ("cell_rise", "rise_transition"):
+        corners = state_values(header, kind, 1.25, 25.0)[:, [0, 0, -1, -1], [0, -1, 0, -1]]
+        assert len(set(corners.flatten().round(12))) == 8
+
+
+@pytest.mark.parametrize("vdd, temp", OFF_GRID)
+def test_states_scaled_apart_give_the_direct_slowest_off_the_grid(header, vdd, temp):
+    assert worst_share(header, two_state_anchors(header), vdd, temp) < 1e-3
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.18, -15.0), (1.35, 25.0)])
+def test_slowest_table_scaled_alone_misses_where_states_apart_hold(header, vdd, temp):
+    assert worst_share(header, two_state_anchors(header, apart=False), vdd, temp) > 0.05
+    assert worst_share(header, two_state_anchors(header), vdd, temp) < 1e-3
+
+
+def test_anchor_lacking_a_state_fails_by_cell_arc_state_and_anchor(header):
+    anchors = two_state_anchors(header)
+    arc = anchors.records[(1.45, 75.0)]["case_inv"]["arcs"][0]
+    arc["swept"]["fall"] = arc["swept"]["fall"][:1]
+    with pytest.raises(ScaleError, match=r"case_inv A negative_unate fall at 1.45 V, 75 C sweeps no state B=1, "
+                                         r"unlike the anchor at 1 V, -40 C"):
+        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda swept: swept.append({"B": 2, "input_edge": "rise"}), "sweeps state B=2"),
+    (lambda swept: swept.reverse(), "sweeps its states in another order"),
+])
+def test_anchor_with_another_state_or_order_fails(header, change, words):
+    anchors = two_state_anchors(header)
+    change(anchors.records[(1.10, 125.0)]["case_inv"]["arcs"][0]["swept"]["fall"])
+    with pytest.raises(ScaleError, match=f"fall at 1.1 V, 125 C {words}"):
+        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+
+
+def test_garbled_state_record_fails_with_its_path(header):
+    anchors = two_state_anchors(header)
+    anchors.paths[(1.62, 75.0)] = "out/char/tt_075C_1v62.json"
+    del anchors.records[(1.62, 75.0)]["case_inv"]["arcs"][0]["state_tables"]["rise"]
+    with pytest.raises(ScaleError, match=r"rise at 1.62 V, 75 C \(out/char/tt_075C_1v62.json\): no side-state record"):
+        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+
+
 # --- Extension rows ------------------------------------------------------------
 
 def extended(vdd, temp):

@@ -291,18 +291,50 @@ def corner_pass(jobs: list[Job], runner, progress=None, sources: dict | None = N
     run_probes(jobs, wanted, runner, "corners", progress=progress, where=where)
 
 
+def corner_winners(job: Job, arc_index: int, plan: ArcPlan, output_edge: str) -> list:
+    """States with the longest delay or the longest slew at some table corner, in state order."""
+    all_cases = arc_cases(arc_index, plan, output_edge)
+    winners = set()
+    for i, j in table_corners(plan):
+        delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
+        slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
+        winners.add(pick_slowest(delays)[0])
+        winners.add(pick_slowest(slews)[0])
+    return [case for case in all_cases if case in winners]
+
+
 def choose_states(job: Job) -> None:
     """Keep one state where it has the longest delay and the longest slew at all four table corners, else all."""
     for arc_index, plan in enumerate(job.arcs):
         for output_edge in EDGES:
-            all_cases = arc_cases(arc_index, plan, output_edge)
-            winners = set()
-            for i, j in table_corners(plan):
-                delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
-                slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
-                winners.add(pick_slowest(delays)[0])
-                winners.add(pick_slowest(slews)[0])
-            job.swept[(arc_index, output_edge)] = list(winners) if len(winners) == 1 else all_cases
+            winners = corner_winners(job, arc_index, plan, output_edge)
+            job.swept[(arc_index, output_edge)] = (winners if len(winners) == 1
+                                                   else arc_cases(arc_index, plan, output_edge))
+
+
+def share_states(jobs: list[Job]) -> None:
+    """Every anchor of a cell sweeps the union of the states that win a table corner at some anchor.
+
+    The union is taken per arc and output edge, in state order, so the
+    scaler finds the same states at every anchor and can scale each apart.
+    A state that wins no corner of any anchor is run at the corners only.
+    """
+    unions: dict = {}
+    for job in jobs:
+        if not job.anchor:
+            continue
+        for arc_index, plan in enumerate(job.arcs):
+            for output_edge in EDGES:
+                key = (job.bench.cell, job.bench.netlist, arc_index, output_edge)
+                unions.setdefault(key, set()).update(corner_winners(job, arc_index, plan, output_edge))
+    for job in jobs:
+        if not job.anchor:
+            continue
+        for arc_index, plan in enumerate(job.arcs):
+            for output_edge in EDGES:
+                union = unions[(job.bench.cell, job.bench.netlist, arc_index, output_edge)]
+                job.swept[(arc_index, output_edge)] = [case for case in arc_cases(arc_index, plan, output_edge)
+                                                       if case in union]
 
 
 def full_pass(jobs: list[Job], runner, progress=None) -> None:
@@ -435,14 +467,16 @@ def largest(values: dict) -> float:
 
 
 def sweep(jobs: list[Job], runner, progress=None) -> None:
-    """Tables on the planned grid: table corners corner by corner, side states, then the rest."""
+    """Tables on the planned grid: table corners corner by corner, side states (the anchors' union), then the rest."""
     finished: list[Job] = []
     for wave in corner_waves(jobs):
         sources = {index: nearest_finished(jobs[index], finished) for index in wave}
         corner_pass(jobs, runner, progress, sources)
         finished += [jobs[index] for index in wave]
     for job in jobs:
-        choose_states(job)
+        if not job.anchor:
+            choose_states(job)
+    share_states(jobs)
     full_pass(jobs, runner, progress)
     for job in jobs:
         assemble(job)

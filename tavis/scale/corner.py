@@ -3,20 +3,16 @@
 # ---------------------------------------------------------------------------
 import hashlib
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from ..liberty.views import TABLE_KINDS
+from ..characterise.states import RecordError, arc_states
+from ..liberty.views import TABLE_KINDS, TABLE_KINDS_BY_EDGE
+from ..logic.arcs import EDGES
 from ..write import ArcTables, CellTables
 from .model import TEMPERATURE_STEP, ScaleError, scale_logarithm, scale_slews, slew_tables
-
-# Output edge of each table; a delay table is scaled as a crossing time
-EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
-DELAYS = {"cell_rise", "cell_fall"}
-SLEWS = {"rise_transition", "fall_transition"}
-
 
 @dataclass(frozen=True)
 class Anchors:
@@ -27,6 +23,7 @@ class Anchors:
     version: str = ""
     process: str = ""
     step: str = TEMPERATURE_STEP
+    paths: dict = field(default_factory=dict, compare=False)
 
     def span(self) -> tuple[float, float]:
         return self.vdds[0], self.vdds[-1]
@@ -67,17 +64,18 @@ def read_anchors(config) -> Anchors:
     """Records of every anchor of a flow, each holding every anchor cell; a missing one fails by name."""
     if not config.anchors:
         raise ScaleError(f"{config.path}: no [anchors], so nothing can be scaled")
-    records, versions = {}, set()
+    records, versions, paths = {}, set(), {}
     for anchor in config.anchors:
         record = read_corner_record(config, anchor, "anchor")
         cells = record["cells"]
         records[(anchor.vdd, anchor.temp)] = cells
+        paths[(anchor.vdd, anchor.temp)] = str(Path(config.output) / "char" / f"{anchor.name}.json")
         versions.add(str(record.get("ngspice")))
     if len(versions) != 1:
         raise ScaleError(f"the anchors of {config.path} were run by {', '.join(sorted(versions))}")
     vdds = tuple(sorted({anchor.vdd for anchor in config.anchors}))
     temps = tuple(sorted({anchor.temp for anchor in config.anchors}))
-    return Anchors(vdds, temps, records, versions.pop(), config.anchors[0].process, config.step)
+    return Anchors(vdds, temps, records, versions.pop(), config.anchors[0].process, config.step, paths)
 
 
 def threshold_times(waveform, thresholds, slews: np.ndarray, edges: set) -> np.ndarray:
@@ -180,33 +178,82 @@ def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float
         raise ScaleError(f"{name}: no slew row is carried by anchors around {vdd:g} V, {temp:g} C")
 
     slews = np.array([slew for slew, _ in rows])
-    tables = {kind: np.empty((slews.size, loads.size)) for kind in TABLE_KINDS}
-    edges = {edge: {case["input_edge"] for arc in arcs.values() for case in arc["swept"][edge]}
-             for edge in ("rise", "fall")}
-    for row, (slew, (vdds, temps)) in enumerate(rows):
-        for kind in DELAYS:
-            values = gathered(vdds, temps, lambda place: row_of(arcs[place], kind, slew))
-            offset = threshold_times(waveform, thresholds, np.array([slew]), edges[EDGE_OF[kind]])[0]
-            scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp, f"{name} {kind} at slew {slew:g}",
-                                     anchors.step)
-            tables[kind][row] = scaled - offset
-
-    # slews: rows of one grid together, each anchor's table along input slew
     grids = {}
     for row, (slew, grid) in enumerate(rows):
         grids.setdefault((tuple(grid[0]), tuple(grid[1])), []).append(row)
-    for kind in SLEWS:
-        found = slew_tables({place: (arc["index_1"], arc["tables"][kind]) for place, arc in arcs.items()},
-                            f"{name} {kind}")
-        for (vdds, temps), chosen in grids.items():
-            listed = [found[place] for place in places(vdds, temps)]
-            tables[kind][chosen] = scale_slews(vdds, temps, [listed[a * len(temps):(a + 1) * len(temps)]
-                                                             for a in range(len(vdds))],
-                                               vdd, temp, slews[chosen], f"{name} {kind}", anchors.step)
-    return ArcTables(first["related_pin"], first["timing_sense"], slews, loads, tables)
+
+    # each state as a table of its own, then the slowest at the request
+    tables = {}
+    swept = {edge: shared_states(arcs, name, edge) for edge in EDGES}
+    for edge, states in swept.items():
+        by_place = state_tables(arcs, name, edge, anchors.paths)
+        delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[edge]
+        delays = np.empty((len(states), slews.size, loads.size))
+        transitions = np.empty_like(delays)
+        for number, state in enumerate(states):
+            what = name if len(states) == 1 else f"{name} in state {state_label(state)}"
+            for row, (slew, (vdds, temps)) in enumerate(rows):
+                values = gathered(vdds, temps,
+                                  lambda place: row_of(arcs[place], by_place[place][delay_kind][number], slew))
+                offset = threshold_times(waveform, thresholds, np.array([slew]), {state["input_edge"]})[0]
+                scaled = scale_logarithm(vdds, temps, values + offset, vdd, temp,
+                                         f"{what} {delay_kind} at slew {slew:g}", anchors.step)
+                delays[number, row] = scaled - offset
+
+            # slews: rows of one grid together, each anchor's table along input slew
+            found = slew_tables({place: (arc["index_1"], by_place[place][slew_kind][number])
+                                 for place, arc in arcs.items()}, f"{what} {slew_kind}")
+            for (vdds, temps), chosen in grids.items():
+                listed = [found[place] for place in places(vdds, temps)]
+                transitions[number, chosen] = scale_slews(vdds, temps, [listed[a * len(temps):(a + 1) * len(temps)]
+                                                                       for a in range(len(vdds))],
+                                                          vdd, temp, slews[chosen], f"{what} {slew_kind}",
+                                                          anchors.step)
+        tables[delay_kind] = delays.max(axis=0)
+        tables[slew_kind] = transitions.max(axis=0)
+    return ArcTables(first["related_pin"], first["timing_sense"], slews, loads,
+                     {kind: tables[kind] for kind in TABLE_KINDS})
 
 
-def row_of(arc: dict, kind: str, slew: float) -> np.ndarray:
+def state_label(state: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in state.items() if pin != "input_edge") or "none"
+
+
+def shared_states(arcs: dict, name: str, edge: str) -> list:
+    """The states every anchor swept for one output edge; an anchor that swept others fails by state and place."""
+    (first_place, first) = next(iter(arcs.items()))
+    states = first["swept"][edge]
+    for place, arc in arcs.items():
+        swept = arc["swept"][edge]
+        if swept == states:
+            continue
+        extra = [state for state in swept if state not in states]
+        missing = [state for state in states if state not in swept]
+        told = (f"sweeps state {state_label(extra[0])}" if extra else f"sweeps no state {state_label(missing[0])}"
+                if missing else "sweeps its states in another order")
+        raise ScaleError(f"{name} {edge} at {place[0]:g} V, {place[1]:g} C {told}, unlike the anchor at "
+                         f"{first_place[0]:g} V, {first_place[1]:g} C")
+    return states
+
+
+def state_tables(arcs: dict, name: str, edge: str, paths: dict) -> dict:
+    """Each anchor's tables of the swept states of one output edge, by kind; a garbled record fails by place
+    and path."""
+    found = {}
+    for place, arc in arcs.items():
+        if len(arc["swept"][edge]) == 1:
+            found[place] = {kind: np.array(arc["tables"][kind], dtype=float)[np.newaxis]
+                            for kind in TABLE_KINDS_BY_EDGE[edge]}
+            continue
+        where = f"{name} {edge} at {place[0]:g} V, {place[1]:g} C"
+        try:
+            found[place] = arc_states(arc, f"{where} ({paths[place]})" if place in paths else where)[edge].tables
+        except RecordError as error:
+            raise ScaleError(str(error)) from None
+    return found
+
+
+def row_of(arc: dict, table, slew: float) -> np.ndarray:
     row = [float(value) for value in arc["index_1"]].index(slew)
-    return np.array(arc["tables"][kind][row], dtype=float)
+    return np.array(table[row], dtype=float)
 

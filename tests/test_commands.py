@@ -383,6 +383,13 @@ def test_budget(recorded, tmp_path):
 
 
 def test_anchors(flow, recorded):
+    # the held-out corner's own run, set aside while the anchors are whole, since
+    # the scaler refuses anchors that swept other states
+    direct_run(flow, 1.0)
+    direct = flow / "out" / "char" / "tt_000C_1v65.json"
+    held = direct.read_text()
+    direct.unlink()
+
     # two side states swept at one anchor
     path = flow / "out" / "char" / "tt_125C_1v80.json"
     content = json.loads(path.read_text())
@@ -392,7 +399,7 @@ def test_anchors(flow, recorded):
     # without, then with the held-out corner's own run
     recording = recorded("anchors")
     recording.run("anchors", "case.toml")
-    direct_run(flow, 1.0)
+    direct.write_text(held)
     recording.run("anchors", "case.toml")
     recording.check()
 

@@ -241,15 +241,18 @@ ONE_CORNER = [3e-11, 1e-11, 1e-11, 1e-11]
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_state_slowest_at_one_corner_of_one_anchor_is_swept_at_every_anchor(order):
-    agreeing, disagreeing, direct, other_cell = anchor_job(), anchor_job(), anchor_job(anchor=False), anchor_job("nand")
+    agreeing, disagreeing, other_cell = anchor_job(), anchor_job(), anchor_job("nand")
+    direct, lone = anchor_job(anchor=False), anchor_job("nor", anchor=False)
     fill_slower(agreeing, "fall", [LOW, HIGH])
     fill_slower(disagreeing, "fall", [ONE_CORNER, HIGH])
-    fill_slower(direct, "fall", [LOW, HIGH])
     fill_slower(other_cell, "fall", [ONE_CORNER, HIGH])
-    for job in (agreeing, disagreeing, direct, other_cell):
+    for job in (direct, lone):
+        fill_slower(job, "fall", [LOW, HIGH])
+    for job in (agreeing, disagreeing, direct, other_cell, lone):
         fill_slower(job, "rise", [HIGH, LOW])
-    jobs = [agreeing, disagreeing, direct] if order == 0 else [disagreeing, direct, agreeing]
-    choose_states(direct)
+    jobs = [agreeing, disagreeing, direct, lone] if order == 0 else [lone, disagreeing, direct, agreeing]
+    for job in (direct, lone):
+        choose_states(job)
     share_states(jobs)
     share_states([other_cell])
 
@@ -257,8 +260,11 @@ def test_state_slowest_at_one_corner_of_one_anchor_is_swept_at_every_anchor(orde
     assert agreeing.swept[(0, "fall")] == disagreeing.swept[(0, "fall")] == cases(agreeing, "fall")
     # rise: both anchors pick state 0 everywhere, so it is swept alone
     assert agreeing.swept[(0, "rise")] == disagreeing.swept[(0, "rise")] == [cases(agreeing, "rise")[0]]
-    # a direct run keeps its own choice, and another cell's anchors their own union
-    assert direct.swept[(0, "fall")] == [cases(direct, "fall")[1]]
+    # a direct run adds the union to its own choice; one without anchors keeps its own
+    assert direct.swept[(0, "fall")] == cases(direct, "fall")
+    assert direct.swept[(0, "rise")] == [cases(direct, "rise")[0]]
+    assert lone.swept[(0, "fall")] == [cases(lone, "fall")[1]]
+    # another cell's anchors take their own union
     assert other_cell.swept[(0, "fall")] == cases(other_cell, "fall")
 
 

@@ -318,6 +318,9 @@ def share_states(jobs: list[Job]) -> None:
     The union is taken per arc and output edge, in state order, so the
     scaler finds the same states at every anchor and can scale each apart.
     A state that wins no corner of any anchor is run at the corners only.
+    A corner run directly keeps its own states and adds the union, so that
+    it is compared with the scaled tables on every state they were scaled
+    from.
     """
     unions: dict = {}
     for job in jobs:
@@ -328,11 +331,11 @@ def share_states(jobs: list[Job]) -> None:
                 key = (job.bench.cell, job.bench.netlist, arc_index, output_edge)
                 unions.setdefault(key, set()).update(corner_winners(job, arc_index, plan, output_edge))
     for job in jobs:
-        if not job.anchor:
-            continue
         for arc_index, plan in enumerate(job.arcs):
             for output_edge in EDGES:
-                union = unions[(job.bench.cell, job.bench.netlist, arc_index, output_edge)]
+                union = unions.get((job.bench.cell, job.bench.netlist, arc_index, output_edge), set())
+                if not job.anchor:
+                    union = union | set(job.swept[(arc_index, output_edge)])
                 job.swept[(arc_index, output_edge)] = [case for case in arc_cases(arc_index, plan, output_edge)
                                                        if case in union]
 

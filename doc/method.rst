@@ -248,14 +248,14 @@ points missed in its wide rows. Its figures stand in ``signoff/pending``.
 
 The side states of an arc are the assignments of the other inputs for which the output follows the related
 pin with the arc's sense, restricted by ``when`` where the timing group has one. Every state is run at the
-four table corners. At a corner run directly, where one state has both the longest delay and the longest
-slew at all four, only that state is run over the rest of the table; otherwise every state is run. The
-anchors of a flow share their states instead: every state that has the longest delay or the longest slew
-at some table corner of some anchor is run over the whole table at every anchor of the arc, and the other
-states are run at the corners only. A corner run directly adds the anchors' states of its cell to its
-own, so that the held-out check compares it with the scaled tables on every state they were scaled from.
-At each point the delay is the longest over the states run and the slew the longest over states, so both
-tables bound every state. The two can come from different states: a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its
+four table corners. Where one state has both the longest delay and the longest slew at all four, only
+that state is run over the rest of the table; otherwise every state is run. At each point the delay is
+the longest over the states run and the slew the longest over states, so both tables bound every state.
+The anchors of a flow then share their states: every state that gives the delay or the slew at some
+point of some anchor is run over the whole table at every anchor of the arc (the pass of shared side
+states), and a state that gives no point of any anchor is dropped from the anchors' records. A corner run
+directly adds the anchors' states of its cell to its own, so that the held-out check compares it with the
+scaled tables on every state they were scaled from. The two can come from different states: a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its
 longest delay (909 ps) in one state and a slew 30 % longer than that state's in another. mux2i_1 has two
 states for A0 and for A1, and its S pin has two timing groups, one for each sense, with one state each. Of
 two equal values the state listed first wins, in the order of the arc's side states.

@@ -17,8 +17,9 @@ class BudgetError(TavisError, RuntimeError):
 
 
 # Passes of the engine as recorded, and as the budget names them
-STAGES = {"corners": "table corners", "table": "table sweep", "capacitance": "capacitance"}
-PASSES = ("table corners", "table sweep", "retries", "capacitance")
+STAGES = {"corners": "table corners", "table": "table sweep", "states": "shared side states",
+          "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "shared side states", "retries", "capacitance")
 
 
 @dataclass(frozen=True)

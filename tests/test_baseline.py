@@ -246,7 +246,8 @@ def write_record(config, name, vdd, temp):
     path = Path(config.output) / "char" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": {"name": name, "process": "tt", "vdd": vdd, "temp": temp},
-                                "ngspice": "case", "build": {"netlist": "extracted", "refinement": None},
+                                "ngspice": "case", "build": {"netlist": "extracted", "refinement": None,
+                                                             "side_states": "shared by the anchors"},
                                 "cells": {"sky130_fd_sc_hd__inv_1": entry}}))
     return path
 

@@ -12,7 +12,7 @@ from tavis.characterise.engine import (POINTS_PER_DECK, SETTLED, Characterisatio
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
 from tavis.config import Corner
-from tavis.logic.arcs import Case, arcs_for_output
+from tavis.logic.arcs import EDGES, Case, arcs_for_output
 from tavis.spice.runner import DeckResult
 
 SLEWS = np.array([0.01, 1.5])
@@ -231,8 +231,16 @@ def anchor_job(cell="mux", anchor=True):
 
 
 def fill_slower(job, output_edge, delays):
-    """Delays as given, and slews half of them, so one state wins both at each corner."""
+    """Delays as given, and slews half of them, so one state gives both at each point."""
     fill(job, output_edge, delays, [[delay / 2 for delay in row] for row in delays])
+
+
+def swept_and_shared(jobs):
+    """Each job's own states, its tables over them, then the states the anchors share."""
+    for job in jobs:
+        choose_states(job)
+        assemble(job)
+    share_states(jobs)
 
 
 LOW, HIGH = [1e-11] * 4, [2e-11] * 4
@@ -240,7 +248,7 @@ ONE_CORNER = [3e-11, 1e-11, 1e-11, 1e-11]
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_state_slowest_at_one_corner_of_one_anchor_is_swept_at_every_anchor(order):
+def test_state_slowest_at_one_point_of_one_anchor_is_swept_at_every_anchor(order):
     agreeing, disagreeing, other_cell = anchor_job(), anchor_job(), anchor_job("nand")
     direct, lone = anchor_job(anchor=False), anchor_job("nor", anchor=False)
     fill_slower(agreeing, "fall", [LOW, HIGH])
@@ -251,12 +259,10 @@ def test_state_slowest_at_one_corner_of_one_anchor_is_swept_at_every_anchor(orde
     for job in (agreeing, disagreeing, direct, other_cell, lone):
         fill_slower(job, "rise", [HIGH, LOW])
     jobs = [agreeing, disagreeing, direct, lone] if order == 0 else [lone, disagreeing, direct, agreeing]
-    for job in (direct, lone):
-        choose_states(job)
-    share_states(jobs)
-    share_states([other_cell])
+    swept_and_shared(jobs)
+    swept_and_shared([other_cell])
 
-    # state 0 wins one delay corner at one anchor, and joins both in state order
+    # state 0 gives one point of one anchor, and joins both in state order
     assert agreeing.swept[(0, "fall")] == disagreeing.swept[(0, "fall")] == cases(agreeing, "fall")
     # rise: both anchors pick state 0 everywhere, so it is swept alone
     assert agreeing.swept[(0, "rise")] == disagreeing.swept[(0, "rise")] == [cases(agreeing, "rise")[0]]
@@ -273,27 +279,41 @@ def test_anchors_agreeing_on_one_state_sweep_it_alone():
     for job in (first, second):
         fill_slower(job, "fall", [LOW, HIGH])
         fill_slower(job, "rise", [LOW, HIGH])
-    share_states([first, second])
+    swept_and_shared([first, second])
     assert first.swept == second.swept == {(0, "fall"): [cases(first, "fall")[1]],
                                            (0, "rise"): [cases(first, "rise")[1]]}
 
 
-def test_union_leaves_out_the_states_that_win_no_corner_of_any_anchor():
-    # a222oi A1 has nine side states: one wins every corner of the first anchor, another one delay
-    # corner of the second, and the other seven are run at the corners only
-    arcs = arcs_for_output("!((A1&A2) | (B1&B2) | (C1&C2))", "Y", ["A1", "A2", "B1", "B2", "C1", "C2"],
-                           [{"related_pin": "A1", "timing_sense": "negative_unate"}])
-    plan = ArcPlan(arcs[0], SLEWS, LOADS)
-    first, second = Job(Anchored("a222oi"), [plan], anchor=True), Job(Anchored("a222oi"), [plan], anchor=True)
-    states = arc_cases(0, plan, "fall")
-    assert len(states) == 9
-    fill_slower(first, "fall", [HIGH] + [LOW] * 8)
-    fill_slower(second, "fall", [HIGH] + [LOW] * 3 + [[3e-11, 1e-11, 1e-11, 1e-11]] + [LOW] * 4)
-    for job in (first, second):
-        fill_slower(job, "rise", [HIGH] + [LOW] * 8)
-    share_states([first, second])
-    assert first.swept[(0, "fall")] == second.swept[(0, "fall")] == [states[0], states[4]]
-    assert first.swept[(0, "rise")] == [arc_cases(0, plan, "rise")[0]]
+# a222oi A1 on a 3 by 3 grid: nine side states
+A222OI = arcs_for_output("!((A1&A2) | (B1&B2) | (C1&C2))", "Y", ["A1", "A2", "B1", "B2", "C1", "C2"],
+                         [{"related_pin": "A1", "timing_sense": "negative_unate"}])[0]
+GRID = [(i, j) for i in range(3) for j in range(3)]
+
+
+def a222oi_job(fall: dict):
+    """fall maps a state index to its delays on the grid (row by row); every other state is 100 ps."""
+    plan = ArcPlan(A222OI, np.array([0.01, 0.1, 1.5]), np.array([0.0005, 0.01, 0.09]))
+    job = Job(Anchored("a222oi"), [plan], anchor=True)
+    for output_edge in EDGES:
+        for number, case in enumerate(arc_cases(0, plan, output_edge)):
+            delays = fall.get(number, [1e-10] * 9) if output_edge == "fall" else [1e-10 + 1e-12 * (number == 0)] * 9
+            for (i, j), delay in zip(GRID, delays):
+                start = Ramp().input_threshold_time(plan.slews[i], case.input_edge)
+                job.edges[(case, (i, j))] = Edge(start + delay, start + delay * 0.75, start + delay * 1.25)
+    return job
+
+
+def test_state_slowest_only_inside_the_table_joins_the_union():
+    # at the first anchor state 0 wins three corners and state 1 the fourth, so every state is run there
+    # and state 2 gives the centre alone; at the second state 0 wins every corner
+    mixed = a222oi_job({0: [1.5e-10, 1e-10, 1.5e-10, 1e-10, 1e-10, 1e-10, 1.5e-10, 1e-10, 1e-10],
+                        1: [1e-10] * 8 + [1.5e-10],
+                        2: [1e-10] * 4 + [1.1e-10] + [1e-10] * 4})
+    alone = a222oi_job({0: [1.5e-10] * 9})
+    swept_and_shared([mixed, alone])
+    states = arc_cases(0, mixed.arcs[0], "fall")
+    assert mixed.swept[(0, "fall")] == alone.swept[(0, "fall")] == states[:3]
+    assert len(states) == 9 and mixed.swept[(0, "rise")] == [arc_cases(0, mixed.arcs[0], "rise")[0]]
 
 
 # --- Corner order and opening windows ----------------------------------------

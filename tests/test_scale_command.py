@@ -19,6 +19,8 @@ TEMPS = (-40, 25, 125)
 SLEWS = [0.01, 1.5]
 LOADS = [0.0005, 0.05]
 
+BUILT = {"netlist": "extracted", "refinement": None, "side_states": "shared by the anchors"}
+
 # the extracted netlists' folder is filled in, as the case cannot know where the tests lie
 CONFIG = (Path(__file__).parent / "cases" / "config" / "scaled.toml").read_text().replace("EXTRACTED", str(EXTRACTED))
 
@@ -37,8 +39,7 @@ def record(vdd, temp, scale=1.0):
     cell = {"output": "Y", "arcs": [arc], "capacitance": {"A": {"rise": 0.002 * base, "fall": 0.0019 * base}}}
     name = ("n40" if temp < 0 else f"{temp:03d}") + f"C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
     return f"tt_{name}", {"corner": {"name": f"tt_{name}", "process": "tt", "vdd": vdd, "temp": float(temp)},
-                          "ngspice": "case", "build": {"netlist": "extracted", "refinement": None},
-                          "cells": {"sky130_fd_sc_hd__inv_1": cell}}
+                          "ngspice": "case", "build": BUILT, "cells": {"sky130_fd_sc_hd__inv_1": cell}}
 
 
 @pytest.fixture
@@ -184,7 +185,9 @@ def test_anchors_of_two_ngspice_versions_fail(flow, capsys):
 
 @pytest.mark.parametrize("field, value, words", [
     ("corner", {"name": "tt_000C_1v65", "process": "tt", "vdd": 1.65, "temp": 5.0}, "holds tt at 1.65 V, 5.0 C"),
-    ("build", {"netlist": "plain", "refinement": None}, "was built from"),
+    ("build", BUILT | {"netlist": "plain"}, "was built from"),
+    # a record of a build before the anchors shared their side states
+    ("build", {"netlist": "extracted", "refinement": None}, "was built from"),
 ])
 def test_direct_record_of_another_corner_or_build_fails(flow, capsys, field, value, words):
     direct_run(flow, 1.0)

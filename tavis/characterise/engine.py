@@ -38,8 +38,8 @@ def capacitance_step(ramp: float, slew: float) -> float:
 
 
 # Pass names as progress and interruption lines print them
-PASS_NAMES = {"corners": "table corners", "table": "table sweep", "centres": "grid-cell centres",
-              "capacitance": "capacitance"}
+PASS_NAMES = {"corners": "table corners", "table": "table sweep", "states": "shared side states",
+              "centres": "grid-cell centres", "capacitance": "capacitance"}
 
 
 class CharacterisationError(TavisError, RuntimeError):
@@ -291,36 +291,30 @@ def corner_pass(jobs: list[Job], runner, progress=None, sources: dict | None = N
     run_probes(jobs, wanted, runner, "corners", progress=progress, where=where)
 
 
-def corner_winners(job: Job, arc_index: int, plan: ArcPlan, output_edge: str) -> list:
-    """States with the longest delay or the longest slew at some table corner, in state order."""
-    all_cases = arc_cases(arc_index, plan, output_edge)
-    winners = set()
-    for i, j in table_corners(plan):
-        delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
-        slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
-        winners.add(pick_slowest(delays)[0])
-        winners.add(pick_slowest(slews)[0])
-    return [case for case in all_cases if case in winners]
-
-
 def choose_states(job: Job) -> None:
     """Keep one state where it has the longest delay and the longest slew at all four table corners, else all."""
     for arc_index, plan in enumerate(job.arcs):
         for output_edge in EDGES:
-            winners = corner_winners(job, arc_index, plan, output_edge)
-            job.swept[(arc_index, output_edge)] = (winners if len(winners) == 1
-                                                   else arc_cases(arc_index, plan, output_edge))
+            all_cases = arc_cases(arc_index, plan, output_edge)
+            winners = set()
+            for i, j in table_corners(plan):
+                delays = {case: delay_of(job, case, (i, j), plan.slews[i]) for case in all_cases}
+                slews = {case: job.edges[(case, (i, j))].slew for case in all_cases}
+                winners.add(pick_slowest(delays)[0])
+                winners.add(pick_slowest(slews)[0])
+            job.swept[(arc_index, output_edge)] = list(winners) if len(winners) == 1 else all_cases
 
 
 def share_states(jobs: list[Job]) -> None:
-    """Every anchor of a cell sweeps the union of the states that win a table corner at some anchor.
+    """Every anchor of a cell sweeps the union of the states that give some point of some anchor's tables.
 
-    The union is taken per arc and output edge, in state order, so the
-    scaler finds the same states at every anchor and can scale each apart.
-    A state that wins no corner of any anchor is run at the corners only.
-    A corner run directly keeps its own states and adds the union, so that
-    it is compared with the scaled tables on every state they were scaled
-    from.
+    The union is taken per arc and output edge from the picks of the
+    assembled tables, in state order, so the scaler finds the same states
+    at every anchor and can scale each apart. A state that gives no point
+    of any anchor is dropped from the anchors' sweeps and stays at the
+    table corners. A corner run directly keeps its own states and adds the
+    union, so that it is compared with the scaled tables on every state
+    they were scaled from.
     """
     unions: dict = {}
     for job in jobs:
@@ -328,8 +322,9 @@ def share_states(jobs: list[Job]) -> None:
             continue
         for arc_index, plan in enumerate(job.arcs):
             for output_edge in EDGES:
-                key = (job.bench.cell, job.bench.netlist, arc_index, output_edge)
-                unions.setdefault(key, set()).update(corner_winners(job, arc_index, plan, output_edge))
+                swept = job.swept[(arc_index, output_edge)]
+                picked = {swept[int(number)] for pick in job.picks[(arc_index, output_edge)] for number in pick.flat}
+                unions.setdefault((job.bench.cell, job.bench.netlist, arc_index, output_edge), set()).update(picked)
     for job in jobs:
         for arc_index, plan in enumerate(job.arcs):
             for output_edge in EDGES:
@@ -340,7 +335,7 @@ def share_states(jobs: list[Job]) -> None:
                                                        if case in union]
 
 
-def full_pass(jobs: list[Job], runner, progress=None) -> None:
+def full_pass(jobs: list[Job], runner, progress=None, stage: str = "table") -> None:
     wanted = {}
     for index, job in enumerate(jobs):
         items = []
@@ -363,7 +358,7 @@ def full_pass(jobs: list[Job], runner, progress=None) -> None:
                             probe = case_probe(case, state_index, (i, j), slew, load, step, stop)
                             items.append((case, (i, j), probe))
         wanted[index] = items
-    run_probes(jobs, wanted, runner, "table", progress=progress)
+    run_probes(jobs, wanted, runner, stage, progress=progress)
 
 
 def slowest_state(values: np.ndarray, cases: list) -> tuple[np.ndarray, np.ndarray]:
@@ -470,17 +465,20 @@ def largest(values: dict) -> float:
 
 
 def sweep(jobs: list[Job], runner, progress=None) -> None:
-    """Tables on the planned grid: table corners corner by corner, side states (the anchors' union), then the rest."""
+    """Tables on the planned grid: table corners corner by corner, each corner's own states, then the
+    states the anchors share."""
     finished: list[Job] = []
     for wave in corner_waves(jobs):
         sources = {index: nearest_finished(jobs[index], finished) for index in wave}
         corner_pass(jobs, runner, progress, sources)
         finished += [jobs[index] for index in wave]
     for job in jobs:
-        if not job.anchor:
-            choose_states(job)
-    share_states(jobs)
+        choose_states(job)
     full_pass(jobs, runner, progress)
+    for job in jobs:
+        assemble(job)
+    share_states(jobs)
+    full_pass(jobs, runner, progress, "states")
     for job in jobs:
         assemble(job)
 

@@ -33,11 +33,12 @@ class Anchors:
 
 
 def built_from(config) -> dict:
-    """What a record's tables depend on beyond its corner: the netlists and the added index points."""
+    """What a record's tables depend on beyond its corner: the netlists, the added index points and the rule
+    that chose its side states."""
     refinement = None
     if config.refinement is not None:
         refinement = hashlib.sha256(Path(config.refinement).read_bytes()).hexdigest()[:16]
-    return {"netlist": config.netlist, "refinement": refinement}
+    return {"netlist": config.netlist, "refinement": refinement, "side_states": "shared by the anchors"}
 
 
 def read_corner_record(config, corner, what: str) -> dict:

@@ -750,8 +750,54 @@ as the parts they concern are built; the following table gives each case's state
    * - G5
      - sweeping every state swept anywhere at every anchor takes the release flow past its budget
      - high
-     - not built yet; counted by a script outside the project on the state records of the release build
-       of 2c8d6f4 (written again from its cache), sweeping at every anchor the states picked at some point
-       of some anchor would add 6,255 points of a222oi_1 and 936 of mux2i_1 beyond the table corners, and
-       drop 61,965 points of a222oi_1 states that are never picked
-     - the union is not built; ``project:open:release-flow-time``
+     - each anchor runs its own states first, then every state that gives some point of some anchor is run
+       at every anchor in a pass of its own, which ran 7,970 points in the release build of c74d575; a
+       first version took the union from the table corners alone and so dropped a222oi_1 states that give
+       only inner points, and a fresh review found it before a release build with it had finished
+     - ``tests/test_engine.py`` (a state of one point of one anchor joins every anchor, an inner-only
+       winner joins, agreeing anchors keep one state, a direct run adds the union);
+       ``tests/test_scale.py`` (a two-state family scaled state by state within 0.1 %, where the slowest
+       table scaled as one misses by more than the bound, and anchors of other states refused);
+       ``make build WORKERS=8`` on a clean clone of c74d575, 26 min 27 s (the scaling report)
+
+12. Review of the shared side states
+===================================
+
+The union of side states over the anchors and the scaling of each state apart (commit b449f10) were
+given to a fresh reviewer with the specification and the change. It worked eight cases through the code,
+six of them as scripts on synthetic jobs and records, and ran no ngspice. Its four findings and their
+state are listed in the following table. The fixes of F1 and F4 were not given to a reviewer again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - the union came from the four table corners, so a state that gives only inner points of an anchor
+       whose corners two states win was no longer run there (a222oi_1, nine states per pin)
+     - high
+     - each anchor runs its own states first, and the union is taken from the picks at every point
+     - ``tests/test_engine.py::test_state_slowest_only_inside_the_table_joins_the_union``
+   * - F2
+     - a corner run directly swept only its own winner while the scaler scaled the union, so the held-out
+       check compared states unlike
+     - medium
+     - a corner run directly adds the anchors' union to its own states (commit 476722f)
+     - ``tests/test_engine.py::test_state_slowest_at_one_point_of_one_anchor_is_swept_at_every_anchor``
+   * - F3
+     - the anchor study refuses a candidate set drawn from two flows whose shared states differ, and a row
+       with an anchor left out keeps states that only that anchor brought in
+     - medium
+     - not fixed
+     - ``project:open:study-shared-states``
+   * - F4
+     - a record built before the change failed with "no side-state record" or a missing state, without
+       saying that the build is older
+     - low
+     - the record's build names its side-state rule, and a record without it is of another build
+     - ``tests/test_scale_command.py::test_direct_record_of_another_corner_or_build_fails``

@@ -267,33 +267,121 @@ input edge), the state that gave the delay and the state that gave the slew at e
 picks are not states of the grid or whose arc table is not the picked state's table at every point.
 ``python reports/side_states.py FOLDER CELL PIN KIND CORNER ...`` prints the state of every point.
 
-Which state gives each point shows why the release flow's polynomial step missed mux2i_1 A0
-rise_transition at tt_n15C_1v18 (1.5 ns, 0.5 fF, +6.60 %). The records of the release build of 2c8d6f4,
-written again from its cache at the code of this section, give the states in the following table.
+In the release build of commit c74d575 (``make build WORKERS=8`` on a clean clone), 11 of the 50 arcs
+and output edges of the eight cells share more than one state, as listed in the following table, which
+``python reports/state_union.py config/release.toml`` printed. Every other arc and edge has one state at
+every anchor and keeps a single table. The point counts are over the 50 anchors.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30 50
+   :widths: 14 8 8 40 15 15
+
+   * - cell
+     - pin
+     - edge
+     - states (other inputs)
+     - delay points
+     - slew points
+   * - mux2i_1
+     - A0
+     - rise
+     - A1 = 0, A1 = 1 (S = 0)
+     - 0 / 2800
+     - 1775 / 1025
+   * - mux2i_1
+     - A0
+     - fall
+     - A1 = 0, A1 = 1 (S = 0)
+     - 2800 / 0
+     - 305 / 2495
+   * - mux2i_1
+     - A1
+     - rise
+     - A0 = 0, A0 = 1 (S = 1)
+     - 0 / 2800
+     - 1848 / 952
+   * - mux2i_1
+     - A1
+     - fall
+     - A0 = 0, A0 = 1 (S = 1)
+     - 2800 / 0
+     - 474 / 2326
+   * - a222oi_1
+     - A1
+     - rise
+     - B1 B2 C1 C2 = 1000, 1010 (A2 = 1)
+     - 0 / 2450
+     - 4 / 2446
+   * - a222oi_1
+     - A1
+     - fall
+     - B1 B2 C1 C2 = 0000, 1000, 1010 (A2 = 1)
+     - 2450 / 0 / 0
+     - 0 / 20 / 2430
+   * - a222oi_1
+     - A2
+     - fall
+     - B1 B2 C1 C2 = 0000, 1000, 1010 (A1 = 1)
+     - 2450 / 0 / 0
+     - 0 / 19 / 2431
+   * - a222oi_1
+     - B1
+     - rise
+     - C1 C2 = 00, 10 (A1 = 1, A2 = 0, B2 = 1)
+     - 0 / 2450
+     - 9 / 2441
+   * - a222oi_1
+     - B1
+     - fall
+     - C1 C2 = 00, 10 (A1 = 1, A2 = 0, B2 = 1)
+     - 2450 / 0
+     - 0 / 2450
+   * - a222oi_1
+     - B2
+     - rise
+     - C1 C2 = 00, 10 (A1 = 1, A2 = 0, B1 = 1)
+     - 0 / 2450
+     - 2 / 2448
+   * - a222oi_1
+     - B2
+     - fall
+     - C1 C2 = 00, 10 (A1 = 1, A2 = 0, B1 = 1)
+     - 2450 / 0
+     - 2 / 2448
+
+The delay of each of these comes from one state at every point of every anchor, and only the slew moves
+between states. The state a point takes explains the release flow's earlier miss of mux2i_1 A0
+rise_transition at tt_n15C_1v18 (1.5 ns, 0.5 fF, +6.60 % with the polynomial step, +3.22 % with
+``makima`` scaling the slowest table), whose values in the same build are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
 
    * - corner
-     - states swept for A0 rise
-     - A0 rise_transition at 1.5 ns and 0.5 fF
-   * - 0 C, 1.20 V (anchor)
-     - A1 = 0 and A1 = 1 (S = 0)
-     - 350.2 ps from A1 = 0 (A1 = 1 gives 336.2 ps); every other point of the table from A1 = 1
+     - A1 = 0
+     - A1 = 1
+     - rise_transition at 1.5 ns and 0.5 fF
    * - 0 C, 1.15 V (anchor)
-     - A1 = 1
+     - 384.4 ps
      - 402.4 ps
+     - 402.4 ps from A1 = 1
+   * - 0 C, 1.20 V (anchor)
+     - 350.2 ps
+     - 336.2 ps
+     - 350.2 ps from A1 = 0
    * - -15 C, 1.18 V (direct run)
-     - A1 = 1
+     - 370.0 ps
      - 393.4 ps
+     - 393.4 ps from A1 = 1
+   * - -15 C, 1.18 V (scaled state by state)
+     - 373.1 ps
+     - 401.2 ps
+     - 401.2 ps, +1.98 %
 
-The slower state changes between anchors at that one point, so the slowest table has a corner that moves
-between them. The local step in temperature brought the point within the bound (64 %), so the switch is
-not enough to miss there, but the anchor study finds the same kind of switch at its worst point: mux2i_1
-A1 rise_transition at -40 C, 1.5 ns and 0.5 fF is 458.0 ps from A0 = 1 alone at 1.20 V, and 309.8 ps
-from A0 = 0 at 1.30 V, where A0 = 1 gives 297.9 ps. The direct run at 1.25 V sweeps A0 = 1 alone
-(345.5 ps), and the scaled value is 4.92 % above it.
+The slower state changes between the anchors at 1.15 V and 1.20 V at this one point, so the slowest table
+has a bend that moves between them. Scaled state by state, the point is 40 % of the bound, and what is
+left is the scaling of A1 = 1 alone along temperature.
 
 6. Input capacitance
 ====================

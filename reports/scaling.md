@@ -2,15 +2,12 @@
 
 The release flow's anchors (all eight cells at 1.00, 1.05, 1.10, 1.15, 1.20, 1.30, 1.40, 1.55, 1.70 and
 1.80 V and at -40, 0, 50, 100 and 125 C, 50 anchors) and its direct runs at the five held-out corners
-were characterised by `make build WORKERS=8` on a clean clone of commit 2c8d6f4 (3,342 s of
-characterisation on eight workers, nothing from the cache). Only the scaler changed after that run, so
-its records were scaled again at commit d0c0e54, with the release flow's step along 1/T, `makima`: `tavis
-heldout config/release.toml`, `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis
-histograms`, whose figures are given here. `make build WORKERS=6` on a clean clone of commit 9940407
-then characterised everything afresh on six cores (3,410.6 s) and printed the same held-out figures, kit
-medians and signoff verdict. The CI flow's figure comes from `tavis heldout config/ci.toml`
-on its 24 anchors of inv_1, nand2_1, buf_8 and nor3_2, with the polynomial step, in `.ci/run` on a clean
-clone of commit 9940407 (38 %, buf_8 A rise_transition at 5 ns and 0.5 fF, +1.91 %).
+were characterised by `make build WORKERS=8` on a clean clone of commit c74d575, with nothing from the
+cache and nothing else running on the machine. The anchors of each arc shared their side states there,
+and the scaler scaled each state apart (method, section 5). The same `make build` then ran `tavis heldout
+config/release.toml`, `tavis scale`, `tavis map`, `signoff run signoff/tavis.toml` and `tavis histograms`,
+whose figures are given here, with the release flow's step along 1/T, `makima`. The CI flow's figure
+comes from `tavis heldout config/ci.toml` in `.ci/run` (the CI budget report).
 
 ## 1. Held-out corners
 
@@ -24,12 +21,15 @@ following table, beside the worst point of Liberty's linear k-factors fitted on 
 | tt_000C_1v65 | 6000 | buf_8 A fall_transition (5 ns, 10.8 fF), -0.99 % | 20 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -159.9 % | 3199 % |
 | tt_060C_1v05 | 6000 | buf_8 A fall_transition (2.58 ns, 0.5 fF), -2.11 % | 42 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +165.8 % | 3315 % |
 | tt_100C_1v35 | 6000 | mux2i_1 A1 rise_transition (0.651 ns, 1.1 fF), -1.04 % | 21 % | inv_1 A cell_fall (1.5 ns, 0.5 fF), -121.2 % | 2424 % |
-| tt_n15C_1v18 | 6000 | mux2i_1 A0 rise_transition (1.5 ns, 0.5 fF), +3.22 % | 64 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
+| tt_n15C_1v18 | 6000 | mux2i_1 A0 rise_transition (1.5 ns, 0.5 fF), +1.98 % | 40 % | nand2_1 B rise_transition (1.075 ns, 0.5 fF), +216.0 % | 4319 % |
 | tt_n20C_1v27 | 6000 | xor2_4 B fall_transition (1.5 ns, 0.5 fF), +4.55 % | 91 % | mux2i_1 A1 rise_transition (1.5 ns, 0.5 fF), +249.2 % | 4984 % |
 
-Every cell is written at every held-out corner. With the polynomial in 1/T that the release flow used
-before, on the same records, mux2i_1 missed at tt_n15C_1v18 (A0 rise_transition at 1.5 ns and 0.5 fF,
-+6.60 %, 132 % of the bound), and at tt_n20C_1v27 (1.27 V, -20 C, between the anchor temperatures -40 C
+Every cell is written at every held-out corner. Only tt_n15C_1v18 moved against the earlier records of
+commit 2c8d6f4 scaled at commit d0c0e54, where the slowest table was scaled as one: its worst point, the
+same mux2i_1 point, was +3.22 % (64 %) there. The method (section 5) gives that point state by state.
+
+With the polynomial in 1/T that the release flow used before, on the records of commit 2c8d6f4, mux2i_1
+missed at tt_n15C_1v18 (A0 rise_transition at 1.5 ns and 0.5 fF, +6.60 %, 132 % of the bound), and at tt_n20C_1v27 (1.27 V, -20 C, between the anchor temperatures -40 C
 and 0 C) 22 points missed: mux2i_1 A0 rise_transition at 0.467 ns and 0.5 fF, +7.38 % (148 %), xor2_4 B
 fall_transition at 1.5 ns and 0.5 fF, +6.83 % (137 %), and buf_8 A fall_transition at 1.20 ns and
 0.5 fF, +5.48 % (110 %). Those cells were left out, and the corner could not be mapped without buf_8.
@@ -49,19 +49,20 @@ input slew, and miss by 24 to 50 times the bound.
 
 Before this run, the same check on the 24 anchors (1.00, 1.10, 1.25, 1.45, 1.62 and 1.80 V at -40, 25, 75
 and 125 C) gave the following worst shares of the bound, first with every table point interpolated on
-its own (commit d5d9a23) and then with the slew tables read along input slew (commit fadd64b).
+its own (commit d5d9a23) and then with the slew tables read along input slew (commit fadd64b). The last
+two columns are the 50 anchors with the polynomial in 1/T (commit b3d74fb) and this run.
 
-| corner | 24 anchors, points alone | 24 anchors, slew model | 50 anchors, slew model |
-|---|---:|---:|---:|
-| tt_000C_1v65 | 32 % | 38 % | 20 % |
-| tt_100C_1v35 | 78 % | 53 % | 21 % |
-| tt_060C_1v05 | 91 %, mux2i_1 118 % | 79 % | 33 % |
-| tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % |
-| tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | |
+| corner | 24 anchors, points alone | 24 anchors, slew model | 50 anchors, slew model | 50 anchors, makima, states apart |
+|---|---:|---:|---:|---:|
+| tt_000C_1v65 | 32 % | 38 % | 20 % | 20 % |
+| tt_100C_1v35 | 78 % | 53 % | 21 % | 21 % |
+| tt_060C_1v05 | 91 %, mux2i_1 118 % | 79 % | 33 % | 42 % |
+| tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % | 40 % |
+| tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | | |
 
 The percentiles of the scaler's error per arc class at tt_n20C_1v27, the corner nearest the bound, are
 listed in the following table (433 and 1,067 points a class). At tt_000C_1v65, tt_060C_1v05 and
-tt_100C_1v35 no class has a point beyond 2.11 %, and at tt_n15C_1v18 none beyond 3.22 %. All five tables
+tt_100C_1v35 no class has a point beyond 2.11 %, and at tt_n15C_1v18 none beyond 1.98 %. All five tables
 and histograms are in `build/release/histograms/`.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
@@ -71,18 +72,18 @@ and histograms are in `build/release/histograms/`.
 | positive_unate fall delay | 433 | 0.12 | 0.22 | 0.52 | 0.55 | +0.12 |
 | positive_unate fall slew | 433 | 0.06 | 0.22 | 2.83 | 4.55 | +0.04 |
 | negative_unate rise delay | 1067 | 0.16 | 0.26 | 0.50 | 0.73 | +0.16 |
-| negative_unate rise slew | 1067 | 0.10 | 0.20 | 1.11 | 2.03 | +0.09 |
+| negative_unate rise slew | 1067 | 0.09 | 0.17 | 1.14 | 2.03 | +0.09 |
 | negative_unate fall delay | 1067 | 0.03 | 0.05 | 0.09 | 0.17 | +0.03 |
-| negative_unate fall slew | 1067 | 0.06 | 0.28 | 0.59 | 1.05 | +0.02 |
+| negative_unate fall slew | 1067 | 0.05 | 0.27 | 0.56 | 0.79 | +0.02 |
 
 ## 2. Kit corners and signoff
 
 signoff judged tt_025C_1v80 (scaled between the 0 C and 50 C anchors), tt_100C_1v80 (an anchor), the
 near-threshold corner tt_025C_1v00 (scaled) and the five held-out corners, tt_n20C_1v27 among them as a
-corner of the project's own. At commit d0c0e54 it printed SIGNOFF PASS: liberty 224 of 224 items, logic
+corner of the project's own. In the run of commit c74d575 it printed SIGNOFF PASS: liberty 224 of 224 items, logic
 64 of 64, arcs 1,776 of 1,776, and a median error against the kit's tables of 6.98 % at tt_025C_1v80 and
-6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists), the same medians as with the polynomial
-step. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the following table,
+6.07 % at tt_100C_1v80 (bound 10 % for extracted netlists), the same medians as at commit d0c0e54,
+before the side states were shared. The percentiles against the kit at the scaled tt_025C_1v80 are listed in the following table,
 from the same `tavis histograms` run.
 
 | class | points | median abs (%) | 90th abs (%) | 99th abs (%) | largest abs (%) | signed median (%) |
@@ -103,9 +104,12 @@ reason.
 
 ## 3. Time
 
-`tavis scale config/release.toml --vdd 1.30 --temp 50` wrote one corner of eight cells in 5.0 to 5.2 s in
-three runs at commit d0c0e54 with `makima`, and in 5.1 to 5.2 s in three runs of the same configuration
-without its `step` line (the polynomial), on one core while a study and a CI run used others. Earlier
-runs of the polynomial took 4.1 s and 2.6 s on a quieter machine. Each time includes reading the 12.8 MB
-reference corner. The budget for one corner of eight cells is 10 s, and each flow runs `tavis scale
-CONFIG --vdd 1.30 --temp 50 --budget 10`, which fails past it.
+`make build WORKERS=8` on the clean clone of commit c74d575 took 1,587 s (26 min 27 s) from the start of
+its round trip to the end of its histograms, against the release flow's limit of 60 min on eight cores.
+Its characterisation took 1,348.7 s for 305,665 transients (0.028 to 0.032 s each, `tavis budget`), of
+which the pass of shared side states ran 7,970. On an earlier day the same machine ran a clean build of
+commit 2c8d6f4, before the states were shared, at 0.0758 s a transient, and its characterisation took
+3,342 s, so the gain between the two runs is mostly the machine's, not the method's. `tavis scale
+config/release.toml --vdd 1.30 --temp 50 --budget 10` wrote one corner of eight cells in 2.0 s in that
+build, reading the 12.8 MB reference corner included, against the budget of 10 s for one corner of eight
+cells.

@@ -40,7 +40,7 @@ are listed in the following table. A finding whose part is not built yet names t
        both axes and in the last interval for a function linear in V and in 1/T, and for the polynomial
        one cubic in 1/T, monotone in V); the held-out check ``tavis heldout`` in both flows; the study
        ``tavis study config/release.toml config/dense.toml`` on the dense grid of both axes puts the
-       release flow's 50 anchors at 98 % of the bound, so they are not frozen
+       release flow's 50 anchors at 85 % of the bound, so they are not frozen
        (``project:open:release-anchor-set``), and CI's 24 anchors stand in
        ``project:open:ci-anchor-set``; the anchor study report and review sections 9 and 10
    * - R3
@@ -653,8 +653,8 @@ G6 itself are listed in the following table.
      - high
      - the dense grid gains -30, -20, -10, 25, 75 and 112 C, mux2i_1 and buf_8; the release flow names
        ``makima``, which put every release held-out corner within the bound with all eight cells
-       (tt_n20C_1v27 at 91 %); the study with all anchors is still at 98 %, on the supply axis, so the set
-       is not frozen
+       (tt_n20C_1v27 at 91 %); the study with all anchors was at 98 %, on the supply axis, and with the
+       side states scaled apart at 85 % (buf_8 cell_rise at 1.80 V, 25 C), so the set is not frozen
      - the anchor study report; ``tavis heldout config/release.toml``; ``project:open:release-anchor-set``;
        ``tests/test_study_point.py``
    * - T1

@@ -507,9 +507,10 @@ between each pair of them (-20, 25, 75 and 112 C) and two more in the widest gap
 both axes are judged. The study prints the worst point of each row, the worst by cell and table kind,
 and the worst at each dense temperature, once at the anchor supplies (the step in temperature alone) and
 once between them. A set is frozen only when the worst point with all anchors is within half the bound.
-No set tried is: the release flow's 50 anchors with ``makima`` are at 98 % of the bound, held there by
-mux2i_1 on the supply axis, where the anchors at 1.20 V and 1.30 V sweep different side states (the
-anchor study report). The release set is therefore not frozen, and ``signoff/pending`` says so.
+No set tried is. With the side states scaled apart, the release flow's 50 anchors with ``makima`` are at
+85 % of the bound (buf_8 A cell_rise at 1.80 V and 25 C, whose delay at a slow input is lowest near
+25 C), and the largest set tried, 104 anchors at 13 supplies and eight temperatures, at 51 % (the anchor
+study report). The release set is therefore not frozen, and ``signoff/pending`` says so.
 
 9. Runner and cache
 ===================

@@ -17,19 +17,18 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | command | what it runs |
 |---|---|
 | `make build` | `make roundtrip`, then the release flow: extracts the eight cells' layouts, characterises them at the 50 anchors and directly at the five held-out corners, writes the kit corners tt_025C_1v80 and tt_100C_1v80, the 1.00 V corner and the held-out corners by scaling to `build/release/lib/*.lib`, checks the held-out corners against their direct runs (`tavis heldout`), times one scaled corner (`tavis scale --budget 10`), runs `signoff run signoff/tavis.toml`, and writes the error histograms (`tavis histograms`) |
-| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, four of them at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
+| `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
 On a clean clone of commit 2c8d6f4 with an empty HOME, `make check` (as `.ci/run`, under
 `taskset -c 0,1`) took 35 min 9 s on two cores with the pyenv python3 3.11.7, while a second clean clone
 ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 58 s (the CI budget
-report). On a clean clone of commit 440132c, `make build WORKERS=8` with an empty HOME took 49 min 55 s
-on all eight cores, of which 41 min 6 s were the characterisation of eight cells at the 50 anchors and at
-the four held-out corners. On a clean clone of commit 2c8d6f4, with the fifth held-out corner, it took
-67 min 13 s, of which 3,342 s were the characterisation, over the release limit. ngspice ran 0.0758 s per
-transient there, against 0.0572 s in a build of the release configuration of bcf91eb earlier that day on
-the same machine, and the limit stands open in `signoff/pending`. The limits are 45 min for CI on two
-cores and 60 min for the release flow on eight.
+report). On a clean clone of commit c74d575 with an empty HOME, `make build WORKERS=8` took 26 min 27 s
+on all eight cores with nothing else running, of which 1,348.7 s were the characterisation of eight
+cells at the 50 anchors and at the five held-out corners (the scaling report). ngspice ran 0.028 to
+0.032 s per transient there, against 0.0758 s in a clean build of commit 2c8d6f4 on an earlier day, which
+took 67 min 13 s, so the time of a build depends on the day's machine as much as on the method. The
+limits are 45 min for CI on two cores and 60 min for the release flow on eight.
 
 A rebuild of the release configuration with every deck in the cache characterises in 24.8 s (median of
 five runs on eight workers at commit 2c8d6f4), against 301.1 s at commit bcf91eb, as the rebuild report
@@ -110,13 +109,14 @@ Open items stand in `signoff/pending`, one row each, and `make check` prints the
 `signoff run signoff/ci.toml` reads the three written corners with OpenSTA and Yosys, checks their logic,
 simulates every delay and slew table on and off the grid and every pin capacitance in ngspice, compares the
 tt_025C_1v80 tables with the kit's (median error), and plants the fault "supply and temperature axes
-swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line is `SIGNOFF OPEN`,
-not `SIGNOFF PASS`, because mux2i_1 has no anchors in CI and so is not in the scaled tt_000C_1v65. The release flow writes every cell at the anchors, the kit corners, the near-threshold corner
+swapped in the scaler", which its arcs check must catch at tt_000C_1v65. Its last line at commit 62619b9
+was `SIGNOFF PASS`, with all five cells in the scaled tt_000C_1v65 (the CI budget report). The release
+flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
 median at both kit corners. With the release flow's step along 1/T (`makima`), every cell is written at
-all five held-out corners, and its last line at commit d0c0e54 was `SIGNOFF PASS` (the scaling report).
+all five held-out corners, and its last line at commit c74d575 was `SIGNOFF PASS` (the scaling report).
 The anchor study, on a dense grid between the anchors on both axes, puts the release flow's 50 anchors
-at 98 % of the bound, beyond the 50 % needed to freeze them, and `signoff/pending` names it with CI's 24
+at 85 % of the bound, beyond the 50 % needed to freeze them, and `signoff/pending` names it with CI's 24
 anchors (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
 flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
 as a `project:unbuilt` row with the other unbuilt parts. Nothing is signed off until the last line reads

@@ -129,7 +129,8 @@ frozen; `signoff/pending` holds the figure. By cell and table kind the worst are
 1.25 V, 0 C on the supply axis), then mux2i_1 fall_transition (65 %); every other kind of every cell is
 within 49 %. The rows with one anchor left out reach 470 % (without 50 C, buf_8 cell_rise at 1.80 V) and
 338 % (without 0 C), so no anchor can be spared either. Every release held-out corner is within the bound
-with `makima` and all eight cells (the scaling report).
+with `makima` and all eight cells (the scaling report). Section 1.6 gives the same study after the side states were scaled
+apart.
 
 ### 1.5 CI's anchors
 
@@ -140,6 +141,65 @@ fall_transition at 1.15 V, -40 C, 5 ns and 0.5 fF, +12.09 % (242 % of the bound)
 and `makima` gives the same point. On the first dense grid, which had no buf_8, the same set was at 117 %
 (section 2). CI's set is not frozen either, and `signoff/pending` says so; its held-out corner
 tt_000C_1v65 is within the bound (38 %).
+
+### 1.6 Side states scaled apart
+
+From commit e05b5de the anchors of an arc share their side states and the scaler scales each state apart
+(the method, sections 5 and 8). The dense grid was run again at commit c74d575 with that rule, by `tavis
+build config/dense.toml --workers 6` on six cores while `.ci/run` used the other two: 5,996 decks,
+334,076 transients (2,756 of them in the pass of shared side states, 304 from the cache of the release
+build beside it) and 1,400 s in all. `tavis study config/release.toml config/dense.toml` on that grid and
+on the records of the release build of c74d575 (the scaling report) printed the following table in
+16 min 29 s on one core.
+
+| anchor set | points | worst point | direct (ns) | scaled (ns) | error | share of the bound |
+|---|---:|---|---:|---:|---:|---:|
+| all anchors | 421412 | 1.80 V 25 C, buf_8 A cell_rise (5, 0.0005) | 0.046803 | 0.048797 | +4.26 % | 85 % |
+| without 1.05 V | 436792 | 1.05 V -30 C, mux2i_1 A0 cell_rise (1.5, 0.0005) | 2.7619 | 2.8818 | +4.34 % | 87 % |
+| without 1.10 V | 436792 | 1.10 V -10 C, buf_8 A fall_transition (5, 0.0107722) | 0.16195 | 0.17218 | +6.32 % | 126 % |
+| without 1.15 V | 436792 | 1.15 V -40 C, buf_8 A fall_transition (5, 0.0005) | 0.1391 | 0.14511 | +4.32 % | 86 % |
+| without 1.20 V | 436792 | 1.25 V 0 C, buf_8 A fall_transition (1.20236, 0.0005) | 0.05181 | 0.054669 | +5.52 % | 110 % |
+| without 1.30 V | 436792 | 1.30 V -40 C, nor3_2 C rise_transition (1.5, 0.0005) | 0.35739 | 0.38304 | +7.18 % | 144 % |
+| without 1.40 V | 436792 | 1.45 V -20 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.32233 | 0.34263 | +6.30 % | 126 % |
+| without 1.55 V | 436792 | 1.55 V 0 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.39378 | 0.36385 | -7.60 % | 152 % |
+| without 1.70 V | 436792 | 1.70 V 0 C, inv_1 A cell_fall (1.5, 0.0005) | 0.02562 | 0.028264 | +10.32 % | 132 % |
+| without 0 C | 452172 | 1.00 V -10 C, buf_8 A fall_transition (1.20236, 0.232079) | 0.8522 | 0.99637 | +16.92 % | 338 % |
+| without 50 C | 452172 | 1.80 V 50 C, buf_8 A cell_rise (5, 0.0005) | 0.052733 | 0.065138 | +23.52 % | 470 % |
+| without 100 C | 452172 | 1.25 V 100 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.52074 | 0.48501 | -6.86 % | 137 % |
+
+mux2i_1 is no longer the worst cell: its worst point is A1 rise_transition at 1.50 V, -20 C (77 %), and
+the point of section 1.4 (1.25 V, -40 C) is at 60 %. The set is still not frozen. buf_8 holds the two
+worst points, cell_rise at 1.80 V, 25 C (85 %, on the temperature axis, where the delay at a slow input
+and the smallest load is lowest near 25 C: 112, 76, 55, 47, 53, 69 and 104 ps at -40, -20, 0, 25, 50, 75
+and 112 C) and fall_transition at 1.25 V, 0 C (81 %, on the supply axis). No other kind of cell is past
+77 %, and sixteen kinds of the twenty are within half the bound.
+
+Larger sets were judged with `tavis study config/release.toml config/dense.toml --vdd ... --temp ...` on
+the same records. Each place of a candidate set that the dense grid holds is taken from the dense run, so
+every candidate below is made of dense runs alone and all its anchors share the same side states. The
+four ran at once, each on one core, in about 16 to 35 min. The following table gives the worst point
+with all anchors.
+
+| candidate set | anchors | points | worst point | share of the bound |
+|---|---:|---:|---|---:|
+| release supplies, -40, 0, 25, 50, 100 and 125 C | 60 | 390652 | 1.25 V 0 C, buf_8 A fall_transition (1.20236, 0.0005), +4.05 % | 81 % |
+| the same with 1.25 V | 66 | 372196 | 1.00 V -30 C, mux2i_1 S fall_transition (0.650743, 0.0058598), +3.54 % | 71 % |
+| 1.00 to 1.40 V every 50 mV, 1.50, 1.60, 1.70 and 1.80 V, at -40, -20, 0, 25, 50, 100 and 125 C | 91 | 295296 | 1.10 V 75 C, buf_8 A fall_transition (1.20236, 0.0005), +3.14 % | 63 % |
+| the same supplies at -40, -20, 0, 25, 50, 75, 100 and 125 C | 104 | 255308 | 1.10 V -10 C, buf_8 A fall_transition (5, 0.0303861), +2.56 % | 51 % |
+
+Adding 25 C alone moves the worst to the supply axis and makes the cold interval worse (mux2i_1 S
+fall_transition at 1.00 V, -30 C goes from 65 % to 71 %), because `makima` takes its slopes at 0 C from
+the new neighbour. The 104 anchors come within one point of half the bound, and every row with one of
+their anchors left out is past it (62 % to 135 %), but they are more than twice the release set: the
+release build of c74d575 ran 305,665 transients in 1,348.7 s, so they would take about 47 min of
+characterisation on eight cores on that day's machine, and more than twice that at the rate of the
+build of 2c8d6f4. None of these sets was run as a flow. No set is frozen, and `signoff/pending` holds the
+figures.
+
+CI's 24 anchors, now with mux2i_1 among their cells, were judged by `tavis study config/ci.toml
+config/dense.toml` on the records of `.ci/run` at commit 62619b9 in 5 min 18 s. The worst point is the
+same as in section 1.5, buf_8 A fall_transition at 1.15 V, -40 C, 5 ns and 0.5 fF (242 %), and mux2i_1's
+worst is A1 rise_transition at 1.40 V, 0 C, 1.5 ns and 0.5 fF (177 %).
 
 ## 2. The 24 anchors, first dense grid
 

@@ -1,5 +1,41 @@
 # CI budget on two cores
 
+## Run of 62619b9: mux2i_1 at the 24 anchors, with shared side states
+
+From commit 27c672c mux2i_1 is one of CI's anchor cells, so all five cells are characterised at the 24
+anchors and tt_000C_1v65 is written with all five. `.ci/run` on a clean clone of commit 62619b9 with an
+empty HOME exited 0 in 21 min 19 s under `taskset -c 0,1` with the pyenv python3 3.11.7, while `tavis
+build config/dense.toml --workers 6` ran on the other six cores. The limit is 45 min on two cores
+(specification: 60 min). The parts are listed in the following table.
+
+| part | time |
+|---|---|
+| pytest, 1,166 tests and two expected failures | 8 min 24 s |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 557.2 s |
+| `tavis scale config/ci.toml --vdd 1.30 --temp 50 --budget 10` | 2.1 s for the five anchor cells |
+| round trip, subset, Python environment, extraction, `tavis include-check`, `tavis heldout`, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml` and `tavis histograms` | the rest, about 3 min together, not timed apart |
+
+The characterisation ran 45,750 transients at 0.020 to 0.022 s each, against 30,255 at 0.045 to 0.048 s in
+the run of 2c8d6f4 below, so mux2i_1 at the anchors and the pass of shared side states added 15,495, half
+as many again. The machine ran each transient in less than half the time of that day, and at that day's
+rate the characterisation would take about 1,075 s and the whole run about 40 min, which was not run.
+`tavis budget config/ci.toml` printed the following costs per supply.
+
+| supply (V) | decks | from cache | transients | deck seconds | model load (s) | transients (s) | per transient (s) | peak memory (MB) |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.80 | 107 | 0 | 7203 | 177.6 | 16.9 | 159.5 | 0.0221 | 39 |
+| 1.65 | 33 | 0 | 1842 | 45.1 | 5.0 | 39.8 | 0.0216 | 39 |
+| 1.62 | 113 | 0 | 7217 | 172.9 | 16.6 | 155.1 | 0.0215 | 39 |
+| 1.45 | 123 | 0 | 7254 | 174.5 | 18.0 | 155.2 | 0.0214 | 39 |
+| 1.25 | 127 | 0 | 7381 | 177.9 | 19.1 | 157.4 | 0.0213 | 39 |
+| 1.10 | 134 | 0 | 7409 | 171.8 | 18.8 | 151.7 | 0.0205 | 39 |
+| 1.00 | 138 | 0 | 7444 | 173.2 | 19.6 | 152.2 | 0.0204 | 39 |
+
+The held-out check compared 3,076 points at tt_000C_1v65, mux2i_1's among them, and found its worst at
+38 % of the bound (buf_8 A rise_transition at 5 ns and 0.5 fF, +1.91 %), as before mux2i_1 joined.
+signoff ended `SIGNOFF PASS ci` with liberty 57 of 57, logic 15 of 15, arcs 294 of 294, the reference
+check passed at a kit median of 5.66 %, the lock check passed, and the fault caught.
+
 ## Run of 2c8d6f4: interruption, progress within a round, faster rendering and tests of every command
 
 `.ci/run` on a clean clone of commit 2c8d6f4 with an empty HOME exited 0 in 35 min 9 s under

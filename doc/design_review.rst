@@ -766,7 +766,7 @@ as the parts they concern are built; the following table gives each case's state
 The union of side states over the anchors and the scaling of each state apart (commit b449f10) were
 given to a fresh reviewer with the specification and the change. It worked eight cases through the code,
 six of them as scripts on synthetic jobs and records, and ran no ngspice. Its four findings and their
-state are listed in the following table. The fixes of F1 and F4 were not given to a reviewer again.
+state are listed in the following table. The fixes of F1, F3 and F4 were not given to a reviewer again.
 
 .. list-table::
    :header-rows: 1
@@ -793,8 +793,12 @@ state are listed in the following table. The fixes of F1 and F4 were not given t
      - the anchor study refuses a candidate set drawn from two flows whose shared states differ, and a row
        with an anchor left out keeps states that only that anchor brought in
      - medium
-     - not fixed
-     - ``project:open:study-shared-states``
+     - the scaler scales the states that give some point of some anchor in hand, matched by their levels,
+       so anchors may list them in another order or have swept states that give no point there; a
+       leave-one-out row still keeps a state that a remaining anchor picks only inside its table, which a
+       flow built without the left-out anchor might not have run
+     - ``tests/test_scale.py::test_states_matched_by_their_levels_whatever_an_anchor_lists``,
+       ``tests/test_scale.py::test_state_that_gives_no_point_of_the_anchors_in_hand_is_not_scaled``
    * - F4
      - a record built before the change failed with "no side-state record" or a missing state, without
        saying that the build is older

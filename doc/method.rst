@@ -471,7 +471,9 @@ Every side state that the anchors ran over the whole table (section 5) is scaled
 the same way, and the written table holds the longest delay and the longest slew over those states at each
 point, as a direct run does. The slowest state can change between anchors, and the slowest of two smooth
 tables then has a bend that moves between them, which no step in supply or temperature follows. The
-scaler refuses anchors that ran other states for an arc, naming the state and the anchor, and a record
+states scaled are those that give some point of some anchor in hand, matched by their levels and input
+edge, so a set with an anchor left out scales what a flow built without it would have shared. The
+scaler refuses an anchor that did not run one of them, naming the state and both anchors, and a record
 whose state tables are garbled, naming its path.
 
 A slew row that only some anchors carry is scaled from the full grid of the anchors that carry it, and

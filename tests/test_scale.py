@@ -9,7 +9,7 @@ import pytest
 from tavis.characterise.thresholds import Thresholds
 from tavis.liberty import load_library
 from tavis.liberty.header import read_header
-from tavis.scale.corner import Anchors, scale_cell
+from tavis.scale.corner import Anchors, places, scale_cell, shared_states
 from tavis.scale.library import extrapolation
 from tavis.scale.heldout import Point
 from tavis.scale.model import (KELVIN, STEPS, ScaleError, SlewTable, along_temperature, interpolate,
@@ -468,24 +468,60 @@ def test_slowest_table_scaled_alone_misses_where_states_apart_hold(header, vdd, 
     assert worst_share(header, two_state_anchors(header), vdd, temp) < 1e-3
 
 
+def one_state_fall(arc, keep=0):
+    """The falling output of a two-state record as if only one state had been swept."""
+    arc["swept"]["fall"] = [arc["swept"]["fall"][keep]]
+    for kind in ("cell_fall", "fall_transition"):
+        arc["tables"][kind] = arc["state_tables"]["fall"][kind][keep]
+    arc["picks"]["fall"] = {name: [[0] * len(LOADS)] * len(SLEWS) for name in ("delay", "slew")}
+    del arc["state_tables"]["fall"]
+
+
 def test_anchor_lacking_a_state_fails_by_cell_arc_state_and_anchor(header):
     anchors = two_state_anchors(header)
-    arc = anchors.records[(1.45, 75.0)]["case_inv"]["arcs"][0]
-    arc["swept"]["fall"] = arc["swept"]["fall"][:1]
+    one_state_fall(anchors.records[(1.45, 75.0)]["case_inv"]["arcs"][0])
     with pytest.raises(ScaleError, match=r"case_inv A negative_unate fall at 1.45 V, 75 C sweeps no state B=1, "
-                                         r"unlike the anchor at 1 V, -40 C"):
+                                         r"which gives points at the anchor at 1.1 V, 125 C"):
         scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
 
 
-@pytest.mark.parametrize("change, words", [
-    (lambda swept: swept.append({"B": 2, "input_edge": "rise"}), "sweeps state B=2"),
-    (lambda swept: swept.reverse(), "sweeps its states in another order"),
-])
-def test_anchor_with_another_state_or_order_fails(header, change, words):
+def reversed_fall(arc):
+    """The same record with the falling output's two states listed the other way round."""
+    arc["swept"]["fall"].reverse()
+    for kind in ("cell_fall", "fall_transition"):
+        arc["state_tables"]["fall"][kind].reverse()
+    arc["picks"]["fall"] = {name: (1 - np.array(pick)).tolist() for name, pick in arc["picks"]["fall"].items()}
+
+
+def unpicked_state(arc):
+    """A third state swept at one anchor that gives no point there: B=0 again, 10 % faster."""
+    arc["swept"]["fall"].append({"B": 2, "input_edge": "rise"})
+    for kind in ("cell_fall", "fall_transition"):
+        tables = arc["state_tables"]["fall"][kind]
+        tables.append((0.9 * np.array(tables[0])).tolist())
+
+
+@pytest.mark.parametrize("change", [reversed_fall, unpicked_state])
+def test_states_matched_by_their_levels_whatever_an_anchor_lists(header, change):
     anchors = two_state_anchors(header)
-    change(anchors.records[(1.10, 125.0)]["case_inv"]["arcs"][0]["swept"]["fall"])
-    with pytest.raises(ScaleError, match=f"fall at 1.1 V, 125 C {words}"):
-        scale_cell(anchors, "case_inv", 1.3, 50.0, header.normalized_driver_waveform, Thresholds.from_header(header))
+    change(anchors.records[(1.10, 125.0)]["case_inv"]["arcs"][0])
+    for vdd, temp in [(1.18, -15.0), (1.71, 110.0)]:
+        assert worst_share(header, anchors, vdd, temp) < 1e-3
+
+
+def test_state_that_gives_no_point_of_the_anchors_in_hand_is_not_scaled(header):
+    # at 1.00 to 1.25 V and -40 or 25 C every point comes from B=0, though B=1 is swept there, so a
+    # set of those anchors alone scales B=0 only, as a flow built of them would have it
+    anchors = two_state_anchors(header)
+    kept = {place: anchors.records[place]["case_inv"]["arcs"][0] for place in places(VDDS[:3], TEMPS[:2])}
+    assert all(len(arc["swept"]["fall"]) == 2 for arc in kept.values())
+    states, tables = shared_states(kept, "case_inv A", "fall", {})
+    assert states == [{"B": 0, "input_edge": "rise"}]
+    assert tables[(1.10, 25.0)]["cell_fall"].shape == (1, len(SLEWS), len(LOADS))
+
+    # with every anchor, B=1 gives points somewhere and is scaled too
+    every = {place: cells["case_inv"]["arcs"][0] for place, cells in anchors.records.items()}
+    assert [state["B"] for state in shared_states(every, "case_inv A", "fall", {})[0]] == [0, 1]
 
 
 def test_garbled_state_record_fails_with_its_path(header):

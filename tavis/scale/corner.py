@@ -185,9 +185,8 @@ def scale_arc(anchors: Anchors, cell: str, index: int, entries: dict, vdd: float
 
     # each state as a table of its own, then the slowest at the request
     tables = {}
-    swept = {edge: shared_states(arcs, name, edge) for edge in EDGES}
-    for edge, states in swept.items():
-        by_place = state_tables(arcs, name, edge, anchors.paths)
+    for edge in EDGES:
+        states, by_place = shared_states(arcs, name, edge, anchors.paths)
         delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[edge]
         delays = np.empty((len(states), slews.size, loads.size))
         transitions = np.empty_like(delays)
@@ -220,38 +219,47 @@ def state_label(state: dict) -> str:
     return " ".join(f"{pin}={level}" for pin, level in state.items() if pin != "input_edge") or "none"
 
 
-def shared_states(arcs: dict, name: str, edge: str) -> list:
-    """The states every anchor swept for one output edge; an anchor that swept others fails by state and place."""
-    (first_place, first) = next(iter(arcs.items()))
-    states = first["swept"][edge]
+def shared_states(arcs: dict, name: str, edge: str, paths: dict) -> tuple[list, dict]:
+    """The states that give some point of some anchor's tables for one output edge, and each anchor's tables
+    of them by kind.
+
+    States are matched by their levels and input edge, so an anchor may list them in another order or
+    have swept others that give no point of any anchor in hand. An anchor that did not sweep one of them
+    fails, naming the state and both places; a garbled record fails naming its place and path.
+    """
+    kinds = TABLE_KINDS_BY_EDGE[edge]
+    held, givers = {}, {}
     for place, arc in arcs.items():
         swept = arc["swept"][edge]
-        if swept == states:
-            continue
-        extra = [state for state in swept if state not in states]
-        missing = [state for state in states if state not in swept]
-        told = (f"sweeps state {state_label(extra[0])}" if extra else f"sweeps no state {state_label(missing[0])}"
-                if missing else "sweeps its states in another order")
-        raise ScaleError(f"{name} {edge} at {place[0]:g} V, {place[1]:g} C {told}, unlike the anchor at "
-                         f"{first_place[0]:g} V, {first_place[1]:g} C")
-    return states
+        if len(swept) == 1:
+            held[place] = (swept, {kind: np.array(arc["tables"][kind], dtype=float)[np.newaxis] for kind in kinds})
+            picked = {0}
+        else:
+            where = f"{name} {edge} at {place[0]:g} V, {place[1]:g} C"
+            try:
+                found = arc_states(arc, f"{where} ({paths[place]})" if place in paths else where)[edge]
+            except RecordError as error:
+                raise ScaleError(str(error)) from None
+            held[place] = (swept, found.tables)
+            picked = {int(number) for number in np.concatenate([found.delay.ravel(), found.slew.ravel()])}
+        for number in sorted(picked):
+            givers.setdefault(state_key(swept[number]), (swept[number], place))
+
+    by_place = {}
+    for place, (swept, tables) in held.items():
+        numbers = {state_key(state): number for number, state in enumerate(swept)}
+        for key, (state, giver) in givers.items():
+            if key not in numbers:
+                raise ScaleError(f"{name} {edge} at {place[0]:g} V, {place[1]:g} C sweeps no state "
+                                 f"{state_label(state)}, which gives points at the anchor at {giver[0]:g} V, "
+                                 f"{giver[1]:g} C")
+        chosen = [numbers[key] for key in givers]
+        by_place[place] = {kind: tables[kind][chosen] for kind in kinds}
+    return [state for state, _ in givers.values()], by_place
 
 
-def state_tables(arcs: dict, name: str, edge: str, paths: dict) -> dict:
-    """Each anchor's tables of the swept states of one output edge, by kind; a garbled record fails by place
-    and path."""
-    found = {}
-    for place, arc in arcs.items():
-        if len(arc["swept"][edge]) == 1:
-            found[place] = {kind: np.array(arc["tables"][kind], dtype=float)[np.newaxis]
-                            for kind in TABLE_KINDS_BY_EDGE[edge]}
-            continue
-        where = f"{name} {edge} at {place[0]:g} V, {place[1]:g} C"
-        try:
-            found[place] = arc_states(arc, f"{where} ({paths[place]})" if place in paths else where)[edge].tables
-        except RecordError as error:
-            raise ScaleError(str(error)) from None
-    return found
+def state_key(state: dict) -> tuple:
+    return tuple(sorted(state.items()))
 
 
 def row_of(arc: dict, table, slew: float) -> np.ndarray:

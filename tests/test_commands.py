@@ -43,16 +43,17 @@ SCALED_IN    = (r" in [0-9.]+ s, reference corner read",     " in <s> s, referen
 OVER_BUDGET  = (r"^tavis scale: [0-9.]+ s is over",          "tavis scale: <s> s is over")
 ROUND_TRIP   = (r"^(\| \S+ \| .*) \| \d+ \| \d+ \|$",        r"\1 | <s> | <MB> |")
 
-# A written file is hashed with its long decimals rounded to 12 significant
-# digits. The last bits of a float move with the numpy and scipy releases
-# that pip installs: the heldout CSVs of numpy 2.4.6 with scipy 1.17.1, and
-# of numpy 2.5.5 with scipy 1.18.1, hashed apart from their recordings while
-# every printed line stayed the same.
-LONG_DECIMAL = re.compile(r"-?\d+\.\d{12,}(?:e[-+]?\d+)?")
+# A written file is hashed with its long decimals rounded to six significant
+# digits. The last digits of a float move with the numpy and scipy releases
+# that pip installs: the heldout CSVs of numpy 2.4.6 with scipy 1.17.1 hashed
+# apart from their recordings while every printed line stayed the same, and
+# a k-factor fitted with numpy 2.5.5 and scipy 1.18.1 differed from the one
+# of numpy 2.4.6 by 3e-12 of its value, past 12 digits.
+LONG_DECIMAL = re.compile(r"-?\d+\.\d{7,}(?:e[-+]?\d+)?")
 
 
 def rounded(text: str) -> str:
-    return LONG_DECIMAL.sub(lambda match: format(float(match.group(0)), ".12g"), text)
+    return LONG_DECIMAL.sub(lambda match: format(float(match.group(0)), ".6g"), text)
 
 
 # ---------------------------------------------------------------------------

@@ -167,6 +167,9 @@ on the records of the release build of c74d575 (the scaling report) printed the 
 | without 50 C | 452172 | 1.80 V 50 C, buf_8 A cell_rise (5, 0.0005) | 0.052733 | 0.065138 | +23.52 % | 470 % |
 | without 100 C | 452172 | 1.25 V 100 C, mux2i_1 A1 rise_transition (1.5, 0.0005) | 0.52074 | 0.48501 | -6.86 % | 137 % |
 
+The same study at commit 2acbc51, where the scaler scales only the states that give some point of some
+anchor in hand (the method, section 8), printed the same table, and its other two tables, in 17 min 18 s.
+
 mux2i_1 is no longer the worst cell: its worst point is A1 rise_transition at 1.50 V, -20 C (77 %), and
 the point of section 1.4 (1.25 V, -40 C) is at 60 %. The set is still not frozen. buf_8 holds the two
 worst points, cell_rise at 1.80 V, 25 C (85 %, on the temperature axis, where the delay at a slow input

@@ -729,9 +729,11 @@ as the parts they concern are built; the following table gives each case's state
      - the record keeps, for every point, the state that gave the delay and the state that gave the slew,
        and every swept state's own tables; the anchors of an arc share one set of states, each scaled
        apart, so a scaled table names its states too; the path decks that read it are not built yet
-     - ``tests/test_states.py`` (picks on unequal values, garbled records, and both states of one mux2i_1
-       A0 point run directly, the recorded one the slower), ``tests/test_engine.py`` (slowest state in both
-       orders and on a tie); the timed-path part stands in ``project:unbuilt:timed-paths``
+     - ``tests/test_states.py`` (picks on unequal values, garbled records, both states of one mux2i_1 A0
+       fall point run directly, the recorded one the slower, and both states of the A0 rise point whose
+       slews lie furthest apart, the recorded one the longer, each in a deck of its own with the side
+       inputs at the recorded levels), ``tests/test_engine.py`` (slowest state in both orders and on a
+       tie); the timed-path part stands in ``project:unbuilt:timed-paths``
    * - G2
      - noise-margin decks of 100 copies fit neither budget
      - high

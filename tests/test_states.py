@@ -12,7 +12,7 @@ from tavis.characterise.states import RecordError, arc_states
 from tavis.cli import main
 
 from conftest import EXTRACTED
-from point import falling_output
+from point import falling_output, rising_output
 
 CONFIG = Path(__file__).parent / "cases" / "flow" / "mux2i_1.toml"
 CELL = "sky130_fd_sc_hd__mux2i_1"
@@ -114,3 +114,24 @@ def test_recorded_state_is_the_slower_in_a_direct_run(built, header, make_bench)
     faster = falling_output(folder, header, bench, "a0", slew, load, sides(other), "other")["cell_fall"]
     assert slower > faster, (picked, slower, other, faster)
     assert arc["tables"]["cell_fall"][i][j] == pytest.approx(slower, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_recorded_slew_state_of_a_rise_point_is_the_longer_in_a_direct_run(built, header, make_bench):
+    # A0 rise: the point where the two states' slews lie furthest apart, read from the record, and
+    # the state named there carried to the side-input levels of a deck of its own
+    folder, path, cell = built
+    bench, _ = make_bench("mux2i_1", 1.80)
+    arc = next(arc for arc in cell["arcs"] if arc["related_pin"] == "A0")
+    found = arc_states(arc, f"{path} {CELL} A0")["rise"]
+    assert len(found.states) == 2
+    slews = found.tables["rise_transition"]
+    i, j = np.unravel_index(np.argmax(np.abs(slews[0] - slews[1]) / slews.min(axis=0)), slews.shape[1:])
+    slew, load = arc["index_1"][i], arc["index_2"][j]
+    picked = found.state("rise_transition", i, j)
+    other = next(state for state in found.states if state != picked)
+    sides = lambda state: {pin: level for pin, level in state.items() if pin != "input_edge"}
+    longer = rising_output(folder, header, bench, "a0", slew, load, sides(picked), "rise_picked")
+    shorter = rising_output(folder, header, bench, "a0", slew, load, sides(other), "rise_other")
+    assert longer["rise_transition"] > shorter["rise_transition"], (picked, longer, other, shorter)
+    assert arc["tables"]["rise_transition"][i][j] == pytest.approx(longer["rise_transition"], rel=0.01)

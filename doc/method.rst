@@ -629,7 +629,9 @@ inflate the ratio and drop cells wrongly.
 11.3 CI sample of anchors
 -------------------------
 
-CI runs every anchor of its four anchor cells, because the scaler's held-out corner tt_000C_1v65 uses
+CI runs every anchor of its five anchor cells, because the scaler's held-out corner tt_000C_1v65 uses
 all of them. buf_8 is among them because ABC's mapper stops with status B on a library without a buffer,
-so a scaled tt_000C_1v65 of inv_1, nand2_1 and nor3_2 alone could not be mapped. The sample is sized from measured per-deck costs including signoff and the fault runs,
-within the 45 min two-core budget, and ``reports/ci_budget.md`` gives the run that measured it.
+so a scaled tt_000C_1v65 of inv_1, nand2_1 and nor3_2 alone could not be mapped, and mux2i_1 because its
+slowest side state changes between anchors (section 5). The sample is sized from measured per-deck costs
+including signoff and the fault runs, within the 45 min two-core budget, and the CI budget report gives
+the run that measured it.

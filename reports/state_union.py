@@ -11,10 +11,7 @@ from pathlib import Path
 from tavis.characterise.states import arc_states
 from tavis.config import load_config
 from tavis.logic.arcs import EDGES
-
-
-def label(state: dict) -> str:
-    return " ".join(f"{pin}={level}" for pin, level in state.items() if pin != "input_edge") or "none"
+from tavis.scale.corner import state_label
 
 
 def main(path):
@@ -37,7 +34,7 @@ def main(path):
                         delays[number] = delays.get(number, 0) + int((found.delay == number).sum())
                         slews[number] = slews.get(number, 0) + int((found.slew == number).sum())
                 short = cell.split("__")[-1]
-                listed = ", ".join(label(state) for state in states)
+                listed = ", ".join(state_label(state) for state in states)
                 print(f"| {short} | {arc['related_pin']} | {arc['timing_sense']} | {edge} | {listed} | "
                       f"{' / '.join(str(delays[n]) for n in range(len(states)))} | "
                       f"{' / '.join(str(slews[n]) for n in range(len(states)))} |")

@@ -426,7 +426,7 @@ def two_state_entry(header, vdd, temp, apart=True):
         for kind in kinds:
             arc["tables"][kind] = tables[kind].max(axis=0).tolist()
         arc["swept"][edge] = [dict(state) for state in TWO_STATES[edge][:2 if apart else 1]]
-        arc["picks"][edge] = {name: np.argmax(tables[kind], axis=0).tolist() if apart else [[0] * len(LOADS)] * 3
+        arc["picks"][edge] = {name: np.argmax(tables[kind], axis=0).tolist() if apart else [[0] * len(LOADS)] * len(SLEWS)
                               for name, kind in zip(("delay", "slew"), kinds)}
         if apart:
             arc["state_tables"][edge] = {kind: tables[kind].tolist() for kind in kinds}
@@ -494,7 +494,7 @@ def reversed_fall(arc):
 
 
 def unpicked_state(arc):
-    """A third state swept at one anchor that gives no point there: B=0 again, 10 % faster."""
+    """A third state swept at one anchor that gives no point there, 10 % faster than B=0."""
     arc["swept"]["fall"].append({"B": 2, "input_edge": "rise"})
     for kind in ("cell_fall", "fall_transition"):
         tables = arc["state_tables"]["fall"][kind]

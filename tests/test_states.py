@@ -98,6 +98,18 @@ def test_built_record_keeps_every_state_of_a_swept_pair(built):
         arc_states(changed, f"{path} {CELL} A0")
 
 
+def both_states(folder, header, bench, arc, found, kind, i, j) -> tuple[dict, dict]:
+    """The state recorded for one point of a table and the other state, each run in a deck of its own
+    with the side inputs at that state's levels; both runs' values by table kind."""
+    run = falling_output if kind in ("cell_fall", "fall_transition") else rising_output
+    slew, load = arc["index_1"][i], arc["index_2"][j]
+    picked = found.state(kind, i, j)
+    other = next(state for state in found.states if state != picked)
+    sides = lambda state: {pin: level for pin, level in state.items() if pin != "input_edge"}
+    return (run(folder, header, bench, "a0", slew, load, sides(picked), f"{kind}_picked"),
+            run(folder, header, bench, "a0", slew, load, sides(other), f"{kind}_other"))
+
+
 @pytest.mark.ngspice
 def test_recorded_state_is_the_slower_in_a_direct_run(built, header, make_bench):
     folder, path, cell = built
@@ -106,20 +118,14 @@ def test_recorded_state_is_the_slower_in_a_direct_run(built, header, make_bench)
     found = arc_states(arc, f"{path} {CELL} A0")["fall"]
     # the first slew and the last load: 398.5 ps with A1 low against 388.6 ps with A1 high when first run
     i, j = 0, len(arc["index_2"]) - 1
-    slew, load = arc["index_1"][i], arc["index_2"][j]
-    picked = found.state("cell_fall", i, j)
-    other = next(state for state in found.states if state != picked)
-    sides = lambda state: {pin: level for pin, level in state.items() if pin != "input_edge"}
-    slower = falling_output(folder, header, bench, "a0", slew, load, sides(picked), "picked")["cell_fall"]
-    faster = falling_output(folder, header, bench, "a0", slew, load, sides(other), "other")["cell_fall"]
-    assert slower > faster, (picked, slower, other, faster)
-    assert arc["tables"]["cell_fall"][i][j] == pytest.approx(slower, rel=0.01)
+    slower, faster = both_states(folder, header, bench, arc, found, "cell_fall", i, j)
+    assert slower["cell_fall"] > faster["cell_fall"], (slower, faster)
+    assert arc["tables"]["cell_fall"][i][j] == pytest.approx(slower["cell_fall"], rel=0.01)
 
 
 @pytest.mark.ngspice
 def test_recorded_slew_state_of_a_rise_point_is_the_longer_in_a_direct_run(built, header, make_bench):
-    # A0 rise: the point where the two states' slews lie furthest apart, read from the record, and
-    # the state named there carried to the side-input levels of a deck of its own
+    # A0 rise: the point where the two states' slews lie furthest apart, read from the record
     folder, path, cell = built
     bench, _ = make_bench("mux2i_1", 1.80)
     arc = next(arc for arc in cell["arcs"] if arc["related_pin"] == "A0")
@@ -127,11 +133,6 @@ def test_recorded_slew_state_of_a_rise_point_is_the_longer_in_a_direct_run(built
     assert len(found.states) == 2
     slews = found.tables["rise_transition"]
     i, j = np.unravel_index(np.argmax(np.abs(slews[0] - slews[1]) / slews.min(axis=0)), slews.shape[1:])
-    slew, load = arc["index_1"][i], arc["index_2"][j]
-    picked = found.state("rise_transition", i, j)
-    other = next(state for state in found.states if state != picked)
-    sides = lambda state: {pin: level for pin, level in state.items() if pin != "input_edge"}
-    longer = rising_output(folder, header, bench, "a0", slew, load, sides(picked), "rise_picked")
-    shorter = rising_output(folder, header, bench, "a0", slew, load, sides(other), "rise_other")
-    assert longer["rise_transition"] > shorter["rise_transition"], (picked, longer, other, shorter)
+    longer, shorter = both_states(folder, header, bench, arc, found, "rise_transition", i, j)
+    assert longer["rise_transition"] > shorter["rise_transition"], (longer, shorter)
     assert arc["tables"]["rise_transition"][i][j] == pytest.approx(longer["rise_transition"], rel=0.01)

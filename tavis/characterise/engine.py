@@ -320,7 +320,7 @@ def share_states(jobs: list[Job]) -> None:
     for job in jobs:
         if not job.anchor:
             continue
-        for arc_index, plan in enumerate(job.arcs):
+        for arc_index in range(len(job.arcs)):
             for output_edge in EDGES:
                 swept = job.swept[(arc_index, output_edge)]
                 picked = {swept[int(number)] for pick in job.picks[(arc_index, output_edge)] for number in pick.flat}

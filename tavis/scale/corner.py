@@ -14,6 +14,7 @@ from ..logic.arcs import EDGES
 from ..write import ArcTables, CellTables
 from .model import TEMPERATURE_STEP, ScaleError, scale_logarithm, scale_slews, slew_tables
 
+
 @dataclass(frozen=True)
 class Anchors:
     """Anchor records by (supply, temperature), every supply at every temperature, and the step along 1/T."""

@@ -18,8 +18,8 @@ class BudgetError(TavisError, RuntimeError):
 
 # Passes of the engine as recorded, and as the budget names them
 STAGES = {"corners": "table corners", "table": "table sweep", "states": "shared side states",
-          "capacitance": "capacitance"}
-PASSES = ("table corners", "table sweep", "shared side states", "retries", "capacitance")
+          "between": "between points", "capacitance": "capacitance"}
+PASSES = ("table corners", "table sweep", "shared side states", "between points", "retries", "capacitance")
 
 
 @dataclass(frozen=True)

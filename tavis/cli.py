@@ -55,13 +55,15 @@ def command_scale(arguments) -> int:
 def command_heldout(arguments) -> int:
     from .config import load_config
     from .scale.gate import held_out_gate
+    from .scale.heldout import PLACES
 
     gate = held_out_gate(load_config(arguments.config))
     print("\n".join(gate.report()))
     for point in gate.misses[:arguments.show]:
+        place = f" between index points, {PLACES[point.point]}," if point.between else ""
         print(f"tavis heldout: miss at {point.corner} {point.cell} {point.related_pin} {point.table} "
-              f"({point.slew:g}, {point.load:g}): scaled {point.scaled:.6g}, direct {point.direct:.6g}, "
-              f"allowed {point.allowed:.3g}", file=sys.stderr)
+              f"({point.slew:g}, {point.load:g}){place} {'written' if point.between else 'scaled'} "
+              f"{point.scaled:.6g}, direct {point.direct:.6g}, allowed {point.allowed:.3g}", file=sys.stderr)
     if gate.misses:
         print(f"tavis heldout: {len(gate.misses)} of {len(gate.points)} points beyond 5 % or 2 ps", file=sys.stderr)
     if gate.passing:
@@ -207,13 +209,13 @@ def command_refine(arguments) -> int:
     from .config import load_config
     from .flow import Progress
 
-    refining = Refining(load_config(arguments.config), arguments.workers, Progress(sys.stderr))
+    refining = Refining(load_config(arguments.config), arguments.workers, Progress(sys.stderr), arguments.share)
     print("\n".join(TABLE))
     for number, misses in refining.rounds():
         for job, miss in misses:
             print(table_row(number, job, miss), flush=True)
     groups = refining.write(arguments.output)
-    print(f"{groups} timing groups refined, no grid-cell centre missing; written to {arguments.output}")
+    print(f"{groups} timing groups refined, no point between index points missing; written to {arguments.output}")
     return 0
 
 
@@ -283,8 +285,8 @@ def main(argv=None) -> int:
     scale.add_argument("--name", help="its name (default: the kit's way, such as tt_060C_1v05)")
     scale.add_argument("--out", type=Path, help="its Liberty file (default: OUTPUT/scaled/NAME.lib)")
     scale.add_argument("--budget", type=float, help="fail when the whole command takes longer, in s")
-    heldout = command("heldout", command_heldout, "scaled tables against direct runs at every held-out corner; "
-                      "fail beyond 5 %% or 2 ps")
+    heldout = command("heldout", command_heldout, "scaled tables against direct runs at every held-out corner, "
+                      "and written tables between index points at every corner; fail beyond 5 %% or 2 ps")
     heldout.add_argument("--show", type=positive, default=20, help="misses printed")
     study = command("study", command_study, "the anchors of CONFIG against the dense direct grid of DENSE, "
                     "all of them and each inner one left out")
@@ -293,9 +295,11 @@ def main(argv=None) -> int:
     study.add_argument("--temp", type=float, nargs="+", help="its temperatures")
     study.add_argument("--step", choices=STEPS, help="the step along 1/T (default: the flow's own)")
     command("budget", command_budget, "deck cost per supply; fail if a worker passed its memory")
-    refine = command("refine", command_refine, "grid-cell centres against linear interpolation at the written "
-                     "corners; write the points to add", workers=True)
+    refine = command("refine", command_refine, "points between index points against linear interpolation at "
+                     "the configured corners; write the points to add", workers=True)
     refine.add_argument("--output", type=Path, default=Path("config/refinement.toml"))
+    refine.add_argument("--share", type=float, default=1.0, help="share of the bound interpolation may take "
+                        "(default: 1)")
     command("anchors", command_anchors, "middle-point delay and slew of every arc at every characterised corner")
     command("accuracy", command_accuracy, "sample against a fine-step reference, as a table", workers=True)
     include = command("include-check", command_include_check,

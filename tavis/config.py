@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .errors import TavisError
@@ -16,6 +16,7 @@ OPTIONAL = {"netlist": "extracted", "extracted": "build/extracted"}
 CORNER_KEYS = {"name", "process", "vdd", "temp"}
 CORNER_OPTIONAL = {"held_out", "left_out", "write"}
 ANCHOR_KEYS = {"cells", "process", "vdd", "temp"}
+POINT_KEYS = {"corner", "cell", "related_pin", "slew", "load"}
 ANCHOR_OPTIONAL = {"step"}
 
 # The kit's device models are qualified from -40 C to 125 C, so a direct run
@@ -53,6 +54,17 @@ def corner_name(process: str, vdd: float, temp: float) -> str:
 
 
 @dataclass(frozen=True)
+class Listed:
+    """A point off the index points that the flow runs and judges at every build, by slew and load in the
+    library's units."""
+    corner: str
+    cell: str
+    related_pin: str
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
 class Config:
     path: Path
     kit: str
@@ -70,6 +82,7 @@ class Config:
     left_out: dict = field(default_factory=dict)
     unwritten: frozenset = frozenset()
     step: str = TEMPERATURE_STEP
+    points: tuple = ()
 
     def netlists(self, kit) -> Netlists:
         return Netlists(self.netlist, kit.netlist, self.extracted)
@@ -104,16 +117,16 @@ class Config:
     def characterised(self) -> list[tuple[Corner, tuple]]:
         """Every corner run directly with its cells, in the order written corners, then anchors.
 
-        A written corner runs its cells without anchors, and a held-out one
-        its cells with anchors, for comparison only. An anchor at a written
+        A configured corner runs every cell it can hold, scaled ones too, so
+        that its points between index points are run directly; a held-out
+        corner holds only cells with anchors, and is run for comparison. A
+        corner outside the models' temperatures runs only its cells without
+        anchors, which check_corners then refuses. An anchor at a configured
         corner's process, supply and temperature is that corner.
         """
         runs = {}
         for corner in self.corners:
-            if corner.name in self.held_out:
-                wanted = set(self.anchor_cells)
-            else:
-                wanted = {short for short in self.cells if not self.scaled(short)}
+            wanted = {short for short in self.corner_cells(corner) if qualified(corner) or not self.scaled(short)}
             runs[(corner.process, corner.vdd, corner.temp)] = (corner, wanted)
         for anchor in self.anchors:
             place = (anchor.process, anchor.vdd, anchor.temp)
@@ -125,6 +138,12 @@ class Config:
     def records(self) -> list[Path]:
         """The record of every corner run directly, in the order of characterised()."""
         return [Path(self.output) / "char" / f"{corner.name}.json" for corner, _ in self.characterised()]
+
+
+def qualified(corner: Corner) -> bool:
+    """Whether a corner lies where the kit's device models are qualified, so that it can be run directly."""
+    low, high = TEMPERATURE_SPAN
+    return low <= corner.temp <= high
 
 
 def _line(text: str, value: str) -> int:
@@ -188,7 +207,7 @@ def load_config(path: str | Path) -> Config:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(_syntax_error(path, text, error)) from None
-    unknown = set(data) - KEYS - set(OPTIONAL) - {"anchors", "refinement"}
+    unknown = set(data) - KEYS - set(OPTIONAL) - {"anchors", "refinement", "point"}
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     missing = KEYS - set(data)
@@ -264,10 +283,36 @@ def load_config(path: str | Path) -> Config:
     if refinement is not None and (not isinstance(refinement, str) or not refinement):
         raise ConfigError(f"{_where(path, text, str(refinement))}: refinement must be a file name, not "
                           f"{refinement!r}")
-    return Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
-                  tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
-                  Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
-                  {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten), step)
+    config = Config(path, data["kit"], data["library"], data["reference"], Path(data["output"]), tuple(cells),
+                    tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
+                    Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
+                    {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten), step)
+    return replace(config, points=_points(path, text, data.get("point", []), config))
+
+
+def _points(path: Path, text: str, entries, config: Config) -> tuple:
+    """Listed points: a configured corner, a cell it holds, a pin, and a positive slew and load."""
+    if not isinstance(entries, list):
+        raise ConfigError(f"{path}: point must be [[point]] tables")
+    corners = {corner.name: corner for corner in config.corners}
+    points = []
+    for entry in entries:
+        where = f"{path}: [[point]] {entry.get('corner', '?')} {entry.get('cell', '?')}"
+        if set(entry) != POINT_KEYS:
+            raise ConfigError(f"{where}: a point needs exactly {sorted(POINT_KEYS)}")
+        corner = corners.get(entry["corner"])
+        if corner is None:
+            raise ConfigError(f"{where}: {entry['corner']!r} is no configured corner")
+        if entry["cell"] not in config.corner_cells(corner):
+            raise ConfigError(f"{where}: {entry['cell']!r} is not a cell of {corner.name}")
+        if not isinstance(entry["related_pin"], str) or not entry["related_pin"]:
+            raise ConfigError(f"{where}: related_pin must be a pin name, not {entry['related_pin']!r}")
+        for key in ("slew", "load"):
+            if not _is_number(entry[key]) or not entry[key] > 0:
+                raise ConfigError(f"{where}: {key} must be a positive number, not {entry[key]!r}")
+        points.append(Listed(corner.name, entry["cell"], entry["related_pin"], float(entry["slew"]),
+                             float(entry["load"])))
+    return tuple(points)
 
 
 def _check_held_out(path: Path, text: str, corners: list, held_out: list, anchors: tuple) -> None:
@@ -359,7 +404,7 @@ def check_corners(config: Config, kit) -> None:
                               f"({', '.join(sections)})")
         if corner.temp <= ABSOLUTE_ZERO:
             raise ConfigError(f"{where['temp']}: {corner.temp:g} C is not above absolute zero")
-        if corner.name in run and not low <= corner.temp <= high:
+        if corner.name in run and not qualified(corner):
             raise ConfigError(f"{where['temp']}: {corner.temp:g} C is outside {low:g} C to {high:g} C, where the "
                               f"kit's device models are qualified, so it is not run directly")
 

@@ -5,7 +5,9 @@ import json
 import time
 from pathlib import Path
 
-from .characterise.engine import characterise, naming, round_label
+from .characterise.between import LISTED, Between, BetweenError, between_pass, between_points, interval, \
+    record_between
+from .characterise.engine import capacitance_pass, naming, round_label, sweep
 from .characterise.plan import prepare
 from .characterise.refine import plan_jobs, read_refinement
 from .liberty.views import TABLE_KINDS
@@ -80,7 +82,9 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
 
     runner = Runner(build_dir, workers, progress=progress)
     started = time.monotonic()
-    characterise(jobs, runner, progress)
+    sweep(jobs, runner, progress)
+    between_pass(jobs, wanted_between(config, jobs), runner, progress)
+    capacitance_pass(jobs, runner, progress)
     elapsed = time.monotonic() - started
 
     output_dir = Path(config.output)
@@ -91,6 +95,36 @@ def build(config, workers: int, build_dir: Path = Path("build"), progress=None, 
     with naming("writing the corners"):
         written = write_corners(config, setting)
     return {"libraries": written, "seconds": elapsed, "jobs": jobs, "runner": runner}
+
+
+def wanted_between(config, jobs: list) -> dict:
+    """Points between index points of every cell at every configured corner, with the flow's listed points;
+    each job keeps its own in job.between."""
+    wanted = {}
+    names = {corner.name: corner for corner in config.corners}
+    for index, job in enumerate(jobs):
+        corner = names.get(job.bench.corner.name)
+        short = job.bench.kit.short(job.bench.cell)
+        if corner != job.bench.corner or short not in config.corner_cells(corner):
+            continue
+        job.between = {arc_index: between_points(plan) for arc_index, plan in enumerate(job.arcs)}
+        wanted[index] = job.between
+    for listed in config.points:
+        index = next((index for index in wanted if jobs[index].bench.corner.name == listed.corner
+                      and jobs[index].bench.kit.short(jobs[index].bench.cell) == listed.cell), None)
+        if index is None:
+            raise BetweenError(f"{config.path}: the point at {listed.corner} {listed.cell} is not run there")
+        arcs = [arc_index for arc_index, plan in enumerate(jobs[index].arcs)
+                if plan.arc.related_pin == listed.related_pin]
+        if not arcs:
+            raise BetweenError(f"{config.path}: {listed.cell} has no arc from {listed.related_pin}")
+        for arc_index in arcs:
+            plan = jobs[index].arcs[arc_index]
+            # a point outside the table fails here
+            interval(plan.slews, listed.slew)
+            interval(plan.loads, listed.load)
+            wanted[index][arc_index].append(Between(LISTED, listed.slew, listed.load))
+    return wanted
 
 
 def record_corner(path: Path, corner, jobs: list, runner, build: dict) -> None:
@@ -114,6 +148,8 @@ def record_corner(path: Path, corner, jobs: list, runner, build: dict) -> None:
                                         for kind, tables in job.state_tables[(arc_index, edge)].items()}
                                  for edge in EDGES if len(job.swept[(arc_index, edge)]) > 1},
             })
+            if arc_index in job.between:
+                arcs[-1]["between"] = record_between(job, arc_index, job.between[arc_index])
         decks = {}
         for name in job.decks:
             result = runner.history[name]

@@ -19,8 +19,9 @@ SIGNOFF_GATES = {
 # The project's own gates, with the module that checks each once it is
 # built. A row under project:unbuilt may name one until then.
 PROJECT_GATES = {
-    "held-out":    (r"held[-_ ]?out", "tavis.scale.heldout"),
-    "timed paths": (r"(?:timed[-_ ]?)?paths?", None),
+    "held-out":       (r"held[-_ ]?out", "tavis.scale.heldout"),
+    "between points": (r"between(?:[-_ ]?(?:index[-_ ]?)?points?)?", "tavis.scale.heldout"),
+    "timed paths":    (r"(?:timed[-_ ]?)?paths?", None),
 }
 
 UNBUILT = "project:unbuilt:"

@@ -118,10 +118,10 @@ def test_held_out_corner_runs_its_anchor_cells_and_writes_only_them(tmp_path):
     assert config.written_cells(config.corners[0]) == ("inv_1", "mux2i_1")
 
 
-def test_written_corner_between_anchors_runs_only_cells_without_anchors(tmp_path):
+def test_written_corner_between_anchors_runs_every_cell_for_its_points_between(tmp_path):
     config = load_config(held_out(tmp_path, HELD_OUT.replace("held_out = true\n", "")))
     runs = dict((corner.name, cells) for corner, cells in config.characterised())
-    assert runs["tt_000C_1v65"] == ("mux2i_1",) and config.held_out == frozenset()
+    assert runs["tt_000C_1v65"] == ("inv_1", "mux2i_1") and config.held_out == frozenset()
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -183,3 +183,36 @@ def test_unwritten_corner_writes_no_cell_but_keeps_its_runs(tmp_path):
     corner = config.corners[1]
     assert config.written_cells(corner) == () and config.corner_cells(corner) == ("inv_1",)
     assert dict((c.name, cells) for c, cells in config.characterised())["tt_000C_1v65"] == ("inv_1",)
+
+
+# --- Listed points -------------------------------------------------------------
+
+POINT = """
+[[point]]
+corner      = "tt_000C_1v65"
+cell        = "inv_1"
+related_pin = "A"
+slew        = 1.075371
+load        = 0.0005
+"""
+
+
+def test_listed_point_is_kept(tmp_path):
+    config = load_config(held_out(tmp_path, HELD_OUT + POINT))
+    point, = config.points
+    assert (point.corner, point.cell, point.related_pin, point.slew, point.load) == ("tt_000C_1v65", "inv_1", "A",
+                                                                                     1.075371, 0.0005)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"tt_000C_1v65"\ncell', '"tt_001C_1v65"\ncell', "'tt_001C_1v65' is no configured corner"),
+    ('"inv_1"', '"mux2i_1"', "'mux2i_1' is not a cell of tt_000C_1v65"),
+    ('"A"', "1", "related_pin must be a pin name"),
+    ("1.075371", "-1.075371", "slew must be a positive number"),
+    ("0.0005", '"small"', "load must be a positive number"),
+    ("load        = 0.0005\n", "", "a point needs exactly"),
+])
+def test_bad_listed_point_fails(tmp_path, old, new, words):
+    path = held_out(tmp_path, HELD_OUT + POINT.replace(old, new))
+    with pytest.raises(ConfigError, match=words):
+        load_config(path)

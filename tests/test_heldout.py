@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tavis.liberty.views import TABLE_KINDS
-from tavis.scale.heldout import allowed, compare_cell, left_out, misses, summary, worst
+from tavis.scale.heldout import allowed, between_cell, compare_cell, left_out, misses, summary, worst
 from tavis.scale.model import ScaleError
 from tavis.write import ArcTables, CellTables
 
@@ -109,3 +109,56 @@ def test_left_out_cell_within_the_bound_is_named():
     config = SimpleNamespace(left_out={"c": ("case_inv",)})
     judged, lines, passing = left_out(config, compare_cell("c", cell_of({}), cell_of({}), NS))
     assert passing == ["case_inv at c"] and lines[0].endswith("(within it)")
+
+
+# --- Between index points ----------------------------------------------------
+
+def between_record(direct: float, kind: str = "cell_fall") -> dict:
+    """One arc run directly midway along slew at the first load, where every table reads 0.25."""
+    tables = {name: [0.25] for name in TABLE_KINDS}
+    tables[kind] = [direct]
+    return {"arcs": [{"related_pin": "A", "timing_sense": "negative_unate",
+                      "between": {"points": [["slew", 0.255, 0.001]], "tables": tables}}]}
+
+
+# cell_fall reads 0.25 midway between 0.1 and 0.4, which is within 5 % of a direct value from 0.25 / 1.05
+# to 0.25 / 0.95 (0.238095 to 0.263158)
+@pytest.mark.parametrize("direct, missed", [(0.2381, False), (0.2380, True), (0.2631, False), (0.2632, True)])
+def test_between_point_just_past_the_bound(direct, missed):
+    points = between_cell("c", "case_inv", between_record(direct), cell_of({}), NS)
+    assert len(points) == 4
+    point, = [point for point in points if point.table == "cell_fall"]
+    assert point.scaled == pytest.approx(0.25, rel=1e-12) and point.between
+    assert bool(misses(points)) == missed
+
+
+def test_between_summary_names_the_place():
+    lines = summary(between_cell("c", "case_inv", between_record(0.26), cell_of({}), NS))
+    assert lines == ["c between index points: 4 points, worst case_inv A cell_fall at (0.255, 0.001), midway "
+                     "along slew: written 0.25, direct 0.26 (-3.85 %), 77 % of the bound"]
+
+
+def test_between_rows_carry_their_kind():
+    point, *_ = between_cell("c", "case_inv", between_record(0.26), cell_of({}), NS)
+    assert point.row()["point"] == "slew" and "point" not in compare_cell("c", cell_of({}), cell_of({}), NS)[0].row()
+
+
+def test_a_cell_run_without_points_between_fails():
+    entry = between_record(0.25)
+    del entry["arcs"][0]["between"]
+    with pytest.raises(ScaleError, match="no record of points between index points"):
+        between_cell("c", "case_inv", entry, cell_of({}), NS)
+
+
+def test_between_on_another_arc_fails():
+    entry = between_record(0.25)
+    entry["arcs"][0]["related_pin"] = "B"
+    with pytest.raises(ScaleError, match="the direct arc is B"):
+        between_cell("c", "case_inv", entry, cell_of({}), NS)
+
+
+def test_left_out_line_names_a_point_between():
+    config = SimpleNamespace(left_out={"c": ("case_inv",)})
+    _, lines, passing = left_out(config, between_cell("c", "case_inv", between_record(0.20), cell_of({}), NS))
+    assert passing == [] and lines == ["left out: case_inv at c, worst A cell_fall at (0.255, 0.001), midway along "
+                                       "slew +25.00 %, 500 % of the bound (beyond it)"]

@@ -40,6 +40,9 @@ def test_committed_list_holds_no_gate():
     "project:open:timed-paths  12% off",
     "project:open:path-select4  12% off",
     "project:unbuilt:arcs-between-points  a signoff gate is never unbuilt",
+    "project:open:between-points  7% off",
+    "tavis:between:tt_060C_1v05  7% off",
+    "project:unbuilt:between-index-points  the check is built, so no longer unbuilt",
     "project:unbuilt:reference  a signoff gate is never unbuilt",
     "project:unbuilt:heldout-validation  the held-out check is built, so no longer unbuilt",
 ])

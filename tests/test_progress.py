@@ -16,8 +16,8 @@ from tavis.spice.deck import Deck, render
 from tavis.spice.runner import DeckError, DeckResult, Runner
 
 CASES = Path(__file__).parent / "cases" / "spice"
-LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|capacitance), round (\d+): (\d+) points run, (\d+) left; "
-                  r"(\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
+LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|points between index points|capacitance), "
+                  r"round (\d+): (\d+) points run, (\d+) left; (\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
 WITHIN = re.compile(r"^tavis build: (.+), round (\d+): (\d+) of (\d+) decks run, (\d+) points left in the round, "
                     r"(\d+) s$")
 
@@ -141,6 +141,7 @@ def test_build_prints_progress_and_quiet_prints_none(tmp_path):
     assert len(lines) >= 3 and all(lines), first.stderr
     stages = [match.group(1) for match in lines]
     assert stages[0] == "table corners of case" and stages[-1] == "capacitance" and "table sweep" in stages
+    assert "points between index points" in stages
     for match, following in zip(lines, lines[1:]):
         # points left in a round are the points run in the next round of the same pass
         if match.group(1) == following.group(1):

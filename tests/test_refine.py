@@ -6,10 +6,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from tavis.characterise.between import ALONG_LOAD, ALONG_SLEW, CENTRE, Between, between_points
 from tavis.characterise.engine import Job, arc_cases
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
-from tavis.characterise.refine import (RefineError, added_points, axes_of, bow, centre, find_misses, misses,
+from tavis.characterise.refine import (RefineError, Refining, added_points, axes_of, bow, find_misses, misses,
                                        merge_added, read_refinement, refine_plans, refinement_text)
 from tavis.logic.arcs import arcs_for_output
 
@@ -30,9 +31,10 @@ class Bench:
 
 
 def inverter():
+    """Tables whose entries around every interval differ, and every point between them at its
+    interpolation."""
     arc, = arcs_for_output("!A", "Y", ["A"], [{"related_pin": "A", "timing_sense": "negative_unate"}])
     job = Job(Bench(), [ArcPlan(arc, SLEWS.copy(), LOADS.copy())])
-    # tables whose four entries around every cell differ; centres at their mean, less one
     base = np.array([[1.0, 2.0, 4.0], [1.5, 3.0, 7.0], [3.0, 5.0, 12.0]])
     for output_edge in ("rise", "fall"):
         case, = arc_cases(0, job.arcs[0], output_edge)
@@ -40,11 +42,13 @@ def inverter():
         delay, slew = ("cell_rise", "rise_transition") if output_edge == "rise" else ("cell_fall", "fall_transition")
         job.tables[(0, delay)] = base.copy()
         job.tables[(0, slew)] = base / 2
-        for i in range(2):
-            for j in range(2):
-                mean = float(base[i:i + 2, j:j + 2].mean())
-                key = ("c", *centre(job.arcs[0], i, j))
-                job.edges[(case, key)] = Edge(mean * 1e-9, 0.75 * mean * 1e-9, 1.25 * mean * 1e-9)
+        for point in between_points(job.arcs[0]):
+            i = int(np.searchsorted(SLEWS, point.slew, side="right")) - 1
+            j = int(np.searchsorted(LOADS, point.load, side="right")) - 1
+            rows = [i, i + 1] if point.kind != ALONG_LOAD else [i]
+            columns = [j, j + 1] if point.kind != ALONG_SLEW else [j]
+            mean = float(base[np.ix_(rows, columns)].mean())
+            job.edges[(case, point.key)] = Edge(mean * 1e-9, 0.75 * mean * 1e-9, 1.25 * mean * 1e-9)
     return job
 
 
@@ -57,9 +61,23 @@ def test_bound_just_past_either_side():
         misses(float("nan"), 1.0, 0.002)
 
 
-def test_centre_is_the_midpoint_of_both_axes():
-    plan = ArcPlan(None, SLEWS, LOADS)
-    assert centre(plan, 1, 1) == pytest.approx((0.8, 0.055))
+def test_half_the_bound_just_past_either_side():
+    assert not misses(1.0249, 1.0, 0.002, 0.5) and misses(1.0251, 1.0, 0.002, 0.5)
+    assert not misses(0.0109, 0.010, 0.002, 0.5) and misses(0.0111, 0.010, 0.002, 0.5)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.5, 1.01])
+def test_a_share_outside_zero_to_one_is_refused(share):
+    with pytest.raises(RefineError, match="share of the bound"):
+        Refining(None, 1, share=share)
+
+
+def test_every_kind_of_point_between_index_points():
+    points = between_points(ArcPlan(None, SLEWS, LOADS))
+    # 2 slew intervals on 3 load lines, 2 load intervals on 3 slew lines, 4 grid-cell centres
+    assert [sum(point.kind == kind for point in points) for kind in (ALONG_SLEW, ALONG_LOAD, CENTRE)] == [6, 6, 4]
+    assert Between(ALONG_SLEW, 0.8, 0.1) in points and Between(ALONG_LOAD, 1.5, 0.055) in points
+    assert Between(CENTRE, 0.8, 0.055) in points
 
 
 def test_a_centre_off_its_cell_mean_gains_both_midpoints():
@@ -67,12 +85,29 @@ def test_a_centre_off_its_cell_mean_gains_both_midpoints():
     assert find_misses(job) == []
     # cell (1, 1): mean 6.75 ns, simulated 7.2 ns is 6.3 % off; slew 3.9 ns against 3.375 ns
     case, = job.swept[(0, "rise")]
-    job.edges[(case, ("c", 0.8, 0.055))] = Edge(7.2e-9, 5e-9, 8.9e-9)
+    job.edges[(case, (CENTRE, 0.8, 0.055))] = Edge(7.2e-9, 5e-9, 8.9e-9)
     found = find_misses(job)
-    assert [(miss.kind, miss.point) for miss in found] == [("cell_rise", (1, 1)), ("rise_transition", (1, 1))]
+    assert [(miss.kind, miss.point) for miss in found] == [("cell_rise", Between(CENTRE, 0.8, 0.055)),
+                                                           ("rise_transition", Between(CENTRE, 0.8, 0.055))]
     assert found[0].interpolated == pytest.approx(6.75) and found[0].simulated == pytest.approx(7.2)
     # the cell bends along slew (5 to 12 ns across loads) more than twice as much as along load
     assert added_points(job, found) == {0: ([0.8], [])}
+
+
+@pytest.mark.parametrize("point, added", [(Between(ALONG_SLEW, 0.8, 0.001), {0: ([0.8], [])}),
+                                          (Between(ALONG_LOAD, 0.01, 0.0055), {0: ([], [0.0055])})])
+def test_a_midpoint_off_its_chord_splits_its_own_interval(point, added):
+    job = inverter()
+    case, = job.swept[(0, "fall")]
+    edge = job.edges[(case, point.key)]
+    # 6 % above the chord, past the bound
+    job.edges[(case, point.key)] = Edge(edge.mid * 1.06, edge.near, edge.far)
+    found = find_misses(job)
+    assert [(miss.kind, miss.point) for miss in found] == [("cell_fall", point)]
+    assert added_points(job, found) == added
+    # within half the bound it would still miss
+    job.edges[(case, point.key)] = Edge(edge.mid * 1.03, edge.near, edge.far)
+    assert find_misses(job) == [] and len(find_misses(job, share=0.5)) == 1
 
 
 def test_bow_of_a_quadratic_by_hand():
@@ -95,8 +130,9 @@ def test_axes_that_bend_a_cell(slew_bend, load_bend, axes):
 def test_file_round_trip_and_refined_plans(tmp_path):
     job = inverter()
     path = tmp_path / "refinement.toml"
-    path.write_text(refinement_text("tavis refine case.toml", merge_added({}, [job], [{0: ([0.8], [0.055])}])))
+    path.write_text(refinement_text("tavis refine case.toml", merge_added({}, [job], [{0: ([0.8], [0.055])}]), 0.5))
     assert path.read_text().startswith("# Written by TAVIS (tavis refine case.toml)")
+    assert "missed 50 % of the bound" in path.read_text()
     entries = read_refinement(path)
     assert entries[("inv", 1)]["slews"] == [0.8]
     again = merge_added(entries, [job], [{0: ([0.4, 0.8], [])}])

@@ -30,12 +30,27 @@ def level(vdd, temp):
     return np.exp(1.5 * (1.8 - vdd) - 400.0 / (temp + KELVIN))
 
 
+# points between the index points of the 2 by 2 grid, each with the index points it lies midway between
+BETWEEN = [(["slew", 0.755, LOADS[0]], [(0, 0), (1, 0)]), (["slew", 0.755, LOADS[1]], [(0, 1), (1, 1)]),
+           (["load", SLEWS[0], 0.02525], [(0, 0), (0, 1)]), (["load", SLEWS[1], 0.02525], [(1, 0), (1, 1)]),
+           (["centre", 0.755, 0.02525], [(0, 0), (0, 1), (1, 0), (1, 1)])]
+
+
+def between(tables: dict, scale: float = 1.0) -> dict:
+    """Direct runs between index points: each the mean of the index points around it, so that tables
+    linear in slew and load, as here, interpolate them exactly; times a factor."""
+    return {"points": [point for point, _ in BETWEEN],
+            "tables": {kind: [scale * float(np.mean([np.array(table)[i, j] for i, j in around]))
+                              for _, around in BETWEEN] for kind, table in tables.items()}}
+
+
 def record(vdd, temp, scale=1.0):
     base = level(vdd, temp) * scale
     tables = {kind: [[base * (1 + 0.1 * number + slew + 10 * load) for load in LOADS] for slew in SLEWS]
               for number, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
     arc = {"related_pin": "A", "timing_sense": "negative_unate", "index_1": SLEWS, "index_2": LOADS,
-           "swept": {"rise": [{"input_edge": "fall"}], "fall": [{"input_edge": "rise"}]}, "tables": tables}
+           "swept": {"rise": [{"input_edge": "fall"}], "fall": [{"input_edge": "rise"}]}, "tables": tables,
+           "between": between(tables)}
     cell = {"output": "Y", "arcs": [arc], "capacitance": {"A": {"rise": 0.002 * base, "fall": 0.0019 * base}}}
     name = ("n40" if temp < 0 else f"{temp:03d}") + f"C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
     return f"tt_{name}", {"corner": {"name": f"tt_{name}", "process": "tt", "vdd": vdd, "temp": float(temp)},
@@ -71,6 +86,7 @@ def direct_run(flow, scale, config=CONFIG):
         for timing in cell.pin("Y").timings:
             arc = dict(content["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"][0], related_pin=timing.related_pin)
             arc["tables"] = {kind: (scale * np.array(timing.table(kind).values)).tolist() for kind in arc["tables"]}
+            arc["between"] = between({kind: timing.table(kind).values for kind in arc["tables"]}, scale)
             entry["arcs"].append(arc)
         entry["capacitance"] = {pin.name: entry["capacitance"]["A"] for pin in cell.inputs}
         content["cells"][cell.name] = entry
@@ -220,6 +236,7 @@ def two_cell_flow(flow, inv_scale, nand_scale, extra=""):
         for arc in content["cells"][cell]["arcs"]:
             for kind in arc["tables"]:
                 arc["tables"][kind] = (np.array(arc["tables"][kind]) * scale).tolist()
+                arc["between"]["tables"][kind] = (np.array(arc["between"]["tables"][kind]) * scale).tolist()
     path.write_text(json.dumps(content))
 
 
@@ -262,6 +279,16 @@ def test_configured_corner_past_the_anchors_is_written_and_flagged(flow, capsys)
     assert main(["scale", "case.toml"]) == 0
     assert "tt_126C_1v30 is model extrapolation" in capsys.readouterr().err
     assert "tavis_model_extrapolation" in (flow / "out" / "lib" / "tt_126C_1v30.lib").read_text()
+
+
+def test_corner_past_the_models_is_named_as_not_judged_between_points(flow, capsys):
+    direct_run(flow, 1.0)
+    (flow / "case.toml").write_text(CONFIG + '\n[[corner]]\nname    = "tt_126C_1v30"\nprocess = "tt"\n'
+                                             'vdd     = 1.30\ntemp    = 126\n')
+    assert main(["heldout", "case.toml"]) == 0
+    out = capsys.readouterr().out
+    assert "tt_126C_1v30: outside the temperatures of the kit's device models, so no point between index " in out
+    assert "tt_000C_1v65 between index points: 20 points" in out and "tt_025C_1v80 between index points" in out
 
 
 def test_unwritten_corner_is_not_mapped(flow, capsys):

@@ -39,7 +39,7 @@ def capacitance_step(ramp: float, slew: float) -> float:
 
 # Pass names as progress and interruption lines print them
 PASS_NAMES = {"corners": "table corners", "table": "table sweep", "states": "shared side states",
-              "centres": "grid-cell centres", "capacitance": "capacitance"}
+              "between": "points between index points", "capacitance": "capacitance"}
 
 
 class CharacterisationError(TavisError, RuntimeError):
@@ -76,6 +76,7 @@ class Job:
     capacitance_states: dict = field(default_factory=dict)
     decks: list = field(default_factory=list)
     rounds: dict = field(default_factory=dict)
+    between: dict = field(default_factory=dict)
     tag: str = ""
     anchor: bool = False
 

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import TavisError
-from ..liberty.views import TABLE_KINDS_BY_EDGE
-from ..logic.arcs import EDGES, pick_slowest
+from ..logic.arcs import EDGES
 from ..spice.runner import Runner
-from .engine import Job, arc_cases, case_probe, delay_of, run_probes, sweep
+from .between import ALONG_LOAD, ALONG_SLEW, CENTRE, Between, between_pass, between_points, bilinear, interval, \
+    slowest_between
+from .engine import Job, arc_cases, assemble, full_pass, sweep
 from .plan import bench_for, prepare
-from .probe import planned_window
 
 # A value between index points may differ from the linear interpolation of
 # its neighbours by the larger of 5 % and 2 ps, the bound held between
@@ -22,7 +22,7 @@ BOUND = 0.05
 FLOOR_SECONDS = 2e-12
 
 # Rounds of added points before refinement stops
-MAX_ROUNDS = 3
+MAX_ROUNDS = 4
 
 
 class RefineError(TavisError, ValueError):
@@ -34,7 +34,7 @@ class Miss:
     cell: str
     arc: int
     kind: str
-    point: tuple
+    point: Between
     interpolated: float
     simulated: float
 
@@ -43,78 +43,40 @@ class Miss:
         return abs(self.interpolated - self.simulated)
 
 
-def misses(interpolated: float, simulated: float, floor: float) -> bool:
+def misses(interpolated: float, simulated: float, floor: float, share: float = 1.0) -> bool:
+    """Whether interpolation misses a share of the bound."""
     if not (np.isfinite(interpolated) and np.isfinite(simulated)):
         raise RefineError(f"{interpolated!r} against {simulated!r} cannot be compared")
-    return abs(interpolated - simulated) > max(BOUND * abs(simulated), floor)
+    return abs(interpolated - simulated) > share * max(BOUND * abs(simulated), floor)
 
 
-def centre(plan, i: int, j: int) -> tuple[float, float]:
-    """Midpoint of grid cell (i, j) in both axes, as STA interpolates."""
-    return (float(plan.slews[i] + plan.slews[i + 1]) / 2, float(plan.loads[j] + plan.loads[j + 1]) / 2)
+def every_point(job: Job) -> dict:
+    return {arc_index: between_points(plan) for arc_index, plan in enumerate(job.arcs)}
 
 
-def centre_key(plan, i: int, j: int) -> tuple:
-    """A centre's edges are kept under its slew and load, which stay put when rows are added."""
-    return ("c", *centre(plan, i, j))
-
-
-def every_cell(job: Job) -> dict:
-    return {arc_index: [(i, j) for i in range(len(plan.slews) - 1) for j in range(len(plan.loads) - 1)]
-            for arc_index, plan in enumerate(job.arcs)}
-
-
-def centre_pass(jobs: list[Job], runner, progress=None, cells: dict | None = None) -> None:
-    """Every swept case at the centre of the grid cells asked for (all when None), by job and arc."""
-    wanted = {}
-    for index, job in enumerate(jobs):
-        items = []
-        asked = every_cell(job) if cells is None else cells.get(index, {})
-        for arc_index, pairs in asked.items():
-            plan = job.arcs[arc_index]
+def every_state(jobs: list[Job], runner, progress=None) -> None:
+    """Sweep every side state of every arc, so that a state slowest only inside a table is seen."""
+    for job in jobs:
+        for arc_index, plan in enumerate(job.arcs):
             for output_edge in EDGES:
-                all_cases = arc_cases(arc_index, plan, output_edge)
-                for case in job.swept[(arc_index, output_edge)]:
-                    state_index = all_cases.index(case)
-                    for i, j in pairs:
-                        key = centre_key(plan, i, j)
-                        if (case, key) in job.edges:
-                            continue
-                        slew, load = key[1:]
-                        around = [job.edges[(case, (i + di, j + dj))] for di in (0, 1) for dj in (0, 1)]
-                        far = float(np.exp(np.mean([np.log(edge.far) for edge in around])))
-                        edge_slew = float(np.exp(np.mean([np.log(edge.slew) for edge in around])))
-                        step, stop = planned_window(job.bench.ramp(slew), far, edge_slew)
-                        probe = case_probe(case, state_index, (f"c{slew:.7g}", f"{load:.7g}"), slew, load, step,
-                                           stop)
-                        items.append((case, key, probe))
-        if items:
-            wanted[index] = items
-    if wanted:
-        run_probes(jobs, wanted, runner, "centres", progress=progress)
+                job.swept[(arc_index, output_edge)] = arc_cases(arc_index, plan, output_edge)
+    full_pass(jobs, runner, progress, "states")
+    for job in jobs:
+        assemble(job)
 
 
-def find_misses(job: Job, cells: dict | None = None) -> list[Miss]:
-    """Grid cells whose centre misses the mean of its four corners, per table."""
+def find_misses(job: Job, points: dict | None = None, share: float = 1.0) -> list[Miss]:
+    """Points between index points whose value misses the table's interpolation there, per table."""
     found = []
-    time_unit = job.bench.time_unit
-    floor = FLOOR_SECONDS / time_unit
-    for arc_index, pairs in (every_cell(job) if cells is None else cells).items():
+    floor = FLOOR_SECONDS / job.bench.time_unit
+    for arc_index, wanted in (every_point(job) if points is None else points).items():
         plan = job.arcs[arc_index]
-        for output_edge in EDGES:
-            delay_kind, slew_kind = TABLE_KINDS_BY_EDGE[output_edge]
-            swept = job.swept[(arc_index, output_edge)]
-            for i, j in pairs:
-                key = centre_key(plan, i, j)
-                _, delay = pick_slowest({case: delay_of(job, case, key, key[1]) for case in swept})
-                _, edge = pick_slowest({case: job.edges[(case, key)].slew for case in swept})
-                simulated = {delay_kind: delay / time_unit,
-                             slew_kind: edge / job.bench.thresholds.derate / time_unit}
-                for kind, value in simulated.items():
-                    table = job.tables[(arc_index, kind)]
-                    interpolated = float(table[i:i + 2, j:j + 2].mean())
-                    if misses(interpolated, value, floor):
-                        found.append(Miss(job.bench.cell, arc_index, kind, (i, j), interpolated, value))
+        for kind, values in slowest_between(job, arc_index, wanted).items():
+            table = job.tables[(arc_index, kind)]
+            for point, value in zip(wanted, values):
+                interpolated = bilinear(plan.slews, plan.loads, table, point.slew, point.load)
+                if misses(interpolated, float(value), floor, share):
+                    found.append(Miss(job.bench.cell, arc_index, kind, point, interpolated, float(value)))
     return found
 
 
@@ -142,17 +104,20 @@ def axes_of(plan, table, i: int, j: int) -> tuple[bool, bool]:
 
 
 def added_points(job: Job, found: list[Miss]) -> dict:
-    """Per arc index, the midpoints that split every grid cell that missed, on the axes that bend it."""
+    """Per arc index, the midpoints that split every interval that missed: the interval of a midpoint
+    along one axis, and a grid-cell centre's on the axes that bend its cell."""
     added: dict = {}
     for miss in found:
-        plan = job.arcs[miss.arc]
-        slew, load = centre(plan, *miss.point)
-        by_slew, by_load = axes_of(plan, job.tables[(miss.arc, miss.kind)], *miss.point)
+        plan, point = job.arcs[miss.arc], miss.point
+        by_slew, by_load = point.kind == ALONG_SLEW, point.kind == ALONG_LOAD
+        if point.kind == CENTRE:
+            by_slew, by_load = axes_of(plan, job.tables[(miss.arc, miss.kind)], interval(plan.slews, point.slew),
+                                       interval(plan.loads, point.load))
         slews, loads = added.setdefault(miss.arc, (set(), set()))
         if by_slew:
-            slews.add(float(f"{slew:.7g}"))
+            slews.add(float(f"{point.slew:.7g}"))
         if by_load:
-            loads.add(float(f"{load:.7g}"))
+            loads.add(float(f"{point.load:.7g}"))
     return {arc: (sorted(slews), sorted(loads)) for arc, (slews, loads) in added.items()}
 
 
@@ -172,10 +137,11 @@ def merge_added(refinement: dict, jobs: list[Job], added_by_job: list[dict]) -> 
     return merged
 
 
-def refinement_text(command: str, refinement: dict) -> str:
+def refinement_text(command: str, refinement: dict, share: float = 1.0) -> str:
     """The refinement file: one [[arc]] table per timing group that gains points."""
+    bound = "the bound" if share == 1 else f"{100 * share:g} % of the bound"
     lines = [f"# Written by TAVIS ({command}): index points added where linear interpolation",
-             "# between index points missed the bound at a grid-cell centre.", ""]
+             f"# missed {bound} midway between index points, at a configured corner.", ""]
     for _, entry in sorted(refinement.items()):
         lines += ["[[arc]]", f'cell         = "{entry["cell"]}"', f"group        = {entry['group']}",
                   f'related_pin  = "{entry["related_pin"]}"', f'timing_sense = "{entry["timing_sense"]}"',
@@ -243,25 +209,29 @@ def plan_jobs(setting, pairs, refinement: dict, source, models: str = "reduced",
 
 # --- Rounds of refinement ----------------------------------------------------
 
-TABLE = ("| round | corner | cell | group | table | cell (i, j) | interpolated | simulated | error |",
-         "|---:|---|---|---:|---|---|---:|---:|---:|")
+TABLE = ("| round | corner | cell | group | table | point | slew | load | interpolated | simulated | error |",
+         "|---:|---|---|---:|---|---|---:|---:|---:|---:|---:|")
 
 
 def table_row(number: int, job: Job, miss: Miss) -> str:
     return (f"| {number} | {job.bench.corner.name} | {job.bench.kit.short(miss.cell)} | {miss.arc + 1} | "
-            f"{miss.kind} | {miss.point} | {miss.interpolated:.6g} | {miss.simulated:.6g} | "
-            f"{100 * miss.error / abs(miss.simulated):.2f} % |")
+            f"{miss.kind} | {miss.point.kind} | {miss.point.slew:.7g} | {miss.point.load:.7g} | "
+            f"{miss.interpolated:.6g} | {miss.simulated:.6g} | {100 * miss.error / abs(miss.simulated):.2f} % |")
 
 
 class Refining:
-    """Every cell at every written corner, swept and checked at its grid-cell centres until none misses.
+    """Every cell at every configured corner, swept in every side state and run between its index points
+    until no point misses a share of the bound.
 
     The flow's own refinement file, if it names one, is where the rounds
-    start. Each round adds the midpoints of the grid cells that missed.
+    start. Each round adds the midpoints of the intervals that missed.
     """
 
-    def __init__(self, config, workers: int, progress=None):
+    def __init__(self, config, workers: int, progress=None, share: float = 1.0):
+        if not 0 < share <= 1:
+            raise RefineError(f"a share of the bound must lie above 0 and at most 1, not {share:g}")
         self.config = config
+        self.share = share
         self.setting = prepare(config)
         self.refinement = read_refinement(config.refinement) if config.refinement else {}
         self.runner = Runner(Path("build"), workers, progress=progress)
@@ -270,20 +240,22 @@ class Refining:
         """(round number, [(job, miss)]) as each round ends, the last one with no miss."""
         config, runner = self.config, self.runner
         for number in range(1, MAX_ROUNDS + 2):
-            jobs = plan_jobs(self.setting, [(corner, config.cells) for corner in config.corners], self.refinement,
-                             config.refinement)
+            jobs = plan_jobs(self.setting, [(corner, config.corner_cells(corner)) for corner in config.corners],
+                             self.refinement, config.refinement)
             sweep(jobs, runner, runner.progress)
-            centre_pass(jobs, runner, runner.progress)
-            found = [find_misses(job) for job in jobs]
+            every_state(jobs, runner, runner.progress)
+            between_pass(jobs, {index: every_point(job) for index, job in enumerate(jobs)}, runner, runner.progress)
+            found = [find_misses(job, share=self.share) for job in jobs]
             yield number, [(job, miss) for job, misses in zip(jobs, found) for miss in misses]
             if not any(found):
                 return
             if number > MAX_ROUNDS:
-                raise RefineError(f"grid cells still miss after {MAX_ROUNDS} rounds of refinement")
+                raise RefineError(f"points between index points still miss after {MAX_ROUNDS} rounds of refinement")
             self.refinement = merge_added(self.refinement, jobs,
                                           [added_points(job, misses) for job, misses in zip(jobs, found)])
 
     def write(self, path: Path) -> int:
         """The refinement file at path; the number of timing groups it refines."""
-        Path(path).write_text(refinement_text(f"tavis refine {self.config.path}", self.refinement))
+        command = f"tavis refine {self.config.path}" + (f" --share {self.share:g}" if self.share != 1 else "")
+        Path(path).write_text(refinement_text(command, self.refinement, self.share))
         return len(self.refinement)

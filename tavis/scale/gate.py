@@ -5,10 +5,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise.plan import prepare
+from ..config import qualified
 from ..errors import TavisError
 from .baseline import baseline_points, fit_k_factors, k_factor_attributes, nominal_anchor
 from .corner import read_anchors
-from .heldout import held_out_points, left_out, misses, summary, write_points
+from .heldout import BETWEEN_FIELDS, compare_between, held_out_points, left_out, misses, summary, write_points
 from .model import ScaleError
 
 
@@ -54,14 +55,21 @@ def write_by_corner(config, folder: Path, suffix: str, points: list) -> None:
 
 
 def held_out_gate(config) -> Gate:
-    """Scaled tables against the direct runs at every held-out corner, written to OUTPUT/heldout."""
+    """Scaled tables against the direct runs at every held-out corner, and written tables against direct
+    runs between index points at every configured corner, written to OUTPUT/heldout."""
     setting = prepare(config)
     anchors = read_anchors(config)
     points = held_out_points(config, setting, anchors)
+    between = compare_between(config, setting, anchors)
     folder = Path(config.output) / "heldout"
     write_by_corner(config, folder, "", points)
-    points, lines, passing = left_out(config, points)
-    if not points:
+    for corner in config.corners:
+        write_points(folder / f"{corner.name}.between.csv", [point for point in between if point.corner == corner.name],
+                     BETWEEN_FIELDS)
+    points, lines, passing = left_out(config, points + between)
+    lines += [f"{corner.name}: outside the temperatures of the kit's device models, so no point between index "
+              f"points is run or judged there" for corner in config.corners if not qualified(corner)]
+    if all(point.between for point in points):
         raise TavisError(f"{config.path}: every cell of every held-out corner is left out, so nothing written "
                          f"is compared")
 

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+from ..characterise.between import BetweenError, bilinear, read_between
 from ..characterise.thresholds import time_unit
+from ..config import qualified
 from ..liberty.views import TABLE_KINDS
 from ..write import CellTables
 from .corner import read_anchors
-from .library import read_record, scaled_tables
+from .library import corner_tables, read_record, scaled_tables
 from .model import ScaleError
 
 # bound of the specification: 5 % of the direct value or 2 ps, whichever is larger
@@ -20,6 +22,9 @@ BOUND_SECONDS = 2e-12
 
 FIELDS = ("corner", "cell", "related_pin", "timing_sense", "table", "slew", "load", "direct", "scaled", "error",
           "allowed")
+
+# between index points, the kind of point comes last
+BETWEEN_FIELDS = FIELDS + ("point",)
 
 
 @dataclass(frozen=True)
@@ -34,6 +39,7 @@ class Point:
     direct: float
     scaled: float
     allowed: float
+    point: str = "index"
 
     @property
     def error(self) -> float:
@@ -44,8 +50,12 @@ class Point:
         """Error as a share of what the bound allows at this point; above 1 is a miss."""
         return abs(self.error) / self.allowed
 
+    @property
+    def between(self) -> bool:
+        return self.point != "index"
+
     def row(self) -> dict:
-        return {name: getattr(self, name) for name in FIELDS}
+        return {name: getattr(self, name) for name in (BETWEEN_FIELDS if self.between else FIELDS)}
 
 
 def allowed(direct: float, unit: float) -> float:
@@ -97,16 +107,55 @@ def compare_held_out(config, setting, estimate) -> list[Point]:
     return points
 
 
+def between_cell(corner: str, cell: str, entry: dict, written: CellTables, unit: float) -> list[Point]:
+    """Every table of a written cell, read by linear interpolation between its index points, against the
+    direct runs recorded at the points between them."""
+    if len(entry["arcs"]) != len(written.arcs):
+        raise ScaleError(f"{corner} {cell}: {len(entry['arcs'])} arcs run directly, {len(written.arcs)} written")
+    points = []
+    for arc, table in zip(entry["arcs"], written.arcs):
+        name = f"{corner} {cell} {table.related_pin} {table.timing_sense}"
+        if (arc["related_pin"], arc["timing_sense"]) != (table.related_pin, table.timing_sense):
+            raise ScaleError(f"{name}: the direct arc is {arc['related_pin']} {arc['timing_sense']}")
+        try:
+            between, direct = read_between(arc, name)
+            for kind in TABLE_KINDS:
+                for where, value in zip(between, direct[kind]):
+                    found = bilinear(table.slews, table.loads, table.tables[kind], where.slew, where.load)
+                    points.append(Point(corner, cell, table.related_pin, table.timing_sense, kind, where.slew,
+                                        where.load, float(value), found, allowed(float(value), unit), where.kind))
+        except BetweenError as error:
+            raise ScaleError(str(error)) from None
+    return points
+
+
+def compare_between(config, setting, anchors) -> list[Point]:
+    """Written tables against direct runs between index points at every configured corner that can be run
+    directly, for every cell the corner can hold, left out or not."""
+    unit = time_unit(setting.header.time_unit)
+    points = []
+    for corner in config.corners:
+        if not qualified(corner):
+            continue
+        own = read_record(config, corner)["cells"]
+        shorts = config.corner_cells(corner)
+        for short, written in zip(shorts, corner_tables(config, setting, anchors, corner, shorts)):
+            if written.cell not in own:
+                raise ScaleError(f"{corner.name}: {written.cell} has no direct run in its record")
+            points += between_cell(corner.name, written.cell, own[written.cell], written, unit)
+    return points
+
+
 def held_out_points(config, setting, anchors=None) -> list[Point]:
     """Scaled against direct at every held-out corner of a flow."""
     anchors = anchors or read_anchors(config)
     return compare_held_out(config, setting, lambda cell, corner: scaled_tables(anchors, cell, corner, setting))
 
 
-def write_points(path: Path, points: list[Point]) -> None:
+def write_points(path: Path, points: list[Point], fields: tuple = FIELDS) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=FIELDS)
+        writer = csv.DictWriter(stream, fieldnames=fields)
         writer.writeheader()
         for point in points:
             writer.writerow(point.row())
@@ -124,13 +173,24 @@ def misses(points: list[Point]) -> list[Point]:
     return sorted((point for point in points if point.share > 1.0), key=lambda point: -point.share)
 
 
+# where a point between index points lies, as the summary names it
+PLACES = {"slew": "midway along slew", "load": "midway along load", "centre": "a grid-cell centre",
+          "listed": "a listed point"}
+
+
 def summary(points: list[Point]) -> list[str]:
-    """One line a held-out corner: its points and its worst."""
+    """One line a corner and kind of comparison: its points and its worst."""
     lines = []
-    for corner in sorted({point.corner for point in points}):
-        own = [point for point in points if point.corner == corner]
+    for corner, between in sorted({(point.corner, point.between) for point in points}):
+        own = [point for point in points if point.corner == corner and point.between == between]
         top = worst(own)
         percent = 100 * top.error / abs(top.direct) if top.direct else float("inf")
+        if between:
+            lines.append(f"{corner} between index points: {len(own)} points, worst {top.cell} {top.related_pin} "
+                         f"{top.table} at ({top.slew:g}, {top.load:g}), {PLACES[top.point]}: written "
+                         f"{top.scaled:.6g}, direct {top.direct:.6g} ({percent:+.2f} %), {100 * top.share:.0f} % "
+                         f"of the bound")
+            continue
         lines.append(f"{corner}: {len(own)} points, worst {top.cell} {top.related_pin} {top.table} at "
                      f"({top.slew:g}, {top.load:g}): scaled {top.scaled:.6g}, direct {top.direct:.6g} "
                      f"({percent:+.2f} %), {100 * top.share:.0f} % of the bound")
@@ -151,9 +211,10 @@ def left_out(config, points: list[Point]) -> tuple[list[Point], list[str], list[
     for (corner, short), own in sorted(cell_of.items()):
         top = worst(own)
         state = "beyond" if top.share > 1.0 else "within"
+        place = f", {PLACES[top.point]}" if top.between else ""
         lines.append(f"left out: {short} at {corner}, worst {top.related_pin} {top.table} at ({top.slew:g}, "
-                     f"{top.load:g}) {100 * top.error / abs(top.direct):+.2f} %, {100 * top.share:.0f} % of the "
-                     f"bound ({state} it)")
+                     f"{top.load:g}){place} {100 * top.error / abs(top.direct):+.2f} %, {100 * top.share:.0f} % of "
+                     f"the bound ({state} it)")
         if top.share <= 1.0:
             passing.append(f"{short} at {corner}")
     return judged, lines, passing

@@ -71,6 +71,22 @@ def scaled_corner(config, setting, anchors: Anchors, corner: Corner, cells: list
     return flag
 
 
+def corner_tables(config, setting, anchors: Anchors | None, corner: Corner, cells) -> list[CellTables]:
+    """The tables written for cells at a corner: scaled where a cell has anchors, else its direct runs."""
+    direct = [short for short in cells if not config.scaled(short)]
+    own = read_record(config, corner)["cells"] if direct else {}
+    tables = []
+    for short in cells:
+        cell = setting.kit.cell(short)
+        if config.scaled(short):
+            tables.append(scaled_tables(anchors, cell, corner, setting))
+        elif cell in own:
+            tables.append(CellTables.from_record(cell, own[cell]))
+        else:
+            raise ScaleError(f"{corner.name}: {cell} has no direct run in its record")
+    return tables
+
+
 def write_corners(config, setting) -> dict:
     """Every configured corner: anchor cells scaled, the others from their own direct runs."""
     anchors = read_anchors(config) if config.anchors else None
@@ -83,18 +99,7 @@ def write_corners(config, setting) -> dict:
             path.unlink(missing_ok=True)
             print(f"tavis: {corner.name} is left out: no cell of it is written", file=sys.stderr)
             continue
-        direct = [short for short in cells if not config.scaled(short)]
-        own = read_record(config, corner)["cells"] if direct else {}
-        tables = []
-        for short in cells:
-            cell = setting.kit.cell(short)
-            if config.scaled(short):
-                tables.append(scaled_tables(anchors, cell, corner, setting))
-            elif cell in own:
-                tables.append(CellTables.from_record(cell, own[cell]))
-            else:
-                raise ScaleError(f"{corner.name}: {cell} has no direct run in its record")
-
+        tables = corner_tables(config, setting, anchors, corner, cells)
         at_anchor = anchors is not None and anchors.record(corner.vdd, corner.temp) is not None
         scaled = [short for short in cells if config.scaled(short) and not at_anchor]
         version = anchors.version if anchors is not None else read_record(config, corner).get("ngspice")

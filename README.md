@@ -117,8 +117,10 @@ median at both kit corners. With the release flow's step along 1/T (`makima`), e
 all five held-out corners, and its last line at commit c74d575 was `SIGNOFF PASS` (the scaling report).
 The anchor study, on a dense grid between the anchors on both axes, puts the release flow's 50 anchors
 at 85 % of the bound, beyond the 50 % needed to freeze them, and `signoff/pending` names it with CI's 24
-anchors (the anchor study report). The project's own held-out check (`tavis heldout`) fails the
-flow on any miss of a written cell. The timed-path check is not built yet and stands in `signoff/pending`
+anchors (the anchor study report). The project's own held-out check (`tavis heldout`) compares the
+scaled held-out corners with their direct runs at every index point, and every written table with direct
+runs between its index points at every configured corner, and fails the flow on any miss of a written
+cell. The timed-path check is not built yet and stands in `signoff/pending`
 as a `project:unbuilt` row with the other unbuilt parts. Nothing is signed off until the last line reads
 `SIGNOFF PASS`. The round trip and the subset check are the project's own checks, run by `make check`
 before the CI flow, and signoff does not run them.
@@ -128,9 +130,9 @@ Other commands of `tavis` serve the method and its reports, as listed in the fol
 | command | what it does |
 |---|---|
 | `tavis scale CONFIG` | writes every configured corner again from the recorded anchor and direct tables; with `--vdd` and `--temp`, one corner of the anchor cells at any supply and temperature (`--out`, `--name`, and `--budget` to fail past a time) |
-| `tavis heldout CONFIG` | compares every table point of the scaled held-out corners with their direct runs, fails beyond 5 % or 2 ps, and prints the k-factor baseline beside it; every point is written to `build/<flow>/heldout/` |
+| `tavis heldout CONFIG` | compares every table point of the scaled held-out corners with their direct runs, and every written table, read linearly between its index points, with the direct runs there at every configured corner; fails beyond 5 % or 2 ps, and prints the k-factor baseline beside it; every point is written to `build/<flow>/heldout/` |
 | `tavis study CONFIG DENSE` | the anchors of CONFIG against the dense grid of direct runs recorded by DENSE (`config/dense.toml`), with all anchors and with each inner supply and temperature left out, with the flow's step along 1/T or `--step`; prints the worst at each dense temperature too |
-| `tavis refine CONFIG` | runs the centre of every grid cell at the configured corners and writes the index points that linear interpolation needs (`--output`, default `config/refinement.toml`) |
+| `tavis refine CONFIG` | runs the points between index points at the configured corners in every side state and writes the index points that linear interpolation needs to stay within a share of the bound (`--share`, `--output`, default `config/refinement.toml`) |
 | `tavis anchors CONFIG` | prints the middle-point delay and slew of every arc at every characterised corner |
 | `tavis accuracy CONFIG` | a sample against a fine-step reference at the written corners, one anchor of every other supply and 1.00 V, -40 C |
 | `tavis difference OLD NEW` | the largest change of each table kind and capacitance between two libraries of the same cells |

@@ -210,6 +210,9 @@ def command_refine(arguments) -> int:
     from .flow import Progress
 
     refining = Refining(load_config(arguments.config), arguments.workers, Progress(sys.stderr), arguments.share)
+    for corner in refining.skipped:
+        print(f"tavis refine: {corner.name} is outside the temperatures of the kit's device models, so it is not "
+              f"run", file=sys.stderr)
     print("\n".join(TABLE))
     for number, misses in refining.rounds():
         for job, miss in misses:

@@ -120,13 +120,15 @@ class Config:
         A configured corner runs every cell it can hold, scaled ones too, so
         that its points between index points are run directly; a held-out
         corner holds only cells with anchors, and is run for comparison. A
-        corner outside the models' temperatures runs only its cells without
-        anchors, which check_corners then refuses. An anchor at a configured
+        written corner outside the models' temperatures runs only its cells
+        without anchors, and a held-out one its cells, both of which
+        check_corners then refuses. An anchor at a configured
         corner's process, supply and temperature is that corner.
         """
         runs = {}
         for corner in self.corners:
-            wanted = {short for short in self.corner_cells(corner) if qualified(corner) or not self.scaled(short)}
+            wanted = {short for short in self.corner_cells(corner)
+                      if qualified(corner) or corner.name in self.held_out or not self.scaled(short)}
             runs[(corner.process, corner.vdd, corner.temp)] = (corner, wanted)
         for anchor in self.anchors:
             place = (anchor.process, anchor.vdd, anchor.temp)

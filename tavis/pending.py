@@ -20,7 +20,8 @@ SIGNOFF_GATES = {
 # built. A row under project:unbuilt may name one until then.
 PROJECT_GATES = {
     "held-out":       (r"held[-_ ]?out", "tavis.scale.heldout"),
-    "between points": (r"between(?:[-_ ]?(?:index[-_ ]?)?points?)?", "tavis.scale.heldout"),
+    "between points": (r"between(?:[-_ ]?(?:index[-_ ]?)?points?)?|midpoints?|off[-_ ]?grid|interpolation",
+                       "tavis.scale.heldout"),
     "timed paths":    (r"(?:timed[-_ ]?)?paths?", None),
 }
 

@@ -216,3 +216,10 @@ def test_bad_listed_point_fails(tmp_path, old, new, words):
     path = held_out(tmp_path, HELD_OUT + POINT.replace(old, new))
     with pytest.raises(ConfigError, match=words):
         load_config(path)
+
+
+def test_held_out_corner_past_the_models_is_refused(kit, tmp_path):
+    path = held_out(tmp_path, HELD_OUT.replace('"tt_000C_1v65"', '"tt_126C_1v65"').replace("temp     = 0",
+                                                                                           "temp     = 126"))
+    with pytest.raises(ConfigError, match="126 C is outside -40 C to 125 C"):
+        check_corners(load_config(path), kit)

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tavis.characterise.between import (ALONG_SLEW, CENTRE, LISTED, Between, BetweenError, bilinear, interval,
-                                        read_between, slowest_between)
+from tavis.characterise.between import (ALONG_LOAD, ALONG_SLEW, CENTRE, LISTED, Between, BetweenError, around,
+                                        bilinear, interval, read_between, slowest_between)
 from tavis.characterise.engine import Job, arc_cases
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
@@ -173,3 +173,16 @@ def test_a_listed_point_at_a_corner_without_its_cell_fails(tmp_path):
     config = flow_config(tmp_path, POINT)
     with pytest.raises(BetweenError, match="is not run there"):
         wanted_between(config, [job_at(config.corners[0], "mux2i_1")])
+
+
+@pytest.mark.parametrize("point, expected", [
+    (Between(ALONG_SLEW, 0.055, 0.001), [(0, 0), (1, 0)]),
+    (Between(ALONG_SLEW, 0.8, 0.1), [(1, 2), (2, 2)]),
+    (Between(ALONG_LOAD, 0.01, 0.0055), [(0, 0), (0, 1)]),
+    (Between(ALONG_LOAD, 1.5, 0.055), [(2, 1), (2, 2)]),
+    (Between(CENTRE, 0.8, 0.055), [(1, 1), (1, 2), (2, 1), (2, 2)]),
+    (Between(LISTED, 1.5, 0.1), [(1, 1), (1, 2), (2, 1), (2, 2)]),
+])
+def test_a_window_is_planned_from_the_index_points_a_point_lies_between(point, expected):
+    # a midpoint along one axis takes only its own interval's ends, also on the last index line
+    assert around(ArcPlan(None, SLEWS, LOADS), point) == expected

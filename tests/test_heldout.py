@@ -6,6 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from tavis.characterise.between import Between, between_points, bilinear
+from tavis.characterise.plan import ArcPlan
 from tavis.liberty.views import TABLE_KINDS
 from tavis.scale.heldout import allowed, between_cell, compare_cell, left_out, misses, summary, worst
 from tavis.scale.model import ScaleError
@@ -114,11 +116,17 @@ def test_left_out_cell_within_the_bound_is_named():
 # --- Between index points ----------------------------------------------------
 
 def between_record(direct: float, kind: str = "cell_fall") -> dict:
-    """One arc run directly midway along slew at the first load, where every table reads 0.25."""
-    tables = {name: [0.25] for name in TABLE_KINDS}
-    tables[kind] = [direct]
-    return {"arcs": [{"related_pin": "A", "timing_sense": "negative_unate",
-                      "between": {"points": [["slew", 0.255, 0.001]], "tables": tables}}]}
+    """One arc run directly at every point between its index points, each at the written table's own
+    interpolation but for one: kind midway along slew at the first load, where the table reads 0.25."""
+    plan = ArcPlan(None, SLEWS, LOADS)
+    points = between_points(plan)
+    tables = {name: [bilinear(SLEWS, LOADS, cell_of({}).arcs[0].tables[name], point.slew, point.load)
+                     for point in points] for name in TABLE_KINDS}
+    tables[kind][points.index(Between("slew", 0.255, 0.001))] = direct
+    return {"arcs": [{"related_pin": "A", "timing_sense": "negative_unate", "index_1": SLEWS.tolist(),
+                      "index_2": LOADS.tolist(),
+                      "between": {"points": [[point.kind, point.slew, point.load] for point in points],
+                                  "tables": tables}}]}
 
 
 # cell_fall reads 0.25 midway between 0.1 and 0.4, which is within 5 % of a direct value from 0.25 / 1.05
@@ -126,20 +134,21 @@ def between_record(direct: float, kind: str = "cell_fall") -> dict:
 @pytest.mark.parametrize("direct, missed", [(0.2381, False), (0.2380, True), (0.2631, False), (0.2632, True)])
 def test_between_point_just_past_the_bound(direct, missed):
     points = between_cell("c", "case_inv", between_record(direct), cell_of({}), NS)
-    assert len(points) == 4
-    point, = [point for point in points if point.table == "cell_fall"]
+    # 3 midpoints along slew, 4 along load and 2 centres on a 2 by 3 grid
+    assert len(points) == 4 * 9
+    point, = [point for point in points if point.table == "cell_fall" and (point.slew, point.load) == (0.255, 0.001)]
     assert point.scaled == pytest.approx(0.25, rel=1e-12) and point.between
     assert bool(misses(points)) == missed
 
 
 def test_between_summary_names_the_place():
     lines = summary(between_cell("c", "case_inv", between_record(0.26), cell_of({}), NS))
-    assert lines == ["c between index points: 4 points, worst case_inv A cell_fall at (0.255, 0.001), midway "
+    assert lines == ["c between index points: 36 points, worst case_inv A cell_fall at (0.255, 0.001), midway "
                      "along slew: written 0.25, direct 0.26 (-3.85 %), 77 % of the bound"]
 
 
 def test_between_rows_carry_their_kind():
-    point, *_ = between_cell("c", "case_inv", between_record(0.26), cell_of({}), NS)
+    point = worst(between_cell("c", "case_inv", between_record(0.26), cell_of({}), NS))
     assert point.row()["point"] == "slew" and "point" not in compare_cell("c", cell_of({}), cell_of({}), NS)[0].row()
 
 
@@ -148,6 +157,21 @@ def test_a_cell_run_without_points_between_fails():
     del entry["arcs"][0]["between"]
     with pytest.raises(ScaleError, match="no record of points between index points"):
         between_cell("c", "case_inv", entry, cell_of({}), NS)
+
+
+def test_a_record_without_a_point_of_its_grid_or_a_listed_one_fails():
+    entry = between_record(0.25)
+    del entry["arcs"][0]["between"]["points"][-1]
+    for column in entry["arcs"][0]["between"]["tables"].values():
+        del column[-1]
+    with pytest.raises(ScaleError, match="not those of its grid and listed points; the record is of another build"):
+        between_cell("c", "case_inv", entry, cell_of({}), NS)
+    listed = [SimpleNamespace(related_pin="A", slew=0.3, load=0.05)]
+    with pytest.raises(ScaleError, match="not those of its grid and listed points"):
+        between_cell("c", "case_inv", between_record(0.25), cell_of({}), NS, listed)
+    # a listed point of another pin is not this arc's
+    other = [SimpleNamespace(related_pin="B", slew=0.3, load=0.05)]
+    assert len(between_cell("c", "case_inv", between_record(0.25), cell_of({}), NS, other)) == 36
 
 
 def test_between_on_another_arc_fails():

@@ -12,6 +12,7 @@ from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
 from tavis.characterise.refine import (RefineError, Refining, added_points, axes_of, bow, find_misses, misses,
                                        merge_added, read_refinement, refine_plans, refinement_text)
+from tavis.config import Corner
 from tavis.logic.arcs import arcs_for_output
 
 SLEWS = np.array([0.01, 0.1, 1.5])
@@ -70,6 +71,14 @@ def test_half_the_bound_just_past_either_side():
 def test_a_share_outside_zero_to_one_is_refused(share):
     with pytest.raises(RefineError, match="share of the bound"):
         Refining(None, 1, share=share)
+
+
+def test_corners_outside_the_models_are_not_refined():
+    refining = Refining.__new__(Refining)
+    refining.config = SimpleNamespace(corners=(Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                                               Corner("tt_126C_1v30", "tt", 1.3, 126.0),
+                                               Corner("tt_n41C_1v30", "tt", 1.3, -41.0)))
+    assert [corner.name for corner in refining.skipped] == ["tt_126C_1v30", "tt_n41C_1v30"]
 
 
 def test_every_kind_of_point_between_index_points():
@@ -132,7 +141,8 @@ def test_file_round_trip_and_refined_plans(tmp_path):
     path = tmp_path / "refinement.toml"
     path.write_text(refinement_text("tavis refine case.toml", merge_added({}, [job], [{0: ([0.8], [0.055])}]), 0.5))
     assert path.read_text().startswith("# Written by TAVIS (tavis refine case.toml)")
-    assert "missed 50 % of the bound" in path.read_text()
+    assert "missed 50 % of the bound" in path.read_text() and "held before the run" not in path.read_text()
+    assert "The points that start.toml held before the run are kept" in refinement_text("c", {}, 1.0, "start.toml")
     entries = read_refinement(path)
     assert entries[("inv", 1)]["slews"] == [0.8]
     again = merge_added(entries, [job], [{0: ([0.4, 0.8], [])}])

@@ -291,6 +291,16 @@ def test_corner_past_the_models_is_named_as_not_judged_between_points(flow, caps
     assert "tt_000C_1v65 between index points: 20 points" in out and "tt_025C_1v80 between index points" in out
 
 
+def test_listed_point_the_records_lack_fails(flow, capsys):
+    direct_run(flow, 1.0)
+    assert main(["heldout", "case.toml"]) == 0
+    capsys.readouterr()
+    (flow / "case.toml").write_text(CONFIG + '\n[[point]]\ncorner      = "tt_000C_1v65"\ncell        = "inv_1"\n'
+                                             'related_pin = "A"\nslew        = 0.3\nload        = 0.01\n')
+    assert main(["heldout", "case.toml"]) == 1
+    assert "not those of its grid and listed points; the record is of another build" in capsys.readouterr().err
+
+
 def test_unwritten_corner_is_not_mapped(flow, capsys):
     (flow / "case.toml").write_text(CONFIG + "write    = false\n")
     assert main(["map", "case.toml"]) == 1

@@ -72,8 +72,13 @@ def bilinear(slews, loads, table, slew: float, load: float) -> float:
 
 
 def around(plan, point: Between) -> list[tuple]:
-    """The four index points of the grid cell that holds a point."""
+    """The index points a point lies between: the two ends of its interval for a midpoint along one axis,
+    else the four corners of the grid cell that holds it."""
     i, j = interval(plan.slews, point.slew), interval(plan.loads, point.load)
+    if point.kind == ALONG_SLEW:
+        return [(i, j), (i + 1, j)] if point.load == plan.loads[j] else [(i, j + 1), (i + 1, j + 1)]
+    if point.kind == ALONG_LOAD:
+        return [(i, j), (i, j + 1)] if point.slew == plan.slews[i] else [(i + 1, j), (i + 1, j + 1)]
     return [(i + di, j + dj) for di in (0, 1) for dj in (0, 1)]
 
 
@@ -83,7 +88,9 @@ def between_pass(jobs: list[Job], wanted: dict, runner, progress=None) -> None:
     """Every swept state of every arc at its wanted points; wanted maps a job index to {arc index: points}.
 
     Each window is planned from the geometric mean of the far crossings and
-    slews at the four index points around the point, in the same state.
+    slews at the index points around the point, in the same state: the two
+    ends of a midpoint's own interval, so that the other axis's larger slews
+    do not coarsen its step, else the four corners of its grid cell.
     """
     items_by_job = {}
     for index, by_arc in wanted.items():

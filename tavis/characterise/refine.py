@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..config import qualified
 from ..errors import TavisError
 from ..logic.arcs import EDGES
 from ..spice.runner import Runner
@@ -137,11 +138,14 @@ def merge_added(refinement: dict, jobs: list[Job], added_by_job: list[dict]) -> 
     return merged
 
 
-def refinement_text(command: str, refinement: dict, share: float = 1.0) -> str:
+def refinement_text(command: str, refinement: dict, share: float = 1.0, start=None) -> str:
     """The refinement file: one [[arc]] table per timing group that gains points."""
     bound = "the bound" if share == 1 else f"{100 * share:g} % of the bound"
     lines = [f"# Written by TAVIS ({command}): index points added where linear interpolation",
-             f"# missed {bound} midway between index points, at a configured corner.", ""]
+             f"# missed {bound} midway between index points, at a configured corner."]
+    if start is not None:
+        lines.append(f"# The points that {start} held before the run are kept, whatever rule added them.")
+    lines.append("")
     for _, entry in sorted(refinement.items()):
         lines += ["[[arc]]", f'cell         = "{entry["cell"]}"', f"group        = {entry['group']}",
                   f'related_pin  = "{entry["related_pin"]}"', f'timing_sense = "{entry["timing_sense"]}"',
@@ -236,12 +240,17 @@ class Refining:
         self.refinement = read_refinement(config.refinement) if config.refinement else {}
         self.runner = Runner(Path("build"), workers, progress=progress)
 
+    @property
+    def skipped(self) -> list:
+        """Configured corners outside the temperatures of the kit's device models, which are not run."""
+        return [corner for corner in self.config.corners if not qualified(corner)]
+
     def rounds(self):
         """(round number, [(job, miss)]) as each round ends, the last one with no miss."""
         config, runner = self.config, self.runner
+        pairs = [(corner, config.corner_cells(corner)) for corner in config.corners if qualified(corner)]
         for number in range(1, MAX_ROUNDS + 2):
-            jobs = plan_jobs(self.setting, [(corner, config.corner_cells(corner)) for corner in config.corners],
-                             self.refinement, config.refinement)
+            jobs = plan_jobs(self.setting, pairs, self.refinement, config.refinement)
             sweep(jobs, runner, runner.progress)
             every_state(jobs, runner, runner.progress)
             between_pass(jobs, {index: every_point(job) for index, job in enumerate(jobs)}, runner, runner.progress)
@@ -257,5 +266,5 @@ class Refining:
     def write(self, path: Path) -> int:
         """The refinement file at path; the number of timing groups it refines."""
         command = f"tavis refine {self.config.path}" + (f" --share {self.share:g}" if self.share != 1 else "")
-        Path(path).write_text(refinement_text(command, self.refinement, self.share))
+        Path(path).write_text(refinement_text(command, self.refinement, self.share, self.config.refinement))
         return len(self.refinement)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise.between import BetweenError, bilinear, read_between
+from ..characterise.between import LISTED, Between, BetweenError, between_points, bilinear, read_between
+from ..characterise.plan import ArcPlan
 from ..characterise.thresholds import time_unit
 from ..config import qualified
 from ..liberty.views import TABLE_KINDS
@@ -107,9 +108,17 @@ def compare_held_out(config, setting, estimate) -> list[Point]:
     return points
 
 
-def between_cell(corner: str, cell: str, entry: dict, written: CellTables, unit: float) -> list[Point]:
+def expected_between(arc: dict, listed) -> list[Between]:
+    """The points a build runs on a recorded arc: those between its index points, then its listed ones."""
+    plan = ArcPlan(None, np.asarray(arc["index_1"], dtype=float), np.asarray(arc["index_2"], dtype=float))
+    return between_points(plan) + [Between(LISTED, point.slew, point.load) for point in listed
+                                   if point.related_pin == arc["related_pin"]]
+
+
+def between_cell(corner: str, cell: str, entry: dict, written: CellTables, unit: float, listed=()) -> list[Point]:
     """Every table of a written cell, read by linear interpolation between its index points, against the
-    direct runs recorded at the points between them."""
+    direct runs recorded at the points between them; a record without every point of its grid and of the
+    listed points fails."""
     if len(entry["arcs"]) != len(written.arcs):
         raise ScaleError(f"{corner} {cell}: {len(entry['arcs'])} arcs run directly, {len(written.arcs)} written")
     points = []
@@ -119,13 +128,16 @@ def between_cell(corner: str, cell: str, entry: dict, written: CellTables, unit:
             raise ScaleError(f"{name}: the direct arc is {arc['related_pin']} {arc['timing_sense']}")
         try:
             between, direct = read_between(arc, name)
+            if between != expected_between(arc, listed):
+                raise BetweenError(f"{name}: the points run between index points are not those of its grid and "
+                                   f"listed points")
             for kind in TABLE_KINDS:
                 for where, value in zip(between, direct[kind]):
                     found = bilinear(table.slews, table.loads, table.tables[kind], where.slew, where.load)
                     points.append(Point(corner, cell, table.related_pin, table.timing_sense, kind, where.slew,
                                         where.load, float(value), found, allowed(float(value), unit), where.kind))
         except BetweenError as error:
-            raise ScaleError(str(error)) from None
+            raise ScaleError(f"{error}; the record is of another build, so build again") from None
     return points
 
 
@@ -142,7 +154,8 @@ def compare_between(config, setting, anchors) -> list[Point]:
         for short, written in zip(shorts, corner_tables(config, setting, anchors, corner, shorts)):
             if written.cell not in own:
                 raise ScaleError(f"{corner.name}: {written.cell} has no direct run in its record")
-            points += between_cell(corner.name, written.cell, own[written.cell], written, unit)
+            listed = [point for point in config.points if (point.corner, point.cell) == (corner.name, short)]
+            points += between_cell(corner.name, written.cell, own[written.cell], written, unit, listed)
     return points
 
 

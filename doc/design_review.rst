@@ -99,6 +99,11 @@ are listed in the following table. A finding whose part is not built yet names t
      - inv_1 and nand2_1 are carried in every written library and kept in the reduced library
      - both are in ``config/ci.toml`` and ``config/release.toml``; reduced library:
        ``project:unbuilt:reduced-library``
+   * - R11
+     - mux2i_1 A0 rise_transition at 1.05 V, 60 C, midway between 0.65 and 1.5 ns, read 7.2 % high
+     - high
+     - refinement at every configured corner, midway along both axes
+     - ``tavis heldout`` between index points; ``tests/test_between.py``
 
 2. Cases from the second review
 ===============================

@@ -48,6 +48,8 @@ and 1.80 V at -40, 25, 75 and 125 C, the release set before the anchor study (se
 anchors are named as the kit names its corners (``tt_n40C_1v00``), an anchor at a written corner is that
 corner, and each anchor's tables, side-state picks and deck costs are recorded in
 ``build/<flow>/char/<corner>.json``. No library is written at an anchor that is not a configured corner.
+Every configured corner is run directly as well, with every cell it holds, for the points between index
+points (section 4.1), and a held-out corner for the comparison of section 8.
 The release flow runs all eight cells at the anchors, and CI runs nor3_2, inv_1, nand2_1 and buf_8, with
 mux2i_1 at the two mode corners only. ``tavis anchors CONFIG`` prints the middle table point of every
 arc at every characterised corner.
@@ -224,20 +226,45 @@ costliest first.
 4.1 Index points
 ----------------
 
-Every arc is run at the shipped index points of its kit table. Where linear interpolation between them
-misses the specification's bound (5 % or 2 ps, whichever is larger) at the centre of a grid cell, the
-cell is split. ``tavis refine CONFIG`` runs the centres of every grid cell of every arc at the configured
-corners (the two mode corners of the release flow), in every swept side state, and compares the slowest
-delay and the longest slew there with the mean of the cell's four corners, which is what STA
-interpolates at a centre. A cell that misses gains the midpoint of its slew interval, of its load
-interval or of both: the axis whose second difference bends the table more is split, and the other too
-where it bends at least half as much. Rounds repeat on the refined grid until no centre misses, three at
-most. The points are written to ``config/refinement.toml``, a generated file that both flows read, so every
-anchor carries them. A refined table gets a template of its own sizes (``del_1_7_7__8x7``), because ABC
-asserts that a table's index has as many points as its template's. In the run at commit 544917e that wrote
-the file, the first round found 47 centres missing at 1.80 V (inv_1 cell_fall between 0.65 and 1.5 ns at
-0.5 fF was 19.7 % off) and 5 at 1.00 V, the second found 3 (inv_1 and buf_8 at 1.80 V, at most 5.86 %),
-and the third none, with 12 timing groups refined.
+Every arc is run at the shipped index points of its kit table and at points added where linear
+interpolation between them misses. STA reads a table between its index points linearly in each axis, so
+a written table must hold the specification's bound (5 % or 2 ps, whichever is larger) between the points
+as well as on them. Three kinds of point between index points are run: midway along slew on every load
+line, midway along load on every slew line, and the centre of every grid cell.
+
+``tavis refine CONFIG`` runs every configured corner directly, every arc in every side state, at all three
+kinds of point, and compares the longest delay and the longest slew over the states there with the
+table's linear interpolation. A midpoint that misses splits its own interval. A centre that misses splits
+its slew interval, its load interval or both: the axis whose second difference bends the table more is
+split, and the other too where it bends at least half as much. Rounds repeat on the refined grid until no
+point misses, four at most. Interpolation is held to 80 % of the bound (``--share 0.8``), because a
+scaled table carries its own error at the index points on top of the interpolation's. The points are
+written to ``config/refinement.toml``, a generated file that both flows read, so every anchor carries
+them. A refined table gets a template of its own sizes (``del_1_7_7__8x7``), because ABC asserts that a
+table's index has as many points as its template's.
+
+The file was written by two runs of ``tavis refine config/release.toml --share 0.8`` on the eight release
+cells at the release flow's eight configured corners. The first (commit 3a9c364), from the file of the
+earlier refinement, found 124 points past 80 % of the bound in its first round, 17 of them past the bound
+itself (the worst buf_8 A fall_transition at 1.35 V, 100 C, 0.427 ns and 0.5 fF, 7.83 % from its
+interpolation), and none in its second. The second (commit a34f9bc), after the window of a point midway
+along one axis was planned from its own interval alone, found one more (mux2i_1 A0 fall_transition at
+1.05 V, 60 C, 0.202 ns and 0.5 fF, 4.01 %) and then none. Sixteen timing groups are refined, against
+twelve before, and the release flow's table sweep holds 17.8 % more points. A run at ``--share 0.5`` found
+1,846 points in its first round and would have grown the table sweep by 80 %, past the release flow's
+time budget, so it was stopped in its second round. In the release build of commit a34f9bc every written
+table of every configured corner holds the bound between its index points, the worst at 89 % of it
+(xor2_4 B fall_transition at tt_n20C_1v27, 1.5 ns, midway between 0.5 and 1.38 fF, +4.43 %), and the
+pass between index points ran 112,965 of the build's 477,575 transients (the scaling report).
+
+Every build runs the same three kinds of point at every configured corner between -40 C and 125 C, for
+every cell the corner holds, in every side state it sweeps (section 5), and records the longest delay and
+the longest slew there. A mode corner that is written by the scaler is run directly for this alone. A
+flow may list further points in its configuration (``[[point]]``, by corner, cell, related pin, slew and
+load), which are run and judged in the same way at every build, whatever the grid. ``tavis heldout``
+reads every written table at these points by linear interpolation and fails on a point past the bound,
+as it does on the grid of a held-out corner (section 8). A record that lacks a point of its grid or a
+listed point is refused as another build's.
 
 Slew rows beyond the last shipped slew are not added in this release. A pass that continued the shipped
 ratio up to each corner's largest output slew was built and run on the CI cells, and signoff's between
@@ -487,8 +514,9 @@ corner equals an anchor or lies outside the anchors' supply span.
 
 The held-out check (``tavis heldout CONFIG``) compares every point of every table of every written cell
 at each held-out corner with the direct run, and fails if any point is off by more than 5 % of the direct
-value or 2 ps, whichever is larger. A cell whose tables miss at a corner is listed under ``left_out`` for
-that corner in the flow configuration. It is then not written there, the check prints its worst error
+value or 2 ps, whichever is larger. It also reads every written table of every configured corner at the
+points between its index points (section 4.1), against the direct runs there, with the same bound. A
+cell whose tables miss at a corner is listed under ``left_out`` for that corner in the flow configuration. It is then not written there, the check prints its worst error
 instead of judging it, and ``signoff/pending`` names it. A left-out cell that comes within the bound fails
 the check, so the list cannot go stale. ``write = false`` keeps a corner's file from being written while
 its other cells are still judged, for a corner that cannot be mapped once inv_1 or nand2_1 is left out.

@@ -23,12 +23,13 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 On a clean clone of commit 2c8d6f4 with an empty HOME, `make check` (as `.ci/run`, under
 `taskset -c 0,1`) took 35 min 9 s on two cores with the pyenv python3 3.11.7, while a second clean clone
 ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 58 s (the CI budget
-report). On a clean clone of commit c74d575 with an empty HOME, `make build WORKERS=8` took 26 min 27 s
-on all eight cores with nothing else running, of which 1,348.7 s were the characterisation of eight
-cells at the 50 anchors and at the five held-out corners (the scaling report). ngspice ran 0.028 to
-0.032 s per transient there, against 0.0758 s in a clean build of commit 2c8d6f4 on an earlier day, which
-took 67 min 13 s, so the time of a build depends on the day's machine as much as on the method. The
-limits are 45 min for CI on two cores and 60 min for the release flow on eight.
+report). On a clean clone of commit a34f9bc with an empty HOME, `make build WORKERS=8` took 44 min 46 s
+on all eight cores with nothing else running, of which 2,336.5 s were the characterisation of eight
+cells at the 50 anchors, at the five held-out corners and at the two mode corners, with 112,965 points
+between index points (the scaling report). ngspice ran 0.028 to 0.036 s per transient there, 0.028 to
+0.032 s in a clean build of commit c74d575 on an earlier day, and 0.0758 s in one of commit 2c8d6f4 on
+another, so the time of a build depends on the day's machine as much as on the method. The limits are
+45 min for CI on two cores and 60 min for the release flow on eight.
 
 A rebuild of the release configuration with every deck in the cache characterises in 24.8 s (median of
 five runs on eight workers at commit 2c8d6f4), against 301.1 s at commit bcf91eb, as the rebuild report
@@ -114,7 +115,7 @@ was `SIGNOFF PASS`, with all five cells in the scaled tt_000C_1v65 (the CI budge
 flow writes every cell at the anchors, the kit corners, the near-threshold corner
 and the held-out corners, and `signoff run signoff/tavis.toml` judges them in the same way, with the kit
 median at both kit corners. With the release flow's step along 1/T (`makima`), every cell is written at
-all five held-out corners, and its last line at commit c74d575 was `SIGNOFF PASS` (the scaling report).
+all five held-out corners, and its last line at commit a34f9bc was `SIGNOFF PASS` (the scaling report).
 The anchor study, on a dense grid between the anchors on both axes, puts the release flow's 50 anchors
 at 85 % of the bound, beyond the 50 % needed to freeze them, and `signoff/pending` names it with CI's 24
 anchors (the anchor study report). The project's own held-out check (`tavis heldout`) compares the

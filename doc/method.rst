@@ -21,8 +21,7 @@ assembles the tables and writes one library per configured corner under ``build/
 
 The written corners of the release flow are listed in the following table. A cell with anchors is
 written by the scaler at every corner (section 8), and at an anchor the scaler returns that anchor's own
-tables. CI writes the two mode corners and tt_000C_1v65, and carries mux2i_1 at the mode corners only,
-from its own direct runs.
+tables. CI writes the two mode corners and tt_000C_1v65, each with all five of its cells.
 
 ======================  ==========  ========  ===========================================================
 corner                  supply (V)  temp (C)  role
@@ -31,10 +30,10 @@ tt_025C_1v80            1.80        25        nominal mode, compared with the ki
 tt_100C_1v80            1.80        100       kit corner, an anchor, compared with the kit
 tt_025C_1v00            1.00        25        near-threshold (NTV) mode
 tt_060C_1v05            1.05        60        held-out
-tt_n15C_1v18            1.18        -15       held-out; mux2i_1 left out
+tt_n15C_1v18            1.18        -15       held-out
 tt_100C_1v35            1.35        100       held-out
 tt_000C_1v65            1.65        0         held-out, also in CI
-tt_n20C_1v27            1.27        -20       held-out; buf_8, mux2i_1 and xor2_4 left out, so not written
+tt_n20C_1v27            1.27        -20       held-out
 ======================  ==========  ========  ===========================================================
 
 The release flow characterises all six first-release cells (sky130_fd_sc_hd__a222oi_1, __or4_1,
@@ -50,8 +49,7 @@ corner, and each anchor's tables, side-state picks and deck costs are recorded i
 ``build/<flow>/char/<corner>.json``. No library is written at an anchor that is not a configured corner.
 Every configured corner is run directly as well, with every cell it holds, for the points between index
 points (section 4.1), and a held-out corner for the comparison of section 8.
-The release flow runs all eight cells at the anchors, and CI runs nor3_2, inv_1, nand2_1 and buf_8, with
-mux2i_1 at the two mode corners only. ``tavis anchors CONFIG`` prints the middle table point of every
+The release flow runs all eight cells at the anchors, and CI its five. ``tavis anchors CONFIG`` prints the middle table point of every
 arc at every characterised corner.
 
 The inverter, the two-input NAND and a buffer are carried in every written library. ABC refuses
@@ -282,10 +280,14 @@ The anchors of a flow then share their states: every state that gives the delay 
 point of some anchor is run over the whole table at every anchor of the arc (the pass of shared side
 states), and a state that gives no point of any anchor is dropped from the anchors' records. A corner run
 directly adds the anchors' states of its cell to its own, so that the held-out check compares it with the
-scaled tables on every state they were scaled from. The two can come from different states: a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its
-longest delay (909 ps) in one state and a slew 30 % longer than that state's in another. mux2i_1 has two
-states for A0 and for A1, and its S pin has two timing groups, one for each sense, with one state each. Of
-two equal values the state listed first wins, in the order of the arc's side states.
+scaled tables on every state they were scaled from. The delay and the slew can come from different
+states. a222oi_1 A1 to Y fall at 1.00 V, 125 C, 1.5 ns and 0.5 fF has its longest delay (1034 ps, with B1,
+B2, C1 and C2 low) in one state and a slew 27 % longer than that state's (409 ps against 323 ps, with B1
+and C1 high) in another, when all nine states are run in decks of their own from the template of
+``tests/point.py`` (a script outside the project). The anchor's record of the release build of commit
+a34f9bc holds 1034.0 ps and 408.7 ps there. mux2i_1 has two states for A0 and for A1, and its S pin has
+two timing groups, one for each sense, with one state each. Of two equal values the state listed first
+wins, in the order of the arc's side states.
 
 The record of a corner keeps, for every arc and output edge, the swept states (side-input levels and
 input edge), the state that gave the delay and the state that gave the slew at every table point
@@ -423,7 +425,8 @@ the slew, but the charge holds the Miller charge of inner stages that switch fas
 breakpoints of its own source. The largest value over side states is
 written as ``rise_capacitance``
 or ``fall_capacitance``, and ``capacitance`` is their mean. Charge between two settled states depends
-only on those states, so rise and fall values come out equal (inv_1 A at 1.80 V: 2.0563 and 2.0560 fF).
+only on those states, so rise and fall values come out equal within 0.1 % (inv_1 A in the tt_025C_1v80
+written by the release build of commit a34f9bc: 2.4239 and 2.4262 fF).
 This is kept on purpose, because it is the charge a driver must move for either edge. The Miller charge
 that arrives after the input ramp has ended (13 % to 22 % of the total) flows through the pin's own
 transistors and is counted.

@@ -20,9 +20,9 @@ kit median error that signoff reported (`tavis kit-figures` on signoff's `report
 | `make check` | tests, the round trip of tt_025C_1v80 and ff_n40C_1v95_ccsnoise, the subset, then the CI sample: extracts, characterises five cells afresh at the mode corners, at the 24 anchors and directly at tt_000C_1v65, writes `build/ci/lib/*.lib` with tt_000C_1v65 scaled, checks it against its direct run, times one scaled corner, runs `signoff run signoff/ci.toml`, and writes the histograms |
 | `make roundtrip` | reads, writes and compares all 18 shipped corners (`tavis roundtrip --all`) and checks the subset (`tavis subset tt_025C_1v80`) |
 
-On a clean clone of commit 2c8d6f4 with an empty HOME, `make check` (as `.ci/run`, under
-`taskset -c 0,1`) took 35 min 9 s on two cores with the pyenv python3 3.11.7, while a second clean clone
-ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 58 s (the CI budget
+On a clean clone of commit 14b747f with an empty HOME, `make check` (as `.ci/run`, under
+`taskset -c 0,1`) took 34 min 47 s on two cores with the pyenv python3 3.11.7, while a second clean clone
+ran it under `env -i` with Debian's python3 3.13.5 on two other cores in 34 min 7 s (the CI budget
 report). On a clean clone of commit a34f9bc with an empty HOME, `make build WORKERS=8` took 44 min 46 s
 on all eight cores with nothing else running, of which 2,336.5 s were the characterisation of eight
 cells at the 50 anchors, at the five held-out corners and at the two mode corners, with 112,965 points

@@ -1,5 +1,51 @@
 # CI budget on two cores
 
+## Run of 14b747f: points between index points on the refined grid
+
+From commit a34f9bc the CI flow runs its five cells on the grid of `config/refinement.toml` as written by
+`tavis refine config/release.toml --share 0.8`, and runs every cell at its three configured corners at
+the points between index points, which `tavis heldout config/ci.toml` judges (method, section 4.1).
+`.ci/run` on a clean clone of commit 14b747f with an empty HOME exited 0 in 34 min 47 s under
+`taskset -c 0,1` with the pyenv python3 3.11.7, and a second clean clone under `env -i` with Debian's
+python3 3.13.5 on cores 2 and 3 at the same time in 34 min 7 s. Nothing else ran on the machine. The
+limit is 45 min on two cores (specification: 60 min). The parts are listed in the following table (the
+first clone's figures).
+
+| part | time |
+|---|---:|
+| pytest, 1,232 tests and two expected failures | 12 min 43 s |
+| `tavis build config/ci.toml --workers 2` (characterisation) | 1,018.1 s (16 min 58 s) for 78,748 transients |
+| Python environment, round trip, subset, extraction, `tavis include-check`, `tavis heldout`, `tavis scale`, `tavis budget`, `tavis map`, `tavis pending`, `signoff run signoff/ci.toml`, histograms | the rest, about 5 min together, not timed apart |
+
+`tavis budget config/ci.toml` in that run printed the following costs per supply.
+
+| supply (V) | decks | transients | deck seconds | model load (s) | transients (s) | per transient (s) | peak memory (MB) |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.80 | 167 | 15607 | 378.4 | 25.2 | 351.7 | 0.0225 | 39 |
+| 1.65 | 78 | 8502 | 193.6 | 12.0 | 180.9 | 0.0213 | 39 |
+| 1.62 | 133 | 9553 | 256.6 | 20.2 | 235.1 | 0.0246 | 39 |
+| 1.45 | 142 | 9609 | 259.0 | 21.4 | 236.3 | 0.0246 | 39 |
+| 1.25 | 146 | 9762 | 260.2 | 22.1 | 236.8 | 0.0243 | 39 |
+| 1.10 | 152 | 9819 | 264.9 | 22.6 | 240.8 | 0.0245 | 39 |
+| 1.00 | 195 | 15896 | 393.4 | 30.4 | 361.2 | 0.0227 | 39 |
+
+The pass between index points ran 6,074 transients at tt_025C_1v80 and at tt_000C_1v65 and 6,078 at
+tt_025C_1v00 (two listed points), 18,226 in all, in 381 deck seconds. The run of commit 62619b9 on the
+grid before this refinement characterised 45,750 transients in 557.2 s. On the day of commit 2c8d6f4,
+whose machine ran a transient in 0.044 to 0.048 s against 0.021 to 0.025 s here, this run's
+characterisation would take about 34 min and `.ci/run`, with that day's 15 min of pytest and 6 min of
+the rest, about 55 min, past the 45 min limit and within the specification's 60 min. That is an
+estimate from the deck seconds and was not run.
+
+`tavis heldout config/ci.toml` found the held-out corner tt_000C_1v65 at 38 % of the bound on its index
+points (buf_8 A rise_transition at 5 ns and 0.5 fF, +1.91 %, as before). Between index points it found
+tt_025C_1v80 at 80 % (inv_1 A cell_fall at 0.863 ns and 0.92 fF, a grid-cell centre, 1.6 ps below the
+direct 29.3 ps, where the bound is 2 ps), tt_025C_1v00 at 68 % (mux2i_1 A0 fall_transition at 0.374 ns
+and 0.82 fF, +3.38 %) and tt_000C_1v65 at 62 % (inv_1 A fall_transition at 0.863 ns and 0.125 pF,
++3.12 %). signoff ended `SIGNOFF PASS ci`: liberty 57 of 57, reference, logic 15 of 15, arcs 294 of
+294, the fault caught, and a kit median of 5.52 % (extracted bound 10 %). The lock check was not
+applicable in those clones, because no shared folder lies beside them.
+
 ## Run of 62619b9: mux2i_1 at the 24 anchors, with shared side states
 
 From commit 27c672c mux2i_1 is one of CI's anchor cells, so all five cells are characterised at the 24

@@ -63,7 +63,7 @@ and this run.
 | tt_100C_1v35 | 78 % | 53 % | 21 % | 21 % | 20 % |
 | tt_060C_1v05 | 91 %, mux2i_1 118 % | 79 % | 33 % | 42 % | 42 % |
 | tt_n15C_1v18 | 80 %; mux2i_1 222 %, buf_8 145 %, nand2_1 109 %, inv_1 105 % | 96 %; mux2i_1 237 % | 30 %; mux2i_1 132 % | 40 % | 16 % |
-| tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | | | CI_HELDOUT |
+| tt_000C_1v65 (CI) | 28 %, before buf_8 joined CI's anchor cells | 38 %, buf_8 the worst | | | 38 %; 62 % between index points |
 
 The percentiles of the scaler's error per arc class at tt_n20C_1v27, the corner nearest the bound, are
 listed in the following table (460 and 1,298 points a class). At tt_000C_1v65, tt_060C_1v05,

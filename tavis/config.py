@@ -289,16 +289,18 @@ def load_config(path: str | Path) -> Config:
                     tuple(corners), data["netlist"], Path(data["extracted"]), anchors, anchor_cells,
                     Path(refinement) if refinement else None, frozenset(name for _, name in held_out),
                     {name: missed for name, (_, missed) in left_out.items()}, frozenset(unwritten), step)
-    return replace(config, points=_points(path, text, data.get("point", []), config))
+    return replace(config, points=_points(path, data.get("point", []), config))
 
 
-def _points(path: Path, text: str, entries, config: Config) -> tuple:
+def _points(path: Path, entries, config: Config) -> tuple:
     """Listed points: a configured corner, a cell it holds, a pin, and a positive slew and load."""
     if not isinstance(entries, list):
         raise ConfigError(f"{path}: point must be [[point]] tables")
     corners = {corner.name: corner for corner in config.corners}
     points = []
     for entry in entries:
+        if not isinstance(entry, dict):
+            raise ConfigError(f"{path}: point must be [[point]] tables, not {entry!r}")
         where = f"{path}: [[point]] {entry.get('corner', '?')} {entry.get('cell', '?')}"
         if set(entry) != POINT_KEYS:
             raise ConfigError(f"{where}: a point needs exactly {sorted(POINT_KEYS)}")

@@ -223,3 +223,11 @@ def test_held_out_corner_past_the_models_is_refused(kit, tmp_path):
                                                                                            "temp     = 126"))
     with pytest.raises(ConfigError, match="126 C is outside -40 C to 125 C"):
         check_corners(load_config(path), kit)
+
+
+def test_listed_points_that_are_no_tables_fail(tmp_path):
+    for text in ("point = 1\n", "point = [1, 2]\n"):
+        path = tmp_path / "points.toml"
+        path.write_text(text + CASE.read_text())
+        with pytest.raises(ConfigError, match=r"point must be \[\[point\]\] tables"):
+            load_config(path)

@@ -17,7 +17,8 @@ from tavis.spice.runner import DeckError, DeckResult, Runner
 
 CASES = Path(__file__).parent / "cases" / "spice"
 LINE = re.compile(r"^tavis build: (table corners(?: of \S+)?|table sweep|points between index points|capacitance), "
-                  r"round (\d+): (\d+) points run, (\d+) left; (\d+) decks, (\d+) transients, (\d+) from cache, (\d+) s$")
+                  r"round (\d+): (\d+) points run, (\d+) left; (\d+) decks, (\d+) transients, (\d+) from cache, "
+                  r"(\d+) s$")
 WITHIN = re.compile(r"^tavis build: (.+), round (\d+): (\d+) of (\d+) decks run, (\d+) points left in the round, "
                     r"(\d+) s$")
 

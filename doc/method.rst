@@ -208,8 +208,8 @@ A corner's tables can depend on which other corners are configured, because the 
 result within the characteriser's tolerance (1.80 V, 125 C characterised alone and after 1.00 V, 125 C
 differed by up to 0.375 % in slew), so the anchors, whose tables every scaled corner reads, never take a
 window from another kind of corner. An anchor's decks, and their cache keys, are then the same whatever
-held-out or written corners are configured beside it (``tests/test_anchor_decks.py``). The table sweeps
-and capacitance points of every corner then run as one batch each.
+held-out or written corners are configured beside it (``tests/test_anchor_decks.py``). The table sweeps,
+the points between index points and the capacitance points of every corner then run as one batch each.
 
 Every deck states ``reltol=1e-3`` (ngspice's default), saves only the output node and runs ``destroy
 all`` after each point, because ngspice otherwise keeps every plot in memory. A deck holds at most 160

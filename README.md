@@ -97,7 +97,7 @@ installed. Every package the specification names is served by PyPI, so none is r
 | `decks/` | ngspice deck templates |
 | `synth/` | Yosys script for `tavis map` and `tavis subset` |
 | `sta/` | OpenSTA script for `tavis subset` |
-| `config/` | flow configurations (`ci.toml`, `release.toml`, and `ci_plain.toml` for the netlist report), and `refinement.toml`, the index points written by `tavis refine config/release.toml` |
+| `config/` | flow configurations (`ci.toml`, `release.toml`, and `ci_plain.toml` for the netlist report), and `refinement.toml`, the index points written by `tavis refine config/release.toml --share 0.8` |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere (extracted netlists written by `signoff extract signoff/ci.toml --to tests/fixtures/extracted`), `faults/` for planted-bug patches |
 | `doc/` | method description and design review |

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tavis.characterise.between import (ALONG_LOAD, ALONG_SLEW, CENTRE, LISTED, Between, BetweenError, around,
-                                        bilinear, interval, read_between, slowest_between)
+from tavis.characterise.between import (ALONG_LOAD, ALONG_SLEW, CENTRE, KINDS, LETTERS, LISTED, Between,
+                                        BetweenError, around, bilinear, interval, read_between,
+                                        slowest_between)
 from tavis.characterise.engine import Job, arc_cases
 from tavis.characterise.plan import ArcPlan
 from tavis.characterise.probe import Edge
@@ -112,6 +113,7 @@ def test_a_record_is_read_back():
     (record(points=[["middle", 0.8, 0.001]]), "is not a point"),
     (record(points=[[ALONG_SLEW, -0.8, 0.001]]), "is not a point"),
     (record(points=[[ALONG_SLEW, 0.8]]), "is not a point"),
+    (record(points=3), "is not a list of points"),
     (record(tables={kind: [1.0] for kind in TABLE_KINDS[:3]}), "need exactly the tables"),
     (record(tables={kind: [1.0, 2.0] for kind in TABLE_KINDS}), "2 values for 1 points"),
     (record(tables={kind: ["fast"] for kind in TABLE_KINDS}), "are not numbers"),
@@ -186,3 +188,7 @@ def test_a_listed_point_at_a_corner_without_its_cell_fails(tmp_path):
 def test_a_window_is_planned_from_the_index_points_a_point_lies_between(point, expected):
     # a midpoint along one axis takes only its own interval's ends, also on the last index line
     assert around(ArcPlan(None, SLEWS, LOADS), point) == expected
+
+
+def test_a_listed_point_on_a_midpoint_gets_a_probe_id_of_its_own():
+    assert len(set(LETTERS.values())) == len(KINDS) and set(LETTERS) == set(KINDS)

@@ -11,12 +11,14 @@ from ..logic.arcs import EDGES, pick_slowest
 from .engine import Job, arc_cases, case_probe, delay_of, run_probes
 from .probe import planned_window
 
-# Kinds of point between index points, as records name them
+# Kinds of point between index points, as records name them, with the letter that marks each in a
+# probe id; a listed point may lie on another kind's point, so every kind has a letter of its own
 ALONG_SLEW = "slew"
 ALONG_LOAD = "load"
 CENTRE = "centre"
 LISTED = "listed"
 KINDS = (ALONG_SLEW, ALONG_LOAD, CENTRE, LISTED)
+LETTERS = {ALONG_SLEW: "s", ALONG_LOAD: "l", CENTRE: "c", LISTED: "p"}
 
 
 class BetweenError(TavisError, ValueError):
@@ -109,7 +111,7 @@ def between_pass(jobs: list[Job], wanted: dict, runner, progress=None) -> None:
                         far = float(np.exp(np.mean([np.log(edge.far) for edge in edges])))
                         edge_slew = float(np.exp(np.mean([np.log(edge.slew) for edge in edges])))
                         step, stop = planned_window(job.bench.ramp(point.slew), far, edge_slew)
-                        label = (f"{point.kind[0]}{point.slew:.7g}", f"{point.load:.7g}")
+                        label = (f"{LETTERS[point.kind]}{point.slew:.7g}", f"{point.load:.7g}")
                         probe = case_probe(case, state_index, label, point.slew, point.load, step, stop)
                         items.append((case, point.key, probe))
         if items:
@@ -147,6 +149,8 @@ def read_between(entry: dict, where: str) -> tuple[list[Between], dict]:
     record = entry.get("between")
     if not isinstance(record, dict) or set(record) != {"points", "tables"}:
         raise BetweenError(f"{where}: no record of points between index points")
+    if not isinstance(record["points"], list):
+        raise BetweenError(f"{where}: {record['points']!r} is not a list of points between index points")
     points = []
     for item in record["points"]:
         if (not isinstance(item, list) or len(item) != 3 or item[0] not in KINDS
